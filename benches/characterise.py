@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+"""VIELO characterisation: the command bench behind the loop, power and ring rows.
+
+    characterise.py --loop     whole transistor loop at 800 MHz (N = 16) from preset codes with
+                               the first reference edge 2 ns late: freq_err_ppm, phase_wander_ps,
+                               spur_dbc, settle_us, vint_v, vprop_v, vprop_offset_mv
+    characterise.py --power    whole loop locked at 1.0 GHz (N = 20), buffer into 0.5 pF: power_mw
+    characterise.py --ring     ring with its bias, all 32 bands at both edges of the vint window:
+                               f_lo_ghz, f_hi_ghz, overlap_pct, max_step_pct, duty_min_pct,
+                               duty_max_pct, code_ghz, and the per-band table
+    --behavioural a,b,...      swap the named blocks (or "all") for circuits/behavioural/ ones
+
+It runs under signoff (`signoff sim signoff/vielo.toml loop --corner tt`), which sets
+SIGNOFF_HEADER (models, temperature, supply), SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR and
+SIGNOFF_VDD. Every deck is written to and run in SIGNOFF_DIR; nothing is shared between benches
+and nothing is cached. A failed ngspice run, a truncated waveform or a figure that cannot be
+measured ends the bench with a non-zero exit.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from vielo import measure  # noqa: E402
+
+F_REF_HZ = 50e6
+T_REF_S = 1.0 / F_REF_HZ
+BLOCKS = ["pfd", "cp_int", "cp_prop", "ring", "bias", "divider", "duty_det", "outbuf"]
+CI_CODE = 3        # integral pump (3+1)*5 uA = 20 uA: f_z ~ 0.3 MHz with C_I = 10 pF
+CP_CODE = 9        # proportional pump (9+1)*5 uA = 50 uA into R_P = 10 k: f_c ~ 2.45 MHz
+DUTY_CODE = 32     # mid code of the output buffer's duty trim
+STEP_S = 2e-9      # the phase step: first reference edge this late
+VINT_LO_V = 0.40   # lower edge of the vint window
+VINT_HI_V = 1.30   # upper edge of the vint window
+LOAD_F = "0.5p"    # the PHY's clock load on ck
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a figure could not be measured."""
+
+
+def log(msg):
+    print(f"# {msg}", file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- netlists and runs
+
+def block_netlist(workdir, behavioural):
+    """Write blocks.sp: the signoff netlist, with the named blocks replaced by behavioural ones."""
+    src = os.environ.get("SIGNOFF_NETLIST")
+    if not src or not Path(src).is_file():
+        raise BenchError("SIGNOFF_NETLIST is not set or missing: run through signoff")
+    text = Path(src).read_text()
+    for name in behavioural:
+        pat = re.compile(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", re.S | re.M | re.I)
+        text, count = pat.subn("", text)
+        if count != 1:
+            raise BenchError(f"block {name} not found once in the netlist ({count})")
+        text += f".include {ROOT}/circuits/behavioural/{name}.sp\n"
+    path = Path(workdir) / "blocks.sp"
+    path.write_text(text)
+    return path
+
+
+def run_deck(workdir, name, text, t_stop, minutes=40):
+    """Write and run one deck; return its raw waveforms. Any failure raises."""
+    deck = Path(workdir) / f"{name}.sp"
+    deck.write_text(text)
+    raw = Path(workdir) / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    start = time.time()
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{name}: ngspice ran past {minutes} min") from exc
+    (Path(workdir) / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    elapsed = time.time() - start
+    log(f"{name}: ngspice {elapsed:.1f} s, exit {proc.returncode}")
+    bad = [ln for ln in (proc.stdout + proc.stderr).splitlines()
+           if re.search(r"\b(error|singular|timestep too small|aborted)\b", ln, re.I)
+           and "warning" not in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): {bad[:3]}")
+    return measure.read_raw(raw, t_stop=t_stop), elapsed
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def code_sources(prefix, value, width):
+    return "".join(f"V{prefix}{k} {prefix}{k} 0 {{{b}*vdd}}\n"
+                   for k, b in enumerate(bits(value, width)))
+
+
+def header_lines(workdir, behavioural):
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise BenchError("SIGNOFF_HEADER is not set or missing: run through signoff")
+    return (f".include {header}\n.include {block_netlist(workdir, behavioural)}\n"
+            f".include {ROOT}/circuits/vielo_core.sp\n")
+
+
+CONTROL = """.options method=trap
+.control
+set num_threads=1
+set filetype=binary
+run
+write {raw} {vectors}
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- ring with its bias
+
+def ring_fixture(band_pwl, vint_line):
+    """Ring and bias; band bits and vint from the given sources, vprop at the bias's vmid."""
+    return (
+        "Vdd vdd 0 {vdd}\n"
+        "Ven en 0 {vdd}\n"
+        "Venr enr 0 PWL(0 0 1n 0 1.05n {vdd})\n"
+        "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
+        "* the other bias outputs into diode loads like their blocks' mirror inputs\n"
+        "XD1 ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        "XD2 ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        "XD3 ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        f"{vint_line}"
+        "Xring vint vmid ib_ring enr b0 b1 b2 b3 b4 ck_ring vdd 0 ring\n"
+        "* ring output load: the output buffer's and the divider's inputs\n"
+        "Cload ck_ring 0 30f\n"
+        f"{band_pwl}"
+    )
+
+
+def pwl(values, seg_s, edge_s=50e-12):
+    """A PWL source text that holds values[k] from k*seg to (k+1)*seg."""
+    pts = [f"0 {values[0]}"]
+    for k in range(1, len(values)):
+        t = k * seg_s
+        pts.append(f"{t - edge_s:.6g} {values[k - 1]}")
+        pts.append(f"{t:.6g} {values[k]}")
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def ring_sweep(workdir, behavioural, states, seg_s, name, settle_s):
+    """Run the ring through (band, vint or None for vmid) states; frequency and duty of each."""
+    n = len(states)
+    band_lines = ""
+    for k in range(5):
+        vals = [f"{{{(b >> k) & 1}*vdd}}" for b, _ in states]
+        band_lines += f"Vb{k} b{k} 0 {pwl(vals, seg_s)}\n"
+    if all(v is None for _, v in states):
+        vint_line = "Vint vint vmid 0\n"
+    else:
+        vals = [("{v(vmid)}" if v is None else f"{v}") for _, v in states]
+        if any(v is None for _, v in states):
+            raise BenchError("ring_sweep: mix of vmid and fixed vint is not supported")
+        vint_line = f"Vint vint 0 {pwl(vals, seg_s)}\n"
+    t_stop = n * seg_s
+    deck = (f"VIELO ring with bias: {name}\n" + header_lines(workdir, behavioural)
+            + ring_fixture(band_lines, vint_line)
+            + f".tran 10p {t_stop:.6g} 0 {min(seg_s, 1e-9) / 50:.3g}\n"
+            + CONTROL.format(raw=f"{name}.raw", vectors="v(ck_ring) v(vmid)"))
+    data, _ = run_deck(workdir, name, deck, t_stop)
+    t, v = data["time"], data["v(ck_ring)"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    times, signs = measure.edge_times(t, v, vdd / 2, "both")
+    rises = times[signs > 0]
+    out = []
+    for k in range(n):
+        t0, t1 = k * seg_s + settle_s, (k + 1) * seg_s - 0.2e-9
+        f = measure.mean_frequency_hz(rises, t0, t1)
+        d = measure.duty_pct(times, signs, t0, t1)
+        out.append((f, d))
+    vmid = float(np.mean(data["v(vmid)"][t > settle_s]))
+    return out, vmid
+
+
+def band_at_vmid_hz(workdir, behavioural, band, tag):
+    res, _ = ring_sweep(workdir, behavioural, [(band, None)], 60e-9, f"band{tag}_{band}", 30e-9)
+    return res[0][0]
+
+
+def preset_band(workdir, behavioural, f_target_hz):
+    """The band whose frequency at (vmid, vmid) is nearest the target, by a binary search over
+    the 32 bands (band 0 fastest) and one more count of the neighbour, as the logic does."""
+    seen = {}
+
+    def f_of(b):
+        if b not in seen:
+            seen[b] = band_at_vmid_hz(workdir, behavioural, b, f"{int(f_target_hz / 1e6)}")
+            log(f"band {b}: {seen[b] / 1e6:.1f} MHz at vmid")
+        return seen[b]
+
+    lo, hi = 0, 31                      # find the fastest band not above the target
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if f_of(mid) > f_target_hz:
+            lo = mid + 1
+        else:
+            hi = mid
+    cands = [lo] + ([lo - 1] if lo > 0 else [])
+    best = min(cands, key=lambda b: abs(f_of(b) - f_target_hz))
+    if abs(f_of(best) / f_target_hz - 1) > 0.12:
+        raise BenchError(f"no band within 12% of {f_target_hz / 1e6:.0f} MHz at vmid: "
+                         f"band {best} at {f_of(best) / 1e6:.1f} MHz")
+    return best, f_of(best)
+
+
+def ring_bench(workdir, behavioural):
+    """Range, overlap, step and duty of the ring with its bias at this corner's point."""
+    seg = 50e-9
+    states = [(b, v) for b in range(32) for v in (VINT_LO_V, VINT_HI_V)]
+    res, vmid = ring_sweep(workdir, behavioural, states, seg, "ring_bands", 25e-9)
+    f_lo = np.array([res[2 * b][0] for b in range(32)])
+    f_hi = np.array([res[2 * b + 1][0] for b in range(32)])
+    duty = np.array([[res[2 * b][1], res[2 * b + 1][1]] for b in range(32)])
+    print("# band  f(vint=0.40 V) GHz  f(vint=1.30 V) GHz  duty lo/hi %", flush=True)
+    for b in range(32):
+        print(f"# {b:4d}  {f_lo[b] / 1e9:8.4f}  {f_hi[b] / 1e9:8.4f}  "
+              f"{duty[b, 0]:5.1f} {duty[b, 1]:5.1f}", flush=True)
+    if np.any(np.diff(f_lo) >= 0) or np.any(np.diff(f_hi) >= 0):
+        raise BenchError("bands are not monotonic (band 0 must be the fastest)")
+    overlaps = []
+    for b in range(31):              # band b (faster) against band b+1 (slower)
+        top_slow, bot_fast = f_hi[b + 1], f_lo[b]
+        narrow = min(f_hi[b] - f_lo[b], f_hi[b + 1] - f_lo[b + 1])
+        overlaps.append(100.0 * (top_slow - bot_fast) / narrow)
+    mids = np.sqrt(f_lo * f_hi)
+    steps = 100.0 * (mids[:-1] / mids[1:] - 1.0)
+    # duty at the states nearest 0.5 and 1.0 GHz (architecture: within +-4% at ck_ring)
+    flat = [(res[k][0], res[k][1]) for k in range(len(res))]
+    duties = [min(flat, key=lambda fd: abs(fd[0] - ft))[1] for ft in (0.5e9, 1.0e9)]
+    # one fixed code at vmid, for the spread of a code across the 20 points (DR-8)
+    code_hz = band_at_vmid_hz(workdir, behavioural, 12, "code")
+    print(f"f_lo_ghz = {f_lo[31] / 1e9:.4f}")
+    print(f"f_hi_ghz = {f_hi[0] / 1e9:.4f}")
+    print(f"overlap_pct = {min(overlaps):.2f}")
+    print(f"max_step_pct = {max(steps):.2f}")
+    print(f"duty_min_pct = {min(duties):.2f}")
+    print(f"duty_max_pct = {max(duties):.2f}")
+    print(f"code_ghz = {code_hz / 1e9:.4f}")
+    print(f"vmid_v = {vmid:.4f}")
+
+
+# ---------------------------------------------------------------- the whole loop
+
+def loop_deck(title, workdir, behavioural, band, ndiv, t_pre_end, t_ref0, t_stop, t_fine):
+    """The whole loop: pre held until t_pre_end, reference from t_ref0, 0.5 pF on ck."""
+    fine = ""
+    if t_fine is not None:
+        # breakpoints every 6.25 ps (T/200 at 800 MHz) in the spur and lock window only
+        fine = (f"Vfine nfine 0 PULSE(0 1 {t_fine:.6g} 6.25p 6.25p 6.25p 25p)\n"
+                "Rfine nfine 0 1k\n")
+    pre = (f"PWL(0 {{vdd}} {t_pre_end:.6g} {{vdd}} {t_pre_end + 20e-12:.6g} 0)"
+           if t_pre_end is not None else "{vdd}")
+    return (
+        f"{title}\n" + header_lines(workdir, behavioural)
+        + "Vdd vdd 0 {vdd}\n"
+        + f"Vref ref 0 PULSE(0 {{vdd}} {t_ref0:.6g} 50p 50p {T_REF_S / 2 - 50e-12:.6g} "
+          f"{T_REF_S:.6g})\n"
+        + f"Vpre pre 0 {pre}\n"
+        + "Ven en 0 {vdd}\n"
+        + code_sources("b", band, 5) + code_sources("n", ndiv, 5)
+        + code_sources("ci", CI_CODE, 4) + code_sources("cp", CP_CODE, 4)
+        + code_sources("d", DUTY_CODE, 6)
+        + "Xc ref pre en b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 ci0 ci1 ci2 ci3 cp0 cp1 cp2 cp3\n"
+        + "+ d0 d1 d2 d3 d4 d5 ck fb dd vhi vlo vdd 0 vielo_core\n"
+        + f"Cl ck 0 {LOAD_F}\n" + fine
+        + f".tran 10p {t_stop:.6g} 0 25p\n"
+    )
+
+
+def first_fb_edge_after(workdir, behavioural, band, ndiv, t_after):
+    """Short run with pre held: the first rising fb edge after t_after."""
+    t_stop = t_after + 3 * ndiv * 1.5e-9 + 5e-9
+    deck = (loop_deck("VIELO loop, pre held: feedback phase", workdir, behavioural, band, ndiv,
+                      None, 10.0, t_stop, None)
+            + CONTROL.format(raw="prephase.raw", vectors="v(fb)"))
+    data, _ = run_deck(workdir, "prephase", deck, t_stop)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    edges = measure.edge_times(data["time"], data["v(fb)"], vdd / 2, "rise")
+    edges = edges[edges > t_after]
+    if edges.size == 0:
+        raise BenchError("no feedback edge in the pre-phase run (divider or ring dead)")
+    return float(edges[0])
+
+
+def whole_loop(workdir, behavioural, ndiv, f_target_hz, t_lock_s, step_s, name):
+    """Band preset, then the whole loop from pre release; returns waveforms and timing."""
+    band, f_band = preset_band(workdir, behavioural, f_target_hz)
+    log(f"preset band {band}: {f_band / 1e6:.2f} MHz at vmid")
+    t_fb = first_fb_edge_after(workdir, behavioural, band, ndiv, 250e-9)
+    t_ref0 = t_fb + step_s
+    t_release = t_fb - 5e-9
+    n_cycles = int(round(t_lock_s / T_REF_S))
+    t_stop = t_ref0 + (n_cycles - 0.5) * T_REF_S
+    t_fine = t_ref0 + (n_cycles - 51) * T_REF_S
+    deck = (loop_deck(f"VIELO whole loop, N = {ndiv}", workdir, behavioural, band, ndiv,
+                      t_release, t_ref0, t_stop, t_fine)
+            + CONTROL.format(raw=f"{name}.raw",
+                             vectors="v(ref) v(fb) v(ck) v(xc.vint) v(xc.vprop) v(xc.vmid) "
+                                     "i(vdd) v(vdd)"))
+    data, elapsed = run_deck(workdir, name, deck, t_stop)
+    return data, dict(band=band, f_band=f_band, t_ref0=t_ref0, t_stop=t_stop,
+                      t_fb=t_fb, elapsed=elapsed)
+
+
+def loop_bench(workdir, behavioural):
+    ndiv = 16
+    f0 = ndiv * F_REF_HZ
+    data, info = whole_loop(workdir, behavioural, ndiv, f0, 6.0e-6, STEP_S, "loop")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t = data["time"]
+    ref = measure.edge_times(t, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.edge_times(t, data["v(fb)"], vdd / 2, "rise")
+    ck = measure.edge_times(t, data["v(ck)"], vdd / 2, "rise")
+    t_end = ref[-1]
+    last20 = (t_end - 20 * T_REF_S, t_end)
+    freq_err = measure.frequency_error_ppm(ck, *last20, f0)
+    wander = measure.phase_wander_ps(ref, fb, 20)
+    spur = measure.spur_dbc(ck, f0, F_REF_HZ, t_end - 50 * T_REF_S, t_end)
+    _, err = measure.phase_error_s(ref, fb)
+    settle = measure.settling_time_s(ref, fb, info["t_ref0"], 20e-12)
+    sel = (t >= last20[0]) & (t <= last20[1])
+    vint = float(np.mean(data["v(xc.vint)"][sel]))
+    vprop = float(np.mean(data["v(xc.vprop)"][sel]))
+    vmid = float(np.mean(data["v(xc.vmid)"][sel]))
+    np.savetxt(Path(workdir) / "phase_error.txt",
+               np.column_stack([ref, err]), header="ref_edge_s phase_error_s")
+    print(f"# preset band {info['band']} ({info['f_band'] / 1e6:.2f} MHz at vmid), "
+          f"first phase error {err[0] * 1e12:.0f} ps, whole-loop ngspice {info['elapsed']:.0f} s")
+    print(f"freq_err_ppm = {freq_err:.3f}")
+    print(f"phase_wander_ps = {wander:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"vint_v = {vint:.4f}")
+    print(f"vprop_v = {vprop:.4f}")
+    print(f"vprop_offset_mv = {(vprop - vmid) * 1e3:.2f}")
+    print(f"phase_offset_ps = {np.mean(err[-20:]) * 1e12:.2f}")
+    print(f"preset_band = {info['band']}")
+    print(f"loop_run_s = {info['elapsed']:.0f}")
+
+
+def power_bench(workdir, behavioural):
+    ndiv = 20
+    f0 = ndiv * F_REF_HZ
+    data, info = whole_loop(workdir, behavioural, ndiv, f0, 4.0e-6, 0.0, "power")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t = data["time"]
+    ref = measure.edge_times(t, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.edge_times(t, data["v(fb)"], vdd / 2, "rise")
+    ck = measure.edge_times(t, data["v(ck)"], vdd / 2, "rise")
+    t_end = ref[-1]
+    t0 = t_end - 20 * T_REF_S
+    freq_err = measure.frequency_error_ppm(ck, t0, t_end, f0)
+    if freq_err > 1000:
+        raise BenchError(f"loop not locked at 1.0 GHz: {freq_err:.0f} ppm")
+    sel = (t >= t0) & (t <= t_end)
+    p = -data["v(vdd)"][sel] * data["i(vdd)"][sel]
+    power = np.trapezoid(p, t[sel]) / (t[sel][-1] - t[sel][0])
+    print(f"# preset band {info['band']}, whole-loop ngspice {info['elapsed']:.0f} s")
+    print(f"lock_err_ppm = {freq_err:.3f}")
+    print(f"power_wander_ps = {measure.phase_wander_ps(ref, fb, 20):.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    mode = ap.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--loop", action="store_true")
+    mode.add_argument("--power", action="store_true")
+    mode.add_argument("--ring", action="store_true")
+    ap.add_argument("--behavioural", default="",
+                    help="comma-separated blocks taken from circuits/behavioural/, or all")
+    args = ap.parse_args()
+    beh = BLOCKS if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
+    for b in beh:
+        if b not in BLOCKS:
+            raise SystemExit(f"unknown block {b}")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not workdir or not Path(workdir).is_dir() or "SIGNOFF_VDD" not in os.environ:
+        raise SystemExit("run through signoff: SIGNOFF_DIR and SIGNOFF_VDD are not set")
+    try:
+        if args.loop:
+            loop_bench(workdir, beh)
+        elif args.power:
+            power_bench(workdir, beh)
+        else:
+            ring_bench(workdir, beh)
+    except (BenchError, measure.MeasurementError) as exc:
+        print(f"characterise: {exc}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,221 @@
+* cp_int: integral charge pump, (C+1)*5 uA steered into C_I = 10 pF (MIM) at vint, vint window flags.
+* Ports: up upb dn dnb ibias pre vmid c0 c1 c2 c3 vint vhi vlo vdd vss   (order is the interface)
+* Figures at tt (runs in /work/dev/cp_int/REPORT.md): I = 20.0 uA at C=3; up/dn mismatch <= 5 %
+*   over vint 0.40..1.30 V at 1.71 V; lock drift (200 ps both-on / 20 ns) <= 1 mV/us; 0.1 mW.
+*
+* Topology: unit 5 uA NMOS sinks and PMOS sources, one always-on unit plus binary legs 1/2/4/8
+* enabled by code switches in their SOURCES (no added capacitance on the steered node).
+* Each half's summed drain (np / nn) is steered by transmission gates driven by the PFD's own
+* complementary pair either to vint or to a dummy node vdum; vdum follows vint through a
+* complementary (N-input + P-input) unity-gain follower, so the steered node does not move when
+* it switches (no charge sharing), and the TG's NMOS/PMOS halves cancel most gate feedthrough.
+* TGs (not single PMOS/NMOS switches) because pfet |Vth| ~ 0.7..1.0 V: a PMOS switch alone is off
+* at vint = 0.4 V, an NMOS alone at vint = 1.3 V.
+* pre = 1 opens every leg's source switch (both currents off) and ties vint to vmid by a TG.
+.subckt cp_int up upb dn dnb ibias pre vmid c0 c1 c2 c3 vint vhi vlo vdd vss
+
+*** Control logic (static): pre complement, code enables en_k = c_k & !pre, and their complements
+XIpre_p  preb pre  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; small inverter: static control
+XIpre_n  preb pre  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* bit k: ckb = !c_k; en_k = NOR(ckb, pre); enb_k = !en_k   (en to NMOS leg switches, enb to PMOS)
+XIc0_p   c0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; input inverter, min size
+XIc0_n   c0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNc0_pa  x0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; NOR2 series PMOS
+XNc0_pb  en0 pre x0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNc0_na  en0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNc0_nb  en0 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIe0_p   enb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIe0_n   enb0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIc1_p   c1b c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIc1_n   c1b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNc1_pa  x1 c1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNc1_pb  en1 pre x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNc1_na  en1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNc1_nb  en1 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIe1_p   enb1 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIe1_n   enb1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIc2_p   c2b c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIc2_n   c2b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNc2_pa  x2 c2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNc2_pb  en2 pre x2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNc2_na  en2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNc2_nb  en2 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIe2_p   enb2 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIe2_n   enb2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIc3_p   c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIc3_n   c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNc3_pa  x3 c3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNc3_pb  en3 pre x3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XNc3_na  en3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNc3_nb  en3 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIe3_p   enb3 en3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIe3_n   enb3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+*** Bias: ibias (10 uA) into own diode = 2 NMOS units; NMOS unit W/L = 4/4 (5 uA, Vov ~0.15 V:
+*** saturated at vint = 0.4 V less switch drops; L = 4 for output resistance: I_dn varies ~4 %
+*** over 0.4..1.3 V). Every mirror device has the same source switch as the legs (W 1 per unit).
+XMNB   ibias ibias sb0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2     ; diode, 2 units = 10 uA
+XSNB   sb0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2      ; always-on copy of leg switch
+* PMOS reference: one NMOS pair of units (10 uA) into a PMOS diode of 2 units. PMOS unit W/L = 8/2:
+* long-L pfet has |Vth| ~ 1 V, so Vsg ~ 1.15 V at 5 uA; L = 2 keeps I_up within ~1.5 % over the window.
+XMNP   vbp ibias snp vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2       ; 10 uA into the PMOS diode
+XSNP   snp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
+XMPB   vbp vbp spb vdd sky130_fd_pr__pfet_01v8 w=7.86 l=2 m=2      ; PMOS diode, 2 units less 1.75 %: centres match at vmid (diode Vsd 1.15 V, legs 0.8 V)
+XSPB   spb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2      ; always-on copy of PMOS leg switch
+* gate-line filters to each mirror's own source rail (DR-7); the legs' gates add ~2 pF more
+XCbn   ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10              ; 0.2 pF: vbn against switch kicks
+XCbp   vdd vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10                ; 0.2 pF, returned to vdd
+
+*** NMOS sink legs (drains joined at nn). Unit: W/L = 4/4 as the diode; source switch W = 1/unit
+*** (Ron ~ 0.5 kohm x 5 uA = 2.5 mV, matched by XSNB).
+XMN0   nn ibias sn0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1        ; always-on unit (the "+1")
+XSN0   sn0 preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1     ; off while pre
+XMN1   nn ibias sn1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1        ; c0: 1 unit
+XSN1   sn1 en0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
+XMN2   nn ibias sn2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2        ; c1: 2 units
+XSN2   sn2 en1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
+XMN3   nn ibias sn3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4        ; c2: 4 units
+XSN3   sn3 en2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4
+XMN4   nn ibias sn4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8        ; c3: 8 units
+XSN4   sn4 en3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8
+
+*** PMOS source legs (drains joined at np). Unit W/L = 8/2 as the PMOS diode; source switch W = 2/unit.
+XMP0   np vbp sp0 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=1          ; always-on unit
+XSP0   sp0 pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1      ; off while pre
+XMP1   np vbp sp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=1          ; c0
+XSP1   sp1 enb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1
+XMP2   np vbp sp2 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2          ; c1
+XSP2   sp2 enb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
+XMP3   np vbp sp3 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4          ; c2
+XSP3   sp3 enb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4
+XMP4   np vbp sp4 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8          ; c3
+XSP4   sp4 enb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8
+
+*** Steering transmission gates. Ron < 0.5 kohm over 0.4..1.3 V (< 40 mV at 80 uA); NMOS:PMOS
+*** width 1:2 so the opposite gate swings cancel most feedthrough; minimum L for small channel charge.
+XTPi_n np up   vint vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; up=1: source current into vint
+XTPi_p np upb  vint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XTPd_n np upb  vdum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; up=0: into the dummy
+XTPd_p np up   vdum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XTNi_n nn dn   vint vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; dn=1: sink current from vint
+XTNi_p nn dnb  vint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XTNd_n nn dnb  vdum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; dn=0: from the dummy
+XTNd_p nn dn   vdum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+
+*** Dummy-node follower: N-input and P-input 5-transistor OTAs in parallel, both in unity gain,
+*** outputs joined at vdum: the N pair covers vint >~ 0.7 V, the P pair vint <~ 0.8 V; out of its
+*** range an OTA's tail starves and its output goes high-impedance. 5 uA each.
+XFNt   fnt ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4           ; N-OTA tail, one unit (5 uA)
+XFN1   fna vint fnt vss sky130_fd_pr__nfet_01v8 w=4 l=1            ; input pair, W/L = 4: weak inversion
+XFN2   vdum vdum fnt vss sky130_fd_pr__nfet_01v8 w=4 l=1
+XFN3   fna fna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1             ; PMOS mirror load
+XFN4   vdum fna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+XFPt   fpt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2             ; P-OTA tail, one unit
+XFP1   fpa vint fpt vdd sky130_fd_pr__pfet_01v8 w=8 l=1            ; input pair
+XFP2   vdum vdum fpt vdd sky130_fd_pr__pfet_01v8 w=8 l=1
+XFP3   fpa fpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1             ; NMOS mirror load
+XFP4   vdum fpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XCd    vdum vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22               ; 1 pF: holds vdum during one-sided pulses
+
+*** Integrating capacitor C_I = 10 pF: six MIM plates of (28.72+0.15)^2 um^2 x 2 fF/um^2 = 1.667 pF
+XCI1   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+XCI2   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+XCI3   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+XCI4   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+XCI5   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+XCI6   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
+
+*** Preset: pre = 1 ties vint to vmid (Ron ~ 1 kohm: tau 10 ns on 10 pF)
+XTM_n  vint pre  vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XTM_p  vint preb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+
+*** Window flags. Ladder of 15 equal xhigh_po units (~38 kohm each, 3 uA): taps at 11/15 vdd
+*** (0.733 vdd = 1.254 V at 1.71 V) and 4/15 vdd (0.267 vdd = 0.456 V); equal units keep the ratio.
+XR1  vdd r1   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR2  r1  r2   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR3  r2  r3   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR4  r3  vrh  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR5  vrh r5   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR6  r5  r6   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR7  r6  r7   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR8  r7  r8   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR9  r8  r9   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR10 r9  r10  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR11 r10 vrl  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR12 vrl r12  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR13 r12 r13  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR14 r13 r14  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+XR15 r14 vss  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+* vhi: N-input two-stage comparator (input CM ~1.3 V), 1.25 uA per stage
+XHt   ht  ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4            ; 1/4 unit: 1.25 uA tail
+XH1   ha  vint  ht  vss sky130_fd_pr__nfet_01v8 w=2 l=1            ; vint on the diode side (non-inv.)
+XH2   ho  vrh   ht  vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XH3   ha  ha    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XH4   ho  ha    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XH5   hs  ho    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1            ; PMOS CS: 2x XH3's W at 2x its current, equal density: no systematic offset
+XH6   hs  ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4            ; 1.25 uA load
+XH7   vhi hs    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15      ; output inverter to CMOS level
+XH8   vhi hs    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* vlo: P-input two-stage comparator (input CM ~0.45 V)
+XLt   lt  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2            ; 1/4 PMOS unit: 1.25 uA tail
+XL1   la  vrl   lt  vdd sky130_fd_pr__pfet_01v8 w=4 l=1            ; reference on the diode side
+XL2   lo  vint  lt  vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+XL3   la  la    vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XL4   lo  la    vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XL5   ls  lo    vss vss sky130_fd_pr__nfet_01v8 w=2 l=1            ; NMOS CS, 2x XL3 at 2x current
+XL6   ls  vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2            ; 1.25 uA load
+XL7   vlo ls    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XL8   vlo ls    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+*** Wire loads until drawn (estimates)
+Cw1  np   vss 15f   ; PMOS leg drains + 4 TG terminals, 16-unit bank span
+Cw2  nn   vss 15f   ; NMOS leg drains + 4 TG terminals
+Cw3  vdum vss 10f   ; dummy net across both TG pairs and the follower
+Cw4  vint vss 20f   ; long net to the MIM array, comparators, preset TG
+Cw5  ibias vss 10f  ; vbn gate line across 16+ NMOS units
+Cw6  vbp  vss 10f   ; vbp gate line across 16+ PMOS units
+Cw7  sn0 vss 1f
+Cw8  sn1 vss 1f
+Cw9  sn2 vss 1f
+Cw10 sn3 vss 2f
+Cw11 sn4 vss 3f
+Cw12 sp0 vss 1f
+Cw13 sp1 vss 1f
+Cw14 sp2 vss 1f
+Cw15 sp3 vss 2f
+Cw16 sp4 vss 3f
+Cw17 sb0 vss 1f
+Cw18 snp vss 1f
+Cw19 spb vss 1f
+Cw20 fnt vss 2f
+Cw21 fna vss 2f
+Cw22 fpt vss 2f
+Cw23 fpa vss 2f
+Cw24 vrh vss 3f
+Cw25 vrl vss 3f
+Cw26 ht  vss 1f
+Cw27 ha  vss 1f
+Cw28 ho  vss 1f
+Cw29 hs  vss 1f
+Cw30 lt  vss 1f
+Cw31 la  vss 1f
+Cw32 lo  vss 1f
+Cw33 ls  vss 1f
+Cw34 preb vss 3f    ; runs to all PMOS-side legs and the preset TG
+Cw35 en0 vss 2f
+Cw36 en1 vss 2f
+Cw37 en2 vss 2f
+Cw38 en3 vss 2f
+Cw39 enb0 vss 2f
+Cw40 enb1 vss 2f
+Cw41 enb2 vss 2f
+Cw42 enb3 vss 2f
+Cw43 c0b vss 1f
+Cw44 c1b vss 1f
+Cw45 c2b vss 1f
+Cw46 c3b vss 1f
+Cw47 x0 vss 0.5f
+Cw48 x1 vss 0.5f
+Cw49 x2 vss 0.5f
+Cw50 x3 vss 0.5f
+.ends cp_int

@@ -8,6 +8,7 @@
     characterise.py --ring     ring with its bias, all 32 bands at both edges of the vint window:
                                f_lo_ghz, f_hi_ghz, overlap_pct, max_step_pct, duty_min_pct,
                                duty_max_pct, code_ghz, and the per-band table
+    characterise.py --tuning   frequency against vint for every fourth band (datasheet plot)
     --behavioural a,b,...      swap the named blocks (or "all") for circuits/behavioural/ ones
 
 It runs under signoff (`signoff sim signoff/vielo.toml loop --corner tt`), which sets
@@ -111,7 +112,10 @@ def header_lines(workdir, behavioural):
             f".include {ROOT}/circuits/vielo_core.sp\n")
 
 
-CONTROL = """.options method=trap
+# Trap integration. KLU, the sparse solver, halves a ring run (tool notes: never for .noise).
+# bypass with vntol = 10 uV lets the model skip devices whose terminals moved less than that
+# (the bias, pumps and detector sit still for most of a cycle): 1.3x on the whole loop.
+CONTROL = """.options method=trap klu bypass=1 vntol=1e-5
 .control
 set num_threads=1
 set filetype=binary
@@ -143,8 +147,9 @@ def ring_fixture(band_pwl, vint_line):
     )
 
 
-def pwl(values, seg_s, edge_s=50e-12):
-    """A PWL source text that holds values[k] from k*seg to (k+1)*seg."""
+def pwl(values, seg_s, edge_s=1e-9):
+    """A PWL source text that holds values[k] from k*seg to (k+1)*seg, with 1 ns ramps
+    (50 ps steps of the band bits stalled the time step at a corner)."""
     pts = [f"0 {values[0]}"]
     for k in range(1, len(values)):
         t = k * seg_s
@@ -170,7 +175,7 @@ def ring_sweep(workdir, behavioural, states, seg_s, name, settle_s):
     t_stop = n * seg_s
     deck = (f"VIELO ring with bias: {name}\n" + header_lines(workdir, behavioural)
             + ring_fixture(band_lines, vint_line)
-            + f".tran 10p {t_stop:.6g} 0 {min(seg_s, 1e-9) / 50:.3g}\n"
+            + ".tran 10p {:.6g} 0 12p\n".format(t_stop)   # <= T/50 up to 1.6 GHz
             + CONTROL.format(raw=f"{name}.raw", vectors="v(ck_ring) v(vmid)"))
     data, _ = run_deck(workdir, name, deck, t_stop)
     t, v = data["time"], data["v(ck_ring)"]
@@ -220,9 +225,9 @@ def preset_band(workdir, behavioural, f_target_hz):
 
 def ring_bench(workdir, behavioural):
     """Range, overlap, step and duty of the ring with its bias at this corner's point."""
-    seg = 50e-9
+    seg = 36e-9     # 15 ns to settle after a band or vint change, then 20 ns (6+ periods) counted
     states = [(b, v) for b in range(32) for v in (VINT_LO_V, VINT_HI_V)]
-    res, vmid = ring_sweep(workdir, behavioural, states, seg, "ring_bands", 25e-9)
+    res, vmid = ring_sweep(workdir, behavioural, states, seg, "ring_bands", 15e-9)
     f_lo = np.array([res[2 * b][0] for b in range(32)])
     f_hi = np.array([res[2 * b + 1][0] for b in range(32)])
     duty = np.array([[res[2 * b][1], res[2 * b + 1][1]] for b in range(32)])
@@ -230,6 +235,10 @@ def ring_bench(workdir, behavioural):
     for b in range(32):
         print(f"# {b:4d}  {f_lo[b] / 1e9:8.4f}  {f_hi[b] / 1e9:8.4f}  "
               f"{duty[b, 0]:5.1f} {duty[b, 1]:5.1f}", flush=True)
+    np.savetxt(Path(workdir) / "bands.txt",
+               np.column_stack([np.arange(32), f_lo, f_hi, duty]),
+               header="band f_vint_0.40V_hz f_vint_1.30V_hz duty_lo_pct duty_hi_pct",
+               fmt=["%d", "%.6e", "%.6e", "%.3f", "%.3f"])
     if np.any(np.diff(f_lo) >= 0) or np.any(np.diff(f_hi) >= 0):
         raise BenchError("bands are not monotonic (band 0 must be the fastest)")
     overlaps = []
@@ -256,13 +265,14 @@ def ring_bench(workdir, behavioural):
 
 # ---------------------------------------------------------------- the whole loop
 
-def loop_deck(title, workdir, behavioural, band, ndiv, t_pre_end, t_ref0, t_stop, t_fine):
-    """The whole loop: pre held until t_pre_end, reference from t_ref0, 0.5 pF on ck."""
-    fine = ""
-    if t_fine is not None:
-        # breakpoints every 6.25 ps (T/200 at 800 MHz) in the spur and lock window only
-        fine = (f"Vfine nfine 0 PULSE(0 1 {t_fine:.6g} 6.25p 6.25p 6.25p 25p)\n"
-                "Rfine nfine 0 1k\n")
+def loop_deck(title, workdir, behavioural, band, ndiv, t_pre_end, t_ref0, t_stop):
+    """The whole loop: pre held until t_pre_end, reference from t_ref0, 0.5 pF on ck.
+
+    Time step at most T/50 of the output (the plan's figure for frequency). The plan's T/200
+    in the spur window is not used: ngspice can force it only by breakpoints, after each of
+    which it restarts at a tenth of the gap; a whole-loop run with a T/200 breakpoint train in
+    its last microsecond had not finished after 27 min (docs/failures.md).
+    """
     pre = (f"PWL(0 {{vdd}} {t_pre_end:.6g} {{vdd}} {t_pre_end + 20e-12:.6g} 0)"
            if t_pre_end is not None else "{vdd}")
     return (
@@ -277,8 +287,11 @@ def loop_deck(title, workdir, behavioural, band, ndiv, t_pre_end, t_ref0, t_stop
         + code_sources("d", DUTY_CODE, 6)
         + "Xc ref pre en b0 b1 b2 b3 b4 n0 n1 n2 n3 n4 ci0 ci1 ci2 ci3 cp0 cp1 cp2 cp3\n"
         + "+ d0 d1 d2 d3 d4 d5 ck fb dd vhi vlo vdd 0 vielo_core\n"
-        + f"Cl ck 0 {LOAD_F}\n" + fine
-        + f".tran 10p {t_stop:.6g} 0 25p\n"
+        + f"Cl ck 0 {LOAD_F}\n"
+        + ("" if "ring" in behavioural else
+           "* start the ring from its node x3 held low, not from its symmetric DC point\n"
+           ".ic v(xc.xring.x3)=0\n")
+        + f".tran 10p {t_stop:.6g} 0 {1 / (ndiv * F_REF_HZ * 50):.4g}\n"
     )
 
 
@@ -286,7 +299,7 @@ def first_fb_edge_after(workdir, behavioural, band, ndiv, t_after):
     """Short run with pre held: the first rising fb edge after t_after."""
     t_stop = t_after + 3 * ndiv * 1.5e-9 + 5e-9
     deck = (loop_deck("VIELO loop, pre held: feedback phase", workdir, behavioural, band, ndiv,
-                      None, 10.0, t_stop, None)
+                      None, 10.0, t_stop)
             + CONTROL.format(raw="prephase.raw", vectors="v(fb)"))
     data, _ = run_deck(workdir, "prephase", deck, t_stop)
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -301,14 +314,13 @@ def whole_loop(workdir, behavioural, ndiv, f_target_hz, t_lock_s, step_s, name):
     """Band preset, then the whole loop from pre release; returns waveforms and timing."""
     band, f_band = preset_band(workdir, behavioural, f_target_hz)
     log(f"preset band {band}: {f_band / 1e6:.2f} MHz at vmid")
-    t_fb = first_fb_edge_after(workdir, behavioural, band, ndiv, 250e-9)
+    t_fb = first_fb_edge_after(workdir, behavioural, band, ndiv, 60e-9)
     t_ref0 = t_fb + step_s
     t_release = t_fb - 5e-9
     n_cycles = int(round(t_lock_s / T_REF_S))
     t_stop = t_ref0 + (n_cycles - 0.5) * T_REF_S
-    t_fine = t_ref0 + (n_cycles - 51) * T_REF_S
     deck = (loop_deck(f"VIELO whole loop, N = {ndiv}", workdir, behavioural, band, ndiv,
-                      t_release, t_ref0, t_stop, t_fine)
+                      t_release, t_ref0, t_stop)
             + CONTROL.format(raw=f"{name}.raw",
                              vectors="v(ref) v(fb) v(ck) v(xc.vint) v(xc.vprop) v(xc.vmid) "
                                      "i(vdd) v(vdd)"))
@@ -317,10 +329,26 @@ def whole_loop(workdir, behavioural, ndiv, f_target_hz, t_lock_s, step_s, name):
                       t_fb=t_fb, elapsed=elapsed)
 
 
+def tuning_bench(workdir, behavioural):
+    """Tuning curves for the datasheet: frequency against vint for every fourth band."""
+    vints = np.round(np.arange(VINT_LO_V, VINT_HI_V + 1e-9, 0.1), 3)
+    bands = list(range(0, 32, 4)) + [31]
+    states = [(b, float(v)) for b in bands for v in vints]
+    res, vmid = ring_sweep(workdir, behavioural, states, 40e-9, "tuning", 20e-9)
+    rows = [(b, v, f, d) for (b, v), (f, d) in zip(states, res)]
+    np.savetxt(Path(workdir) / "tuning.txt", np.array(rows),
+               header="band vint_v f_hz duty_pct", fmt=["%d", "%.3f", "%.6e", "%.3f"])
+    for b in bands:
+        fs = [f for bb, _, f, _ in rows if bb == b]
+        print(f"# band {b:2d}: " + " ".join(f"{f / 1e9:.3f}" for f in fs) + " GHz")
+    print(f"tuning_points = {len(rows)}")
+    print(f"vmid_v = {vmid:.4f}")
+
+
 def loop_bench(workdir, behavioural):
     ndiv = 16
     f0 = ndiv * F_REF_HZ
-    data, info = whole_loop(workdir, behavioural, ndiv, f0, 6.0e-6, STEP_S, "loop")
+    data, info = whole_loop(workdir, behavioural, ndiv, f0, 3.6e-6, STEP_S, "loop")
     vdd = float(os.environ["SIGNOFF_VDD"])
     t = data["time"]
     ref = measure.edge_times(t, data["v(ref)"], vdd / 2, "rise")
@@ -356,7 +384,7 @@ def loop_bench(workdir, behavioural):
 def power_bench(workdir, behavioural):
     ndiv = 20
     f0 = ndiv * F_REF_HZ
-    data, info = whole_loop(workdir, behavioural, ndiv, f0, 4.0e-6, 0.0, "power")
+    data, info = whole_loop(workdir, behavioural, ndiv, f0, 3.0e-6, 0.0, "power")
     vdd = float(os.environ["SIGNOFF_VDD"])
     t = data["time"]
     ref = measure.edge_times(t, data["v(ref)"], vdd / 2, "rise")
@@ -382,6 +410,7 @@ def main():
     mode.add_argument("--loop", action="store_true")
     mode.add_argument("--power", action="store_true")
     mode.add_argument("--ring", action="store_true")
+    mode.add_argument("--tuning", action="store_true")
     ap.add_argument("--behavioural", default="",
                     help="comma-separated blocks taken from circuits/behavioural/, or all")
     args = ap.parse_args()
@@ -397,6 +426,8 @@ def main():
             loop_bench(workdir, beh)
         elif args.power:
             power_bench(workdir, beh)
+        elif args.tuning:
+            tuning_bench(workdir, beh)
         else:
             ring_bench(workdir, beh)
     except (BenchError, measure.MeasurementError) as exc:

@@ -1,6 +1,7 @@
 * bias: constant-gm reference with start-up, four 10 uA PMOS-cascode current outputs, buffered vmid.
 * Ports: en ibias_cpi ibias_cpp ibias_ring ibias_dd vmid vdd vss   (order is the interface)
-* Figures at tt: see /work/dev/bias/REPORT.md
+* Figures at tt (decks in /work/dev/bias): outputs 4 x 10.08 uA (0.81...1.24 x over corners), vmid 0.9002 V,
+* +-100 uA -> +0.21/-0.22 mV, 10 MHz supply ripple -45 dB at vmid, settled 0.65 us after en, 0.54 mW.
 .subckt bias en ibias_cpi ibias_cpp ibias_ring ibias_dd vmid vdd vss
 
 * ---- enable: complement for the power-down switches -------------------------------
@@ -18,7 +19,7 @@ XRS  ns  vss vss sky130_fd_pr__res_high_po w=1 l=20.9         ; ~7.2 kOhm: I = 1
 
 * ---- start-up: kick while X is high; X is discharged by the core current, then no path --
 XSPX x   en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5     ; precharges X while en = 0
-XST1 vpg x   enb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2       ; pulls the PMOS gate down: a few uA, enough to start, little overshoot
+XST1 vpg x   enb vss sky130_fd_pr__nfet_01v8 w=1 l=1          ; pulls the PMOS gate down: tens of uA; stronger overshoots, weaker starts late (swept)
 XST2 vcp x   enb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1       ; opens the cascodes during the kick
 XST3 vpgf x  vpg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5        ; shorts XRFP during the kick: the precharged filter cap would otherwise feed vpg and stall the core
 XSTD x   vng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2        ; core running -> X to 0; Vds = 0 after, so no static current
@@ -28,7 +29,7 @@ XCX  x   vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12             ; ~0.3 pF: kick la
 XSP1 vpg  en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSP2 vpgf en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSP3 vcp  en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XSP4 bo   en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15   ; buffer output PMOS held off
+XSN4 bo   enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; buffer output NMOS held off
 XSN1 vng  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ---- PMOS cascode gate: vcp = vdd - Vsg(unit) - I*RC (mirror Vsd ~ 0.25 V) --------------
@@ -39,7 +40,7 @@ XCCP vcp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16             ; ~0.5 pF to vdd (
 
 * ---- mirror-gate filters: caps to the mirror's source rail (DR-7) ----------------------
 XRFP vpg vpgf vss sky130_fd_pr__res_xhigh_po w=1 l=20         ; ~40 kOhm
-XCFP vpgf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30            ; ~1.8 pF to vdd: pole ~1.5 MHz with the gates
+XCFP vpgf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20            ; ~0.8 pF to vdd: pole ~3 MHz with the gates; larger misses the 1 us start at ss
 XCFN vng vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8               ; ~0.13 pF to vss (NMOS mirror source rail); the ~0.8 pF of NMOS gates on vng (Cgs to vss) filters too; more slows the start
 
 * ---- four 10 uA outputs: cascoded PMOS mirrors ---------------------------------------
@@ -54,19 +55,26 @@ XO4C ibias_dd   vcp o4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5
 
 * ---- vmid reference: matched divider, RC low-pass (cap to vss) -------------------------
 XRD1 vdd vref vss sky130_fd_pr__res_xhigh_po w=0.69 l=127     ; ~400 kOhm, matched pair: vref = vdd/2
-XRD2 vref vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=127     ; always on (4.5 uA): vref stays settled while en = 0
+XRD2 vref vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=127     ; always on (2.2 uA): vref stays settled while en = 0
 XCD  vref vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55            ; ~6 pF: pole ~130 kHz with 200 kOhm
 
-* ---- vmid buffer: NMOS-input OTA + PMOS common-source output, Miller compensated -------
-XBT  bt vng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1          ; tail 10 uA (copy of M1)
-XBI1 ba vmid bt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5         ; input pair, weak inversion: low Vgs for headroom;
-XBI2 bo vref bt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5         ; small gate: little start-up kick into the slow vref filter
-XBL1 ba ba vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5          ; mirror load; density matches XBOP
-XBL2 bo ba vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
-XBOP vmid bo vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5      ; 30 x load: 150 uA, sources the load
-XBON vmid vng vss vss sky130_fd_pr__nfet_01v8 w=60 l=1       ; 15 x M1: 150 uA class-A sink (>= 100 uA at ss)
-XRZ  bo bz vss sky130_fd_pr__res_high_po w=1 l=1              ; nulling resistor ~ 1/gm(XBOP)
-XCC  bz vmid sky130_fd_pr__cap_mim_m3_1 w=22 l=22             ; ~1 pF Miller cap
+* ---- vmid buffer: NMOS-input folded cascode + NMOS common-source output, Miller compensated.
+* Every current that sets vmid comes from a vdd-referenced PMOS source (gates filtered to vdd) or a
+* vss-referenced NMOS: vdd ripple does not reach vmid (a PMOS common-source output gave only -3 dB).
+XBT  bt vng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1           ; tail 10 uA (copy of M1)
+XBI1 fa vmid bt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5         ; input pair, weak inversion: low Vgs for headroom
+XBI2 fb vref bt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5         ; small gate: little start-up kick into the slow vref filter
+XBP1 fa vpgf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1         ; 10 uA fold source (unit mirror)
+XBP2 fb vpgf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1
+XBC1 na vcp fa vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5         ; fold cascodes, 5 uA each
+XBC2 bo vcp fb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5
+XBN1 na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=1            ; NMOS mirror load, M1 density
+XBN2 bo na vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XBON vmid bo vss vss sky130_fd_pr__nfet_01v8 w=64 l=1         ; carries what XBOP gives less the load; sinks any load (its gate swings)
+XBOP ob vpgf vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5      ; class-A source ~210 uA: sources 100 uA at sf (0.81x) with ~40 uA left in XBON
+XBOC vmid vcp ob vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5      ; cascode: high impedance to vdd (ripple)
+XRZ  bo bz vss sky130_fd_pr__res_high_po w=1 l=3              ; ~1.4 kOhm nulling resistor
+XCC  bz vmid sky130_fd_pr__cap_mim_m3_1 w=27 l=27             ; ~1.5 pF Miller cap
 XCL  vmid vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50            ; ~5 pF decoupling at vmid
 
 * ---- wire loads (estimates until drawn) -----------------------------------------------
@@ -84,7 +92,10 @@ Cw14 o3 vss 1f
 Cw15 o4 vss 1f
 Cw16 vref vss 3f
 Cw17 bt vss 2f
-Cw18 ba vss 2f
+Cw18 na vss 2f
+Cw21 fa vss 2f
+Cw22 fb vss 2f
+Cw23 ob vss 2f
 Cw19 bo vss 3f
 Cw20 bz vss 1f
 .ends bias

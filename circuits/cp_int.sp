@@ -1,7 +1,8 @@
 * cp_int: integral charge pump, (C+1)*5 uA steered into C_I = 10 pF (MIM) at vint, vint window flags.
 * Ports: up upb dn dnb ibias pre vmid c0 c1 c2 c3 vint vhi vlo vdd vss   (order is the interface)
-* Figures at tt (runs in /work/dev/cp_int/REPORT.md): I = 20.0 uA at C=3; up/dn mismatch <= 5 %
-*   over vint 0.40..1.30 V at 1.71 V; lock drift (200 ps both-on / 20 ns) <= 1 mV/us; 0.1 mW.
+* Figures at tt (decks in /work/dev/cp_int/, REPORT.md there): I = 20.0 uA at C=3 (vint = vmid);
+*   up/dn mismatch within +2.1/-2.7 % over vint 0.40..1.30 V at 1.71 V; lock drift -0.18 mV/us
+*   (200 ps both-on every 20 ns); 94 uW from vdd (112 uW with the 10 uA ibias).
 *
 * Topology: unit 5 uA NMOS sinks and PMOS sources, one always-on unit plus binary legs 1/2/4/8
 * enabled by code switches in their SOURCES (no added capacitance on the steered node).
@@ -91,15 +92,18 @@ XSP3   sp3 enb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4
 XMP4   np vbp sp4 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8          ; c3
 XSP4   sp4 enb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8
 
-*** Steering transmission gates. Ron < 0.5 kohm over 0.4..1.3 V (< 40 mV at 80 uA); NMOS:PMOS
-*** width 1:2 so the opposite gate swings cancel most feedthrough; minimum L for small channel charge.
-XTPi_n np up   vint vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; up=1: source current into vint
+*** Steering transmission gates, minimum L (small channel charge). The PFD's complementary pair
+*** drives the NMOS/PMOS halves, so their gate feedthrough largely cancels. The P-side sum node
+*** np sits ~40 mV above vint, where a TG's NMOS is weakest, and carries the wider PMOS bank: its
+*** TGs get 4x the NMOS width of the N side's so both halves lose the same charge at the steering
+*** crossover and cancel at lock (lock bench: -0.30 fC/cycle with equal TGs, ~0 with these).
+XTPi_n np up   vint vss sky130_fd_pr__nfet_01v8 w=8 l=0.15         ; up=1: source current into vint
 XTPi_p np upb  vint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XTPd_n np upb  vdum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; up=0: into the dummy
+XTPd_n np upb  vdum vss sky130_fd_pr__nfet_01v8 w=8 l=0.15         ; up=0: into the dummy (same TG)
 XTPd_p np up   vdum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XTNi_n nn dn   vint vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; dn=1: sink current from vint
-XTNi_p nn dnb  vint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XTNd_n nn dnb  vdum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15       ; dn=0: from the dummy
+XTNi_n nn dn   vint vss sky130_fd_pr__nfet_01v8 w=2 l=0.15         ; dn=1: sink current from vint
+XTNi_p nn dnb  vint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15         ; PMOS carries vint > ~1 V
+XTNd_n nn dnb  vdum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15         ; dn=0: from the dummy
 XTNd_p nn dn   vdum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 
 *** Dummy-node follower: N-input and P-input 5-transistor OTAs in parallel, both in unity gain,
@@ -125,7 +129,8 @@ XCI4   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XCI5   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XCI6   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 
-*** Preset: pre = 1 ties vint to vmid (Ron ~ 1 kohm: tau 10 ns on 10 pF)
+*** Preset: pre = 1 ties vint to vmid; a TG at mid-rail is weak at 1.71 V: from a rail to vmid +-5 mV
+*** in 0.07..0.23 us (ff..ss), well inside band search (pre held throughout)
 XTM_n  vint pre  vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XTM_p  vint preb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 

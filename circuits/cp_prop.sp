@@ -1,58 +1,73 @@
 * cp_prop: proportional charge pump, (C+1)*5 uA steered into R_P (10 k) to vmid, C_P 1 pF.
 * Ports: up upb dn dnb ibias pre vmid c0 c1 c2 c3 vprop vdd vss   (order is the interface)
-* Figures at tt: see /work/dev/cp_prop/REPORT.md (I_P at C=9, up/dn match over vmid+-0.5 V,
-*   mean vprop offset at lock, power).
+* Figures at tt (runs in /work/dev/cp_prop, REPORT.md): I_P(C=9) up 50.06 / dn 50.27 uA at vmid;
+*   up/dn mismatch <= 1.7 % over vmid +- 0.5 V (<= 2.5 % at tt 1.71 V, ss, ff); mean vprop offset at
+*   lock (200 ps overlap / 20 ns) -0.20 mV; 0.133 mW with the 10 uA ibias.
 *
 * Topology: binary-weighted current cells (1 always + 1,2,4,8 by code) switched at their
 * sources by the static code; the summed currents run continuously and are steered by
 * differential switch pairs either into vprop or into vmid. vmid is where vprop rests at
 * lock, so the cell drains barely move when a pulse starts or ends (no charge sharing),
 * and vmid sees almost no net current (up current flows in, dn current flows out).
-* pre = 1 opens every code/base source switch (both pumps off, the bias branches stay up
-* so release is immediate) and closes a transmission gate vprop-vmid.
+* pre = 1 steers both pumps into vmid in the switch drivers (the cells keep running, so the
+* large bias lines are not disturbed and release is immediate) and closes a transmission gate
+* vprop-vmid. The code switches sit in the cell sources; a code change kicks the bias lines
+* (0.33 us to 1 % at tt), so codes are changed while pre = 1.
 .subckt cp_prop up upb dn dnb ibias pre vmid c0 c1 c2 c3 vprop vdd vss
 
-*** control logic: preb, and per bit k: nk = NAND(ck, preb) (PMOS side), ek = NOT nk (NMOS side)
-XIpn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; static logic: minimum size
-XIpp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; 2x for balanced threshold
-XA0a n0 c0 xa0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      ; NAND2 stack: 2x minimum
-XA0b xa0 preb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XA0c n0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XA0d n0 preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XB0n e0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ; inverter, static
-XB0p e0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XA1a n1 c1 xa1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XA1b xa1 preb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XA1c n1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XA1d n1 preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XB1n e1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XB1p e1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XA2a n2 c2 xa2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XA2b xa2 preb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XA2c n2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XA2d n2 preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XB2n e2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XB2p e2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XA3a n3 c3 xa3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XA3b xa3 preb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XA3c n3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XA3d n3 preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XB3n e3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XB3p e3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+*** code logic (static): nk = NOT ck drives the PMOS source switches, ek = NOT nk the NMOS ones
+XIpn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; static: minimum size
+XIpp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; 2x for a mid-rail threshold
+XI0n n0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI0p n0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XJ0n e0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XJ0p e0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XI1n n1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI1p n1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XJ1n e1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XJ1p e1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XI2n n2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI2p n2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XJ2n e2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XJ2p e2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XI3n n3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI3p n3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XJ3n e3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XJ3p e3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+
+*** steering-switch drivers, pre folded in (pre = 1 steers both pumps into vmid):
+*** gup_p = NAND(up,preb) -> up switch to vprop;  gup_m = NOR(upb,pre) -> up switch to vmid
+*** gdn_p = NOR(dnb,pre)  -> dn switch to vprop;  gdn_m = NAND(dn,preb) -> dn switch to vmid
+XGU1 gup_p up xgu vss sky130_fd_pr__nfet_01v8 w=2 l=0.15        ; NAND stack 2x: drives the 8 um switch gate (~15 fF)
+XGU2 xgu preb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XGU3 gup_p up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XGU4 gup_p preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XGD1 gup_m upb ygd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15       ; NOR stack: PMOS 2x for series, 2x for mobility
+XGD2 ygd pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XGD3 gup_m upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XGD4 gup_m pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XHU1 gdn_p dnb yhu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15       ; NOR: strong pull-up so dn turns on with up
+XHU2 yhu pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XHU3 gdn_p dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XHU4 gdn_p pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XHD1 gdn_m dn xhd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15        ; NAND, same as the up one
+XHD2 xhd preb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XHD3 gdn_m dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XHD4 gdn_m preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 *** NMOS reference: ibias (10 uA) into a diode of 2 unit cells -> unit = 5 uA
-XNR ibias ibias nrs vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2   ; unit cell x2; L=4: output resistance, flicker
+XNR ibias ibias nrs vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2   ; unit cell x2; L=4: output resistance and flicker; W=8: Vdsat for vprop down to vmid-0.5
 XNRS nrs vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2    ; always-on copy of the code switch: equal source drop
 
 *** PMOS reference: 2 NMOS units (10 uA) pulled through a diode of 2 PMOS units
 XNP pbias ibias nps vss sky130_fd_pr__nfet_01v8 w=8.08 l=4 m=2   ; dn cell +1%: offsets its low Vds (vdd-Vsg_p ~0.55 V vs ~0.85 V at the dn cells)
 XNPS nps vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-XPR pbias pbias prs vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2    ; PMOS unit x2; L=4: output resistance
+XPR pbias pbias prs vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2    ; PMOS unit x2; L=4: output resistance; W=16: Vdsat for vprop up to vmid+0.5 at 1.71 V
 XPRS prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2    ; always-on copy of the code switch
 
 *** dn pump cells into node nsum (1 + c0 + 2 c1 + 4 c2 + 8 c3 units of 5 uA)
-XNC nsum ibias nsb vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1     ; base unit, on unless pre
-XNCS nsb preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1   ; source switch: ~3 mV drop per unit
+XNC nsum ibias nsb vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1     ; base unit, always on
+XNCS nsb vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1    ; always-on copy of the code switch (~3 mV per unit)
 XN0 nsum ibias ns0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1
 XN0S ns0 e0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
 XN1 nsum ibias ns1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2
@@ -63,8 +78,8 @@ XN3 nsum ibias ns3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8
 XN3S ns3 e3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8
 
 *** up pump cells into node psum
-XPC psum pbias psb vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1     ; base unit, on unless pre
-XPCS psb pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1    ; source switch: ~8 mV drop per unit
+XPC psum pbias psb vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1     ; base unit, always on
+XPCS psb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1    ; always-on copy of the code switch (~8 mV per unit)
 XP0 psum pbias ps0 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1
 XP0S ps0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1
 XP1 psum pbias ps1 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2
@@ -75,14 +90,14 @@ XP3 psum pbias ps3 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=8
 XP3S ps3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8
 
 *** steering pairs: minimum L for speed; widths for < 0.1 V drop at 80 uA
-XSUP vprop upb psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15     ; up=1: into vprop
-XSUD vmid up psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15       ; up=0: into vmid (same size: same psum level)
-XSDN vprop dn nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15      ; dn=1: out of vprop
-XSDD vmid dnb nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15      ; dn=0: out of vmid
+XSUP vprop gup_p psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15     ; up=1: into vprop; W=8 keeps the ss up current at vmid+0.5
+XSUD vmid gup_m psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15       ; up=0: into vmid (same size: same psum level)
+XSDN vprop gdn_p nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15      ; dn=1: out of vprop
+XSDD vmid gdn_m nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15      ; dn=0: out of vmid
 
-*** pre: transmission gate vprop-vmid (a few kohm against R_P = 10 k is enough, small for low load)
-XTN vprop pre vmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XTP vprop preb vmid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+*** pre: transmission gate vprop-vmid (a few kohm beside R_P = 10 k)
+XTN vprop pre vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15    ; ~2 kohm at mid-rail (tie 1.75 k with R_P), ~10 fF on vprop
+XTP vprop preb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15    ; helps at the high end of vmid
 
 *** loop filter: R_P = 10 kohm poly (1.41 um wide for matching/voltage coefficient), C_P = 1 pF MIM
 XRP vprop vmid vss sky130_fd_pr__res_high_po w=1.41 l=42.2    ; 221 ohm head + 325 ohm/sq body = 10.0 k
@@ -94,7 +109,7 @@ Cw2 nsum vss 20f    ; 16 NMOS unit drains (64 um) + steering sources
 Cw3 pbias vss 10f   ; gate line across the PMOS array
 Cw4 ibias vss 10f   ; gate line across the NMOS array
 Cw5 vprop vss 5f    ; output node inside the block (to R_P, C_P, TG)
-Cw6 preb vss 3f
+Cw6 preb vss 4f    ; to four drivers
 Cw7 n0 vss 2f
 Cw8 n1 vss 2f
 Cw9 n2 vss 3f
@@ -116,8 +131,12 @@ Cw24 ns0 vss 1f
 Cw25 ns1 vss 2f
 Cw26 ns2 vss 3f
 Cw27 ns3 vss 5f
-Cw28 xa0 vss 1f
-Cw29 xa1 vss 1f
-Cw30 xa2 vss 1f
-Cw31 xa3 vss 1f
+Cw28 gup_p vss 3f    ; driver to switch gate, short
+Cw29 gup_m vss 3f
+Cw30 gdn_p vss 3f
+Cw31 gdn_m vss 3f
+Cw32 xgu vss 1f
+Cw33 ygd vss 1f
+Cw34 yhu vss 1f
+Cw35 xhd vss 1f
 .ends cp_prop

@@ -1,53 +1,78 @@
 * outbuf: duty-trimmed clock output buffer, ck_ring -> ck into 0.5 pF (load is the deck's).
 * Ports: ck_ring d0 d1 d2 d3 d4 d5 ck vdd vss   (order is the interface; D = d5..d0, d0 = LSB)
 * Direction: a HIGHER code D raises the high share (duty) at ck; D = 32 is about 50% at tt for a
-*   50% input; monotonic in D. ck is the complement of ck_ring (five inversions).
-* Figures at tt (runs in /work/dev/outbuf/REPORT.md): duty step, trim range, power at 1 GHz.
+*   50% input; monotonic in D. ck is the complement of ck_ring (seven inversions).
+* Figures (runs in /work/dev/outbuf/REPORT.md): tt 1 GHz step 0.51...0.55%, D = 32 -> 50.3%;
+*   ss 1 GHz largest step 0.74%; ff 0.5 GHz D = 0 / 63 -> 42.8% / 56.9%; 3.2 mW at tt 1 GHz.
 *
-* Scheme: two code-trimmed inverter groups, then a tapered chain.
-*   Group A (on ck_ring, out n1) and group B (on n1, out n2) each have a moderate PMOS pull-up,
-*   a strong NMOS pull-down and a code-selected load of PMOS gate capacitors on the output.
-*   The load sets each group's PMOS-driven rising edge: n1 rises on the falling ck_ring edge,
-*   n2 on the rising one. Group A's load shrinks as D rises (units on when d_i = 0), group B's
-*   grows: the ck rising edge comes earlier and the falling edge later, so duty rises with D.
-*   Why not strength-selected legs (reference): 63 steps of ~4 ps need an LSB leg ~1/70 of the
-*   stage, i.e. > 40 um of devices on ck_ring (> 60 fF against 20 fF); delay is 1/strength
-*   (largest step 1.3...1.5x the mean); and the NMOS-driven edge's delay step grows 2.4x from ff
-*   to ss while the PMOS-driven one is flat (measured). A switched gate-capacitor load is linear
-*   in D by construction (every bit is 2^i identical units with its own 2^i-unit line driver),
-*   keeps ck_ring light, and with PMOS-driven trimmed edges the step barely moves ff -> ss.
+* Scheme: four code-loaded inverter groups in cascade (A1 on ck_ring, B1, A2, B2), then a
+*   tapered chain. Each group has a PMOS pull-up, an NMOS pull-down ~2.5x stronger, and a
+*   code-selected load of PMOS gate capacitors on its output, so the code sets the group's
+*   PMOS-driven rising edge. A groups (n1, n5) rise on the falling ck_ring edge and set the ck
+*   rising edge; B groups (n2, n6) rise on the rising ck_ring edge and set the ck falling edge.
+*   A loads shrink as D rises (unit on when d_i = 0), B loads grow: ck rises earlier and falls
+*   later, so duty rises with D, by the same step per code on both edges.
+*   Why not strength-selected legs (the reference scheme): 63 steps of ~4 ps need an LSB leg
+*   ~1/70 of the stage, > 40 um of devices on ck_ring (> 60 fF against 20 fF); delay goes as
+*   1/strength (largest step 1.3...1.5x the mean); and an NMOS-driven edge's delay step grows
+*   2.4x from ff to ss where a PMOS-driven one is nearly flat (measured). A switched gate-cap load
+*   is linear in D by construction (bit i = 2^i identical units with 2^i-unit line drivers),
+*   keeps ck_ring light (one 4/4 um inverter), and the PMOS-driven edges hold the ss/ff step
+*   ratio near 1.4 instead of 2+. Four groups rather than two: each trimmed node carries half the
+*   delay swing, so at the end codes it still reaches the rail at ss and 1 GHz (with two groups
+*   the slow node stayed a runt and the end steps at ss grew to 3.6%).
 *   A bank unit is a PMOS whose gate is the trimmed node and whose source/drain is the bit line:
-*   line at vdd -> channel formed below ~1.0 V, the whole 0 -> threshold swing sees Cox*W*L;
-*   line at 0 -> no channel, only overlap and depletion remain.
+*   line at vdd -> channel formed below ~1.0 V, so the whole 0 -> threshold swing sees Cox*W*L;
+*   line at 0 -> no channel, only overlap and junction remain.
 .subckt outbuf ck_ring d0 d1 d2 d3 d4 d5 ck vdd vss
 
-* ---- group A: first stage on ck_ring ------------------------------------------------------
-XMPA n1 ck_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; sets the trimmed rise: ~2.2 ps/fF
-XMNA n1 ck_ring vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; ~2.5x the pull-up: untrimmed fall stays short
-* bank A on n1: bit i = 2^i units, unit on (line high) when d_i = 0
-XCA0 da0 n1 da0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; unit ~1 fF: LSB of the load DAC
-XCA1 da1 n1 da1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=2  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 2 units
-XCA2 da2 n1 da2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 4 units
-XCA3 da3 n1 da3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=8  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 8 units
-XCA4 da4 n1 da4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 16 units
-XCA5 da5 n1 da5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 32 units
-Cwn1 n1 vss 4f   ; wire: stage A -> bank A (63 units) -> stage B
+* ---- trim groups: A1 on ck_ring, then B1, A2, B2 in cascade ---------------------------
+* A banks (line da_i = not d_i): unit on when d_i = 0; B banks (line db_i = d_i): on when d_i = 1
+XMPA1 n1 ck_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; trimmed rise: ~1.1 ps per unit (tt); 4 um keeps ck_ring load ~13 fF
+XMNA1 n1 ck_ring vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; strong fall (~2.5x): the untrimmed edge stays short
+XCA10 da0 n1 da0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; unit ~1.6 fF gate: LSB of the load DAC, half the step
+XCA11 da1 n1 da1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=2  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 2 units
+XCA12 da2 n1 da2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=4  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 4 units
+XCA13 da3 n1 da3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=8  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 8 units
+XCA14 da4 n1 da4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 16 units
+XCA15 da5 n1 da5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 32 units
+Cwn1 n1 vss 4f   ; wire: group A1 -> its bank -> group B1
 
-* ---- group B: second stage on n1 ----------------------------------------------------------
-XMPB n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; same as group A: matched trim per code
-XMNB n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; strong fall, as group A
-* bank B on n2: unit on (line high) when d_i = 1
-XCB0 db0 n2 db0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as bank A
-XCB1 db1 n2 db1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=2  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCB2 db2 n2 db2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCB3 db3 n2 db3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=8  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCB4 db4 n2 db4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCB5 db5 n2 db5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cwn2 n2 vss 4f   ; wire: stage B -> bank B -> stage 3
+XMPB1 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as A1: the same delay per unit in all four groups
+XMNB1 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; strong fall (~2.5x): the untrimmed edge stays short
+XCB10 db0 n2 db0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as bank A1
+XCB11 db1 n2 db1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=2  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 2 units
+XCB12 db2 n2 db2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=4  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 4 units
+XCB13 db3 n2 db3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=8  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 8 units
+XCB14 db4 n2 db4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 16 units
+XCB15 db5 n2 db5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 32 units
+XCBF vdd n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; fixed 8 units (and 8 on n6): centre D = 32 at 50%
+Cwn2 n2 vss 4f   ; wire
 
-* ---- bit-line drivers: bit i = 2^i unit inverters, so each unit sees the same line impedance -
+XMPA2 n5 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as A1: the same delay per unit in all four groups
+XMNA2 n5 n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; strong fall (~2.5x): the untrimmed edge stays short
+XCA20 da0 n5 da0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as bank A1
+XCA21 da1 n5 da1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=2  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 2 units
+XCA22 da2 n5 da2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=4  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 4 units
+XCA23 da3 n5 da3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=8  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 8 units
+XCA24 da4 n5 da4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 16 units
+XCA25 da5 n5 da5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 32 units
+Cwn5 n5 vss 4f   ; wire
+
+XMPB2 n6 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as A1: the same delay per unit in all four groups
+XMNB2 n6 n5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; strong fall (~2.5x): the untrimmed edge stays short
+XCB20 db0 n6 db0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as bank A1
+XCB21 db1 n6 db1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=2  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 2 units
+XCB22 db2 n6 db2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=4  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 4 units
+XCB23 db3 n6 db3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=8  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 8 units
+XCB24 db4 n6 db4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 16 units
+XCB25 db5 n6 db5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; 32 units
+XCBG vdd n6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.46 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; fixed 8 units, as on n2
+Cwn6 n6 vss 4f   ; wire: group B2 -> its bank -> stage 3
+
+* ---- bit-line drivers: bit i = 2^i unit inverters, so every bank unit sees the same line impedance
 * da_i = not d_i (bank A), db_i = d_i (bank B)
-XPDA0 da0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; unit: ~3 kohm x 1 fF, bounce ~50 mV
+XPDA0 da0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; unit per 2 bank units (A1+A2): ~3 kohm x 3 fF, a few ps
 XNDA0 da0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; unit pull-down
 XPDB0 db0 da0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; unit
 XNDB0 db0 da0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1  ad=0.12 as=0.12 pd=1.42 ps=1.42   ; unit
@@ -71,7 +96,7 @@ XPDA5 da5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.12 as=0.12 
 XNDA5 da5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDB5 db5 da5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNDB5 db5 da5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cwda0 da0 vss 1f   ; bit lines: short local runs, ~1 fF + 1 fF per 8 units
+Cwda0 da0 vss 1f   ; bit lines to both banks: ~1 fF + 1 fF per 8 units (estimate)
 Cwda1 da1 vss 1f
 Cwda2 da2 vss 1.5f
 Cwda3 da3 vss 2f
@@ -85,8 +110,8 @@ Cwdb4 db4 vss 3f
 Cwdb5 db5 vss 5f
 
 * ---- tapered chain, ~4x per stage, into 0.5 pF ----------------------------------------------
-XMP3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; small: light load on trimmed n2
-XMN3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   ; P/N 2: mid threshold
+XMP3 n3 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; small: light load on trimmed n6
+XMN3 n3 n6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   ; P/N 2: mid threshold
 Cwn3 n3 vss 3f   ; wire
 XMP4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   ; 4x stage 3
 XMN4 n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; 4x stage 3

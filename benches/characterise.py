@@ -9,6 +9,8 @@
                                f_lo_ghz, f_hi_ghz, overlap_pct, max_step_pct, duty_min_pct,
                                duty_max_pct, code_ghz, and the per-band table
     characterise.py --tuning   frequency against vint for every fourth band (datasheet plot)
+    characterise.py --kvdd     ring supply sensitivity at 10 MHz, pumps attached and idle, against
+                               vint and vprop on ideal sources (review case R2-1)
     --behavioural a,b,...      swap the named blocks (or "all") for circuits/behavioural/ ones
 
 It runs under signoff (`signoff sim signoff/vielo.toml loop --corner tt`), which sets
@@ -345,6 +347,70 @@ def tuning_bench(workdir, behavioural):
     print(f"vmid_v = {vmid:.4f}")
 
 
+def kvdd_deck(workdir, behavioural, band, attached, amp_v, t_stop):
+    """Ring and bias (and, attached, both pumps idle) with a 10 MHz sine on the whole supply."""
+    if attached:
+        inputs = ("* both pumps attached and idle: vprop through the real R_P, C_P to the bias's vmid,\n"
+                  "* vint on the real C_I (its DC value is vmid, left there by pre before t = 0)\n"
+                  "Vz z 0 0\nVprel prel 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)\n"
+                  "Xcpi z vdd z vdd ib_cpi prel vmid"
+                  + "".join(f" c{k}" for k in range(4)) + " vint vhi vlo vdd 0 cp_int\n"
+                  "Xcpp z vdd z vdd ib_cpp prel vmid"
+                  + "".join(f" p{k}" for k in range(4)) + " vprop vdd 0 cp_prop\n"
+                  + code_sources("c", CI_CODE, 4) + code_sources("p", CP_CODE, 4))
+    else:
+        inputs = ("* vint and vprop on ideal sources at vmid's DC value (the bench the plan first had)\n"
+                  "Vint vint 0 {vmid_dc}\nVprop vprop 0 {vmid_dc}\n"
+                  "XD1 ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+                  "XD2 ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return (f"VIELO supply sensitivity at 10 MHz, pumps {'attached' if attached else 'replaced'}\n"
+            + header_lines(workdir, behavioural)
+            + f"Vdd vdd 0 SIN({{vdd}} {amp_v} 10e6 50n)\n"
+            + "Ven en 0 {vdd}\n"
+            + "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
+            + "XD3 ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+            + inputs.replace("{vmid_dc}", f"{vdd / 2:.4f}")
+            + "Xring vint vprop ib_ring en b0 b1 b2 b3 b4 ck_ring vdd 0 ring\n"
+            + "Cload ck_ring 0 15f\n"
+            + code_sources("b", band, 5)
+            + ".ic v(xring.x3)=0\n"
+            + f".tran 10p {t_stop:.6g} 0 25p\n")
+
+
+def kvdd_bench(workdir, behavioural):
+    """Supply sensitivity of the ring at 10 MHz near 800 MHz: with both pumps attached and idle
+    (review case R2-1) and with vint and vprop on ideal sources, for comparison."""
+    band, _ = preset_band(workdir, behavioural, 16 * F_REF_HZ)
+    amp = 0.025                   # 50 mV pp: well inside the linear range, above numeric noise
+    t_stop = 50e-9 + 4 * 100e-9
+    out = {}
+    for attached in (True, False):
+        name = "kvdd_pumps" if attached else "kvdd_ideal"
+        data, _ = run_deck(workdir, name, kvdd_deck(workdir, behavioural, band, attached, amp,
+                                                    t_stop)
+                           + CONTROL.format(raw=f"{name}.raw", vectors="v(ck_ring) v(vmid) v(vprop)"),
+                           t_stop)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        rises = measure.edge_times(data["time"], data["v(ck_ring)"], vdd / 2, "rise")
+        rises = rises[rises > 50e-9 + 100e-9]          # one ripple period to settle
+        per = np.diff(rises)
+        tm = 0.5 * (rises[1:] + rises[:-1])
+        basis = np.column_stack([np.sin(2 * np.pi * 10e6 * (tm - 50e-9)),
+                                 np.cos(2 * np.pi * 10e6 * (tm - 50e-9)), np.ones_like(tm)])
+        coef, *_ = np.linalg.lstsq(basis, 1.0 / per, rcond=None)
+        k = np.hypot(coef[0], coef[1]) / amp
+        sign = np.sign(coef[0]) if abs(coef[0]) > abs(coef[1]) else np.sign(coef[1])
+        out[attached] = (k, coef[2], np.degrees(np.arctan2(coef[1], coef[0])))
+        log(f"{name}: band {band}, f = {coef[2] / 1e6:.1f} MHz, |K_vdd| = {k / 1e6:.1f} MHz/V, "
+            f"phase {out[attached][2]:.0f} deg (0: in phase with vdd), sign {sign:+.0f}")
+    print(f"kvdd_pumps_mhz_per_v = {out[True][0] / 1e6:.2f}")
+    print(f"kvdd_ideal_mhz_per_v = {out[False][0] / 1e6:.2f}")
+    print(f"kvdd_phase_pumps_deg = {out[True][2]:.1f}")
+    print(f"kvdd_phase_ideal_deg = {out[False][2]:.1f}")
+    print(f"kvdd_f_mhz = {out[True][1] / 1e6:.2f}")
+
+
 def loop_bench(workdir, behavioural):
     ndiv = 16
     f0 = ndiv * F_REF_HZ
@@ -411,6 +477,7 @@ def main():
     mode.add_argument("--power", action="store_true")
     mode.add_argument("--ring", action="store_true")
     mode.add_argument("--tuning", action="store_true")
+    mode.add_argument("--kvdd", action="store_true")
     ap.add_argument("--behavioural", default="",
                     help="comma-separated blocks taken from circuits/behavioural/, or all")
     args = ap.parse_args()
@@ -428,6 +495,8 @@ def main():
             power_bench(workdir, beh)
         elif args.tuning:
             tuning_bench(workdir, beh)
+        elif args.kvdd:
+            kvdd_bench(workdir, beh)
         else:
             ring_bench(workdir, beh)
     except (BenchError, measure.MeasurementError) as exc:

@@ -1,6 +1,6 @@
 * cp_int: integral charge pump, (C+1)*5 uA steered into C_I = 10 pF (MIM) at vint, vint window flags.
 * Ports: up upb dn dnb ibias pre vmid c0 c1 c2 c3 vint vhi vlo vdd vss   (order is the interface)
-* Figures at tt (decks in /work/dev/cp_int/, REPORT.md there): I = 20.0 uA at C=3 (vint = vmid);
+* Figures at tt (first-cut block bench, a scratch deck not kept in the repository): I = 20.0 uA at C=3 (vint = vmid);
 *   up/dn mismatch within +2.1/-2.7 % over vint 0.40..1.30 V at 1.71 V; lock drift -0.18 mV/us
 *   (200 ps both-on every 20 ns); 94 uW from vdd (112 uW with the 10 uA ibias).
 *

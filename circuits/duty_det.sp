@@ -1,7 +1,7 @@
 * duty_det: duty-cycle detector: matched two-pole RC on ck and on a vdd/2 divider, then a comparator.
 * Ports: ck ibias_dd dd vdd vss   (order is the interface; dd = 1 when the duty of ck is above 50%;
 *        ibias_dd: 10 uA sourced by BIAS into the block, sunk in XMB)
-* Figures at tt (runs in /work/dev/duty_det/REPORT.md): offset -0.025 mV (0.0014% duty); dd settled 145 ns
+* Figures at tt (first-cut block bench, a scratch deck not kept in the repository): offset -0.025 mV (0.0014% duty); dd settled 145 ns
 * after a 6.4% duty step (185 ns at ss); 136 uW from vdd.
 *
 * Filter: every resistor is the same unit, xhigh poly 160 k (w 0.69, l 50.8), r0 toward the input,

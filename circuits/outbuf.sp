@@ -2,7 +2,7 @@
 * Ports: ck_ring d0 d1 d2 d3 d4 d5 ck vdd vss   (order is the interface; D = d5..d0, d0 = LSB)
 * Direction: a HIGHER code D raises the high share (duty) at ck; D = 32 is about 50% at tt for a
 *   50% input; monotonic in D. ck is the complement of ck_ring (seven inversions).
-* Figures (runs in /work/dev/outbuf/REPORT.md): tt 1 GHz step 0.51...0.55%, D = 32 -> 50.3%;
+* Figures (first-cut block bench, a scratch deck not kept in the repository): tt 1 GHz step 0.51...0.55%, D = 32 -> 50.3%;
 *   ss 1 GHz largest step 0.74%; ff 0.5 GHz D = 0 / 63 -> 42.8% / 56.9%; 3.2 mW at tt 1 GHz.
 *
 * Scheme: four code-loaded inverter groups in cascade (A1 on ck_ring, B1, A2, B2), then a

@@ -1,6 +1,6 @@
 * pfd: tri-state phase-frequency detector: two D=1 reset flip-flops, RC-delayed AND reset, pre hold.
 * Ports: ref fb pre up upb dn dnb vdd vss   (order is the interface)
-* Figures at tt (run named in docs/datasheet.md): reset pulse 223 ps (172...287 ps over the five
+* Figures at tt (first-cut block bench, a scratch deck not kept in the repository): reset pulse 223 ps (172...287 ps over the five
 *   corners), (up - dn) - dt within +2.8/-1.1 ps for |dt| 0...18 ns, 50 uW at 50 MHz (20 fF loads).
 *
 * Each half is a static D=1 master-slave flip-flop of own gates (the kit dfrtp's reset-to-Q

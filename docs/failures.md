@@ -5,3 +5,105 @@ Runs are named by their bench, corner and folder (`signoff sim signoff/vielo.tom
 leaves them in `build/signoff/vielo.sim.BENCH/spec/BENCH/C/`; block runs of the first cut were
 made in the designers' scratch benches, named here by deck).
 
+## Ring (circuits/ring.sp)
+
+1. **MOS-capacitor bands kept 30% when off.** Symptom: band 0 fell from 2.8 to 1.08 GHz and the
+   band ratio reached only 2.6 at a 4.5% step. Cause: the floating channel of an off MOS
+   capacitor still couples. Fix: kit MIM units switched by NMOS to vss; ratio 4.1 at an 8.2% step.
+   Run: the ring designer's block bench (`ring_bench.py`, tt).
+2. **Top of the vint window clipped.** Symptom: frequency flat above vint ≈ 1.1 V. Cause: the
+   V-to-I drain sat on a plain PMOS diode at ≈ 0.65 V (kit |Vtp| ≈ 0.9 V). Fix: a level-shifted
+   diode (an NMOS follower drives the mirror gate) puts that node at 1.3…1.5 V.
+3. **Fine span collapsed to 15%.** Cause: the inverter switches, not the starving devices, set
+   the current. Fix: switches widened to 24/8 µm.
+4. **K_vdd of +846 MHz/V, then +335 MHz/V (static, tt).** Cause: the PMOS-side copy ran near
+   triode and the vdd-tracking resistor share was large; the rest is this ring's delay being set
+   by device thresholds, so frequency rises with vdd, opposite to the plan's premise (DR-7).
+   Fix so far: wider PMOS diode and a small resistor share (+17 µA/V). Still open: K_vdd over its
+   150 MHz/V budget (pending `vielo:spec:supply_jitter`); the plan's "fixed current rising with
+   vdd" works against this ring.
+5. **Slowest band too fast at ff and hot (0.609 GHz against 0.5).** Cause: the code spread over
+   the 20 points is 2.36 (ganged kit R and C corners, temperature, positive K_vdd). Fix: the
+   starving mirrors were cut from ×6 to ×4.5, moving every band down 25% into 0.5…1.0 GHz with
+   margin at both ends; the ring bench's 20 points are in the README table.
+
+## Bias (circuits/bias.sp)
+
+1. **PMOS threshold ≈ 1 V.** A PMOS-input vmid buffer at 0.855 V was impossible; the input pair
+   is NMOS.
+2. **A cascoded core starved itself at start (≈ 1 µs).** Fix: no cascodes in the core.
+3. **Filter capacitor held the core back ≈ 0.5 µs.** Fix: the start-up kick shorts the filter
+   resistor while it lasts.
+4. **vmid buffer rejected only 3…5 dB of 10 MHz ripple.** Fix: NMOS-input folded cascode driving
+   an NMOS output, every current from vdd-referenced PMOS with gates filtered to vdd: 36…54 dB.
+
+## Integral pump (circuits/cp_int.sp)
+
+1. **Single-device steering switches off at one end of the window** (kit |Vtp| 0.7…1.15 V).
+   Fix: transmission gates driven by the PFD's complementary pairs.
+2. **Up/down offset −1.7% at vmid.** Fix: PMOS reference diode 1.75% narrower; −0.1% now.
+3. **Lock drift −1.25 mV/µs.** Cause: the up side lost charge at the crossover of its steering
+   gates. Fix: 4× NMOS width in the up-side gates; −0.18 mV/µs at tt, −1.36 mV/µs at ff (open).
+4. Open: with up held for long (acquisition) the dummy follower sources only ≈ 10 µA and the up
+   current runs ≈ 20% low for 0.1…0.15 µs.
+
+## Proportional pump (circuits/cp_prop.sp)
+
+1. **Pump dead ≈ 1 µs after pre released.** Cause: switching the cells off under pre kicked the
+   bias lines. Fix: the cells run always; pre steers both currents into vmid in the drivers.
+2. **440 µA crowbar.** Cause: a node named `gnd`, which ngspice takes as ground. Fix: renamed.
+3. **Up < dn by 1.6%, and 7.1% at ss with the code at 15.** Fix: reference NMOS 1% wider; cells
+   and switches widened for headroom at 1.71 V; 2.4% at ss now.
+
+## PFD (circuits/pfd.sp)
+
+1. **Kit flip-flop too slow.** Symptom: reset pulse 327 ps at tt with `dfrtp_1` and no added
+   delay (its reset-to-Q is ≈ 150 ps). Fix: own static D = 1 flip-flop cleared in one gate; the
+   reset delay is a kit resistor into the reset NAND; 162…287 ps over the corners.
+2. **Flop never set** (master keeper as strong as the set stack). Fix: keeper L = 1 µm.
+3. **Gain error up to +40 ps** (the lagging output not settled when reset came). Fix: buffered
+   q node.
+4. **Double pulse on every edge** (master cleared late in the reset pulse), **312 ps pulse at ss**
+   and **−24 ps up/upb skew**: each fixed by sizing; all five corners pass.
+
+## Divider (circuits/divider.sp)
+
+1. **Bench, not circuit:** N = 10 appeared to fail at 2.2 GHz; the run was too short to see
+   enough fb edges after start-up. Fix: longer runs; N = 10 divides correctly at 2.2 GHz.
+2. **Glitch risk on the counter clock** (a TSPC output dips when it holds a 1 across an edge).
+   Fix: sizing and a low-threshold inverter keep it below 0.01 V (tt probe at 1.8 GHz).
+
+## Duty detector (circuits/duty_det.sp)
+
+1. **Bench: duty quantised by PWL times printed to 6 digits.** Fix: times to 1 fs.
+2. **Comparator kickback into the vdd/2 filter** made dd late or toggle near threshold. Fix: a
+   preamp stage with matched poly loads.
+3. **30 ns sections left too little margin at ss** (R and C both high). Fix: 20 ns sections
+   (dominant pole ≈ 33 ns); dd correct 240 ns after every step at all corners.
+
+## Output buffer (circuits/outbuf.sp)
+
+1. **Range short at ff (±4.7%).** Fix: larger trim units and fixed centring units.
+2. **End steps 3.65% at ss** (one trimmed node carried the whole swing and never reached the
+   rail). Fix: each edge's trim split over two groups; largest ss step 0.741%.
+3. **The specification's first stage, attempt 1.** The requirements ask for two CMOS inverter
+   groups whose pull-up and pull-down strengths the code selects. A redesign in that form (binary
+   legs, then the tapered chain) gave a largest step of 1.50% at ss 1 GHz (limit 0.8%) and
+   42.8…50.4% at ff 0.5 GHz (range short), because delay goes as 1/strength and the stage after
+   the trimmed node stretches its slow edge at ss (ss/ff ratio 1.86 at ck). The block kept is the
+   first cut, which trims by code-selected capacitor banks; the deviation stands in
+   `signoff/pending` (`block/outbuf_first_stage`). Next attempt: identical switch cells behind one
+   input device per group, a segmented and linearised code, sized from an ss calibration.
+
+## Benches and the whole loop (benches/characterise.py)
+
+1. **Band bits stepped in 50 ps stalled the time step** ("timestep too small" at a PWL corner in
+   the ring sweep at tt). Fix: 1 ns ramps on the band and vint sources.
+2. **T/200 in the spur window by a breakpoint train.** A whole-loop run (transistor ring, other
+   blocks behavioural) with breakpoints every 6.25 ps in its last microsecond had not finished
+   after 27 min; ngspice restarts after each breakpoint at a tenth of the gap. Fix: T/50 (25 ps)
+   throughout; the spur figure is taken at that step.
+3. **The whole transistor loop runs at ≈ 0.9 s of CPU per simulated ns at tt** (≈ 590 devices,
+   4.3 ms a Newton iteration, 77% of it device evaluation). Fix: KLU, device bypass with
+   vntol = 10 µV (1.3×), the pre-phase shortened to ≈ 60 ns (the bias's DC point is its running
+   state at all five corners with en high), and a 3.6 µs lock run.

@@ -241,6 +241,11 @@ def ring_bench(workdir, behavioural):
                np.column_stack([np.arange(32), f_lo, f_hi, duty]),
                header="band f_vint_0.40V_hz f_vint_1.30V_hz duty_lo_pct duty_hi_pct",
                fmt=["%d", "%.6e", "%.6e", "%.3f", "%.3f"])
+    span = f_hi / f_lo - 1.0
+    if np.any(span < 0.05):
+        b = int(np.argmin(span))
+        raise BenchError(f"vint does not tune band {b}: {100 * span[b]:.1f}% over the window "
+                         "(a dead V-to-I or a false operating point)")
     if np.any(np.diff(f_lo) >= 0) or np.any(np.diff(f_hi) >= 0):
         raise BenchError("bands are not monotonic (band 0 must be the fastest)")
     overlaps = []

@@ -3,10 +3,10 @@
 * Figures at tt, 1.80 V, 27 C with the real bias (`signoff sim signoff/vielo.toml ring --corner tt
 *   --at vdd=1.8 --at temp=27`): slowest band at vint 0.40 V 0.29 GHz, fastest at 1.30 V 1.57 GHz,
 *   largest step 8.7%, duty 51.0...51.4%. kvdd bench at tt: 354 MHz/V at 10 MHz (budget 150: open).
-* First-cut block bench (scratch deck, ideal 10 uA bias, before the x4.5 starving ratio): fine span
+* First-cut block bench (scratch deck, ideal 10 uA bias, before the x4.25 starving ratio and the high-po V-to-I resistors): fine span
 *   26.4%, K_I 236 MHz/V and K_P 465 MHz/V at 0.80 GHz.
 * Control current I_c into diode vn = M2 copy of (V-to-I(vint) + V-to-I(vprop) + 5 x ibias) + (vdd - v(vn))/R_f.
-* I_c is mirrored x4.5 into every NMOS starving device, and through vp (PMOS diode) x4.5 into every PMOS starving device.
+* I_c is mirrored x4.25 into every NMOS starving device, and through vp (PMOS diode) x4.25 into every PMOS starving device.
 .subckt ring vint vprop ibias en b0 b1 b2 b3 b4 ck_ring vdd vss
 
 * ---- enable: en=0 cuts every reference path, pulls vn low, vp and g high, and holds x3 low ----
@@ -38,10 +38,10 @@ Cwskp skp vss 1f          ; wire load (estimate)
 
 * ---- V-to-I: source-degenerated LVT NMOS, slope ~1/R; LVT only here, so vint conducts from ~0.45 V (window edge 0.40 V) ----
 XMvi pd vint si vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5         ; wide: low Vov, degeneration sets the gain; K_I
-XRvi si ri vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.45            ; ~14 kohm: fine span ~26% of centre over 0.4..1.3 V
+XRvi si ri vss sky130_fd_pr__res_high_po w=0.35 l=9.56          ; 10.5 kohm, linear high-po (the xhigh model has a false high-voltage state): fine span ~26% over 0.4..1.3 V
 XMei ri en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15              ; enable switch, ~0.3 kohm in series
 XMvp pd vprop sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5        ; same device: K_P
-XRvp sp rp vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.75            ; ~8.5 kohm: K_P ~2x K_I
+XRvp sp rp vss sky130_fd_pr__res_high_po w=0.35 l=4.38          ; 5.3 kohm, linear high-po: K_P ~2x K_I
 XMep rp en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15              ; enable switch
 Cwsi si vss 2f            ; wire load (estimate)
 Cwri ri vss 1f            ; wire load (estimate)
@@ -63,10 +63,10 @@ Cwvn vn vss 6f            ; wire load (estimate), long net to three stages
 Cwvp vp vss 6f            ; wire load (estimate), long net to three stages
 
 * ---- stage 1: x3 -> x1 ----
-XMps1 pa1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3            ; starving PMOS, x4.5 of XMpd: puts the band range inside 0.5...1.0 GHz at all 20 points; L = 2x min: flicker
+XMps1 pa1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3            ; starving PMOS, x4.25 of XMpd: puts the band range inside 0.5...1.0 GHz at all 20 points; L = 2x min: flicker
 XMpi1 x1 x3 pa1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15            ; switch: wide so the starving device sets the current
 XMni1 x1 x3 na1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15             ; switch: wide so the starving device sets the current
-XMns1 na1 vn vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3            ; starving NMOS, x4.5 of XMnd (as the PMOS); L = 2x min: flicker
+XMns1 na1 vn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.3            ; starving NMOS, x4.25 of XMnd (as the PMOS); L = 2x min: flicker
 Cwpa1 pa1 vss 3f          ; wire load (estimate)
 Cwna1 na1 vss 3f          ; wire load (estimate)
 Cwx1 x1 vss 3f            ; wire load (estimate)
@@ -90,10 +90,10 @@ XMo1p1 d1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15            ; dummy
 Cwd1 d1 vss 2f            ; wire load (estimate)
 
 * ---- stage 2: x1 -> x2 ----
-XMps2 pa2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3            ; as stage 1
+XMps2 pa2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3            ; as stage 1
 XMpi2 x2 x1 pa2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15
 XMni2 x2 x1 na2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
-XMns2 na2 vn vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3
+XMns2 na2 vn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.3
 Cwpa2 pa2 vss 3f          ; wire load (estimate)
 Cwna2 na2 vss 3f          ; wire load (estimate)
 Cwx2 x2 vss 3f            ; wire load (estimate)
@@ -117,10 +117,10 @@ XMo1p2 d2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15            ; dummy load
 Cwd2 d2 vss 2f            ; wire load (estimate)
 
 * ---- stage 3: x2 -> x3 (tap) ----
-XMps3 pa3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3            ; as stage 1
+XMps3 pa3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3            ; as stage 1
 XMpi3 x3 x2 pa3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15
 XMni3 x3 x2 na3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
-XMns3 na3 vn vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3
+XMns3 na3 vn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.3
 Cwpa3 pa3 vss 3f          ; wire load (estimate)
 Cwna3 na3 vss 3f          ; wire load (estimate)
 Cwx3 x3 vss 3f            ; wire load (estimate)

@@ -24,8 +24,17 @@ made in the designers' scratch benches, named here by deck).
    vdd" works against this ring.
 5. **Slowest band too fast at ff and hot (0.609 GHz against 0.5).** Cause: the code spread over
    the 20 points is 2.36 (ganged kit R and C corners, temperature, positive K_vdd). Fix: the
-   starving mirrors were cut from ×6 to ×4.5, moving every band down 25% into 0.5…1.0 GHz with
-   margin at both ends; the ring bench's 20 points are in the README table.
+   starving mirrors were cut from ×6 to ×4.5 (every band 25% lower); the 20-point ring run then
+   gave 0.511 GHz at ff, 125 °C, 1.89 V, and the ratio went to ×4.25 (5.5% lower). The 20 points
+   of the ring bench are in the README table.
+
+6. **Ring did not tune at fs, −40 °C, 1.71 V** (ring bench: band frequencies the same at vint 0.40
+   and 1.30 V; range_low 0.55 GHz and a nonsense overlap there). Cause: the kit's `res_xhigh_po`
+   model has a voltage coefficient whose resistance falls at large voltage, and the operating
+   point there converged to a false state with the V-to-I source node at 13.8 kV, where the
+   degeneration resistor passes no signal current. Fix: the two V-to-I degeneration resistors
+   are linear `res_high_po` (10.5 and 5.3 kΩ); band 0 then tunes 0.99…1.35 GHz over the window
+   at that point.
 
 ## Bias (circuits/bias.sp)
 

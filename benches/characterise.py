@@ -73,19 +73,19 @@ def block_netlist(workdir, behavioural):
     return path
 
 
-def run_deck(workdir, name, text, t_stop, minutes=40):
-    """Write and run one deck; return its raw waveforms. Any failure raises."""
+def run_deck(workdir, name, text, t_stop):
+    """Write and run one deck; return its raw waveforms. Any failure raises.
+
+    No time-out here: a run's length is set by its simulated time, and signoff's own
+    `minutes` bounds the bench. The run time is printed to the bench's log."""
     deck = Path(workdir) / f"{name}.sp"
     deck.write_text(text)
     raw = Path(workdir) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
     start = time.time()
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{name}: ngspice ran past {minutes} min") from exc
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                          text=True)
     (Path(workdir) / f"{name}.log").write_text(proc.stdout + proc.stderr)
     elapsed = time.time() - start
     log(f"{name}: ngspice {elapsed:.1f} s, exit {proc.returncode}")

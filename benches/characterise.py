@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""VIELO characterisation: the command bench behind the loop, power and ring rows.
+"""VIELO characterisation: the command bench behind the loop, power, ring and kvdd rows.
 
     characterise.py --loop     whole transistor loop at 800 MHz (N = 16) from preset codes with
                                the first reference edge 2 ns late: freq_err_ppm, phase_wander_ps,
-                               spur_dbc, settle_us, vint_v, vprop_v, vprop_offset_mv
+                               spur_dbc, settle_us, vint_v, vprop_v, vprop_offset_mv,
+                               phase_offset_ps, preset_band, loop_run_s (ngspice seconds)
     characterise.py --power    whole loop locked at 1.0 GHz (N = 20), buffer into 0.5 pF: power_mw
     characterise.py --ring     ring with its bias, all 32 bands at both edges of the vint window:
                                f_lo_ghz, f_hi_ghz, overlap_pct, max_step_pct, duty_min_pct,
@@ -431,7 +432,11 @@ def loop_bench(workdir, behavioural):
     wander = measure.phase_wander_ps(ref, fb, 20)
     spur = measure.spur_dbc(ck, f0, F_REF_HZ, t_end - 50 * T_REF_S, t_end)
     _, err = measure.phase_error_s(ref, fb)
-    settle = measure.settling_time_s(ref, fb, info["t_ref0"], 20e-12)
+    try:        # a figure for the log and the plots; no row reads it
+        settle = measure.settling_time_s(ref, fb, info["t_ref0"], 20e-12)
+    except measure.MeasurementError as exc:
+        settle = None
+        log(f"settle: {exc} (within 20 ps of the final mean): not printed")
     sel = (t >= last20[0]) & (t <= last20[1])
     vint = float(np.mean(data["v(xc.vint)"][sel]))
     vprop = float(np.mean(data["v(xc.vprop)"][sel]))
@@ -443,7 +448,8 @@ def loop_bench(workdir, behavioural):
     print(f"freq_err_ppm = {freq_err:.3f}")
     print(f"phase_wander_ps = {wander:.3f}")
     print(f"spur_dbc = {spur:.2f}")
-    print(f"settle_us = {settle * 1e6:.3f}")
+    if settle is not None:
+        print(f"settle_us = {settle * 1e6:.3f}")
     print(f"vint_v = {vint:.4f}")
     print(f"vprop_v = {vprop:.4f}")
     print(f"vprop_offset_mv = {(vprop - vmid) * 1e3:.2f}")
@@ -455,7 +461,7 @@ def loop_bench(workdir, behavioural):
 def power_bench(workdir, behavioural):
     ndiv = 20
     f0 = ndiv * F_REF_HZ
-    data, info = whole_loop(workdir, behavioural, ndiv, f0, 3.0e-6, 0.0, "power")
+    data, info = whole_loop(workdir, behavioural, ndiv, f0, 2.4e-6, 0.0, "power")
     vdd = float(os.environ["SIGNOFF_VDD"])
     t = data["time"]
     ref = measure.edge_times(t, data["v(ref)"], vdd / 2, "rise")

@@ -59,10 +59,9 @@ def tuning_plot(run, out):
 
 
 def rel(run):
-    try:
-        return str(run.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(run)
+    """The run folder as the project names it (from build/ on), wherever the clone lies."""
+    parts = run.resolve().parts
+    return "/".join(parts[parts.index("build"):]) if "build" in parts else str(run)
 
 
 def main():

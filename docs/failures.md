@@ -116,3 +116,7 @@ made in the designers' scratch benches, named here by deck).
    4.3 ms a Newton iteration, 77% of it device evaluation). Fix: KLU, device bypass with
    vntol = 10 µV (1.3×), the pre-phase shortened to ≈ 60 ns (the bias's DC point is its running
    state at all five corners with en high), and a 3.6 µs lock run.
+4. **The loop bench stopped its own whole-loop run at 40 min** (loop at tt with all eight blocks,
+   seven other ngspice runs on the machine). Cause: a 40-minute time-out in the bench, taken
+   from the plan's run-time budget, which is a figure to record, not a timed test. Fix: no
+   time-out in the bench (signoff's `minutes` bounds it); the bench prints `loop_run_s`.

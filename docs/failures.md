@@ -120,3 +120,17 @@ made in the designers' scratch benches, named here by deck).
    seven other ngspice runs on the machine). Cause: a 40-minute time-out in the bench, taken
    from the plan's run-time budget, which is a figure to record, not a timed test. Fix: no
    time-out in the bench (signoff's `minutes` bounds it); the bench prints `loop_run_s`.
+5. **The loop bench stopped at sf on its own settling figure** (CI run of feab861: "phase error
+   not settled in the run"), so the sf rows had no figures. Cause: the settling time (a figure no
+   row reads) raised before the rows' figures were printed. Fix: the rows' figures are printed
+   and the settling time is left out, with the reason in the log, when the phase never stays
+   within 20 ps of its final mean.
+
+## The loop at sf (open)
+
+1. **Phase wander 34.3 ps pp at sf, −40 °C, 1.71 V** (limit 20; CI run of feab861, measured from
+   its waveform). The loop is locked in frequency (29 ppm) and vint is still (0.820 V), but the
+   phase error wanders 20…67 ps around a +40 ps offset over the last microsecond. Suspected cause,
+   not yet shown: up/down imbalance of the pumps and the PFD's reset pulse at that corner (slow
+   NMOS, fast PMOS, cold). Attempt 1 of 3; pending `vielo:spec:lock_phase`.
+

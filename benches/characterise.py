@@ -417,15 +417,19 @@ def kvdd_bench(workdir, behavioural):
     print(f"kvdd_f_mhz = {out[True][1] / 1e6:.2f}")
 
 
+def loop_edges(data):
+    """Time axis and the rising edges of ref, fb and ck (0.5 pF output) at vdd/2."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    t = data["time"]
+    return (t, *(measure.edge_times(t, data[f"v({n})"], vdd / 2, "rise")
+                 for n in ("ref", "fb", "ck")))
+
+
 def loop_bench(workdir, behavioural):
     ndiv = 16
     f0 = ndiv * F_REF_HZ
     data, info = whole_loop(workdir, behavioural, ndiv, f0, 3.6e-6, STEP_S, "loop")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t = data["time"]
-    ref = measure.edge_times(t, data["v(ref)"], vdd / 2, "rise")
-    fb = measure.edge_times(t, data["v(fb)"], vdd / 2, "rise")
-    ck = measure.edge_times(t, data["v(ck)"], vdd / 2, "rise")
+    t, ref, fb, ck = loop_edges(data)
     t_end = ref[-1]
     last20 = (t_end - 20 * T_REF_S, t_end)
     freq_err = measure.frequency_error_ppm(ck, *last20, f0)
@@ -462,11 +466,7 @@ def power_bench(workdir, behavioural):
     ndiv = 20
     f0 = ndiv * F_REF_HZ
     data, info = whole_loop(workdir, behavioural, ndiv, f0, 2.4e-6, 0.0, "power")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t = data["time"]
-    ref = measure.edge_times(t, data["v(ref)"], vdd / 2, "rise")
-    fb = measure.edge_times(t, data["v(fb)"], vdd / 2, "rise")
-    ck = measure.edge_times(t, data["v(ck)"], vdd / 2, "rise")
+    t, ref, fb, ck = loop_edges(data)
     t_end = ref[-1]
     t0 = t_end - 20 * T_REF_S
     freq_err = measure.frequency_error_ppm(ck, t0, t_end, f0)

@@ -56,7 +56,7 @@ within 20 ps) before printing; these sf figures were measured from that run's wa
 them in that case.
 
 Other figures of that run: settling of the 2 ns step to within 20 ps, tt 2.52 µs (ss 2.58, ff
-1.68, fs 2.22; sf did not settle); vint at lock 0.88 V at tt (0.92 … 1.04 V elsewhere); preset
+1.68, fs 2.22; sf did not settle); vint at lock 0.88 V at tt (0.82 at sf … 1.04 V at fs); preset
 bands 4 … 13; one whole-loop run takes 3028 … 3560 s of ngspice (`loop_run_s`), over the
 plan's 40 min; the code spread of band 12 over the 20 ring points is 2.61 (`benches/ring_spread.py`).
 Reference loop of behavioural blocks at tt (`make behavioural`): 28.1 ppm, 11.5 ps, −40.5 dBc

@@ -34,196 +34,56 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import measure  # noqa: E402
+from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, T_REF_S, VINT_HI_V, VINT_LO_V,  # noqa: E402
+                         BenchError, code_sources, header_lines, log, run_deck)
+from vielo.spice import CONTROL as _CONTROL  # noqa: E402
+from vielo.ringsweep import band_at_vmid_hz, preset_band, ring_sweep  # noqa: E402
 
-F_REF_HZ = 50e6
-T_REF_S = 1.0 / F_REF_HZ
-BLOCKS = ["pfd", "cp_int", "cp_prop", "ring", "bias", "divider", "duty_det", "outbuf"]
+CONTROL = _CONTROL.replace('{options}', '.options method=trap klu bypass=1 vntol=1e-5')
+
 CI_CODE = 3        # integral pump (3+1)*5 uA = 20 uA: f_z ~ 0.3 MHz with C_I = 10 pF
 CP_CODE = 9        # proportional pump (9+1)*5 uA = 50 uA into R_P = 10 k: f_c ~ 2.45 MHz
 DUTY_CODE = 32     # mid code of the output buffer's duty trim
 STEP_S = 2e-9      # the phase step: first reference edge this late
-VINT_LO_V = 0.40   # lower edge of the vint window
-VINT_HI_V = 1.30   # upper edge of the vint window
-LOAD_F = "0.5p"    # the PHY's clock load on ck
 
 
-class BenchError(RuntimeError):
-    """A simulation failed or a figure could not be measured."""
 
-
-def log(msg):
-    print(f"# {msg}", file=sys.stderr, flush=True)
 
 
 # ---------------------------------------------------------------- netlists and runs
 
-def block_netlist(workdir, behavioural):
-    """Write blocks.sp: the signoff netlist, with the named blocks replaced by behavioural ones."""
-    src = os.environ.get("SIGNOFF_NETLIST")
-    if not src or not Path(src).is_file():
-        raise BenchError("SIGNOFF_NETLIST is not set or missing: run through signoff")
-    text = Path(src).read_text()
-    for name in behavioural:
-        pat = re.compile(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", re.S | re.M | re.I)
-        text, count = pat.subn("", text)
-        if count != 1:
-            raise BenchError(f"block {name} not found once in the netlist ({count})")
-        text += f".include {ROOT}/circuits/behavioural/{name}.sp\n"
-    path = Path(workdir) / "blocks.sp"
-    path.write_text(text)
-    return path
 
 
-def run_deck(workdir, name, text, t_stop):
-    """Write and run one deck; return its raw waveforms. Any failure raises.
-
-    No time-out here: a run's length is set by its simulated time, and signoff's own
-    `minutes` bounds the bench. The run time is printed to the bench's log."""
-    deck = Path(workdir) / f"{name}.sp"
-    deck.write_text(text)
-    raw = Path(workdir) / f"{name}.raw"
-    if raw.exists():
-        raw.unlink()
-    start = time.time()
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                          text=True)
-    (Path(workdir) / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    elapsed = time.time() - start
-    log(f"{name}: ngspice {elapsed:.1f} s, exit {proc.returncode}")
-    bad = [ln for ln in (proc.stdout + proc.stderr).splitlines()
-           if re.search(r"\b(error|singular|timestep too small|aborted)\b", ln, re.I)
-           and "warning" not in ln.lower()]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): {bad[:3]}")
-    return measure.read_raw(raw, t_stop=t_stop), elapsed
 
 
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
 
 
-def code_sources(prefix, value, width):
-    return "".join(f"V{prefix}{k} {prefix}{k} 0 {{{b}*vdd}}\n"
-                   for k, b in enumerate(bits(value, width)))
 
 
-def header_lines(workdir, behavioural):
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header or not Path(header).is_file():
-        raise BenchError("SIGNOFF_HEADER is not set or missing: run through signoff")
-    return (f".include {header}\n.include {block_netlist(workdir, behavioural)}\n"
-            f".include {ROOT}/circuits/vielo_core.sp\n")
 
 
-# Trap integration. KLU, the sparse solver, halves a ring run (tool notes: never for .noise).
-# bypass with vntol = 10 uV lets the model skip devices whose terminals moved less than that
-# (the bias, pumps and detector sit still for most of a cycle): 1.3x on the whole loop.
-CONTROL = """.options method=trap klu bypass=1 vntol=1e-5
-.control
-set num_threads=1
-set filetype=binary
-run
-write {raw} {vectors}
-.endc
-.end
-"""
+
+
+
+
+
 
 
 # ---------------------------------------------------------------- ring with its bias
 
-def ring_fixture(band_pwl, vint_line):
-    """Ring and bias; band bits and vint from the given sources, vprop at the bias's vmid."""
-    return (
-        "Vdd vdd 0 {vdd}\n"
-        "Ven en 0 {vdd}\n"
-        "Venr enr 0 PWL(0 0 1n 0 1.05n {vdd})\n"
-        "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
-        "* the other bias outputs into diode loads like their blocks' mirror inputs\n"
-        "XD1 ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
-        "XD2 ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
-        "XD3 ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
-        f"{vint_line}"
-        "Xring vint vmid ib_ring enr b0 b1 b2 b3 b4 ck_ring vdd 0 ring\n"
-        "* ring output load: the output buffer's and the divider's inputs\n"
-        "Cload ck_ring 0 30f\n"
-        f"{band_pwl}"
-    )
 
 
-def pwl(values, seg_s, edge_s=1e-9):
-    """A PWL source text that holds values[k] from k*seg to (k+1)*seg, with 1 ns ramps
-    (50 ps steps of the band bits stalled the time step at a corner)."""
-    pts = [f"0 {values[0]}"]
-    for k in range(1, len(values)):
-        t = k * seg_s
-        pts.append(f"{t - edge_s:.6g} {values[k - 1]}")
-        pts.append(f"{t:.6g} {values[k]}")
-    return "PWL(" + " ".join(pts) + ")"
 
 
-def ring_sweep(workdir, behavioural, states, seg_s, name, settle_s):
-    """Run the ring through (band, vint or None for vmid) states; frequency and duty of each."""
-    n = len(states)
-    band_lines = ""
-    for k in range(5):
-        vals = [f"{{{(b >> k) & 1}*vdd}}" for b, _ in states]
-        band_lines += f"Vb{k} b{k} 0 {pwl(vals, seg_s)}\n"
-    if all(v is None for _, v in states):
-        vint_line = "Vint vint vmid 0\n"
-    else:
-        vals = [("{v(vmid)}" if v is None else f"{v}") for _, v in states]
-        if any(v is None for _, v in states):
-            raise BenchError("ring_sweep: mix of vmid and fixed vint is not supported")
-        vint_line = f"Vint vint 0 {pwl(vals, seg_s)}\n"
-    t_stop = n * seg_s
-    deck = (f"VIELO ring with bias: {name}\n" + header_lines(workdir, behavioural)
-            + ring_fixture(band_lines, vint_line)
-            + ".tran 10p {:.6g} 0 12p\n".format(t_stop)   # <= T/50 up to 1.6 GHz
-            + CONTROL.format(raw=f"{name}.raw", vectors="v(ck_ring) v(vmid)"))
-    data, _ = run_deck(workdir, name, deck, t_stop)
-    t, v = data["time"], data["v(ck_ring)"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    times, signs = measure.edge_times(t, v, vdd / 2, "both")
-    rises = times[signs > 0]
-    out = []
-    for k in range(n):
-        t0, t1 = k * seg_s + settle_s, (k + 1) * seg_s - 0.2e-9
-        f = measure.mean_frequency_hz(rises, t0, t1)
-        d = measure.duty_pct(times, signs, t0, t1)
-        out.append((f, d))
-    vmid = float(np.mean(data["v(vmid)"][t > settle_s]))
-    return out, vmid
 
 
-def band_at_vmid_hz(workdir, behavioural, band, tag):
-    res, _ = ring_sweep(workdir, behavioural, [(band, None)], 60e-9, f"band{tag}_{band}", 30e-9)
-    return res[0][0]
 
 
-def preset_band(workdir, behavioural, f_target_hz):
-    """The band whose frequency at (vmid, vmid) is nearest the target, by a binary search over
-    the 32 bands (band 0 fastest) and one more count of the neighbour, as the logic does."""
-    seen = {}
 
-    def f_of(b):
-        if b not in seen:
-            seen[b] = band_at_vmid_hz(workdir, behavioural, b, f"{int(f_target_hz / 1e6)}")
-            log(f"band {b}: {seen[b] / 1e6:.1f} MHz at vmid")
-        return seen[b]
 
-    lo, hi = 0, 31                      # find the fastest band not above the target
-    while lo < hi:
-        mid = (lo + hi) // 2
-        if f_of(mid) > f_target_hz:
-            lo = mid + 1
-        else:
-            hi = mid
-    cands = [lo] + ([lo - 1] if lo > 0 else [])
-    best = min(cands, key=lambda b: abs(f_of(b) - f_target_hz))
-    if abs(f_of(best) / f_target_hz - 1) > 0.12:
-        raise BenchError(f"no band within 12% of {f_target_hz / 1e6:.0f} MHz at vmid: "
-                         f"band {best} at {f_of(best) / 1e6:.1f} MHz")
-    return best, f_of(best)
+
+
+
 
 
 def ring_bench(workdir, behavioural):

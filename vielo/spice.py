@@ -1,0 +1,180 @@
+"""Deck writing and ngspice runs shared by the VIELO benches.
+
+Every bench runs under signoff, which sets SIGNOFF_HEADER (models, temperature, supply),
+SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD. Decks are written
+to and run in SIGNOFF_DIR; nothing is shared between benches and nothing is cached. A failed
+ngspice run or a truncated waveform raises BenchError.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from vielo import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+F_REF_HZ = 50e6
+T_REF_S = 1.0 / F_REF_HZ
+BLOCKS = ["pfd", "cp_int", "cp_prop", "ring", "bias", "divider", "duty_det", "outbuf"]
+VINT_LO_V = 0.40
+VINT_HI_V = 1.30
+LOAD_F = "0.5p"
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a figure could not be measured."""
+
+
+def log(msg):
+    print(f"# {msg}", file=sys.stderr, flush=True)
+
+
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as exc:
+        raise BenchError("SIGNOFF_VDD is not set: run through signoff") from exc
+
+
+def workdir():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path or not Path(path).is_dir():
+        raise BenchError("SIGNOFF_DIR is not set: run through signoff")
+    return path
+
+
+# ---------------------------------------------------------------- netlists
+
+def block_netlist(folder, behavioural, name="blocks.sp"):
+    """Write the signoff netlist with the named blocks replaced by circuits/behavioural/ ones."""
+    src = os.environ.get("SIGNOFF_NETLIST")
+    if not src or not Path(src).is_file():
+        raise BenchError("SIGNOFF_NETLIST is not set or missing: run through signoff")
+    text = Path(src).read_text()
+    for block in behavioural:
+        pat = re.compile(rf"^\.subckt\s+{block}\s.*?^\.ends\b[^\n]*\n", re.S | re.M | re.I)
+        text, count = pat.subn("", text)
+        if count != 1:
+            raise BenchError(f"block {block} not found once in the netlist ({count})")
+        text += f".include {ROOT}/circuits/behavioural/{block}.sp\n"
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def header_lines(folder, behavioural=(), core=True):
+    """Models, the blocks and (with core) circuits/vielo_core.sp, as .include lines."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        raise BenchError("SIGNOFF_HEADER is not set or missing: run through signoff")
+    tag = "_".join(sorted(behavioural)) or "all"
+    lines = (f".include {header}\n"
+             f".include {block_netlist(folder, behavioural, f'blocks_{tag}.sp')}\n")
+    if core:
+        lines += f".include {ROOT}/circuits/vielo_core.sp\n"
+    return lines
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def code_sources(prefix, value, width):
+    """One DC source a bit, named V<prefix><k>, driving net <prefix><k> to 0 or vdd."""
+    return "".join(f"V{prefix}{k} {prefix}{k} 0 {{{b}*vdd}}\n"
+                   for k, b in enumerate(bits(value, width)))
+
+
+def pwl(values, seg_s, edge_s=1e-9):
+    """PWL text that holds values[k] from k*seg to (k+1)*seg, with 1 ns ramps (50 ps steps of
+    a band bit stalled the time step at a corner)."""
+    pts = [f"0 {values[0]}"]
+    for k in range(1, len(values)):
+        t = k * seg_s
+        pts.append(f"{t - edge_s:.6g} {values[k - 1]}")
+        pts.append(f"{t:.6g} {values[k]}")
+    return "PWL(" + " ".join(pts) + ")"
+
+
+# ---------------------------------------------------------------- options and runs
+
+# Fast runs (ring frequency, duty, power): trap, KLU (halves a ring run; never for .noise), and
+# device bypass with vntol = 10 uV.
+OPTIONS_FAST = ".options method=trap klu bypass=1 vntol=1e-5"
+
+# Charge-accurate runs, wherever lock or charge a cycle is judged: the default tolerances and
+# bypass get the charge into vint wrong by up to 1 fC a cycle, with a sign that changes from
+# cycle to cycle.
+OPTIONS_CHARGE = ".options method=trap klu bypass=0 chgtol=1e-16 reltol=1e-4 trtol=1"
+
+CONTROL = """{options}
+.control
+set num_threads=1
+set filetype=binary
+run
+write {raw} {vectors}
+.endc
+.end
+"""
+
+
+def control(raw, vectors, options=OPTIONS_FAST):
+    return CONTROL.format(options=options, raw=raw, vectors=vectors)
+
+
+_ERROR_LINE = re.compile(r"\b(error|singular|timestep too small|aborted)\b", re.I)
+
+
+def run_ngspice(folder, name, text):
+    """Write and run one deck in batch mode; return (stdout+stderr, seconds). Any failure raises.
+
+    No time-out here: a run's length is set by its simulated time, and signoff's `minutes`
+    bounds the bench."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    start = time.time()
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                          text=True)
+    out = proc.stdout + proc.stderr
+    (Path(folder) / f"{name}.log").write_text(out)
+    elapsed = time.time() - start
+    log(f"{name}: ngspice {elapsed:.1f} s, exit {proc.returncode}")
+    bad = [ln for ln in out.splitlines() if _ERROR_LINE.search(ln) and "warning" not in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): {bad[:3]}")
+    return out, elapsed
+
+
+def run_deck(folder, name, text, t_stop):
+    """Run a transient deck that writes {name}.raw; return (waveforms, seconds)."""
+    raw = Path(folder) / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    _, elapsed = run_ngspice(folder, name, text)
+    return measure.read_raw(raw, t_stop=t_stop), elapsed
+
+
+def run_parallel(jobs, workers=2):
+    """Run callables side by side (each starts one single-threaded ngspice); results in order.
+
+    The first failure raises after every job has ended."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [f.result() for f in futures]
+
+
+def cpu_seconds():
+    """CPU seconds of every child process (ngspice runs) and of this process so far."""
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def print_cpu():
+    """Print the bench's CPU time as a figure (.ci/run sums it by bench)."""
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)

@@ -4,12 +4,12 @@ SIGNOFF ?= signoff
 CFG := signoff/vielo.toml
 RUNS := build/signoff
 
-.PHONY: sim test behavioural plots ci
+.PHONY: sim test behavioural plots crossings ci
 
 # the whole transistor loop at tt, 800 MHz: lock figures and the lock-transient plot
 sim:
-	$(SIGNOFF) sim $(CFG) loop --corner tt
-	$(PYTHON) benches/plots.py lock $(RUNS)/vielo.sim.loop/spec/loop/tt docs/plots/lock_transient.png
+	$(SIGNOFF) sim $(CFG) lock --corner tt
+	$(PYTHON) benches/plots.py lock $(RUNS)/vielo.sim.lock/spec/lock/tt doc/plots/lock_transient.png
 
 # measurement code tests (pytest)
 test:
@@ -22,7 +22,34 @@ behavioural:
 # ring tuning curves at tt for the datasheet
 plots:
 	$(SIGNOFF) sim $(CFG) tuning --corner tt
-	$(PYTHON) benches/plots.py tuning $(RUNS)/vielo.sim.tuning/spec/tuning/tt docs/plots/ring_tuning.png
+	$(PYTHON) benches/plots.py tuning $(RUNS)/vielo.sim.tuning/spec/tuning/tt doc/plots/ring_tuning.png
+
+# each block's shortest bench once at the crossings of the specification's ranges (not CI):
+# slow and cold, fast and hot at low supply, and passives against transistors; results go to
+# doc/crossings.md. The duty bench runs without mismatch at its row's four conditions.
+CROSSING_BENCHES ?= ring divider pump duty
+CROSSINGS := $(RUNS)/crossings
+crossings:
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in \
+	    duty) at="--at fck=5e8,1e9 --at din=0.46,0.54";; \
+	    *) at="";; \
+	  esac; \
+	  echo "== $$bench: ss transistors, 1.71 V, -40 C"; \
+	  $(SIGNOFF) sim $(CFG) -j 1 $$bench --samples 0 --corner ss --at vdd=1.71 --at temp=-40 $$at \
+	    --out $(CROSSINGS)/$$bench.ss_cold || failed="$$failed $$bench.ss_cold"; \
+	  echo "== $$bench: ff transistors, 1.71 V, 125 C"; \
+	  $(SIGNOFF) sim $(CFG) -j 1 $$bench --samples 0 --corner ff --at vdd=1.71 --at temp=125 $$at \
+	    --out $(CROSSINGS)/$$bench.ff_hot_low || failed="$$failed $$bench.ff_hot_low"; \
+	  echo "== $$bench: ff transistors, resistors and capacitors high"; \
+	  $(SIGNOFF) sim $(CFG) -j 1 passives -D passives=high -D passives_bench=$$bench --corner ff $$at \
+	    --out $(CROSSINGS)/$$bench.ff_passives_high || failed="$$failed $$bench.ff_passives_high"; \
+	  echo "== $$bench: ss transistors, resistors and capacitors low"; \
+	  $(SIGNOFF) sim $(CFG) -j 1 passives -D passives=low -D passives_bench=$$bench --corner ss $$at \
+	    --out $(CROSSINGS)/$$bench.ss_passives_low || failed="$$failed $$bench.ss_passives_low"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings that failed:$$failed"; exit 1; fi
 
 ci:
 	bash .ci/run

@@ -1,18 +1,9 @@
-* cp_int: integral charge pump, (C+1)*5 uA steered into C_I = 10 pF (MIM) at vint, vint window flags.
-* Ports: up upb dn dnb ibias pre vmid c0 c1 c2 c3 vint vhi vlo vdd vss   (order is the interface)
-* Figures at tt (first-cut block bench, a scratch deck not kept in the repository): I = 20.0 uA at C=3 (vint = vmid);
-*   up/dn mismatch within +2.1/-2.7 % over vint 0.40..1.30 V at 1.71 V; lock drift -0.18 mV/us
-*   (200 ps both-on every 20 ns); 94 uW from vdd (112 uW with the 10 uA ibias).
+* Integral charge pump
 *
-* Topology: unit 5 uA NMOS sinks and PMOS sources, one always-on unit plus binary legs 1/2/4/8
-* enabled by code switches in their SOURCES (no added capacitance on the steered node).
-* Each half's summed drain (np / nn) is steered by transmission gates driven by the PFD's own
-* complementary pair either to vint or to a dummy node vdum; vdum follows vint through a
-* complementary (N-input + P-input) unity-gain follower, so the steered node does not move when
-* it switches (no charge sharing), and the TG's NMOS/PMOS halves cancel most gate feedthrough.
-* TGs (not single PMOS/NMOS switches) because pfet |Vth| ~ 0.7..1.0 V: a PMOS switch alone is off
-* at vint = 0.4 V, an NMOS alone at vint = 1.3 V.
-* pre = 1 opens every leg's source switch (both currents off) and ties vint to vmid by a TG.
+* Unit 5 uA NMOS sinks and PMOS sources, one always-on unit plus binary legs 1/2/4/8 enabled by
+* code switches in their sources. Each half's summed drain (np, nn) is steered by identical
+* transmission gates either to vint or to the dummy node vdum, which a balance loop holds at vint.
+* pre = 1 opens every leg's source switch and ties vint to vmid.
 .subckt cp_int up upb dn dnb ibias pre vmid c0 c1 c2 c3 vint vhi vlo vdd vss
 
 *** Control logic (static): pre complement, code enables en_k = c_k & !pre, and their complements
@@ -61,7 +52,7 @@ XSNB   sb0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2      ; always-on c
 * long-L pfet has |Vth| ~ 1 V, so Vsg ~ 1.15 V at 5 uA; L = 2 keeps I_up within ~1.5 % over the window.
 XMNP   vbp ibias snp vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2       ; 10 uA into the PMOS diode
 XSNP   snp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-XMPB   vbp vbp spb vdd sky130_fd_pr__pfet_01v8 w=7.86 l=2 m=2      ; PMOS diode, 2 units less 1.75 %: centres match at vmid (diode Vsd 1.15 V, legs 0.8 V)
+XMPB   vbp vbp spb vdd sky130_fd_pr__pfet_01v8 w=7.86 l=2 m=2      ; PMOS diode, 2 units less 1.75 %: matched at vmid, the balance loop trims the rest
 XSPB   spb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2      ; always-on copy of PMOS leg switch
 * gate-line filters to each mirror's own source rail (DR-7); the legs' gates add ~2 pF more
 XCbn   ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10              ; 0.2 pF: vbn against switch kicks
@@ -92,34 +83,48 @@ XSP3   sp3 enb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4
 XMP4   np vbp sp4 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8          ; c3
 XSP4   sp4 enb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8
 
-*** Steering transmission gates, minimum L (small channel charge). The PFD's complementary pair
-*** drives the NMOS/PMOS halves, so their gate feedthrough largely cancels. The P-side sum node
-*** np sits ~40 mV above vint, where a TG's NMOS is weakest, and carries the wider PMOS bank: its
-*** TGs get 4x the NMOS width of the N side's so both halves lose the same charge at the steering
-*** crossover and cancel at lock (lock bench: -0.30 fC/cycle with equal TGs, ~0 with these).
-XTPi_n np up   vint vss sky130_fd_pr__nfet_01v8 w=8 l=0.15         ; up=1: source current into vint
-XTPi_p np upb  vint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XTPd_n np upb  vdum vss sky130_fd_pr__nfet_01v8 w=8 l=0.15         ; up=0: into the dummy (same TG)
-XTPd_p np up   vdum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+*** Steering transmission gates, one size on both halves: equal loads on up, upb, dn and dnb,
+*** and equal switching on both halves
+XTPi_n np up   vint vss sky130_fd_pr__nfet_01v8 w=2 l=0.15         ; up=1: source current into vint
+XTPi_p np upb  vint vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15         ; PMOS carries vint > ~1 V
+XTPd_n np upb  vdum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15         ; up=0: into the dummy
+XTPd_p np up   vdum vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 XTNi_n nn dn   vint vss sky130_fd_pr__nfet_01v8 w=2 l=0.15         ; dn=1: sink current from vint
-XTNi_p nn dnb  vint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15         ; PMOS carries vint > ~1 V
+XTNi_p nn dnb  vint vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 XTNd_n nn dnb  vdum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15         ; dn=0: from the dummy
-XTNd_p nn dn   vdum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XTNd_p nn dn   vdum vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 
-*** Dummy-node follower: N-input and P-input 5-transistor OTAs in parallel, both in unity gain,
-*** outputs joined at vdum: the N pair covers vint >~ 0.7 V, the P pair vint <~ 0.8 V; out of its
-*** range an OTA's tail starves and its output goes high-impedance. 5 uA each.
-XFNt   fnt ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4           ; N-OTA tail, one unit (5 uA)
-XFN1   fna vint fnt vss sky130_fd_pr__nfet_01v8 w=4 l=1            ; input pair, W/L = 4: weak inversion
-XFN2   vdum vdum fnt vss sky130_fd_pr__nfet_01v8 w=4 l=1
-XFN3   fna fna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1             ; PMOS mirror load
-XFN4   vdum fna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-XFPt   fpt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2             ; P-OTA tail, one unit
-XFP1   fpa vint fpt vdd sky130_fd_pr__pfet_01v8 w=8 l=1            ; input pair
-XFP2   vdum vdum fpt vdd sky130_fd_pr__pfet_01v8 w=8 l=1
-XFP3   fpa fpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1             ; NMOS mirror load
-XFP4   vdum fpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XCd    vdum vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22               ; 1 pF: holds vdum during one-sided pulses
+*** Balance loop. Between pulses both halves run into vdum, which integrates their difference on
+*** XCd. Two symmetric OTAs (N and P input pairs, one for each end of the vint window) compare
+*** vint with vdum and feed their output current into np and nn alike, raising the up current and
+*** lowering the dn current. The loop holds vdum at vint, so the steered nodes do not move when they
+*** switch, and it makes the up current equal to the dn current at vint, in the pulses too, because
+*** the correction flows with the pump currents. Both steered nodes carry the same output devices.
+XFNt  fnt ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4        ; N-OTA tail 20 uA: gm keeps vdum within a few mV of vint
+XFN1  fna vint fnt vss sky130_fd_pr__nfet_01v8 w=16 l=1            ; input pair, weak inversion: gm
+XFN2  fnb vdum fnt vss sky130_fd_pr__nfet_01v8 w=16 l=1
+XFN3  fna fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2              ; low-Vt PMOS diodes: the pair stays saturated at vint 1.3 V, cold
+XFN4  fnb fnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+XFN5  np  fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2          ; vint side, x2 into np
+XFN5b nn  fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2          ; ... and x2 into nn
+XFN6  fnc fnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4          ; vdum side, x4: turned round
+XFN7  fnc fnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4              ; long L: np swings 0.4...1.35 V
+XFN8  np  fnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2              ; ... out of np
+XFN8b nn  fnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2              ; ... and out of nn
+XFPt  fpt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4          ; P-OTA tail, 4 PMOS units
+XFP1  fpa vint fpt vdd sky130_fd_pr__pfet_01v8 w=32 l=1            ; input pair
+XFP2  fpb vdum fpt vdd sky130_fd_pr__pfet_01v8 w=32 l=1
+XFP3  fpa fpa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2              ; NMOS diodes, long L as the mirrors
+XFP4  fpb fpb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2
+XFP5  np  fpa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4              ; vint side, x2: out of np
+XFP5b nn  fpa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4              ; ... and out of nn
+XFP6  fpc fpb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8              ; vdum side, x4: turned round
+XFP7  fpc fpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8              ; standard Vt: Vsg near vdd - np at the low end
+XFP8  np  fpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4              ; ... into np
+XFP8b nn  fpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4              ; ... and into nn
+XCd   vdum vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44                ; 4 pF: the loop's integrator, crossover well below the OTAs' mirror poles
+XTD_n vdum pre  vint vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     ; pre: vdum starts at vint
+XTD_p vdum preb vint vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 *** Integrating capacitor C_I = 10 pF: six MIM plates of (28.72+0.15)^2 um^2 x 2 fF/um^2 = 1.667 pF
 XCI1   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
@@ -192,10 +197,14 @@ Cw16 sp4 vss 3f
 Cw17 sb0 vss 1f
 Cw18 snp vss 1f
 Cw19 spb vss 1f
-Cw20 fnt vss 2f
-Cw21 fna vss 2f
-Cw22 fpt vss 2f
-Cw23 fpa vss 2f
+Cw20 fnt vss 1f
+Cw21 fna vss 1f
+Cw22 fpt vss 1f
+Cw23 fpa vss 1f
+Cw51 fnb vss 1f
+Cw52 fnc vss 1f
+Cw53 fpb vss 1f
+Cw54 fpc vss 1f
 Cw24 vrh vss 3f
 Cw25 vrl vss 3f
 Cw26 ht  vss 1f

@@ -1,8 +1,4 @@
-* cp_prop: proportional charge pump, (C+1)*5 uA steered into R_P (10 k) to vmid, C_P 1 pF.
-* Ports: up upb dn dnb ibias pre vmid c0 c1 c2 c3 vprop vdd vss   (order is the interface)
-* Figures at tt (first-cut block bench, a scratch deck not kept in the repository): I_P(C=9) up 50.06 / dn 50.27 uA at vmid;
-*   up/dn mismatch <= 1.7 % over vmid +- 0.5 V (<= 2.5 % at tt 1.71 V, ss, ff); mean vprop offset at
-*   lock (200 ps overlap / 20 ns) -0.20 mV; 0.133 mW with the 10 uA ibias.
+* Proportional charge pump
 *
 * Topology: binary-weighted current cells (1 always + 1,2,4,8 by code) switched at their
 * sources by the static code; the summed currents run continuously and are steered by

@@ -1,29 +1,15 @@
-* outbuf: duty-trimmed clock output buffer, ck_ring -> ck into 0.5 pF (load is the deck's).
-* Ports: ck_ring d0 d1 d2 d3 d4 d5 ck vdd vss   (order is the interface; D = d5..d0, d0 = LSB)
-* Direction: a HIGHER code D raises the high share (duty) at ck; D = 32 is about 50% at tt for a
-*   50% input; monotonic in D. ck is the complement of ck_ring (seven inversions).
-* Figures (first-cut block bench, a scratch deck not kept in the repository): tt 1 GHz step 0.51...0.55%, D = 32 -> 50.3%;
-*   ss 1 GHz largest step 0.74%; ff 0.5 GHz D = 0 / 63 -> 42.8% / 56.9%; 3.2 mW at tt 1 GHz.
-*
-* Scheme: four code-loaded inverter groups in cascade (A1 on ck_ring, B1, A2, B2), then a
-*   tapered chain. Each group has a PMOS pull-up, an NMOS pull-down ~2.5x stronger, and a
-*   code-selected load of PMOS gate capacitors on its output, so the code sets the group's
-*   PMOS-driven rising edge. A groups (n1, n5) rise on the falling ck_ring edge and set the ck
-*   rising edge; B groups (n2, n6) rise on the rising ck_ring edge and set the ck falling edge.
-*   A loads shrink as D rises (unit on when d_i = 0), B loads grow: ck rises earlier and falls
-*   later, so duty rises with D, by the same step per code on both edges.
-*   Why not strength-selected legs (the reference scheme): 63 steps of ~4 ps need an LSB leg
-*   ~1/70 of the stage, > 40 um of devices on ck_ring (> 60 fF against 20 fF); delay goes as
-*   1/strength (largest step 1.3...1.5x the mean); and an NMOS-driven edge's delay step grows
-*   2.4x from ff to ss where a PMOS-driven one is nearly flat (measured). A switched gate-cap load
-*   is linear in D by construction (bit i = 2^i identical units with 2^i-unit line drivers),
-*   keeps ck_ring light (one 4/4 um inverter), and the PMOS-driven edges hold the ss/ff step
-*   ratio near 1.4 instead of 2+. Four groups rather than two: each trimmed node carries half the
-*   delay swing, so at the end codes it still reaches the rail at ss and 1 GHz (with two groups
-*   the slow node stayed a runt and the end steps at ss grew to 3.6%).
-*   A bank unit is a PMOS whose gate is the trimmed node and whose source/drain is the bit line:
-*   line at vdd -> channel formed below ~1.0 V, so the whole 0 -> threshold swing sees Cox*W*L;
-*   line at 0 -> no channel, only overlap and junction remain.
+* Duty-trimmed output buffer
+
+* Four code-loaded inverter groups in cascade (A1 on ck_ring, B1, A2, B2), then a tapered chain.
+* Each group has a PMOS pull-up, an NMOS pull-down about 2.5x stronger, and a code-selected load
+* of PMOS gate capacitors on its output, so the code sets the group's rising edge. A groups rise on
+* the falling ck_ring edge and set the rising edge of ck; B groups set its falling edge. A loads
+* shrink as the code rises (unit on when d_i = 0) and B loads grow, so ck rises earlier and falls
+* later, and the duty rises with the code. Each edge's trim is split over two groups so that at
+* the end codes every trimmed node still reaches its rail at ss and 1 GHz.
+* A bank unit is a PMOS whose gate is the trimmed node and whose source and drain are the bit
+* line: with the line at vdd a channel forms below about 1 V and the whole swing sees Cox*W*L,
+* with the line at 0 only overlap and junction remain.
 .subckt outbuf ck_ring d0 d1 d2 d3 d4 d5 ck vdd vss
 
 * ---- trim groups: A1 on ck_ring, then B1, A2, B2 in cascade ---------------------------
@@ -109,15 +95,15 @@ Cwdb3 db3 vss 2f
 Cwdb4 db4 vss 3f
 Cwdb5 db5 vss 5f
 
-* ---- tapered chain, ~4x per stage, into 0.5 pF ----------------------------------------------
-XMP3 n3 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; small: light load on trimmed n6
-XMN3 n3 n6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   ; P/N 2: mid threshold
+* ---- tapered chain into 0.5 pF ----------------------------------------------------------
+XMP3 n3 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; small: light load on the trimmed n6
+XMN3 n3 n6 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; P/N 2: mid threshold
 Cwn3 n3 vss 3f   ; wire
-XMP4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   ; 4x stage 3
-XMN4 n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; 4x stage 3
+XMP4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=96.6 ps=96.6   ; x12: drives the large last stage
+XMN4 n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6   ; P/N 2
 Cwn4 n4 vss 5f   ; wire to the output stage
-XMP5 ck n4 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=96.6 ps=96.6   ; 0.5 pF rise 10-90 < 150 ps
-XMN5 ck n4 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6   ; 0.5 pF fall, P/N 2
+XMP5 ck n4 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.7 as=55.7 pd=385 ps=385   ; P/N 3: the rise's triode tail matches the fall's,
+XMN5 ck n4 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.6 as=18.6 pd=128.6 ps=128.6   ; so mean and crossing duty of ck agree
 Cwck ck vss 10f   ; output net to the pad driver (estimate)
 
 .ends outbuf

@@ -1,12 +1,4 @@
-* ring: three current-starved inverters, 32 binary MIM bands, V-to-I control (fixed + vint + vprop), full-swing ck_ring.
-* Ports: vint vprop ibias en b0 b1 b2 b3 b4 ck_ring vdd vss   (order is the interface)
-* Figures at tt, 1.80 V, 27 C with the real bias (`signoff sim signoff/vielo.toml ring --corner tt
-*   --at vdd=1.8 --at temp=27`): slowest band at vint 0.40 V 0.29 GHz, fastest at 1.30 V 1.57 GHz,
-*   largest step 8.7%, duty 51.0...51.4%. kvdd bench at tt: 354 MHz/V at 10 MHz (budget 150: open).
-* First-cut block bench (scratch deck, ideal 10 uA bias, before the x4.25 starving ratio and the high-po V-to-I resistors): fine span
-*   26.4%, K_I 236 MHz/V and K_P 465 MHz/V at 0.80 GHz.
-* Control current I_c into diode vn = M2 copy of (V-to-I(vint) + V-to-I(vprop) + 5 x ibias) + (vdd - v(vn))/R_f.
-* I_c is mirrored x4.25 into every NMOS starving device, and through vp (PMOS diode) x4.25 into every PMOS starving device.
+* Current-starved ring oscillator
 .subckt ring vint vprop ibias en b0 b1 b2 b3 b4 ck_ring vdd vss
 
 * ---- enable: en=0 cuts every reference path, pulls vn low, vp and g high, and holds x3 low ----

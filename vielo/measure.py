@@ -6,6 +6,8 @@ waveform, an edge sequence that does not alternate, or a non-finite sample raise
 MeasurementError, never a zero.
 """
 
+import warnings
+
 import numpy as np
 
 
@@ -19,6 +21,18 @@ def _finite(name, *arrays):
             raise MeasurementError(f"{name}: non-finite samples in the waveform")
 
 
+def _increasing(name, edges):
+    """Edge times as a float array; non-finite or not strictly increasing times raise."""
+    edges = np.asarray(edges, dtype=float)
+    _finite(name, edges)
+    if edges.ndim != 1:
+        raise MeasurementError(f"{name}: edge times must be one list")
+    if np.any(np.diff(edges) <= 0):
+        k = int(np.nonzero(np.diff(edges) <= 0)[0][0])
+        raise MeasurementError(f"{name}: edge times not increasing at edge {k}")
+    return edges
+
+
 def read_waveform(path, t_stop=None, columns=None):
     """Read an ngspice `wrdata` file: time, value pairs per signal.
 
@@ -26,7 +40,11 @@ def read_waveform(path, t_stop=None, columns=None):
     t_stop early is truncated and raises.
     """
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)     # an empty file: its size raises below
+            data = np.loadtxt(path, ndmin=2)
+    except OSError as exc:
+        raise MeasurementError(f"{path}: {exc}") from exc
     except ValueError as exc:
         raise MeasurementError(f"{path}: unreadable waveform ({exc})") from exc
     if data.shape[0] < 3 or data.shape[1] < 2:
@@ -60,15 +78,18 @@ def read_raw(path, t_stop=None):
     header = blob[:mark].decode("ascii", "replace").splitlines()
     nvar = npts = None
     names = []
-    for i, line in enumerate(header):
-        if line.startswith("No. Variables:"):
-            nvar = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            npts = int(line.split(":")[1])
-        elif line.startswith("Flags:") and "complex" in line:
-            raise MeasurementError(f"{path}: complex data, expected a transient")
-        elif line.startswith("Variables:"):
-            names = [h.split()[1] for h in header[i + 1:i + 1 + (nvar or 0)]]
+    try:
+        for i, line in enumerate(header):
+            if line.startswith("No. Variables:"):
+                nvar = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                npts = int(line.split(":")[1])
+            elif line.startswith("Flags:") and "complex" in line:
+                raise MeasurementError(f"{path}: complex data, expected a transient")
+            elif line.startswith("Variables:"):
+                names = [h.split()[1] for h in header[i + 1:i + 1 + (nvar or 0)]]
+    except (ValueError, IndexError) as exc:
+        raise MeasurementError(f"{path}: unreadable raw header ({exc})") from exc
     if not nvar or npts is None or len(names) != nvar:
         raise MeasurementError(f"{path}: unreadable raw header")
     data = np.frombuffer(blob[mark + 8:], dtype="<f8")
@@ -113,8 +134,7 @@ def edge_times(t, v, level, direction="rise"):
 
 
 def _window(edges, t_from, t_to, least, what):
-    edges = np.asarray(edges, dtype=float)
-    _finite(what, edges)
+    edges = _increasing(what, edges)
     sel = edges[(edges >= t_from) & (edges <= t_to)]
     if sel.size < least:
         raise MeasurementError(
@@ -136,13 +156,13 @@ def frequency_error_ppm(edges, t_from, t_to, f0_hz):
 def phase_error_s(ref_edges, fb_edges):
     """Feedback edge minus reference edge, one value a reference edge.
 
-    Each reference edge is paired with the feedback edge nearest to it; a reference edge with
-    no feedback edge within half a reference period raises (a lost or extra edge).
+    Each reference edge is paired with the feedback edge nearest to it. A reference edge with
+    no feedback edge within half a reference period raises (a lost edge), and so does a count
+    of feedback edges across the reference edges' span that differs from theirs (an extra edge).
     Returns (ref_times, errors).
     """
-    ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
-    _finite("phase_error_s", ref, fb)
+    ref = _increasing("phase_error_s", ref_edges)
+    fb = _increasing("phase_error_s", fb_edges)
     if ref.size < 2 or fb.size < 2:
         raise MeasurementError("phase_error_s: fewer than two edges")
     period = np.median(np.diff(ref))
@@ -153,6 +173,11 @@ def phase_error_s(ref_edges, fb_edges):
         k = int(np.argmax(np.abs(err) > period / 2))
         raise MeasurementError(
             f"phase_error_s: no feedback edge within half a period of reference edge {k}")
+    inside = np.count_nonzero((fb > ref[0] - period / 2) & (fb < ref[-1] + period / 2))
+    if inside != ref.size:
+        raise MeasurementError(
+            f"phase_error_s: {inside} feedback edges against {ref.size} reference edges "
+            "(an extra or lost edge)")
     return ref, err
 
 
@@ -182,8 +207,7 @@ def settling_time_s(ref_edges, fb_edges, t_start, band_s, final_cycles=20):
 
 def time_deviation_s(edges):
     """Edge-time deviation from a straight-line fit against the edge index."""
-    edges = np.asarray(edges, dtype=float)
-    _finite("time_deviation_s", edges)
+    edges = _increasing("time_deviation_s", edges)
     if edges.size < 8:
         raise MeasurementError("time_deviation_s: fewer than 8 edges")
     k = np.arange(edges.size)
@@ -221,8 +245,7 @@ def spur_dbc(edges, f_out_hz, f_ref_hz, t_from, t_to, min_cycles=50):
 
 def rms_period_jitter_ps(edges):
     """rms deviation of the periods between successive edges, in ps."""
-    edges = np.asarray(edges, dtype=float)
-    _finite("rms_period_jitter_ps", edges)
+    edges = _increasing("rms_period_jitter_ps", edges)
     if edges.size < 16:
         raise MeasurementError("rms_period_jitter_ps: fewer than 16 edges")
     return float(np.std(np.diff(edges)) * 1e12)

@@ -2,18 +2,32 @@
 and model benches: frequency and duty of every state, and the band preset as band search
 makes it."""
 
+import os
+import re
+from pathlib import Path
+
 import numpy as np
 
 from vielo import measure
-from vielo.spice import BenchError, control, header_lines, log, pwl, run_deck, vdd
+from vielo.spice import (VINT_HI_V, VINT_LO_V, BenchError, block_netlist, code_sources, control,
+                         header_lines, log, pwl, run_deck, vdd)
 
 
-def ring_fixture(band_lines, vint_line, vprop_node="vmid", load_f="30f"):
-    """Ring and bias; band bits and vint from the given sources, vprop at vprop_node."""
+START_S = 150e-9        # the ring starts from its operating point: two time constants of its bias filter
+COUNT_START_S = 60e-9   # the same before a single count, as band search waits before its counts
+
+
+def ring_fixture(band_lines, vint_line, vprop_node="vmid", load_f="30f", settled=False):
+    """Ring and bias; band bits and vint from the given sources, vprop at vprop_node.
+
+    The ring is enabled at 1 ns, or with settled, from the operating point on (the deck then
+    needs .ic v(xring.x3)=0 to start it): the bias filter's pole sits below 250 kHz, so after an
+    enable the ring's frequency creeps for microseconds."""
+    enable = "Venr enr 0 {vdd}\n" if settled else "Venr enr 0 PWL(0 0 1n 0 1.05n {vdd})\n"
     return (
         "Vdd vdd 0 {vdd}\n"
         "Ven en 0 {vdd}\n"
-        "Venr enr 0 PWL(0 0 1n 0 1.05n {vdd})\n"
+        + enable +
         "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
         "* the other bias outputs into diode loads like their blocks' mirror inputs\n"
         "XD1 ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
@@ -27,39 +41,67 @@ def ring_fixture(band_lines, vint_line, vprop_node="vmid", load_f="30f"):
     )
 
 
-def ring_sweep(folder, behavioural, states, seg_s, name, settle_s):
+def delayed_pwl(values, seg_s, start_s):
+    """PWL text as vielo.spice.pwl, with the first value held for start_s more."""
+    text = pwl(values, seg_s)
+    if start_s <= 0:
+        return text
+    points = text[len("PWL("):-1].split()
+    shifted = [f"{float(x) + start_s:.6g}" if k % 2 == 0 and k > 0 else x
+               for k, x in enumerate(points)]
+    return "PWL(" + " ".join(shifted) + ")"
+
+
+def state_frequency_hz(times, signs, t_from, t_to):
+    """Mean frequency from the rising and the falling edges in a window, together: a slow band
+    gives two whole periods in a window that holds only two rising edges."""
+    periods, span_s = 0, 0.0
+    for sign in (1, -1):
+        edges = times[(signs == sign) & (times >= t_from) & (times <= t_to)]
+        if edges.size >= 2:
+            periods += edges.size - 1
+            span_s += edges[-1] - edges[0]
+    if periods < 2:
+        raise measure.MeasurementError(f"state_frequency_hz: {periods} periods in "
+                                       f"[{t_from:.4g}, {t_to:.4g}] s, need 2")
+    return periods / span_s
+
+
+def ring_sweep(folder, behavioural, states, seg_s, name, settle_s, start_s=0.0):
     """Run the ring through (band, vint or None for vmid) states; (frequency, duty) of each,
-    and the mean vmid."""
+    and the mean vmid. With start_s, the ring starts from its operating point and its first
+    state is start_s longer."""
     n = len(states)
     band_lines = ""
     for k in range(5):
         vals = [f"{{{(b >> k) & 1}*vdd}}" for b, _ in states]
-        band_lines += f"Vb{k} b{k} 0 {pwl(vals, seg_s)}\n"
+        band_lines += f"Vb{k} b{k} 0 {delayed_pwl(vals, seg_s, start_s)}\n"
     if all(v is None for _, v in states):
         vint_line = "Vint vint vmid 0\n"
     else:
         if any(v is None for _, v in states):
             raise BenchError("ring_sweep: mix of vmid and fixed vint is not supported")
-        vint_line = f"Vint vint 0 {pwl([f'{v}' for _, v in states], seg_s)}\n"
-    t_stop = n * seg_s
+        vint_line = f"Vint vint 0 {delayed_pwl([f'{v}' for _, v in states], seg_s, start_s)}\n"
+    t_stop = n * seg_s + start_s
     deck = (f"VIELO ring with bias: {name}\n" + header_lines(folder, behavioural, core=False)
-            + ring_fixture(band_lines, vint_line)
+            + ring_fixture(band_lines, vint_line, settled=start_s > 0)
+            + (".ic v(xring.x3)=0\n" if start_s > 0 else "")
             + ".tran 10p {:.6g} 0 12p\n".format(t_stop)   # <= T/50 up to 1.6 GHz
             + control(f"{name}.raw", "v(ck_ring) v(vmid)"))
     data, _ = run_deck(folder, name, deck, t_stop)
     t, v = data["time"], data["v(ck_ring)"]
     times, signs = measure.edge_times(t, v, vdd() / 2, "both")
-    rises = times[signs > 0]
     out = []
     for k in range(n):
-        t0, t1 = k * seg_s + settle_s, (k + 1) * seg_s - 0.2e-9
-        out.append((measure.mean_frequency_hz(rises, t0, t1), measure.duty_pct(times, signs, t0, t1)))
+        t0, t1 = start_s + k * seg_s + settle_s, start_s + (k + 1) * seg_s - 0.2e-9
+        out.append((state_frequency_hz(times, signs, t0, t1), measure.duty_pct(times, signs, t0, t1)))
     vmid = float(np.mean(data["v(vmid)"][t > settle_s]))
     return out, vmid
 
 
 def band_at_vmid_hz(folder, behavioural, band, tag):
-    res, _ = ring_sweep(folder, behavioural, [(band, None)], 60e-9, f"band{tag}_{band}", 30e-9)
+    res, _ = ring_sweep(folder, behavioural, [(band, None)], 40e-9, f"band{tag}_{band}", 15e-9,
+                        COUNT_START_S)
     return res[0][0]
 
 
@@ -87,3 +129,117 @@ def preset_band(folder, behavioural, f_target_hz):
         raise BenchError(f"no band within 12% of {f_target_hz / 1e6:.0f} MHz at vmid: "
                          f"band {best} at {f_of(best) / 1e6:.1f} MHz")
     return best, f_of(best)
+
+
+# ---------------------------------------------------------------- supply sensitivity
+
+KVDD_RIPPLE_HZ = 10e6
+KVDD_AMPLITUDE_V = 0.025        # 50 mV pp: linear, and well above the numerical noise of a period
+KVDD_START_S = 30e-9            # the sine starts here
+KVDD_SETTLE_S = 50e-9           # then half a ripple period before the fitted window
+KVDD_PERIODS = 2                # ripple periods fitted
+PUMP_CODE_INT = 3               # reset codes of the pump table near 800 MHz
+PUMP_CODE_PROP = 9
+
+
+def vint_for_frequency(folder, behavioural, band, f_target_hz, tag):
+    """The vint at which the ring gives f_target_hz in this band, by linear interpolation
+    between the two nearest of seven points across the window."""
+    vints = [round(VINT_LO_V + k * (VINT_HI_V - VINT_LO_V) / 6, 4) for k in range(7)]
+    res, _ = ring_sweep(folder, behavioural, [(band, v) for v in vints], 30e-9,
+                        f"vint_{tag}_{band}", 12e-9, START_S)
+    freqs = np.array([f for f, _ in res])
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"band {band}: frequency does not rise with vint: "
+                         + " ".join(f"{f / 1e6:.0f}" for f in freqs) + " MHz")
+    if not freqs[0] <= f_target_hz <= freqs[-1]:
+        raise BenchError(f"band {band} does not reach {f_target_hz / 1e6:.0f} MHz inside the "
+                         f"vint window ({freqs[0] / 1e6:.0f}...{freqs[-1] / 1e6:.0f} MHz)")
+    return float(np.interp(f_target_hz, freqs, vints))
+
+
+def held_gates_netlist(folder, behavioural, vn_v, vsg_p_v, name="blocks_held.sp"):
+    """The block netlist with the ring's starving gates held: vn against vss and vp a fixed
+    Vsg below vdd, so that the control current cannot follow the supply."""
+    text = block_netlist(folder, behavioural, name).read_text()
+    match = re.search(r"^\.subckt\s+ring\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if not match:
+        raise BenchError("no .subckt ring in the netlist")
+    body = match.group(0)
+    for node in ("vn", "vp"):
+        if not re.search(rf"\s{node}\s", body):
+            raise BenchError(f"the ring has no starving-gate net {node}: gates cannot be held")
+    held = re.sub(r"^(\.ends\b[^\n]*)$",
+                  f"Vholdn vn vss {vn_v:.6f}\nVholdp vdd vp {vsg_p_v:.6f}\n\\1",
+                  body, count=1, flags=re.M | re.I)
+    path = Path(folder) / name
+    path.write_text(text.replace(body, held))
+    return path
+
+
+def kvdd_deck(folder, behavioural, band, vint_v, netlist=None):
+    """Ring and bias with both pumps attached and idle, a 10 MHz sine on the whole supply.
+
+    vint sits on the real C_I, started at vint_v by .ic with pre low; vprop returns through the
+    real R_P and C_P to the bias's vmid."""
+    t_stop = KVDD_START_S + KVDD_SETTLE_S + KVDD_PERIODS / KVDD_RIPPLE_HZ
+    include = (header_lines(folder, behavioural, core=False) if netlist is None else
+               f".include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n")
+    pins = " ".join(f"c{k}" for k in range(4))
+    pinp = " ".join(f"p{k}" for k in range(4))
+    deck = (
+        f"VIELO ring supply sensitivity at 10 MHz, band {band}\n" + include
+        + f"Vdd vdd 0 SIN({{vdd}} {KVDD_AMPLITUDE_V} {KVDD_RIPPLE_HZ:.6g} {KVDD_START_S:.6g})\n"
+        "Ven en 0 {vdd}\n"
+        "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
+        "XD3 ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        "* both pumps idle: up and dn low, pre low\n"
+        "Vz z 0 0\n"
+        f"Xcpi z vdd z vdd ib_cpi z vmid {pins} vint vhi vlo vdd 0 cp_int\n"
+        f"Xcpp z vdd z vdd ib_cpp z vmid {pinp} vprop vdd 0 cp_prop\n"
+        + code_sources("c", PUMP_CODE_INT, 4) + code_sources("p", PUMP_CODE_PROP, 4)
+        + "Xring vint vprop ib_ring en b0 b1 b2 b3 b4 ck_ring vdd 0 ring\n"
+        "Cload ck_ring 0 30f\n"
+        + code_sources("b", band, 5)
+        + f".ic v(xring.x3)=0 v(vint)={vint_v:.5f}\n"
+        + f".tran 10p {t_stop:.6g} 0 20p\n"
+        + control(f"{{raw}}", "v(ck_ring) v(vint) v(xring.vn) v(xring.vp)"))
+    return deck, t_stop
+
+
+def kvdd_fit(folder, behavioural, band, vint_v, name, held_gates=None):
+    """Run the 10 MHz supply deck; the ring frequency fitted to the sine, as a dict:
+    kvdd_hz_per_v (signed: positive when the ring speeds up with vdd), magnitude_hz_per_v,
+    phase_deg, f_hz, vint_drift_v, and the mean starving-gate voltages vn_v and vp_v.
+
+    held_gates = (vn_v, vsg_p_v) holds the starving gates (the stages' own K_vdd)."""
+    netlist = None if held_gates is None else held_gates_netlist(folder, behavioural,
+                                                                 *held_gates, f"blocks_{name}.sp")
+    deck, t_stop = kvdd_deck(folder, behavioural, band, vint_v, netlist)
+    data, _ = run_deck(folder, name, deck.replace("{raw}", f"{name}.raw"), t_stop)
+    t = data["time"]
+    rises = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "rise")
+    t_fit = KVDD_START_S + KVDD_SETTLE_S
+    rises = rises[rises > t_fit]
+    if rises.size < 50:
+        raise BenchError(f"{name}: {rises.size} ring edges in the fitted window")
+    per = np.diff(rises)
+    tm = 0.5 * (rises[1:] + rises[:-1])
+    w = 2 * np.pi * KVDD_RIPPLE_HZ * (tm - KVDD_START_S)
+    basis = np.column_stack([np.sin(w), np.cos(w), np.ones_like(tm), tm - tm[0]])
+    coef, *_ = np.linalg.lstsq(basis, 1.0 / per, rcond=None)
+    magnitude = np.hypot(coef[0], coef[1]) / KVDD_AMPLITUDE_V
+    sel = t > t_fit
+    return dict(kvdd_hz_per_v=float(np.sign(coef[0]) * magnitude),
+                magnitude_hz_per_v=float(magnitude),
+                phase_deg=float(np.degrees(np.arctan2(coef[1], coef[0]))),
+                f_hz=float(coef[2]),
+                vint_drift_v=float(np.ptp(data["v(vint)"][sel])),
+                vn_v=float(np.mean(data["v(xring.vn)"][sel])),
+                vp_v=float(np.mean(data["v(xring.vp)"][sel])))
+
+
+def kvdd_hz_per_v(folder, behavioural, band, vint_v):
+    """Signed supply sensitivity of the ring with its bias and both pumps attached and idle, at
+    10 MHz, in this band at this vint (Hz/V, positive when the ring speeds up with vdd)."""
+    return kvdd_fit(folder, behavioural, band, vint_v, f"kvdd_b{band}")["kvdd_hz_per_v"]

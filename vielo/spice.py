@@ -72,9 +72,8 @@ def header_lines(folder, behavioural=(), core=True):
     header = os.environ.get("SIGNOFF_HEADER")
     if not header or not Path(header).is_file():
         raise BenchError("SIGNOFF_HEADER is not set or missing: run through signoff")
-    tag = "_".join(sorted(behavioural)) or "all"
-    lines = (f".include {header}\n"
-             f".include {block_netlist(folder, behavioural, f'blocks_{tag}.sp')}\n")
+    name = "blocks.sp" if not behavioural else "blocks_" + "_".join(sorted(behavioural)) + ".sp"
+    lines = f".include {header}\n.include {block_netlist(folder, behavioural, name)}\n"
     if core:
         lines += f".include {ROOT}/circuits/vielo_core.sp\n"
     return lines

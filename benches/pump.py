@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""PFD and charge pump bench"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from vielo import measure  # noqa: E402
+from vielo.spice import (OPTIONS_CHARGE, T_REF_S, VINT_HI_V, VINT_LO_V, BenchError,  # noqa: E402
+                         code_sources, header_lines, log, print_cpu, run_deck, run_parallel,
+                         vdd, workdir)
+
+CI_CODE = 3                 # the loop's pump codes: 20 uA integral, 50 uA proportional
+CP_CODE = 9
+VINT_LOCK_V = 0.85          # vint at lock near 800 MHz, taken from the loop runs (0.82...1.04 V)
+PHASES_S = np.round(np.arange(-60, 60.1, 5), 1) * 1e-12
+CYCLES_PER_POINT = 1        # neighbouring points differ by 5 ps: the last cycle has settled
+LEAD_CYCLES = 3             # at the first point, after pre
+T_START_S = 800e-9          # bias started and vmid settled
+EDGE_S = 50e-12             # 0...100% edge of the ref and fb sources
+SOURCE_OHM = 1e3            # output resistance of a small on-chip driver
+SLOPE_SPAN_S = 20e-12       # slope fitted over |phase error| <= 20 ps
+SAMPLE_SPAN_S = 25e-12      # sweep of a mismatch sample: |phase error| <= 25 ps
+FLAG_RAMP_S = 20e-6         # vint ramp for the flag thresholds: 55 mV/us
+
+
+# ---------------------------------------------------------------- stimulus
+
+def edge_times_s():
+    """Reference and feedback rising edges: lead-in cycles, then every phase point for
+    CYCLES_PER_POINT cycles."""
+    phases = np.concatenate([np.full(LEAD_CYCLES, PHASES_S[0]),
+                             np.repeat(PHASES_S, CYCLES_PER_POINT)])
+    ref = T_START_S + T_REF_S * np.arange(len(phases))
+    return ref, ref + phases
+
+
+def clock_pwl(rises_s):
+    """PWL of a clock with 50% duty and EDGE_S edges rising at the given times."""
+    points = ["0 0"]
+    for t in rises_s:
+        fall = t + T_REF_S / 2
+        points += [f"{t - EDGE_S / 2:.6e} 0", f"{t + EDGE_S / 2:.6e} {{vdd}}",
+                   f"{fall - EDGE_S / 2:.6e} {{vdd}}", f"{fall + EDGE_S / 2:.6e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def fixture(vint_line):
+    """Bias, PFD and both pumps; ref and fb through a source resistance, vprop held at vmid."""
+    ref, fb = edge_times_s()
+    return (
+        "Vdd vdd 0 {vdd}\n"
+        # the bias starts on a rising en
+        "Ven en 0 PWL(0 0 5n 0 6n {vdd})\n"
+        # pre only at the start: it ties vmid to the held vint, and vmid takes ~0.3 us to recover
+        "Vpre pre 0 PWL(0 {vdd} 20n {vdd} 21n 0)\n"
+        "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
+        "XDring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        "XDdd ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        f"Vref ref_src 0 {clock_pwl(ref)}\n"
+        f"Vfb fb_src 0 {clock_pwl(fb)}\n"
+        f"Rref ref_src ref {SOURCE_OHM:g}\n"
+        f"Rfb fb_src fb {SOURCE_OHM:g}\n"
+        "Xpfd ref fb pre up upb dn dnb vdd 0 pfd\n"
+        "Xcpi up upb dn dnb ib_cpi pre vmid c0 c1 c2 c3 vint vhi vlo vdd 0 cp_int\n"
+        "Xcpp up upb dn dnb ib_cpp pre vmid p0 p1 p2 p3 vprop vdd 0 cp_prop\n"
+        + code_sources("c", CI_CODE, 4) + code_sources("p", CP_CODE, 4)
+        + vint_line
+        # vprop at its lock value: the sensor's current is the pump's, R_P carries none
+        + "Vprop vprop vmid 0\n"
+        # the ring's inputs on vint and vprop: gate load of its V-to-I devices
+        + "Cring_int vint 0 20f\nCring_prop vprop 0 20f\n")
+
+
+def sweep_deck(header, behavioural, vint_v, name):
+    """Charge sweep at one vint.
+
+    vint is held by an ideal source, so C_I carries no current and the source's current is the
+    pump's output: its integral over one reference cycle is the charge a cycle, at the vint
+    that the loop would hold. vprop is held at vmid in the same way."""
+    ref, _ = edge_times_s()
+    t_stop = ref[-1] + T_REF_S
+    # XSPICE gates see an edge at the first time point past it: a fine step keeps the
+    # behavioural floor from quantising the phase
+    t_max = "1p" if behavioural else "1n"
+    deck = (f"VIELO pump charge a cycle, vint {vint_v} V\n"
+            + header
+            + fixture(f"Vint vint 0 {vint_v}\n")
+            + f".tran 5p {t_stop:.6e} 0 {t_max}\n"
+            + ".control\nset num_threads=1\nset filetype=binary\nrun\n"
+            + f"write {name}.raw i(Vint) i(Vprop) v(up) v(dn) v(vmid)\n.endc\n"
+            + OPTIONS_CHARGE + "\n.end\n")
+    return deck, t_stop
+
+
+# ---------------------------------------------------------------- measurement
+
+def charges_fc(t, current_a, ref_s):
+    """Charge of each measured cycle, window [edge - T/4, edge + 3T/4), in fC."""
+    out = []
+    first = LEAD_CYCLES + CYCLES_PER_POINT - 1
+    for k in range(first, len(ref_s), CYCLES_PER_POINT):
+        t0, t1 = ref_s[k] - T_REF_S / 4, ref_s[k] + 3 * T_REF_S / 4
+        if t1 > t[-1]:
+            raise BenchError("charge window beyond the end of the run")
+        grid = np.concatenate([[t0], t[(t > t0) & (t < t1)], [t1]])
+        out.append(np.trapezoid(np.interp(grid, t, current_a), grid) * 1e15)
+    return np.array(out)
+
+
+def zero_cross_s(phases_s, charges):
+    """Phase error where the charge a cycle crosses zero, linear between the bracketing points.
+
+    With no crossing inside the sweep, the straight line fitted to the whole sweep is taken
+    beyond its end; a sweep whose charge does not rise with phase has no crossing to give."""
+    sign = np.sign(charges)
+    idx = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if len(idx) == 0:
+        slope, offset = np.polyfit(phases_s, charges, 1)
+        if slope <= 0:
+            raise BenchError(f"charge does not rise with phase error ({charges.min():.2f}..."
+                             f"{charges.max():.2f} fC): no zero crossing")
+        log(f"no zero crossing inside {phases_s[0] * 1e12:.0f}...{phases_s[-1] * 1e12:.0f} ps: "
+            "taken from the line fitted to the sweep")
+        return -offset / slope
+    if len(idx) > 1:
+        log(f"charge crosses zero {len(idx)} times: the crossing nearest zero phase is taken")
+    crossings = []
+    for k in idx:
+        q0, q1 = charges[k], charges[k + 1]
+        frac = 0.0 if q1 == q0 else q0 / (q0 - q1)
+        crossings.append(phases_s[k] + frac * (phases_s[k + 1] - phases_s[k]))
+    return min(crossings, key=abs)
+
+
+def slope_fc_per_ps(phases_s, charges):
+    """Least-squares slope of charge against phase error over |phase| <= SLOPE_SPAN_S."""
+    sel = np.abs(phases_s) <= SLOPE_SPAN_S + 1e-15
+    return np.polyfit(phases_s[sel] * 1e12, charges[sel], 1)[0]
+
+
+def reset_pulse_s(t, up, dn, ref_s):
+    """Width of the shorter of the up and dn pulses at zero phase error, at vdd/2."""
+    k = LEAD_CYCLES + CYCLES_PER_POINT * int(np.argmin(np.abs(PHASES_S))) + CYCLES_PER_POINT - 1
+    widths = []
+    for v in (up, dn):
+        times, signs = measure.edge_times(t, v, vdd() / 2, "both")
+        sel = (times > ref_s[k] - T_REF_S / 4) & (times < ref_s[k] + T_REF_S / 4)
+        if list(signs[sel]) != [1, -1]:
+            raise BenchError("no single up and dn pulse at zero phase error")
+        widths.append(np.diff(times[sel])[0])
+    return min(widths)
+
+
+def sweep(folder, header, behavioural, vint_v, tag):
+    name = f"pump_{tag}"
+    deck, t_stop = sweep_deck(header, behavioural, vint_v, name)
+    data, seconds = run_deck(folder, name, deck, t_stop)
+    ref, _ = edge_times_s()
+    q_int = charges_fc(data["time"], data["i(vint)"], ref)
+    q_prop = charges_fc(data["time"], data["i(vprop)"], ref)
+    pulse = reset_pulse_s(data["time"], data["v(up)"], data["v(dn)"], ref)
+    return q_int, q_prop, seconds, t_stop, pulse
+
+
+def report_sweep(label, vint_v, q_int, q_prop):
+    for p, qi, qp in zip(PHASES_S, q_int, q_prop):
+        print(f"# {label} vint {vint_v:.2f} V  phase {p * 1e12:+6.1f} ps  "
+              f"q_int {qi:+8.3f} fC  q_prop {qp:+8.3f} fC")
+    zero_int = zero_cross_s(PHASES_S, q_int)
+    zero_prop = zero_cross_s(PHASES_S, q_prop)
+    return zero_int, zero_prop, slope_fc_per_ps(PHASES_S, q_int), slope_fc_per_ps(PHASES_S, q_prop)
+
+
+# ---------------------------------------------------------------- window flags
+
+def flag_deck(header, name):
+    """vint ramped slowly through the window with the PFD idle."""
+    lo, hi = VINT_LO_V - 0.1, VINT_HI_V + 0.1
+    t_stop = 1e-6 + FLAG_RAMP_S
+    ramp = f"PWL(0 {lo} 1u {lo} {t_stop:.6e} {hi})"
+    deck = ("VIELO pump window flags\n" + header
+            + "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpre pre 0 0\nVz z 0 0\n"
+            "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
+            "XDring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+            "XDdd ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+            "XDcpp ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+            "Xcpi z vdd z vdd ib_cpi pre vmid c0 c1 c2 c3 vint vhi vlo vdd 0 cp_int\n"
+            + code_sources("c", CI_CODE, 4)
+            + f"Vint vint 0 {ramp}\n"
+            + f".tran 1n {t_stop:.6e} 0 10n\n"
+            + ".control\nset num_threads=1\nset filetype=binary\nrun\n"
+            + f"write {name}.raw v(vint) v(vhi) v(vlo)\n.endc\n"
+            + ".options method=trap\n.end\n")
+    return deck, t_stop
+
+
+def flag_thresholds_v(folder, header):
+    deck, t_stop = flag_deck(header, "pump_flags")
+    data, _ = run_deck(folder, "pump_flags", deck, t_stop)
+    t, vint = data["time"], data["v(vint)"]
+    level = vdd() / 2
+    hi_edges = measure.edge_times(t, data["v(vhi)"], level, "rise")
+    lo_edges = measure.edge_times(t, data["v(vlo)"], level, "fall")
+    if len(hi_edges) != 1 or len(lo_edges) != 1:
+        raise BenchError(f"flags switch {len(hi_edges)} (vhi) and {len(lo_edges)} (vlo) times "
+                         "on a slow ramp, not once each")
+    return float(np.interp(hi_edges[0], t, vint)), float(np.interp(lo_edges[0], t, vint))
+
+
+# ---------------------------------------------------------------- bench
+
+def main():
+    folder = workdir()
+    points = [("low", VINT_LO_V), ("lock", VINT_LOCK_V), ("high", VINT_HI_V)]
+    sample = os.environ.get("SIGNOFF_SEED")
+    # a mismatch sample measures the lock point and the flags only, one run at a time, so that
+    # signoff can run two samples side by side: the window's ends and the floor, which has no
+    # mismatch, are run at every corner
+    if sample:
+        log(f"mismatch sample {sample}: lock point and flags only, phase error -25...+25 ps")
+        points = [("lock", VINT_LOCK_V)]
+        global PHASES_S
+        PHASES_S = PHASES_S[np.abs(PHASES_S) <= SAMPLE_SPAN_S + 1e-15]
+
+    # netlists written once, before the runs start side by side
+    behavioural = ("pfd", "cp_int", "cp_prop", "bias")
+    header = header_lines(folder, (), core=False)
+    jobs = [lambda tag=tag, v=v: sweep(folder, header, (), v, tag) for tag, v in points]
+    if not sample:
+        header_floor = header_lines(folder, behavioural, core=False)
+        jobs.append(lambda: sweep(folder, header_floor, behavioural, VINT_LOCK_V, "floor"))
+    jobs.append(lambda: flag_thresholds_v(folder, header))
+    results = run_parallel(jobs, workers=1 if sample else 2)
+    count = len(points)
+
+    for (tag, v), (q_int, q_prop, seconds, t_stop, pulse) in zip(points, results[:count]):
+        zero_int, zero_prop, slope_int, slope_prop = report_sweep(tag, v, q_int, q_prop)
+        log(f"vint {v:.2f} V: {seconds / (t_stop * 1e9):.3f} s of ngspice a simulated ns")
+        print(f"# vint {v:.2f} V")
+        print(f"zero_cross_ps = {zero_int * 1e12:.2f}")
+        print(f"slope_fc_per_ps = {slope_int:.5f}")
+        print(f"zero_cross_prop_ps = {zero_prop * 1e12:.2f}")
+        print(f"slope_prop_fc_per_ps = {slope_prop:.5f}")
+        print(f"q_zero_phase_fc = {q_int[np.argmin(np.abs(PHASES_S))]:.4f}")
+        if tag == "lock":
+            print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
+
+    if not sample:
+        q_int, q_prop, _, _, _ = results[count]
+        zero_int, zero_prop, slope_int, _ = report_sweep("floor", VINT_LOCK_V, q_int, q_prop)
+        print("# numerical floor: behavioural PFD, pumps and bias")
+        print(f"floor_zero_cross_ps = {zero_int * 1e12:.3f}")
+        print(f"floor_zero_cross_prop_ps = {zero_prop * 1e12:.3f}")
+        print(f"floor_slope_fc_per_ps = {slope_int:.5f}")
+
+    vhi_v, vlo_v = results[-1]
+    print(f"vhi_v = {vhi_v:.4f}")
+    print(f"vlo_v = {vlo_v:.4f}")
+    print_cpu()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError) as exc:
+        print(f"pump: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,47 @@
+"""Cold-start lock time of the logic around the loop model"""
+
+import json
+import os
+
+import cocotb
+
+from loop_harness import CTRL, CTRL_ENABLE, NDIV, Loop, LogicCaseError, params_from_env
+from vielo.closure import ClosureError, lock_time_s
+
+RUN_S = 40e-6
+
+
+@cocotb.test()
+async def lock_time(dut):
+    """From power-up and enable, 40 us at each N: the later of the last rise of lock and the
+    phase error entering +-100 ps for good."""
+    params = params_from_env()
+    ndivs = [int(n) for n in os.environ["VIELO_NDIVS"].split(",")]
+    results = {}
+    failures = []
+    for ndiv in ndivs:
+        loop = Loop(dut, params)
+        await loop.power_up()
+        await loop.write(NDIV, ndiv)
+        await loop.write(CTRL, CTRL_ENABLE)
+        await loop.until(lambda r: r.en, 4, "enable")
+        start = len(loop.records) - 1
+        await loop.cycles(round(RUN_S / params.t_ref_s()))
+        run = loop.records[start:]
+
+        try:
+            t_us = lock_time_s([r.lock for r in run], [r.phase_error_s for r in run],
+                               params.t_ref_s()) * 1e6
+        except ClosureError as exc:
+            failures.append(ndiv)
+            results[ndiv] = None
+            dut._log.info(f"N = {ndiv}: {exc} ({RUN_S * 1e6:.0f} us run)")
+            continue
+        results[ndiv] = t_us
+        dut._log.info(f"N = {ndiv}: band {run[-1].band}, pump codes {run[-1].icp_i},{run[-1].icp_p}: "
+                      f"lock time {t_us:.2f} us")
+
+    with open(os.environ["VIELO_RESULTS"], "w") as handle:
+        json.dump({str(n): t for n, t in results.items()}, handle, indent=1)
+    if failures:
+        raise LogicCaseError(f"no lock at N = {failures}")

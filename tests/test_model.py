@@ -1,0 +1,149 @@
+"""Loop model tests"""
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from vielo import model, noise, pump_table
+from vielo.spice import BenchError
+
+
+def flat_params(**changes):
+    """Every band at 800 MHz at vmid, K_P = 500 MHz/V, K_I = 230 MHz/V."""
+    params = model.Params(band_f0_hz=[800e6] * model.BANDS)
+    for name, value in changes.items():
+        setattr(params, name, value)
+    return params.check()
+
+
+def test_bandwidth_of_proportional_loop_by_hand():
+    # integral path and the poles made negligible: f_c = I_P*R_P*K_P/(2*pi*N)
+    params = flat_params(i_unit_int_a=1e-12, c_p_f=1e-18, tau_ctrl_s=0.0, t_div_s=0.0)
+    f_c = 10 * 5e-6 * 10e3 * 500e6 / (2 * math.pi * 16)
+    assert model.bandwidth_hz(params, 5, 16, 3, 9) == pytest.approx(f_c, rel=0.01)
+    # the PFD's half-period delay is the only phase lag: 90 deg - w_c*T_ref/2
+    margin = 90.0 - math.degrees(2 * math.pi * f_c * 10e-9)
+    assert model.phase_margin_deg(params, 5, 16, 3, 9) == pytest.approx(margin, abs=0.5)
+
+
+def test_bandwidth_scales_with_proportional_current():
+    params = flat_params()
+    low = model.bandwidth_hz(params, 5, 16, 3, 4)
+    high = model.bandwidth_hz(params, 5, 16, 3, 9)
+    assert high / low == pytest.approx(2.0, rel=0.1)
+
+
+@pytest.mark.parametrize("step_s", [500e-12, -500e-12])
+def test_phase_step_decays_against_its_sign(step_s):
+    params = flat_params()
+    vint = model.lock_vint_v(params, 5, 16 * params.f_ref_hz)
+    errors = model.phase_errors_s(params, 5, 16, 3, 9, vint, params.vmid_v, step_s, 80)
+    assert errors[0] == pytest.approx(step_s, abs=1e-12)
+    assert np.sign(errors[1] - errors[0]) == -np.sign(step_s)
+    assert abs(errors[-1]) < 0.1 * abs(step_s)
+
+
+def test_locked_loop_runs_at_n_times_reference():
+    params = flat_params()
+    loop = model.LoopModel(params)
+    for _ in range(300):
+        cycle = loop.step(True, False, 5, 16, 3, 9, 32)
+    assert cycle.f_out_hz == pytest.approx(16 * params.f_ref_hz, rel=1e-5)
+    assert len(cycle.fb_edges_s) == 1
+    assert abs(cycle.phase_error_s) < 1e-12
+
+
+def test_pre_holds_vint_at_vmid_and_counts_open_loop():
+    params = flat_params()
+    loop = model.LoopModel(params)
+    loop.set_state(1.2, 1.0, 0.0)
+    edges = 0
+    for _ in range(64):
+        cycle = loop.step(True, True, 5, 16, 3, 9, 32)
+        edges += len(cycle.fb_edges_s)
+        assert cycle.phase_error_s is None
+    assert cycle.vint_v == pytest.approx(params.vmid_v, abs=1e-3)
+    assert cycle.vprop_v == pytest.approx(params.vmid_v, abs=1e-3)
+    # open loop at (vmid, vmid): 800 MHz / 16 = one fb edge a period
+    assert edges in (63, 64, 65)
+
+
+def test_window_flags_and_duty_detector():
+    params = flat_params()
+    loop = model.LoopModel(params, din=0.46)
+    loop.set_state(1.29, params.vmid_v, 0.0)
+    cycle = loop.step(False, False, 5, 16, 3, 9, 32)
+    assert cycle.vhi and not cycle.vlo
+    assert not cycle.dd
+    assert loop.step(False, False, 5, 16, 3, 9, 50).dd
+
+
+def test_missing_or_garbled_params_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.Params.from_json(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"vdd_v\": 1.8,")
+    with pytest.raises(model.ModelError):
+        model.Params.from_json(garbled)
+    short = tmp_path / "short.json"
+    data = json.loads(json.dumps(model.Params().__dict__))
+    data["band_kp"] = data["band_kp"][:31]
+    short.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.Params.from_json(short)
+    whole = tmp_path / "whole.json"
+    model.Params().to_json(whole)
+    assert model.Params.from_json(whole) == model.Params()
+
+
+def test_pump_table_file_parses_and_garbled_fails(tmp_path):
+    entries = pump_table.read_svh()
+    assert len(entries) == 44
+    text = pump_table.SVH.read_text().replace("pump_reset = {4'd", "pump_reset = {4'x", 1)
+    bad = tmp_path / "bad.svh"
+    bad.write_text(text)
+    with pytest.raises(ValueError):
+        pump_table.read_svh(bad)
+
+
+def test_kick_shifts_of_synthetic_edges():
+    period = 1.25e-9
+    kicks = noise.kick_times_s(period) + 0.3 * period
+    shifts = np.linspace(-3e-12, 5e-12, noise.KICKS)
+    edges = np.arange(0.0, kicks[-1] + 6 * period, period)
+    for t, shift in zip(kicks, shifts):
+        edges[edges > t] += shift
+    found, phases, found_period = noise.kick_shifts(edges, kicks)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert found_period == pytest.approx(period, rel=1e-9)
+    assert np.all((phases > 0) & (phases < 1))
+
+
+def test_rms_jitter_of_flat_phase_noise():
+    # S_phi = 1e-12 rad^2/Hz over 25 MHz at 800 MHz: sqrt(25e6*1e-12)/(2*pi*800e6) = 0.995 ps
+    f_hz = np.linspace(0.0, 25e6, 1001)
+    jitter = noise.rms_jitter_s(np.full_like(f_hz, 1e-12), f_hz, 800e6)
+    assert jitter == pytest.approx(math.sqrt(25e6 * 1e-12) / (2 * math.pi * 800e6), rel=1e-6)
+
+
+def test_device_noise_sums_elements_and_skips_parts():
+    vectors = {"frequency": np.array([1e3, 1e4]),
+               "onoise_spectrum": np.array([9.0, 9.0]),
+               "onoise.m.xring.xmnd.msky130_fd_pr__nfet_01v8": np.array([3.0, 1.0]),
+               "onoise.m.xring.xmnd.msky130_fd_pr__nfet_01v8.1overf": np.array([2.0, 0.5]),
+               "onoise_r.xbias.xrs.rend1": np.array([1.0, 1.0]),
+               "onoise_r.xbias.xrs.rend2": np.array([2.0, 2.0]),
+               "onoise_r.xbias.xrs.rend1_thermal": np.array([1.0, 1.0])}
+    devices = noise.device_noise(vectors)
+    assert set(devices) == {"xring.xmnd", "xbias.xrs"}
+    assert devices["xring.xmnd"] == pytest.approx([9.0, 1.0])
+    assert devices["xbias.xrs"] == pytest.approx([5.0, 5.0])
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nValues:\n 0 1.0\n")
+    with pytest.raises(BenchError):
+        noise.read_ascii_raw(path)

@@ -1,0 +1,415 @@
+"""Block-bench fits of the loop"""
+
+import numpy as np
+
+from vielo import measure
+from vielo.ringsweep import START_S, ring_fixture
+from vielo.spice import (F_REF_HZ, LOAD_F, OPTIONS_CHARGE, VINT_HI_V, VINT_LO_V, BenchError,
+                         code_sources, control, header_lines, log, pwl, run_deck, run_parallel,
+                         vdd)
+
+BANDS = 32
+VPROP_STEP_V = 0.1
+NDIV = 16
+CODE_INT = 3
+CODE_PROP = 9
+DUTY_CODE = 32
+
+# the ring's control inputs (its V-to-I gates) and the bias inputs of the ring and the duty
+# detector, where a bench leaves those blocks out
+CONTROL_LOADS = ("XLi 0 vint 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5\n"
+                 "XLp 0 vprop 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5\n")
+BIAS_LOADS = ("XLr ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+              "XLd ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n")
+
+
+# ---------------------------------------------------------------- ring with its real loads
+
+def loaded_ring_lines(ndiv=NDIV):
+    """ck_ring into the real output buffer and divider, behind vielo.ringsweep's ring fixture,
+    which the fits run enabled from its operating point: enabled later, the ring creeps for
+    microseconds behind its bias filter."""
+    return ("* ring output loads: the output buffer into 0.5 pF, and the divider\n"
+            "Xbuf ck_ring d0 d1 d2 d3 d4 d5 ck vdd 0 outbuf\n"
+            f"Cl ck 0 {LOAD_F}\n"
+            "Xdiv ck_ring n0 n1 n2 n3 n4 fb vdd 0 divider\n"
+            + code_sources("d", DUTY_CODE, 6) + code_sources("n", ndiv, 5))
+
+
+def input_load_lines():
+    """ck_ring into the real output buffer and a copy of the divider's input stage (its two
+    clock inverters and the prescaler's clock spine): the load that ck_ring sees, without the
+    divider's own switching, which costs four times the ring's time in a 32-band sweep."""
+    return ("* ring output loads: the output buffer into 0.5 pF, and the divider's input stage\n"
+            "Xbuf ck_ring d0 d1 d2 d3 d4 d5 ck vdd 0 outbuf\n"
+            f"Cl ck 0 {LOAD_F}\n"
+            "XDi1n dckb ck_ring 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n"
+            "XDi1p dckb ck_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15\n"
+            "XDi2n dckp dckb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+            "XDi2p dckp dckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15\n"
+            "CDi1 dckb 0 1f\n"
+            "* spine: 4 fF of wire and about 9.4 um of clocked gates\n"
+            "CDi2 dckp 0 18f\n"
+            + code_sources("d", DUTY_CODE, 6))
+
+
+def ring_states(bands, vints=None):
+    """(band, vint, vprop) of every state of a sweep: vint points across the window at
+    vprop = vdd/2 (near vmid), then vprop either side of it at the middle point. Both are
+    sources to ground: referred to vmid, their gate currents would move the bias's vmid."""
+    vint_mid = round(vdd() / 2, 3)
+    vints = vints or (VINT_LO_V, vint_mid, VINT_HI_V)
+    points = ([(v, vint_mid) for v in vints]
+              + [(vint_mid, vint_mid - VPROP_STEP_V), (vint_mid, vint_mid + VPROP_STEP_V)])
+    return [(b, vint, vprop) for b in bands for vint, vprop in points]
+
+
+def ring_state_lines(states, seg_s, t_warm_s):
+    """Band, vint and vprop sources that hold each state for seg_s, after a warm-up in the
+    first state (the ring starts there, and its first periods are not counted)."""
+    held = [states[0]] + list(states)
+    bands = [b for b, _, _ in held]
+    lines = ""
+    for k in range(5):
+        values = [f"{{{(b >> k) & 1}*vdd}}" for b in bands]
+        lines += f"Vb{k} b{k} 0 {pwl_after(values, seg_s, t_warm_s)}\n"
+    lines += f"Vint vint 0 {pwl_after([f'{v}' for _, v, _ in held], seg_s, t_warm_s)}\n"
+    lines += f"Vprop vprop 0 {pwl_after([f'{d}' for _, _, d in held], seg_s, t_warm_s)}\n"
+    return lines
+
+
+def pwl_after(values, seg_s, t_first_s):
+    """PWL holding values[0] until t_first_s and values[k] for seg_s each after it."""
+    text = pwl(values[1:], seg_s)
+    points = text[4:-1].split()
+    times = [float(x) + t_first_s for x in points[0::2]]
+    pairs = [f"0 {values[0]}"] + [f"{t:.6g} {v}" for t, v in zip(times, points[1::2])]
+    return "PWL(" + " ".join(pairs) + ")"
+
+
+def ring_sweep_run(folder, behavioural, states, name, seg_s=16e-9, settle_s=6e-9,
+                   t_warm_s=START_S, loads=None):
+    """Frequency of the loaded ring in each (band, vint, vprop) state, and the mean vmid."""
+    t_end = t_warm_s + len(states) * seg_s
+    deck = (f"VIELO loaded ring sweep: {name}\n"
+            + header_lines(folder, behavioural, core=False)
+            + ring_fixture(ring_state_lines(states, seg_s, t_warm_s), "", vprop_node="vprop",
+                           load_f="2f", settled=True)
+            + (loads or loaded_ring_lines()) + ".ic v(xring.x3)=0\n"
+            + f".tran 10p {t_end:.6g} 0 12p\n"
+            + control(f"{name}.raw", "v(ck_ring) v(vmid)"))
+    data, _ = run_deck(folder, name, deck, t_end)
+    t = data["time"]
+    rises = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "rise")
+    freqs = [measure.mean_frequency_hz(rises, t_warm_s + k * seg_s + settle_s,
+                                       t_warm_s + (k + 1) * seg_s - 0.2e-9)
+             for k in range(len(states))]
+    vmid = float(np.mean(data["v(vmid)"][t > t_warm_s]))
+    return freqs, vmid
+
+
+def band_fit(points, vmid_v):
+    """f = f0 * (1 + ki*(vint - vmid) + kp*(vprop - vmid) + kii*(vint - vmid)^2), least squares
+    over the band's (vint, vprop, f) points; returns (f0_hz, ki, kp, kii, worst residual)."""
+    x = np.array([p[0] - vmid_v for p in points])
+    y = np.array([p[1] - vmid_v for p in points])
+    f = np.array([p[2] for p in points])
+    basis = np.column_stack([np.ones_like(x), x, y, x * x])
+    coef, *_ = np.linalg.lstsq(basis, f, rcond=None)
+    residual = float(np.max(np.abs(basis @ coef - f) / f))
+    f0 = coef[0]
+    return float(f0), float(coef[1] / f0), float(coef[2] / f0), float(coef[3] / f0), residual
+
+
+def ring_table(folder, behavioural=(), sweeps=2):
+    """The ring with its bias and real loads, every band against vint (three points across the
+    window at vprop = vmid) and vprop (vmid + 0.1 V at the middle vint), each band fitted as
+    f = f0 * (1 + ki*(vint - vmid) + kp*(vprop - vmid) + kii*(vint - vmid)^2).
+
+    The bands run as `sweeps` decks, two at a time; each state settles for 4 ns and is counted
+    for 7 ns in the faster half of the bands and 12 ns in the slower half. Returns a dict with
+    vmid_v and the lists band_f0_hz, band_ki, band_kp, band_kii (1/V, 1/V^2)."""
+    vint_mid = round(vdd() / 2, 3)
+    points = [(VINT_LO_V, vint_mid), (vint_mid, vint_mid), (VINT_HI_V, vint_mid),
+              (vint_mid, vint_mid + VPROP_STEP_V)]
+    groups = np.array_split(np.arange(BANDS), sweeps)
+    jobs = []
+    for k, group in enumerate(groups):
+        states = [(int(b), vint, vprop) for b in group for vint, vprop in points]
+        seg = 11e-9 if group[-1] < BANDS // 2 else 16e-9
+        jobs.append(lambda states=states, k=k, seg=seg: (states, ring_sweep_run(
+            folder, behavioural, states, f"fit_ring{k}", seg_s=seg, settle_s=4e-9,
+            loads=input_load_lines())))
+    results = run_parallel(jobs, workers=2)
+    vmid = float(np.mean([r[1][1] for r in results]))
+    measured = {b: [] for b in range(BANDS)}
+    for states, (freqs, _) in results:
+        for (b, vint, vprop), f in zip(states, freqs):
+            measured[b].append((vint, vprop, f))
+    table = dict(vmid_v=vmid, band_f0_hz=[], band_ki=[], band_kp=[], band_kii=[])
+    for b in range(BANDS):
+        f0, ki, kp, kii, _ = band_fit(measured[b], vmid)
+        if ki <= 0 or kp <= 0:
+            raise BenchError(f"ring band {b}: no positive gain (ki {ki:.3g}/V, kp {kp:.3g}/V): "
+                             "a dead V-to-I or a false operating point")
+        for key, value in (("band_f0_hz", f0), ("band_ki", ki), ("band_kp", kp),
+                           ("band_kii", kii)):
+            table[key].append(value)
+    if np.any(np.diff(table["band_f0_hz"]) >= 0):
+        raise BenchError("ring bands are not monotonic (band 0 must be the fastest)")
+    log(f"ring table: vmid {vmid:.4f} V, band 0 {table['band_f0_hz'][0] / 1e9:.4f} GHz ... "
+        f"band 31 {table['band_f0_hz'][-1] / 1e9:.4f} GHz at vmid")
+    return table
+
+
+def band_refit(folder, behavioural, table, band):
+    """The loop's band measured on its own at five vint points within 0.25 V of vmid and both
+    vprop points, and fitted as in ring_table: the loop runs need its frequency to a few hundred
+    ppm where vint moves, and the V-to-I's turn-on near the window's lower edge bends the
+    table's three-point fit. Returns a copy of the table with that band's fit replaced, the
+    fit's worst residual and the table's error at vmid."""
+    vint_mid = round(vdd() / 2, 3)
+    vints = tuple(round(vint_mid + d, 3) for d in (-0.25, -0.125, 0.0, 0.125, 0.25))
+    states = ring_states([band], vints)
+    freqs, _ = ring_sweep_run(folder, behavioural, states, f"fit_band{band}")
+    f0, ki, kp, kii, residual = band_fit([(v, d, f) for (_, v, d), f in zip(states, freqs)],
+                                         table["vmid_v"])
+    refit = {k: (list(v) if isinstance(v, list) else v) for k, v in table.items()}
+    table_err = table["band_f0_hz"][band] / f0 - 1
+    for key, value in (("band_f0_hz", f0), ("band_ki", ki), ("band_kp", kp), ("band_kii", kii)):
+        refit[key][band] = value
+    log(f"band {band} measured: f0 {f0 / 1e6:.3f} MHz, ki {ki:.4f}/V, kp {kp:.4f}/V, "
+        f"kii {kii:.4f}/V^2, worst residual {residual * 1e6:.0f} ppm; the table was "
+        f"{table_err * 1e6:+.0f} ppm at vmid")
+    return refit, residual, table_err
+
+
+def preset_band(table, f_target_hz):
+    """Band search's rule on the fitted table at (vmid, vmid): binary search for the fastest
+    band not above the target, then the nearer of it and its faster neighbour."""
+    f0 = table["band_f0_hz"]
+    lo, hi = 0, BANDS - 1
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if f0[mid] > f_target_hz:
+            lo = mid + 1
+        else:
+            hi = mid
+    candidates = [lo] + ([lo - 1] if lo > 0 else [])
+    best = min(candidates, key=lambda b: abs(f0[b] - f_target_hz))
+    if abs(f0[best] / f_target_hz - 1) > 0.12:
+        raise BenchError(f"no band within 12% of {f_target_hz / 1e6:.0f} MHz at vmid: "
+                         f"band {best} at {f0[best] / 1e6:.1f} MHz")
+    return best
+
+
+# ---------------------------------------------------------------- vprop step and divider
+
+def step_pole_s(edges_s, t_step_s, before_s=15e-9, settle_s=5e-9, after_s=30e-9):
+    """Equivalent single pole of a frequency step, from ring edge times: the k-th edge is at
+    cycle k; lines k = f_a*t + c_a before the step and k = f_b*t + c_b from settle_s after it.
+    A pole tau lags the new phase line by (f_b - f_a)*tau cycles at the step, so
+    tau = ((f_a - f_b)*t_step + c_a - c_b) / (f_b - f_a). Returns (f_a_hz, f_b_hz, tau_s)."""
+    edges = np.asarray(edges_s, dtype=float)
+    k = np.arange(edges.size)
+    before = (edges > t_step_s - before_s) & (edges < t_step_s)
+    after = (edges > t_step_s + settle_s) & (edges < t_step_s + settle_s + after_s)
+    if before.sum() < 6 or after.sum() < 10:
+        raise BenchError("vprop step: too few ring edges either side of the step")
+    f_a, c_a = np.polyfit(edges[before], k[before], 1)
+    f_b, c_b = np.polyfit(edges[after], k[after], 1)
+    if abs(f_b / f_a - 1) < 0.01:
+        raise BenchError(f"vprop step: the ring frequency moves {abs(f_b / f_a - 1) * 100:.2f}% "
+                         "(a dead proportional input)")
+    tau = ((f_a - f_b) * t_step_s + c_a - c_b) / (f_b - f_a)
+    return float(f_a), float(f_b), float(tau)
+
+
+def ring_step_divider(folder, behavioural, band, vmid_v, ndiv=NDIV):
+    """The loaded ring in one band at vint = vprop = vmid (the table's, on sources to ground)
+    with steps of vprop, up and then down, and the divider behind it: the control-node pole,
+    the delay from the ck_ring edge to the fb edge, fb's 10-90% rise time and the count of
+    ck_ring edges between fb edges. Returns a dict with tau_ctrl_s, t_div_s, t_fb_rise_s,
+    step_gain_kp (relative gain of the step, 1/V), count_ok and counts."""
+    t_up, t_down, t_stop = 50e-9, 90e-9, 130e-9
+    ramp = 20e-12
+    low, high = f"{vmid_v:.5f}", f"{vmid_v + VPROP_STEP_V:.5f}"
+    vprop = (f"PWL(0 {low} {t_up:.6g} {low} {t_up + ramp:.6g} {high} {t_down:.6g} {high} "
+             f"{t_down + ramp:.6g} {low})")
+    name = "fit_step"
+    deck = (f"VIELO loaded ring: vprop step and divider, band {band}\n"
+            + header_lines(folder, behavioural, core=False)
+            + ring_fixture(code_sources("b", band, 5), f"Vint vint 0 {vmid_v:.5f}\n",
+                           vprop_node="vprop", load_f="2f", settled=True)
+            + f"Vprop vprop 0 {vprop}\n" + loaded_ring_lines(ndiv) + ".ic v(xring.x3)=0\n"
+            + f".tran 5p {t_stop:.6g} 0 10p\n"
+            + control(f"{name}.raw", "v(ck_ring) v(fb) v(vmid)"))
+    data, _ = run_deck(folder, name, deck, t_stop)
+    t = data["time"]
+    rises = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "rise")
+    fb = measure.edge_times(t, data["v(fb)"], vdd() / 2, "rise")
+
+    # control-node pole, from both steps
+    fits = [step_pole_s(rises, t_up), step_pole_s(rises, t_down)]
+    tau = float(np.mean([fit[2] for fit in fits]))
+    gains = [abs(fit[1] - fit[0]) / min(fit[0], fit[1]) / VPROP_STEP_V for fit in fits]
+    log(f"vprop step, band {band}: tau {fits[0][2] * 1e12:.0f} ps up, {fits[1][2] * 1e12:.0f} ps "
+        f"down, kp {gains[0]:.4f} / {gains[1]:.4f} 1/V")
+
+    # divider: count and delay
+    fb = fb[fb > 20e-9]
+    if fb.size < 4:
+        raise BenchError(f"divider: {fb.size} fb edges after 20 ns (divider or ring dead)")
+    counts = [int(np.sum((rises > a) & (rises <= b))) for a, b in zip(fb[:-1], fb[1:])]
+    count_ok = all(c == ndiv for c in counts)
+    before = np.searchsorted(rises, fb) - 1
+    if np.any(before < 0):
+        raise BenchError("divider: fb edge before the first ck_ring edge")
+    delays = fb - rises[before]
+    low = measure.edge_times(t, data["v(fb)"], 0.1 * vdd(), "rise")
+    high = measure.edge_times(t, data["v(fb)"], 0.9 * vdd(), "rise")
+    rise = [h - lo for lo in low[low > 20e-9] for h in high[high > lo][:1]]
+    if not rise:
+        raise BenchError("divider: no whole fb rising edge")
+    log(f"divider: counts {counts}, ck_ring rise to fb rise {np.mean(delays) * 1e12:.1f} ps, "
+        f"fb rise time {np.mean(rise) * 1e12:.1f} ps")
+    return dict(tau_ctrl_s=tau, t_div_s=float(np.mean(delays)), t_fb_rise_s=float(np.mean(rise)),
+                step_gain_kp=float(np.mean(gains)), count_ok=count_ok, counts=counts)
+
+
+# ---------------------------------------------------------------- pumps
+
+def pump_schedule():
+    """Phase offsets (fb edge minus ref edge) of the pump run's compared cycles: one late and one
+    early pulse, each followed by quiet cycles in which vprop decays."""
+    late, early = 0.5e-9, -0.5e-9
+    return [0.0, late, 0.0, 0.0, 0.0, early, 0.0, 0.0, 0.0, 0.0]
+
+
+def pump_gains(folder, behavioural=(), code_int=CODE_INT, code_prop=CODE_PROP):
+    """PFD, both pumps and bias with their loop loads, driven by a reference and a feedback
+    source with one late and one early feedback edge (0.5 ns) after quiet cycles.
+
+    Returns i_unit_int_a (unit current of CP_INT referred to the nominal C_I: the step of vint
+    per pulse times c_i_f, over the pulse width and code + 1), i_unit_prop_a and c_p_f (the area
+    of vprop - vmid per pulse over r_p_ohm, the decay time over r_p_ohm), the nominal c_i_f and
+    r_p_ohm, t_reset_s (the PFD's up pulse width at zero offset) and the drift of vint and
+    vprop at zero offset."""
+    c_i, r_p = 10e-12, 10e3
+    offsets = pump_schedule()
+    t_first = 40e-9                       # pre released at 20 ns
+    period = 1 / F_REF_HZ
+    ref_times = [t_first + k * period for k in range(len(offsets))]
+    fb_times = [t + d for t, d in zip(ref_times, offsets)]
+    t_stop = ref_times[-1] + period
+
+    def edges(times):
+        pts = ["0 0"]
+        for t in times:
+            pts += [f"{t - 25e-12:.6g} 0", f"{t + 25e-12:.6g} {{vdd}}",
+                    f"{t + period / 2 - 25e-12:.6g} {{vdd}}", f"{t + period / 2 + 25e-12:.6g} 0"]
+        return "PWL(" + " ".join(pts) + ")"
+
+    name = "fit_pump"
+    deck = ("VIELO PFD and pumps: charge of one late and one early feedback edge\n"
+            + header_lines(folder, behavioural, core=False)
+            + "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+            + "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
+            + BIAS_LOADS
+            + f"Vrefs refs 0 {edges(ref_times)}\nRref refs ref 50\n"
+            + f"Vfbs fbs 0 {edges(fb_times)}\nRfb fbs fb 50\n"
+            + "Cwref ref 0 5f\nCwfb fb 0 5f\n"
+            + "Vpre pre 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)\n"
+            + "Xpfd ref fb pre up upb dn dnb vdd 0 pfd\n"
+            + "Xcpi up upb dn dnb ib_cpi pre vmid c0 c1 c2 c3 vint vhi vlo vdd 0 cp_int\n"
+            + "Xcpp up upb dn dnb ib_cpp pre vmid p0 p1 p2 p3 vprop vdd 0 cp_prop\n"
+            + CONTROL_LOADS
+            + code_sources("c", code_int, 4) + code_sources("p", code_prop, 4)
+            + f".tran 5p {t_stop:.6g} 0 200p\n"
+            + control(f"{name}.raw", "v(vint) v(vprop) v(vmid) v(up) v(dn)",
+                      options=OPTIONS_CHARGE))
+    data, _ = run_deck(folder, name, deck, t_stop)
+    t = data["time"]
+    vint, vprop, vmid = data["v(vint)"], data["v(vprop)"], data["v(vmid)"]
+    level = vdd() / 2
+
+    def at(values, time):
+        return float(np.interp(time, t, values))
+
+    # vint: step across each pulse against the quiet cycles' drift
+    before = [at(vint, r - 1.5e-9) for r in ref_times] + [at(vint, t_stop - 1e-9)]
+    steps = np.diff(before)
+    quiet = [steps[k] for k, d in enumerate(offsets) if d == 0]
+    drift = float(np.mean(quiet))
+    late, early = max(offsets), min(offsets)
+    k_late, k_early = offsets.index(late), offsets.index(early)
+    dv_per_s = (steps[k_late] - steps[k_early]) / (late - early)
+    i_unit_int = dv_per_s * c_i / (code_int + 1)
+
+    # vprop: area over the pulse and the three quiet cycles after it, against the quiet cycle
+    offset = vprop - vmid
+
+    def area(t_from, t_to):
+        sel = (t >= t_from) & (t <= t_to)
+        return float(np.trapezoid(offset[sel], t[sel]))
+
+    base = area(ref_times[0] - 2e-9, ref_times[1] - 2e-9)
+    span = 4
+    a_late = area(ref_times[k_late] - 2e-9, ref_times[k_late + span] - 2e-9) - span * base
+    a_early = area(ref_times[k_early] - 2e-9, ref_times[k_early + span] - 2e-9) - span * base
+    i_prop_r_p = (a_late - a_early) / (late - early)    # I_P * R_P, V
+    i_unit_prop = i_prop_r_p / r_p / (code_prop + 1)
+
+    # vprop decay after the late pulse: its time constant is R_P * C_P
+    t_peak = ref_times[k_late] + 1.5e-9
+    sel = (t > t_peak + 2e-9) & (t < ref_times[k_late + 1] - 2e-9)
+    tail = offset[sel] - base / period
+    if np.any(tail <= 0):
+        raise BenchError("pump run: vprop does not decay towards vmid after the late pulse")
+    slope, _ = np.polyfit(t[sel], np.log(tail), 1)
+    tau_p = -1 / slope
+
+    # PFD reset pulse, at a quiet cycle
+    ups = measure.edge_times(t, data["v(up)"], level, "both")
+    rises = ups[0][ups[1] > 0]
+    falls = ups[0][ups[1] < 0]
+    widths = [f - r for r in rises for f in falls[falls > r][:1] if abs(r - ref_times[0]) < 2e-9]
+    if not widths:
+        raise BenchError("pump run: no up pulse at the quiet reference edge")
+    t_reset = float(widths[0])
+
+    out = dict(i_unit_int_a=float(i_unit_int), i_unit_prop_a=float(i_unit_prop), c_i_f=c_i,
+               r_p_ohm=r_p, c_p_f=float(tau_p / r_p), t_reset_s=t_reset,
+               vint_drift_v_per_s=drift / period,
+               vprop_offset_v=float(base / period))
+    log(f"pumps: I_I {i_unit_int * (code_int + 1) * 1e6:.2f} uA at code {code_int} (into 10 pF), "
+        f"I_P*R_P {i_prop_r_p:.4f} V at code {code_prop}, R_P*C_P {tau_p * 1e9:.2f} ns, "
+        f"reset pulse {t_reset * 1e12:.0f} ps, vint drift {drift / period * 1e-3:.3f} mV/us, "
+        f"vprop offset {base / period * 1e3:.2f} mV")
+    return out
+
+
+# ---------------------------------------------------------------- all of one corner
+
+def loop_params(folder, behavioural=(), f_target_hz=NDIV * F_REF_HZ, ndiv=NDIV):
+    """Every fit of this corner as vielo.model.Params fields (a dict; the supply sensitivity and
+    the window flags are not measured here and are left out), with the preset band for the
+    target measured on its own (band_refit). Returns (params, details)."""
+    table = ring_table(folder, behavioural)
+    band = preset_band(table, f_target_hz)
+    pumps, (refit, residual, table_err), step = run_parallel(
+        [lambda: pump_gains(folder, behavioural),
+         lambda: band_refit(folder, behavioural, table, band),
+         lambda: ring_step_divider(folder, behavioural, band, table["vmid_v"], ndiv)],
+        workers=2)
+    if not step["count_ok"]:
+        raise BenchError(f"divider does not divide by {ndiv}: counts {step['counts']}")
+    params = dict(vdd_v=vdd(), f_ref_hz=F_REF_HZ, vmid_v=refit["vmid_v"],
+                  band_f0_hz=refit["band_f0_hz"], band_ki=refit["band_ki"],
+                  band_kp=refit["band_kp"], band_kii=refit["band_kii"],
+                  tau_ctrl_s=step["tau_ctrl_s"], t_div_s=step["t_div_s"],
+                  **{k: pumps[k] for k in ("i_unit_int_a", "i_unit_prop_a", "c_i_f", "r_p_ohm",
+                                           "c_p_f", "t_reset_s")})
+    details = dict(band=band, table=refit, step=step, pumps=pumps, band_residual=residual,
+                   table_err=table_err)
+    return params, details

@@ -62,11 +62,11 @@ plan's 40 min; the code spread of band 12 over the 20 ring points is 2.61 (`benc
 Reference loop of behavioural blocks at tt (`make behavioural`): 28.1 ppm, 11.5 ps, −40.5 dBc
 (`build/signoff/vielo.sim.behavioural/spec/behavioural/tt`).
 
-![lock transient at tt](docs/plots/lock_transient.png) ![ring tuning curves at tt](docs/plots/ring_tuning.png)
+![lock transient at tt](doc/plots/lock_transient.png) ![ring tuning curves at tt](doc/plots/ring_tuning.png)
 
 ## Commands
 
-    make sim     # the whole transistor loop at tt, 800 MHz: lock figures and docs/plots/lock_transient.png
+    make sim     # the whole transistor loop at tt, 800 MHz: lock figures and doc/plots/lock_transient.png
     make test    # the measurement code's tests (pytest)
 
 `make behavioural` runs the reference loop of behavioural blocks (`circuits/behavioural/`), and

@@ -1,0 +1,77 @@
+# Crossings
+
+The five sign-off corners pair every process corner with one supply and one temperature, and
+move resistors and capacitors together with the transistors. Before you count the corners as
+closed, run each block's shortest bench once at the crossings that the specification's ranges
+also allow:
+
+| crossing | transistors | supply | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| slow and cold | ss | 1.71 V | −40 °C | high (as the ss corner) |
+| fast and hot at low supply | ff | 1.71 V | 125 °C | low (as the ff corner) |
+| passives high | ff | 1.89 V | −40 °C | high |
+| passives low | ss | 1.71 V | 125 °C | low |
+
+`make crossings` runs them outside CI, one bench run at a time (`-j 1`), and leaves each run in
+`build/signoff/crossings/BENCH.CROSSING/`. It ends non-zero when a run fails or a row that
+signoff judges is missed. You can run some benches alone with
+`make crossings CROSSING_BENCHES="divider ring"`.
+
+`signoff sim` sets supply and temperature with `--at`, but it takes the resistor and capacitor
+corner from the transistor corner. The bench `passives` (`benches/passives.py`) therefore
+writes a copy of the corner's model header with the kit's resistor and capacitor files moved
+to `low` or `high`, and runs the named bench with it. signoff does not judge rows on those runs
+(they run under the bench name `passives`), nor the duty rows, which carry mismatch samples and
+are left out by `--samples 0`. For those runs the table below compares the figures with the
+rows' limits by hand.
+
+## Results
+
+The ring, bias, divider and PFD simulated here are those of commit `184c233`. The duty
+detector, buffer and pumps were working copies not yet committed, and each run folder keeps the netlist
+that it simulated (`cells.spice`). The bias has no bench of its own and runs inside the ring,
+divider, duty and pump benches. In every ring run its vmid settled at vdd/2. The duty bench
+runs without mismatch at its row's four conditions (0.5 and 1.0 GHz, input duty 46% and 54%).
+
+| block | bench | crossing | figures | works | run folder |
+|---|---|---|---|---|---|
+| divider | divider | slow and cold | ring top 1.114 GHz, test clock 1.336 GHz, count_errors 0 | yes | `divider.ss_cold` |
+| divider | divider | fast and hot, 1.71 V | ring top 1.702 GHz, test clock 2.042 GHz, count_errors 0 | yes | `divider.ff_hot_low` |
+| divider | divider | passives high | ring top 1.550 GHz, test clock 1.860 GHz, count_errors 0 | yes | `divider.ff_passives_high` |
+| divider | divider | passives low | ring top 1.443 GHz, test clock 1.731 GHz, count_errors 0 | yes | `divider.ss_passives_low` |
+| ring, bias | ring | slow and cold | f_lo 0.155 GHz, f_hi 1.110 GHz, overlap 57.9%, duty 49.4…49.7%, **band step 14.5%** | range yes, band step no | `ring.ss_cold` |
+| ring, bias | ring | fast and hot, 1.71 V | f_lo 0.428 GHz, f_hi 1.706 GHz, overlap 63.0%, step 6.9%, duty 52.0…52.7% | yes | `ring.ff_hot_low` |
+| ring, bias | ring | passives high | f_lo 0.214 GHz, f_hi 1.539 GHz, overlap 52.4%, duty 50.9…51.7%, **band step 15.6%** | range yes, band step no | `ring.ff_passives_high` |
+| ring, bias | ring | passives low | f_lo 0.372 GHz, f_hi 1.448 GHz, overlap 59.4%, step 6.4%, duty 51.4…52.2% | yes | `ring.ss_passives_low` |
+| duty detector, buffer, bias | duty | slow and cold | duty 50.54…51.16%, **average less crossing duty −1.01…−0.47%** | duty yes, average against crossing no | `duty.ss_cold` |
+| duty detector, buffer, bias | duty | fast and hot, 1.71 V | duty 49.78…50.10%, average less crossing duty −0.01…+0.09% | yes | `duty.ff_hot_low` |
+| duty detector, buffer, bias | duty | passives high | duty 50.01…50.26%, average less crossing duty −0.17…−0.01% | yes | `duty.ff_passives_high` |
+| duty detector, buffer, bias | duty | passives low | duty 49.90…50.30%, average less crossing duty −0.06…+0.07% | yes | `duty.ss_passives_low` |
+| PFD, pumps, bias | pump | slow and cold | **zero crossing 6.3…29.7 ps**, vhi 1.249 V, vlo 0.464 V | no | `pump.ss_cold` |
+| PFD, pumps, bias | pump | fast and hot, 1.71 V | **zero crossing −18.0…58.1 ps**, vhi 1.255 V, vlo 0.461 V | no | `pump.ff_hot_low` |
+| PFD, pumps, bias | pump | passives high | **zero crossing 20.1…56.2 ps**, vhi 1.388 V, **vlo 0.511 V** | no | `pump.ff_passives_high` |
+| PFD, pumps, bias | pump | passives low | **zero crossing −22.5…46.8 ps**, vhi 1.255 V, vlo 0.462 V | no | `pump.ss_passives_low` |
+
+Both ring misses are of the project's own band-step row (at most 9%, from the design review's
+band budget), which is already listed as unmet in `signoff/pending`. Slow and cold is also one
+of the ring rows' 20 points in CI, where the CI run of commit `feab861` gave the same 14.5%.
+Passives high on fast transistors is not a CI point, and its 15.6% is the largest step seen so
+far. A likely cause is that high capacitors enlarge the band unit while the fast transistors
+keep the stage's own capacitance low. No separate run has checked that.
+
+The duty detector and buffer hold the duty row (48…52%) at every crossing. At slow and cold
+transistors the mean duty of ck, which the detector reads, lies 0.47…1.01% below its duty at
+the vdd/2 crossings, against ±0.2% for the project's own row on that difference, so the trim
+lands up to 1.2% high there (51.16% at 1.0 GHz with 54% input duty). None of the five CI corners
+has ss transistors at −40 °C.
+
+The integral pump's zero crossing of charge against phase error (the project's row, within
+±10 ps at vint 0.40, 0.85 and 1.30 V) is missed at all four crossings, by up to 58 ps. The pump
+circuits were still being changed when these runs were made, so run `make crossings
+CROSSING_BENCHES=pump` again once they are committed. With passives high on fast transistors,
+vlo trips at 0.511 V, 0.11 V inside the lower window edge of 0.40 V, which is the case that the
+ground-referenced vlo threshold was meant to remove. At the other three crossings it trips at
+0.461…0.464 V.
+
+Each divider run took 162…203 s of CPU, each ring run 275…343 s, each duty run 23…48 s and each
+pump run 824…1024 s. The pump bench runs two ngspice processes side by side.

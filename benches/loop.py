@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import fit, measure, model  # noqa: E402
 from vielo.ringsweep import preset_band, ring_fixture  # noqa: E402
-from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_CHARGE, OPTIONS_FAST,  # noqa: E402
+from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_CHARGE, OPTIONS_PLAIN,  # noqa: E402
                          T_REF_S,
                          BenchError, code_sources, control, header_lines, log, print_cpu,
                          run_deck, run_ngspice, run_parallel, vdd, workdir)
@@ -29,10 +29,10 @@ COMPARED_CYCLES = 10
 WARM_S = 100e-9         # run 2 and 3: the loaded ring at run 1's state, before the whole loop
 FB_RISE_S = 60e-12
 
-# The ten-cycle runs use the fast options: with the charge-accurate ones the whole transistor
-# loop costs about 15 CPU-s a simulated ns (3600 s a run), ten times the loop's CI budget. Each
-# prints the floor of the same options on behavioural blocks beside its figures.
-TEN_CYCLE_OPTIONS = OPTIONS_FAST
+# The ten-cycle runs use the default tolerances: with the charge-accurate ones the whole
+# transistor loop costs about 15 CPU-s a simulated ns (3600 s a run), ten times the loop's CI
+# budget. Each prints the floor of the same options on behavioural blocks beside its figures.
+TEN_CYCLE_OPTIONS = OPTIONS_PLAIN
 
 
 # ---------------------------------------------------------------- shared deck parts
@@ -93,7 +93,7 @@ write {raw} {vectors}
 
 
 def settling_deck(folder, behavioural, params, band, ndiv, t_fb0_s, step_s, cycles, name,
-                  fb_rise_s=FB_RISE_S):
+                  fb_rise_s=FB_RISE_S, options=OPTIONS_CHARGE):
     """PFD, both pumps and bias (transistors unless behavioural), ring and divider as the
     phase integrator circuits/behavioural/ringdiv.sp with this corner's fit.
 
@@ -123,18 +123,19 @@ def settling_deck(folder, behavioural, params, band, ndiv, t_fb0_s, step_s, cycl
             + code_sources("ci", CODE_INT, 4) + code_sources("cp", CODE_PROP, 4)
             + f".tran 5p {t_max:.9g} 0 200p\n"
             + SETTLE_CONTROL.format(
-                options=OPTIONS_CHARGE, t_first=f"{t_first:.9g}", chunks=3 * cycles // WINDOW_CYCLES,
+                options=options, t_first=f"{t_first:.9g}", chunks=3 * cycles // WINDOW_CYCLES,
                 lead=f"{3e-9:.3g}", window=f"{WINDOW_CYCLES * T_REF_S:.6g}",
                 limit=f"{0.8 * SLOPE_LIMIT_V_PER_S:.6g}", chunk=f"{WINDOW_CYCLES * T_REF_S:.6g}",
                 raw=f"{name}.raw",
                 vectors="v(ref) v(fb) v(vint) v(vprop) v(vmid) v(xrd.lead)"))
 
 
-def settling_run(folder, behavioural, params, band, ndiv, cycles, name, fb_rise_s=FB_RISE_S):
+def settling_run(folder, behavioural, params, band, ndiv, cycles, name, fb_rise_s=FB_RISE_S,
+                 options=OPTIONS_CHARGE):
     """Run 1 from pre release: returns waveforms, reference and fb edges, phase errors."""
     t_fb0 = 20e-9
     deck = settling_deck(folder, behavioural, params, band, ndiv, t_fb0, STEP_S, cycles, name,
-                         fb_rise_s)
+                         fb_rise_s, options)
     raw = Path(folder) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
@@ -206,11 +207,12 @@ def settling_cycles(params, band, ndiv, least=110, most=600):
     return most
 
 
-def settled_run(folder, behavioural, params, band, ndiv, name, fb_rise_s=FB_RISE_S):
+def settled_run(folder, behavioural, params, band, ndiv, name, fb_rise_s=FB_RISE_S,
+                options=OPTIONS_CHARGE):
     """Run 1 from the model's length on, until vint has settled."""
     cycles = settling_cycles(params, band, ndiv)
     log(f"{name}: at least {cycles} reference cycles")
-    run = settling_run(folder, behavioural, params, band, ndiv, cycles, name, fb_rise_s)
+    run = settling_run(folder, behavioural, params, band, ndiv, cycles, name, fb_rise_s, options)
     figures = settling_figures(run, ndiv)
     if abs(figures["vint_slope_mv_per_us"]) > SLOPE_LIMIT_V_PER_S * 1e-3:
         log(f"{name}: vint slope {figures['vint_slope_mv_per_us']:.3f} mV/us after "

@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from vielo import fit, measure  # noqa: E402
-from vielo.spice import F_REF_HZ, T_REF_S, BenchError, log, print_cpu, workdir  # noqa: E402
+from vielo.spice import (F_REF_HZ, OPTIONS_PLAIN, T_REF_S, BenchError, log, print_cpu,  # noqa: E402
+                         workdir)
 
 NDIV = 20
 MEASURED_CYCLES = 8
@@ -25,8 +26,9 @@ def power_bench(folder):
     params, details = fit.loop_params(folder, (), f0, ndiv)
     band = details["band"]
     log(f"preset band {band}: {params['band_f0_hz'][band] / 1e6:.2f} MHz at vmid")
+    # power needs vint near its lock value, not charge a cycle: default tolerances
     run1, fig1 = loop.settled_run(folder, (), params, band, ndiv, "settle",
-                                  details["step"]["t_fb_rise_s"])
+                                  details["step"]["t_fb_rise_s"], options=OPTIONS_PLAIN)
     log(f"settling run: {fig1['freq_err_ppm']:.2f} ppm, {fig1['phase_wander_ps']:.2f} ps, "
         f"vint {fig1['vint_v']:.4f} V")
 

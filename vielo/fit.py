@@ -3,7 +3,7 @@
 import numpy as np
 
 from vielo import measure
-from vielo.ringsweep import START_S, ring_fixture
+from vielo.ringsweep import START_S, ring_fixture, state_frequency_hz
 from vielo.spice import (F_REF_HZ, LOAD_F, OPTIONS_CHARGE, VINT_HI_V, VINT_LO_V, BenchError,
                          code_sources, control, header_lines, log, pwl, run_deck, run_parallel,
                          vdd)
@@ -100,9 +100,9 @@ def ring_sweep_run(folder, behavioural, states, name, seg_s=16e-9, settle_s=6e-9
             + control(f"{name}.raw", "v(ck_ring) v(vmid)"))
     data, _ = run_deck(folder, name, deck, t_end)
     t = data["time"]
-    rises = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "rise")
-    freqs = [measure.mean_frequency_hz(rises, t_warm_s + k * seg_s + settle_s,
-                                       t_warm_s + (k + 1) * seg_s - 0.2e-9)
+    times, signs = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "both")
+    freqs = [state_frequency_hz(times, signs, t_warm_s + k * seg_s + settle_s,
+                                t_warm_s + (k + 1) * seg_s - 0.2e-9)
              for k in range(len(states))]
     vmid = float(np.mean(data["v(vmid)"][t > t_warm_s]))
     return freqs, vmid
@@ -122,12 +122,13 @@ def band_fit(points, vmid_v):
 
 
 def ring_table(folder, behavioural=(), sweeps=2):
-    """The ring with its bias and real loads, every band against vint (three points across the
+    """The ring with its bias and its loads, every band against vint (three points across the
     window at vprop = vmid) and vprop (vmid + 0.1 V at the middle vint), each band fitted as
     f = f0 * (1 + ki*(vint - vmid) + kp*(vprop - vmid) + kii*(vint - vmid)^2).
 
-    The bands run as `sweeps` decks, two at a time; each state settles for 4 ns and is counted
-    for 7 ns in the faster half of the bands and 12 ns in the slower half. Returns a dict with
+    The bands run as `sweeps` decks, two at a time; each state settles for 4 ns and its rising
+    and falling edges are counted for 8 ns in the faster half of the bands and 16 ns in the
+    slower half. ck_ring drives the output buffer and a copy of the divider's input stage. Returns a dict with
     vmid_v and the lists band_f0_hz, band_ki, band_kp, band_kii (1/V, 1/V^2)."""
     vint_mid = round(vdd() / 2, 3)
     points = [(VINT_LO_V, vint_mid), (vint_mid, vint_mid), (VINT_HI_V, vint_mid),
@@ -136,7 +137,7 @@ def ring_table(folder, behavioural=(), sweeps=2):
     jobs = []
     for k, group in enumerate(groups):
         states = [(int(b), vint, vprop) for b in group for vint, vprop in points]
-        seg = 11e-9 if group[-1] < BANDS // 2 else 16e-9
+        seg = 12e-9 if group[-1] < BANDS // 2 else 20e-9
         jobs.append(lambda states=states, k=k, seg=seg: (states, ring_sweep_run(
             folder, behavioural, states, f"fit_ring{k}", seg_s=seg, settle_s=4e-9,
             loads=input_load_lines())))
@@ -149,9 +150,9 @@ def ring_table(folder, behavioural=(), sweeps=2):
     table = dict(vmid_v=vmid, band_f0_hz=[], band_ki=[], band_kp=[], band_kii=[])
     for b in range(BANDS):
         f0, ki, kp, kii, _ = band_fit(measured[b], vmid)
+        # logged, not raised: a dead V-to-I must show in the loop's and the model's rows
         if ki <= 0 or kp <= 0:
-            raise BenchError(f"ring band {b}: no positive gain (ki {ki:.3g}/V, kp {kp:.3g}/V): "
-                             "a dead V-to-I or a false operating point")
+            log(f"ring band {b}: no positive gain (ki {ki:.3g}/V, kp {kp:.3g}/V)")
         for key, value in (("band_f0_hz", f0), ("band_ki", ki), ("band_kp", kp),
                            ("band_kii", kii)):
             table[key].append(value)

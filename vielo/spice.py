@@ -106,6 +106,10 @@ def pwl(values, seg_s, edge_s=1e-9):
 # device bypass with vntol = 10 uV.
 OPTIONS_FAST = ".options method=trap klu bypass=1 vntol=1e-5"
 
+# Default tolerances without bypass: bypass let the bias and the duty detector converge to a
+# false operating point at ff (vmid 1.11 V, comparator dead).
+OPTIONS_PLAIN = ".options method=trap klu"
+
 # Charge-accurate runs, wherever lock or charge a cycle is judged: the default tolerances and
 # bypass get the charge into vint wrong by up to 1 fC a cycle, with a sign that changes from
 # cycle to cycle.

@@ -58,16 +58,6 @@ def ring_output_pair(netlist_text):
     return lines, source, middle
 
 
-def edge_time_s(t, v, vdd_v, t_from):
-    """Mean 20...80% rise time after t_from."""
-    lo = measure.edge_times(t, v, 0.2 * vdd_v, "rise")
-    hi = measure.edge_times(t, v, 0.8 * vdd_v, "rise")
-    lo = lo[lo > t_from]
-    pairs = [h - l for l in lo for h in hi[np.searchsorted(hi, l):][:1]]
-    if len(pairs) < 3:
-        raise BenchError("too few rising edges for an edge time")
-    return float(np.mean(pairs))
-
 
 def ring_top(folder, source_net):
     """Band 0 with vint at the top of its window: frequency and the edge times of the
@@ -84,8 +74,8 @@ def ring_top(folder, source_net):
     t = data["time"]
     rises = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "rise")
     f_hz = measure.mean_frequency_hz(rises, RING_SETTLE_S, RING_STOP_S)
-    source_edge = edge_time_s(t, data[f"v(xring.{source_net})"], vdd(), RING_SETTLE_S)
-    out_edge = edge_time_s(t, data["v(ck_ring)"], vdd(), RING_SETTLE_S)
+    source_edge = measure.rise_time_s(t, data[f"v(xring.{source_net})"], vdd(), RING_SETTLE_S)
+    out_edge = measure.rise_time_s(t, data["v(ck_ring)"], vdd(), RING_SETTLE_S)
     return f_hz, source_edge, out_edge
 
 
@@ -172,7 +162,7 @@ def main():
     t = data["time"]
     ck = measure.edge_times(t, data["v(ck_ring)"], vdd_v / 2, "rise")
     fb = measure.edge_times(t, data["v(fb)"], vdd_v / 2, "rise")
-    drive_edge = edge_time_s(t, data["v(ck_ring)"], vdd_v, 2e-9)
+    drive_edge = measure.rise_time_s(t, data["v(ck_ring)"], vdd_v, 2e-9)
     if ck.size < 0.9 * t_stop * f_test:
         raise BenchError(f"ck_ring has {ck.size} rising edges, the clock gives "
                          f"{int(t_stop * f_test)}: the driver does not follow")

@@ -247,16 +247,6 @@ def output_duty(data, vdd_v, f_hz):
     return cross, mean_pct, ring
 
 
-def edge_20_80_s(t, v, vdd_v, t_from):
-    """Mean 20...80% rise time after t_from."""
-    low = measure.edge_times(t, v, 0.2 * vdd_v, "rise")
-    high = measure.edge_times(t, v, 0.8 * vdd_v, "rise")
-    low = low[low > t_from]
-    pairs = [h - lo for lo in low for h in high[np.searchsorted(high, lo):][:1]]
-    if len(pairs) < 3:
-        raise BenchError("too few rising edges for an edge time")
-    return float(np.mean(pairs))
-
 
 def trim_bench(folder):
     f_hz, din = condition()
@@ -280,7 +270,7 @@ def trim_bench(folder):
     data = measure.read_raw(Path(folder) / "final.raw",
                             t_stop=FINAL_SETTLE_S + FINAL_WINDOW_S + 2 / f_hz)
     cross, mean_pct, ring = output_duty(data, vdd_v, f_hz)
-    edge = edge_20_80_s(data["time"], data["v(ck_ring)"], vdd_v, FINAL_SETTLE_S)
+    edge = measure.rise_time_s(data["time"], data["v(ck_ring)"], vdd_v, FINAL_SETTLE_S)
 
     print(f"duty_pct = {cross:.3f}")
     print(f"avg_vs_cross_pct = {mean_pct - cross:.3f}")

@@ -331,3 +331,13 @@ def test_garbled_edge_lists_fail():
         measure.edge_times([0.0, 1.0], [0.0, 1.0], 0.5)
     with pytest.raises(MeasurementError):
         measure.edge_times(np.arange(5.0), np.arange(4.0), 0.5)
+
+
+def test_rise_time_of_a_known_ramp():
+    t = np.linspace(0, 10e-9, 20001)
+    square = 1.8 * (np.sin(2 * np.pi * 1e9 * t) > 0)
+    width = int(round(100e-12 / (t[1] - t[0])))
+    ramped = np.convolve(square, np.ones(width) / width, "same")
+    assert measure.rise_time_s(t, ramped, 1.8, 1e-9) == pytest.approx(60e-12, rel=0.02)
+    with pytest.raises(MeasurementError):
+        measure.rise_time_s(t, ramped, 1.8, 8e-9)

@@ -303,3 +303,14 @@ def duty_pct(times, signs, t_from=None, t_to=None):
     fall = times[1:2 * nper:2]
     high = np.sum(fall - rise[:-1])
     return float(100.0 * high / (rise[-1] - rise[0]))
+
+
+def rise_time_s(t, v, vdd_v, t_from):
+    """Mean 20...80% rise time of the rising edges after t_from."""
+    low = edge_times(t, v, 0.2 * vdd_v, "rise")
+    high = edge_times(t, v, 0.8 * vdd_v, "rise")
+    low = low[low > t_from]
+    pairs = [h - lo for lo in low for h in high[np.searchsorted(high, lo):][:1]]
+    if len(pairs) < 3:
+        raise MeasurementError(f"rise_time_s: {len(pairs)} rising edges after {t_from:.4g} s, need 3")
+    return float(np.mean(pairs))

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from vielo import measure
+from vielo import measure, model
 from vielo.ringsweep import START_S, ring_fixture, state_frequency_hz
 from vielo.spice import (F_REF_HZ, LOAD_F, OPTIONS_CHARGE, VINT_HI_V, VINT_LO_V, BenchError,
                          code_sources, control, header_lines, log, pwl, run_deck, run_parallel,
@@ -186,18 +186,9 @@ def band_refit(folder, behavioural, table, band):
 
 
 def preset_band(table, f_target_hz):
-    """Band search's rule on the fitted table at (vmid, vmid): binary search for the fastest
-    band not above the target, then the nearer of it and its faster neighbour."""
+    """Band search's rule on the fitted table at (vmid, vmid)."""
     f0 = table["band_f0_hz"]
-    lo, hi = 0, BANDS - 1
-    while lo < hi:
-        mid = (lo + hi) // 2
-        if f0[mid] > f_target_hz:
-            lo = mid + 1
-        else:
-            hi = mid
-    candidates = [lo] + ([lo - 1] if lo > 0 else [])
-    best = min(candidates, key=lambda b: abs(f0[b] - f_target_hz))
+    best = model.nearest_band(f0, f_target_hz)
     if abs(f0[best] / f_target_hz - 1) > 0.12:
         raise BenchError(f"no band within 12% of {f_target_hz / 1e6:.0f} MHz at vmid: "
                          f"band {best} at {f0[best] / 1e6:.1f} MHz")

@@ -182,20 +182,23 @@ def lock_vint_v(params, band, f_hz):
     return params.vmid_v + min(roots, key=abs)
 
 
-def band_search(params, ndiv, drift_hz=0.0):
-    """The band that band search picks at (vmid, vmid): binary search for the fastest band not
-    above N*f_ref, then the nearer of it and its faster neighbour."""
-    target = ndiv * params.f_ref_hz
-    f0 = [f + drift_hz for f in params.band_f0_hz]
-    lo, hi = 0, BANDS - 1
+def nearest_band(f0_hz, target_hz):
+    """Band search's rule on band frequencies at (vmid, vmid), band 0 the fastest: binary search
+    for the fastest band not above the target, then the nearer of it and its faster neighbour."""
+    lo, hi = 0, len(f0_hz) - 1
     while lo < hi:
         mid = (lo + hi) // 2
-        if f0[mid] > target:
+        if f0_hz[mid] > target_hz:
             lo = mid + 1
         else:
             hi = mid
     candidates = [lo] + ([lo - 1] if lo > 0 else [])
-    return min(candidates, key=lambda b: abs(f0[b] - target))
+    return min(candidates, key=lambda b: abs(f0_hz[b] - target_hz))
+
+
+def band_search(params, ndiv, drift_hz=0.0):
+    """The band that band search picks at (vmid, vmid) for N*f_ref."""
+    return nearest_band([f + drift_hz for f in params.band_f0_hz], ndiv * params.f_ref_hz)
 
 
 # ---------------------------------------------------------------- edge by edge

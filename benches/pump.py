@@ -264,9 +264,24 @@ def main():
     print_cpu()
 
 
+def pulse_main():
+    """The PFD's reset pulse alone: a short run at zero phase error with both pumps and the bias
+    as its loads, so that a fault in the PFD is judged on a run of seconds."""
+    global T_START_S, PHASES_S, LEAD_CYCLES
+    T_START_S = 100e-9          # the bias running: the pulse sees the pumps' gate loads
+    PHASES_S = np.array([0.0])
+    LEAD_CYCLES = 2
+    folder = workdir()
+    header = header_lines(folder, (), core=False)
+    _, _, seconds, t_stop, pulse = sweep(folder, header, (), VINT_LOCK_V, "pulse")
+    log(f"reset pulse run: {seconds:.0f} s of ngspice for {t_stop * 1e9:.0f} ns")
+    print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
+    print_cpu()
+
+
 if __name__ == "__main__":
     try:
-        main()
+        pulse_main() if sys.argv[1:] == ["--pulse"] else main()
     except (BenchError, measure.MeasurementError) as exc:
         print(f"pump: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,4 @@
-* bias: constant-gm reference with start-up, four 10 uA PMOS-cascode current outputs, buffered vmid.
-* Ports: en ibias_cpi ibias_cpp ibias_ring ibias_dd vmid vdd vss   (order is the interface)
-* Figures at tt (first-cut block bench, a scratch deck not kept in the repository): outputs 4 x 10.08 uA (0.81...1.24 x over corners), vmid 0.9002 V,
-* +-100 uA -> +0.21/-0.22 mV, 10 MHz supply ripple -45 dB at vmid, settled 0.65 us after en, 0.54 mW.
+* Constant-gm bias and vmid buffer
 .subckt bias en ibias_cpi ibias_cpp ibias_ring ibias_dd vmid vdd vss
 
 * ---- enable: complement for the power-down switches -------------------------------

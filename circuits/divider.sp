@@ -1,7 +1,4 @@
-* divider: programmable TSPC feedback divider, fb = ck_ring / N, N = n4..n0 = 10...20.
-* Ports: ck_ring n0 n1 n2 n3 n4 fb vdd vss   (order is the interface)
-* Figures at tt (first-cut block bench, a scratch deck not kept in the repository): f_max 2.28 GHz (odd N; even N >= 3.18 GHz),
-* power 0.35 mW at 1 GHz, ck_ring rise -> fb rise 467 ps at 1 GHz. fb is high for 2 ck periods.
+* Programmable TSPC divider
 *
 * Pulse swallow: a 2/3 TSPC prescaler (full rate) clocks a 4-bit synchronous down-counter
 * (half rate or less). The counter runs P = n4..n1 prescaler cycles, P down to 1; in its last

@@ -1,7 +1,4 @@
-* pfd: tri-state phase-frequency detector: two D=1 reset flip-flops, RC-delayed AND reset, pre hold.
-* Ports: ref fb pre up upb dn dnb vdd vss   (order is the interface)
-* Figures at tt (first-cut block bench, a scratch deck not kept in the repository): reset pulse 223 ps (172...287 ps over the five
-*   corners), (up - dn) - dt within +2.8/-1.1 ps for |dt| 0...18 ns, 50 uW at 50 MHz (20 fF loads).
+* Phase-frequency detector
 *
 * Each half is a static D=1 master-slave flip-flop of own gates (the kit dfrtp's reset-to-Q
 * alone is ~150 ps at tt: too slow for a 150...300 ps window at every corner).

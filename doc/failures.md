@@ -36,6 +36,28 @@ made in the designers' scratch benches, named here by deck).
    are linear `res_high_po` (10.5 and 5.3 kΩ); band 0 then tunes 0.99…1.35 GHz over the window
    at that point.
 
+7. **The stages themselves speed up with vdd.** Symptom: with the starving gates held, the
+   stages' own K_vdd is +85 MHz/V at tt and +243 at sf (kvdd bench, `vielo.sim.kvdd_tt`,
+   `vielo.sim.kvdd_sf`); a current-limited variant gave +237 to +506. Cause: the PMOS |Vth| is
+   about 1.0 to 1.1 V when cold, so the switches, not the starving current, limit the stage, and
+   the premise of about -f/vdd does not hold in this kit. Fix: none kept; a trim must take
+   current away as vdd rises.
+8. **Control-path repair, three attempts, none kept** (scratch runs). Attempt 1, current-limited
+   stages: band 31 spread 0.16 to 1.0 GHz over the corners and the ring stopped in band 0 at
+   vint 0.40 V at ff hot. Attempt 2, a threshold-referenced fixed current: the process spread of
+   2.1x remained. Attempt 3, the first-cut stages with a repaired control path (level-shifted
+   PMOS diode, 48/1 mirrors, 180 kHz filter, no vdd-tracking resistor, a trim out of vn): K_vdd
+   95 MHz/V at tt, but overlap -40.8% at sf, -40 °C, 1.89 V, where the level-shifted diode
+   starves the V-to-I at 1.71 V. The first-cut control path stays (pending `vielo:spec:kvdd`).
+9. **A bias filter at 250 kHz or below upsets the start.** Symptom: the ring ran 30% off for
+   microseconds after enable. Cause: the enable switch in the filtered mirrors' sources kicks the
+   filter node by about 0.11 V through gate charge. Fix in the attempts: no source switch on the
+   filtered mirror, and benches that start the ring from its operating point.
+10. **Bench artefact at the first ring state.** Symptom: overlap -51% at ff, -40 °C, 1.89 V.
+    Cause: the ring bench's 30 ns start was shorter than the ring's 64 ns bias filter. Fix:
+    every ring sweep starts from the operating point and holds its first state 150 ns
+    (`vielo/ringsweep.py`, `START_S`); the same point then passes (`vielo.sim.ring_ff_1.89_-40_b`).
+
 ## Bias (circuits/bias.sp)
 
 1. **PMOS threshold ≈ 1 V.** A PMOS-input vmid buffer at 0.855 V was impossible; the input pair
@@ -55,6 +77,11 @@ made in the designers' scratch benches, named here by deck).
    gates. Fix: 4× NMOS width in the up-side gates; −0.18 mV/µs at tt, −1.36 mV/µs at ff (open).
 4. Open: with up held for long (acquisition) the dummy follower sources only ≈ 10 µA and the up
    current runs ≈ 20% low for 0.1…0.15 µs.
+
+5. **Zero crossing grows with vint after the balance by construction.** Pump bench at tt
+   (`build/signoff/pump_tt`): 3.2 ps at vint 0.40 V, 11.0 at 0.85 V and 19.9 at 1.30 V (limit
+   ±10), and 6.3 to 58.1 ps at the crossings (doc/crossings.md). Open, attempt 1 (pending
+   `vielo:spec:pump_zero_cross`).
 
 ## Proportional pump (circuits/cp_prop.sp)
 
@@ -90,6 +117,10 @@ made in the designers' scratch benches, named here by deck).
 3. **30 ns sections left too little margin at ss** (R and C both high). Fix: 20 ns sections
    (dominant pole ≈ 33 ns); dd correct 240 ns after every step at all corners.
 
+4. **Gate current at 125 °C.** Symptom: with an ideal 50% clock the inputs sat 4.0 mV apart at ss
+   (about 0.23% of duty). Cause: the input pair, four times larger, draws gate current through a
+   240 kΩ filter. Fix: filter sections of 21 kΩ and 40 kΩ, leaving -0.8 mV (scratch deck).
+
 ## Output buffer (circuits/outbuf.sp)
 
 1. **Range short at ff (±4.7%).** Fix: larger trim units and fixed centring units.
@@ -104,7 +135,21 @@ made in the designers' scratch benches, named here by deck).
    `signoff/pending` (`block/outbuf_first_stage`). Next attempt: identical switch cells behind one
    input device per group, a segmented and linearised code, sized from an ss calibration.
 
-## Benches and the whole loop (benches/characterise.py)
+4. **Average and crossing duty 0.80% apart at tt, 1 GHz** (FC-6) with the 48/24 last stage. Fix:
+   a 4/2, 48/24, 192/64 tail; -0.136 to +0.074% over the corners (`duty_corners`), -1.01% at the
+   ss, -40 °C crossing (open).
+5. **The required first stage, attempts 2 to 4** (scratch sweeps). Each group an input pair fed
+   by a fixed resistor and code-selected high-poly legs (7 thermometer and 3 binary bits).
+   Attempt 2: step 1.52% at ss, 1 GHz. Attempt 3, switch width per weight: step 1.35%, range
+   45.5 to 55.2% at ff, 0.5 GHz. Attempt 4, legs 1.5 times wider: ck stopped toggling at the end
+   codes at ss. Cause: the high-poly legs are 1.45 times more resistive at ss, 125 °C than at ff,
+   -40 °C, and the trimmed nodes do not reach the rails at ss and 1 GHz. The capacitor-bank first
+   stage stays (pending `block/outbuf_first_stage`).
+6. **Largest step 3.17% at ss, 1 GHz, codes 62 to 63** (`duty_range_ss`), and two small falls at
+   ff, 0.5 GHz (`duty_range_ff`), after the new tail loaded the trimmed node. Open (pending
+   `dr5/duty_step`).
+
+## Benches and the whole loop (benches/)
 
 1. **Band bits stepped in 50 ps stalled the time step** ("timestep too small" at a PWL corner in
    the ring sweep at tt). Fix: 1 ns ramps on the band and vint sources.
@@ -126,7 +171,54 @@ made in the designers' scratch benches, named here by deck).
    and the settling time is left out, with the reason in the log, when the phase never stays
    within 20 ps of its final mean.
 
-## The loop at sf (open)
+6. **The whole loop started from its own operating point ran 25% fast**, still 2% after 300 ns:
+   the operating point was found only by gmin stepping, with the ring's bias filter node 0.15 V
+   off. Fix: the ten-cycle runs start from a snapshot of 207 nodes of the loaded ring, warmed up
+   at run 1's vint and vprop (flat at 801.5 to 802.0 MHz from 5 to 200 ns at tt).
+7. **Fits enabled at 1 ns crept** about 0.1% per 100 ns behind the bias filter, and came out
+   0.16% low. Fix: the fits start the ring from its operating point.
+8. **vint and vprop sources referred to vmid moved vmid by 2.7 mV** through their gate currents.
+   Fix: sources to ground.
+9. **A three-point quadratic over 0.40 to 1.30 V left 0.56% at the V-to-I's turn-on.** Fix: the
+   loop's band is fitted again within 0.25 V of vmid (382 ppm worst at tt).
+10. **The whole loop at the charge-accurate options costs about 15 CPU-s a simulated ns** (a
+    two-cycle scratch run of run 2 took 1150 CPU-s). Runs 2 and 3 therefore use the default
+    tolerances without bypass, at about 1.7 CPU-s a simulated ns, and print their own floor
+    (pending `fc4/ten_cycle_options`).
+11. **Bypass gave a false operating point at ff** in the duty bench (vmid 1.11 V, comparator
+    dead). Fix: no bypass in any run that starts from an operating point (`OPTIONS_PLAIN`).
+12. **A start-up kick on the preset detector filter** made dd read 1 at a code whose mean duty
+    was 49.73%. Fix: dd is read at the operating point with the ck path held at the measured
+    mean duty of the code.
+13. **Loop bandwidth 0.96 to 1.32 MHz at tt in the model bench.** Cause: the pump fit halved
+    I_P·R_P, and the pump-code table had been computed from default parameters. Fix: the fit
+    corrected, the table recomputed from the tt fit: 2.36 to 2.48 MHz (`model_tt`).
+14. **The impulse-sensitivity fit left a 16 ps residual**: the first charge kick fell in the
+    ring's start. Fix: 30 ns of settling and a local fit around each kick (10 to 90 fs residual).
+15. **The fit sweep stopped at sf and ff** (model bench, `model_sf`, `model_ff`): two edges in a
+    6.8 ns window of a slow band at sf, and a negative proportional gain of band 0 at ff raised
+    an error. Fix: the sweep counts rising and falling edges over longer windows, and a band
+    without positive gain is logged, so that a dead V-to-I shows in the rows rather than as a
+    crash.
+
+## Measurement code (vielo/measure.py)
+
+1. **An extra feedback edge gave a normal phase error**: pairing to the nearest edge caught only
+   lost edges. Fix: the feedback edges across the reference span must match the reference edges.
+2. **Garbled edge lists gave numbers** (two edges swapped). Fix: every edge list must be finite
+   and strictly increasing.
+3. **A missing or garbled file raised FileNotFoundError or ValueError.** Fix: MeasurementError.
+   Each is a case in `tests/test_measure.py`.
+
+## Logic (rtl/) and its bench
+
+1. **False loss of lock during duty trim (bench).** Feedback edges rounded into the next
+   period's first picosecond were queued as falling edges, so an edge was dropped whenever the
+   phase error sat near zero. Fix: the bench carries the edge itself into the next period.
+2. **Icarus 13 counted one unknown bit where there was none** with `$countones()` of a function
+   call inside `$display`. Fix: the mask is assigned to a variable first.
+
+## The loop at sf
 
 1. **Phase wander 34.3 ps pp at sf, −40 °C, 1.71 V** (limit 20; CI run of feab861, measured from
    its waveform). The loop is locked in frequency (29 ppm) and vint is still (0.820 V), but the

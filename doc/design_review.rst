@@ -13,4 +13,212 @@ leaves it in ``build/signoff/vielo.sim.BENCH/spec/BENCH/C/``, and ``signoff run`
 **part shown** when only part is shown (the rest is said), and **open** when the fix is not yet
 shown. Every open item is also a row of ``signoff/pending``.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 24 26 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - DR-1
+     - Band search counts a loop that is still closed: pre held only CP_INT, so the proportional path pulled every band to the target.
+     - major
+     - pre holds the PFD in reset, stops CP_PROP and ties vprop and vint to vmid; the ring is counted open loop.
+     - First-cut block benches (pre = 1: up, dn below 74 uV, vprop and vint at vmid). The model's pre behaves the same, and the cocotb case band_nearest_every_ndiv picks a band within one count of the nearest at every N (logic bench). The planted patch is not built.
+     - part shown
+   * - DR-2
+     - A one-sided search lands up to a whole band step from the target.
+     - major
+     - One more count of the neighbour, the nearer kept; 64-cycle counts; fine span 24...28%.
+     - Logic bench, band_nearest_every_ndiv (N = 11 takes the band one count away: a tie at the 64-cycle resolution). The model bench logs the landing and vint at lock for every N, outside CI (make model).
+     - part shown
+   * - DR-3
+     - Loss of lock is blind to vint at a rail.
+     - major
+     - CP_INT's vhi and vlo flags; 16 cycles of a flag is loss of lock and restarts band search.
+     - Logic bench, vint_drift_relock: loss of lock at vint 1.253 V, relock in band 10. Flag thresholds on transistors in the pump bench.
+     - shown
+   * - DR-4
+     - The ports did not join: CP_PROP had no vmid, the ring no bias input.
+     - major
+     - Ports as the architecture lists them.
+     - Loop bench, run 1: vprop - vmid at lock (project row vprop_at_lock, +-50 mV).
+     - part shown (ff void: vielo:spec:vprop_at_lock)
+   * - DR-5
+     - A 5-bit duty code could not give both step and range.
+     - major
+     - dcc[5:0], step <= 0.8% at ss 1 GHz, range >= +-6% at ff 0.5 GHz, final compare of the two bracketing codes.
+     - Logic bench, duty_trim_lower_nearer and duty_trim_upper_nearer. Bench duty_range: largest step 3.17% at ss 1 GHz (codes 62 to 63), range 43.7...57.4% at ff 0.5 GHz with two small falls. The duty row's runs (make duty) all land within 49.56...50.62%.
+     - open (dr5/duty_step)
+   * - DR-6
+     - The phase-margin target ignored the PFD's sampling.
+     - major
+     - T_ref/2 delay in T(s), f_3 about 16 MHz, f_z <= 0.375 MHz, design window 1.5...4.0 MHz.
+     - Model bench at tt (make model): bandwidth 2.36...2.48 MHz over N, least phase margin 61.3 deg, the magnitude of 1 - H at 10 MHz at most 1.24.
+     - part shown (tt only)
+   * - DR-7
+     - Supply cancellation fitted in DC is lost at 10 MHz.
+     - major
+     - K_vdd measured with a 10 MHz sine on the whole supply, pumps attached; filter capacitors to the mirror's source rail.
+     - kvdd bench at every corner (project row kvdd, 150 MHz/V): 349 MHz/V at tt, 605 at sf. See FC-1.
+     - open (vielo:spec:kvdd)
+   * - DR-8
+     - The ring's range did not cover process, supply, temperature and extraction.
+     - major
+     - 32 bands, largest step <= 9%, code spread printed, bands re-centred after extraction.
+     - Ring bench at all 20 points (range rows met in CI CI run of commit 1d31b87); band step 11.7% at ss cold; the code spread is printed by CI. Extraction comes with the layout.
+     - part shown; open (vielo:spec:band_step, dr8/code_spread, dr8/range_budget, layout/ring)
+   * - DR-9
+     - The checks did not fit CI.
+     - major
+     - Short faults, matched detector filter, T/200 only in measuring windows, stage times printed.
+     - .ci/run prints each stage's time and each bench's CPU time. The duty and model benches run outside CI as make targets, and CI still runs past 60 min.
+     - open (dr9/ci_time)
+   * - DR-10
+     - A divide-ratio change could load a mixed modulus.
+     - minor
+     - ndiv changes only while pre = 1; the divider loads n at its own terminal count.
+     - Logic bench, ndiv_write_relock: an NDIV write while locked changes ndiv once, with pre high, and relocks at 600 MHz.
+     - shown
+   * - R2-1
+     - The K_vdd bench missed ripple through vmid and R_P.
+     - minor
+     - The kvdd bench moves the whole supply with both pumps attached and idle.
+     - kvdd bench at every corner; the model bench takes K_vdd the same way (make model).
+     - shown (bench); part shown (model outside CI)
+   * - R2-2
+     - The direction of the duty code was undefined.
+     - minor
+     - A higher code raises the high share at ck.
+     - Duty bench: it fails when a higher visited code lowers duty by more than 0.05%; the model's duty table rises with the code.
+     - shown (outside CI, make duty)
+   * - R2-3
+     - No bench checked the ring's own duty.
+     - minor
+     - Ring duty at ck_ring at 0.5 and 1.0 GHz, project rows ring_duty_min and ring_duty_max (46...54%).
+     - Ring bench at all 20 points. Mismatch samples and the extracted ring come later.
+     - part shown (case/ring_duty_mismatch)
+   * - FC-1
+     - The ring's frequency rises with vdd (+255...+606 MHz/V), so the plan's cancellation adds to the error.
+     - major
+     - Delete the vdd-tracking resistor, PMOS gates with headroom, long control mirrors, current-limited stages, then a trim of the sign the stages ask for.
+     - kvdd bench prints the stages' own K_vdd with the starving gates held: +85 MHz/V at tt, +243 at sf, so the stages rise with vdd too. Three attempts at the control path, none kept (doc/failures.md).
+     - open (vielo:spec:kvdd, ring/control_path_repair)
+   * - FC-2
+     - Flicker of a tiny reference diode sets the ring's jitter.
+     - major
+     - Ten times the diode area, bias filter pole <= 250 kHz.
+     - Model bench at tt: jitter 30.2 ps, of it 25.8 ps from the ring's control path (make model). A 250 kHz filter also delays the ring's start by microseconds (doc/failures.md).
+     - open (vielo:spec:jitter)
+   * - FC-3
+     - CP_INT loses charge every cycle at sf (zero crossing +78 ps).
+     - major
+     - Charge balance by construction.
+     - Pump bench at every corner (project row pump_zero_cross, +-10 ps): 3.2, 11.0 and 19.9 ps at vint 0.40, 0.85, 1.30 V at tt.
+     - open (vielo:spec:pump_zero_cross)
+   * - FC-4
+     - The lock runs did not resolve charge a cycle.
+     - major
+     - Charge-accurate options wherever lock or charge is judged, with the floor printed.
+     - Loop bench, run 1 at the charge-accurate options with its floor (floor1_ps); pump bench likewise. Runs 2 and 3 use default tolerances with their own floor (floor2_ps) for CPU.
+     - part shown (fc4/ten_cycle_options)
+   * - FC-5
+     - The whole-loop run did not fit CI at five corners.
+     - major
+     - The specification's two runs: a settling run with a fitted phase integrator, then ten cycles on transistors.
+     - Loop bench at every corner (CI run of commit 1d31b87).
+     - part shown (ff void; CI over 60 min: dr9/ci_time)
+   * - FC-6
+     - The detector reads the average, the row reads the crossings.
+     - major
+     - Last stage with equal rise and fall; 8 + 8 common-centroid divider; larger input pair.
+     - Duty bench prints average less crossing duty (project rows duty_avg_vs_cross): -0.166...+0.089% in the runs of make duty; -1.01% at the ss, -40 C crossing.
+     - part shown (outside CI)
+   * - FC-7
+     - The buffer's first stage is not the required form.
+     - major
+     - Two inverter groups with code-selected pull-up and pull-down legs.
+     - Attempts 2 to 4 in that form missed step or range (doc/failures.md); the capacitor-bank stage stays.
+     - open (block/outbuf_first_stage)
+   * - FC-8
+     - vlo follows vdd.
+     - minor
+     - A ground-referenced vlo threshold.
+     - Pump bench prints vhi and vlo on transistors: 1.321 and 0.487 V at tt; 0.511 V at ff with passives high (doc/crossings.md).
+     - part shown
+   * - FC-9
+     - No run showed the divider at the ring's top frequency at any corner.
+     - minor
+     - Divider bench at N = 10, 11, 19, 20 at 1.2 times the ring's fastest frequency.
+     - Divider bench at every corner, project row divider_count (CI run of commit 1d31b87).
+     - shown
+   * - FC-10
+     - The measurement tests missed a factor of 2.
+     - minor
+     - White-jitter case at 3%, a full and truncated pair, duty from a falling edge, the spur's 100 MHz part, the phase error's sign.
+     - make test: tests/test_measure.py.
+     - shown
+   * - FC-11
+     - Reported figures came from a run that was not the landed one.
+     - minor
+     - Every figure from the CI run of the commit that reports it, with its verdict line.
+     - README results table.
+     - shown
+   * - FC-12
+     - The lock figures were taken while vint still moved.
+     - major
+     - The settling run goes on until vint's slope over the last 20 cycles is within 0.2 mV/us, and prints it.
+     - Loop bench, vint_slope_mv_per_us beside the lock rows.
+     - shown (run 1 at tt, sf, fs: slope within 0.08 mV/us)
+   * - AR-1
+     - The corner lock rows could pass with the ring's control dead.
+     - major
+     - 200 ps offset; correction only when the pumps oppose it, the error halves and the cycles follow the model; fits with vprop and the step response; hand-over error printed.
+     - Loop bench, run 2 (lock_count, lock_correction, handover_ppm). The planted dead V-to-I is not entered (ci/faults_vtoi).
+     - part shown
+   * - AR-2
+     - The supply trim had the wrong sign for a current-limited ring.
+     - major
+     - Measure the stages' own K_vdd, trim with the sign it asks for.
+     - kvdd bench: the stages' own K_vdd is positive at tt and sf (+85, +243 MHz/V); the premise of about -f/vdd does not hold in this kit.
+     - open (vielo:spec:kvdd)
+   * - AR-3
+     - CI could not fit.
+     - major
+     - The settling run's ring and divider give only feedback edges; the whole transistor run is make sim; per-bench CPU printed.
+     - Loop bench run 1 (about 0.6 CPU-s a simulated ns); .ci/run prints CPU by bench. CI still runs over 60 min.
+     - part shown (dr9/ci_time)
+   * - AR-4
+     - The whole transistor run had no accuracy floor.
+     - minor
+     - Floors printed beside every lock figure.
+     - Loop bench prints floor1_ps and floor2_ps; make sim was not run (case/make_sim).
+     - part shown
+   * - AR-5
+     - Two length rules for the ring collided; control-node poles near the loop.
+     - major
+     - One length rule, control-node poles >= 25 f_c, a vprop step response in the fits.
+     - The loop's fit measures the control-node pole from a vprop step (926 ps at tt, a pole near 170 MHz) and the model uses it. The ring keeps its first-cut lengths.
+     - part shown
+   * - L-1
+     - The kit's xhigh-poly model has a false high-voltage operating point.
+     - major
+     - Linear high-poly V-to-I resistors; the ring bench fails an untuned band.
+     - Ring bench at all 20 points.
+     - shown
+   * - L-2
+     - Phase wander of 34.3 ps at sf in the first cut's whole-loop run.
+     - major
+     - Charge-accurate options (FC-4) and a settling run that ends only when vint is still (FC-12).
+     - Loop bench at sf, run 1 (CI run of commit 1d31b87).
+     - shown (sf 0.75 ps)
+   * - L-3
+     - Bypass with a loose vntol gives a false operating point of the bias and detector at ff.
+     - major
+     - Benches that start from an operating point use the default tolerances without bypass (vielo/spice.py OPTIONS_PLAIN) or the charge-accurate ones.
+     - Duty bench at ff (duty_corners).
+     - shown
+

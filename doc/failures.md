@@ -83,6 +83,19 @@ made in the designers' scratch benches, named here by deck).
    ±10), and 6.3 to 58.1 ps at the crossings (doc/crossings.md). Open, attempt 1 (pending
    `vielo:spec:pump_zero_cross`).
 
+6. **First cut's offset at tt: -47 / +33 ps, and no crossing at vint 1.30 V** (pump bench,
+   scratch run). Cause: the dummy follower sat up to 16 mV off vint (0.5 µA of mismatch through
+   about 64 µS), with about 100 fF on the steered nodes, and the steering gates had unequal sizes.
+   Fix (attempt 1 of FC-3): identical steering gates on both halves and a balance loop of two
+   OTAs that holds the idle node at vint; entry 5 gives what remains.
+7. **The balance loop's N-input OTA fell into triode at 1.30 V and sf, cold** (fna 0.51 V behind
+   standard-Vt PMOS diodes). Fix: low-Vt PMOS diodes. Short-L low-Vt mirrors then gave a 28%
+   mirror error. Fix: L = 2 µm.
+8. **Pump bench start.** With en high at t = 0 the operating point chose the bias's off state,
+   and pre, with vint held by a source, dragged vmid. Fix: en ramps up at 5 ns, pre only for
+   the first 20 ns, then 800 ns of settling. The behavioural floor needed a 1 ps time step,
+   because XSPICE edges at a 1 ns step quantised the phase (slope 0.0058 instead of 0.020 fC/ps).
+
 ## Proportional pump (circuits/cp_prop.sp)
 
 1. **Pump dead ≈ 1 µs after pre released.** Cause: switching the cells off under pre kicked the
@@ -220,9 +233,13 @@ made in the designers' scratch benches, named here by deck).
 
 ## The loop at sf
 
-1. **Phase wander 34.3 ps pp at sf, −40 °C, 1.71 V** (limit 20; CI run of feab861, measured from
-   its waveform). The loop is locked in frequency (29 ppm) and vint is still (0.820 V), but the
-   phase error wanders 20…67 ps around a +40 ps offset over the last microsecond. Suspected cause,
-   not yet shown: up/down imbalance of the pumps and the PFD's reset pulse at that corner (slow
-   NMOS, fast PMOS, cold). Attempt 1 of 3; pending `vielo:spec:lock_phase`.
-
+1. **Phase wander 34.3 ps pp at sf, −40 °C, 1.71 V** in the first cut's whole-loop run (CI run of
+   feab861, limit 20). The settling run at the charge-accurate options, run until vint's slope
+   is within 0.2 mV/µs, wanders 0.75 ps at sf (loop bench, CI run of commit 1d31b87), with a
+   floor of 2.4 ps, and the pumps at sf are balanced to +0.11 fC a cycle at zero phase error
+   (scratch pump fit). The first cut's figure is therefore attributed to its loose tolerances
+   (FC-4) and to a run that ended before vint settled (FC-12). The row stays pending only for
+   ff, where the loop bench stopped (next item).
+2. **The loop bench stopped at ff** (CI run of commit 1d31b87): the warm-up of the transistor
+   ring for runs 2 and 3 ran at 892 MHz against the fit's 800 MHz, and at ff the fit's vprop
+   step came out slow and lopsided (8.6 ns up, 2.2 ns down). Not yet explained; pending.

@@ -11,6 +11,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -62,8 +63,12 @@ def block_netlist(folder, behavioural, name="blocks.sp"):
         if count != 1:
             raise BenchError(f"block {block} not found once in the netlist ({count})")
         text += f".include {ROOT}/circuits/behavioural/{block}.sp\n"
+    # written whole and then renamed: runs started side by side rewrite the same file, and a
+    # run must never read it half written
     path = Path(folder) / name
-    path.write_text(text)
+    part = path.with_name(f"{name}.{os.getpid()}.{threading.get_ident()}")
+    part.write_text(text)
+    os.replace(part, path)
     return path
 
 

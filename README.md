@@ -33,7 +33,7 @@ and a register block with the pump-code table.
 
 The figures below come from `.ci/run` of commit `1d31b87` in a clean clone with an empty HOME,
 run on 2026-12-20 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`).
-The run's verdict line had not been printed when this commit was made (its pump fault and the ring configuration were still running), so it is not quoted here; the figures are read from the bench logs of that run. Runs 2 and 3 at ss had not ended either. Later commits changed no circuit: they moved the PFD's reset pulse into a short bench
+The run's verdict line had not been printed when this commit was made (its pump fault and the ring configuration were still running), so it is not quoted here; the figures are read from the bench logs of that run. Later commits changed no circuit: they moved the PFD's reset pulse into a short bench
 of its own, shared two helper functions and rewrote the documents. Every figure is from the
 schematic with wire-load estimates, since nothing is drawn yet. Rows in **bold** are unmet and
 stand in `signoff/pending`.
@@ -45,9 +45,9 @@ stand in `signoff/pending`.
 | lock_freq (≤ 100 ppm) | tt 1.57, ss 1.16, sf 2.00, fs 1.16 ppm | run 1 | **void at ff** |
 | lock_phase (≤ 20 ps) | tt 0.59, ss 0.44, sf 0.75, fs 0.43 ps | run 1 | **void at ff** |
 | step_agreement (≤ 20%) | tt 1.2, ss 4.2, sf 1.3, fs 2.3% | run 1 against the model | **void at ff** |
-| lock_count (0) | 0 at tt, sf and fs | run 2 | **void at ff** |
-| lock_correction (1) | tt 0, sf 1, fs 0 | run 2 | **unmet at tt**, void at ff |
-| spur (≤ −32 dBc) | tt −45.3, sf −51.0, fs −45.3 dBc | run 3 | **void at ff** |
+| lock_count (0) | 0 at tt, ss, sf and fs | run 2 | **void at ff** |
+| lock_correction (1) | tt 0, ss 0, sf 1, fs 0 | run 2 | **unmet at tt, ss, fs**, void at ff |
+| spur (≤ −32 dBc) | tt −45.3, ss −34.9, sf −51.0, fs −45.3 dBc | run 3 | **void at ff** |
 | range_low (≤ 0.5 GHz) | 0.473 GHz worst (ff, 125 °C, 1.89 V) | 20 points | met at 20 of 20 points |
 | range_high (≥ 1.0 GHz) | 1.114 GHz worst (ss, −40 °C, 1.71 V) | 20 points | met at 20 of 20 points |
 | band_overlap (≥ 10%) | 59.1% least (ff, −40 °C, 1.71 V) | 20 points | met at 20 of 20 points |

@@ -33,7 +33,7 @@ crossings:
 	@failed=""; \
 	for bench in $(CROSSING_BENCHES); do \
 	  case $$bench in \
-	    duty) bench=duty_trim; at="--at fck=5e8,1e9 --at din=0.46,0.54";; \
+	    duty) bench=duty; at="--at fck=5e8,1e9 --at din=0.46,0.54";; \
 	    *) at="";; \
 	  esac; \
 	  echo "== $$bench: ss transistors, 1.71 V, -40 C"; \
@@ -51,18 +51,18 @@ crossings:
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings that failed:$$failed"; exit 1; fi
 
-# the duty row's runs outside CI: five corners, 10 mismatch samples, 0.5 and 1 GHz, 46 and 54%
+# the duty row's runs on their own: five corners, 10 mismatch samples, 0.5 and 1 GHz, 46 and 54%
 CORNERS := tt ss ff sf fs
 duty:
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CFG) duty_trim --corner $$corner --samples 10 --at fck=5e8,1e9 --at din=0.46,0.54 \
+	  $(SIGNOFF) sim $(CFG) duty --corner $$corner --samples 10 --at fck=5e8,1e9 --at din=0.46,0.54 \
 	    --out $(RUNS)/duty.$$corner || exit 1; \
 	done
 
-# the model's rows outside CI: fits, bandwidth, supply jitter, noise estimate, lock time
+# the model bench alone at every corner: fits, bandwidth, supply jitter, noise estimate, lock time
 model:
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CFG) model_fit --corner $$corner --out $(RUNS)/model.$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CFG) model --corner $$corner --out $(RUNS)/model.$$corner || exit 1; \
 	done
 
 # the pump's zero crossing with mismatch at tt, 10 samples

@@ -28,11 +28,12 @@ SOURCE_OHM = 500
 SOURCE_EDGE_S = 50e-12
 CK_RING_LOAD_F = "15f"        # divider input and wire on ck_ring
 CODE_EDGE_S = 100e-12
-SETTLE_S = 3e-9               # clock start-up after the operating point
-MEAN_S = 6e-9                 # mean of ck over whole clock periods after that
-FINAL_SETTLE_S = 5e-9
+SETTLE_S = 1.5e-9             # after the clock's first edge: ck has made its first fall by then
+SETTLE_MARGIN_S = 0.2e-9      # least lead of that fall, checked on the output run
+MEAN_PERIODS = 1              # mean of ck over whole clock periods after that
 FINAL_WINDOW_S = 1 / RIPPLE_HZ
-DIRECTION_TOLERANCE_PCT = 0.05  # resolution of the mean of ck over a few periods
+READ_TOLERANCE_V = 1e-4       # detector input at a read against the mean (a code step is 3.6 mV)
+DIRECTION_TOLERANCE_PCT = 0.05  # resolution of the mean of ck over a period
 LEAST_STEP_PCT = 0.05           # a quarter of the smallest mean step (ff, 0.5 GHz)
 SWEEP_SETTLE_S = 10e-9        # the legs' poly settles in a few ns after a code change
 SWEEP_PERIODS = 8
@@ -41,6 +42,11 @@ DRIVER = ("XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15\n"
           "XP2 ck_ring mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15\n"
           "XN2 ck_ring mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
           f"Cring ck_ring 0 {CK_RING_LOAD_F}\n")
+
+
+def settle_s(f_hz):
+    """Start of every mean: the clock source's first edge, then SETTLE_S."""
+    return 0.25 / f_hz + SETTLE_S
 
 
 def condition():
@@ -63,7 +69,7 @@ def fixture(folder, f_hz, duty, code_lines):
     filter_nodes = ["fa1", "fa2", "fa3", "fa4", "fa5", "fa6", "fa7", "inp"]
     return (
         header_lines(folder, (), core=False)
-        + ".param clo=32 chi=32 preset=0.9\n"
+        + f".param clo={MID_CODE} chi={MID_CODE}\n"
         + "\n* supply with 10 mV peak-to-peak ripple at 10 MHz\n"
         + f"Vdd vdd 0 SIN({{vdd}} {RIPPLE_PP_V / 2:.4g} {RIPPLE_HZ:.4g})\n"
         + "\n* bias; its other outputs into diode loads like their blocks' mirror inputs\n"
@@ -81,19 +87,38 @@ def fixture(folder, f_hz, duty, code_lines):
         + "\n* buffer into 0.5 pF, detector on its output\n"
         + "Xbuf ck_ring d0 d1 d2 d3 d4 d5 ck vdd 0 outbuf\n"
         + f"Cload ck 0 {LOAD_F}\n"
-        + "Xdd ck ib_dd dd vdd 0 duty_det\n"
-        + ".ic " + " ".join(f"v(xdd.{n})={{preset}}" for n in filter_nodes) + "\n"
+        + "\n* Vread is 0 V in every transient. A read sets it so that the detector's input, at\n"
+        + "* its operating point, sits at the mean of ck that the last transient measured.\n"
+        + "Vread ck_dd ck 0\n"
+        + "Xdd ck_dd ib_dd dd vdd 0 duty_det\n"
+        + ".ic " + " ".join(f"v(xdd.{n})={{vdd/2}}" for n in filter_nodes) + "\n"
         + OPTIONS + "\n"
     )
 
 
+def pulse_times():
+    """Delay, edges, width and period of the code sources: one reference cycle a code."""
+    half = 1 / F_REF_HZ
+    return (f"{half:.6g} {CODE_EDGE_S:.3g} {CODE_EDGE_S:.3g} {half - CODE_EDGE_S:.6g} "
+            f"{2 * half:.6g}")
+
+
 def dithered_code_lines():
     """One source a bit: clo for a reference cycle, then chi, and so on (equal codes: steady)."""
-    half = 1 / F_REF_HZ
     return "".join(
-        f"Vd{k} d{k} 0 PULSE({bit_expression('clo', k)} {bit_expression('chi', k)} {half:.6g} "
-        f"{CODE_EDGE_S:.3g} {CODE_EDGE_S:.3g} {half - CODE_EDGE_S:.6g} {2 * half:.6g})\n"
+        f"Vd{k} d{k} 0 PULSE({bit_expression('clo', k)} {bit_expression('chi', k)} "
+        f"{pulse_times()})\n"
         for k in range(CODE_BITS))
+
+
+def code_control(low, high):
+    """Control lines that set the code sources to the vectors `low` and `high`, by alter."""
+    lines = ""
+    for k in range(CODE_BITS):
+        lines += (f"  let bit_low = vdd_v * (floor({low}/{2 ** k}) - 2*floor({low}/{2 ** (k + 1)}))\n"
+                  f"  let bit_high = vdd_v * (floor({high}/{2 ** k}) - 2*floor({high}/{2 ** (k + 1)}))\n"
+                  f"  alter @vd{k}[pulse] = [ $&bit_low $&bit_high {pulse_times()} ]\n")
+    return lines
 
 
 def search_control(f_hz, vdd_v):
@@ -101,30 +126,38 @@ def search_control(f_hz, vdd_v):
     then a compare of the two bracketing codes, then the output at the chosen code.
 
     The logic waits at least eight filter time constants before each read, so the filter has
-    settled at the mean of ck. Each read here holds the ck path of the filter at the mean of
-    ck measured at that code (a linear RC with no DC load settles exactly there) and takes dd
-    from the operating point: comparator, divider and gate currents as they are, without the
-    cost of the wait."""
-    step = 1 / f_hz / 50
-    mean_from, mean_to = SETTLE_S, SETTLE_S + MEAN_S
-    dither_to = SETTLE_S + 2 / F_REF_HZ
-    final_to = FINAL_SETTLE_S + FINAL_WINDOW_S + 2 / f_hz
-    read = f"""  alterparam preset = $presetvar
-  reset
-  tran {step:.4g} {3 * step:.4g} 0 {step:.4g}
-  let dd_v = v(dd)[0]
-  set ddvar = $&dd_v
-  setplot const
-  destroy all
-  let dd_v = $ddvar
-"""
-    mean = f"""  meas tran mean_ck avg v(ck) from={mean_from:.4g} to={{to}}
-  meas tran mean_vdd avg v(vdd) from={mean_from:.4g} to={{to}}
-  let preset = mean_ck / mean_vdd * {vdd_v}
+    settled at the mean of ck. Each read here measures that mean in a short transient at the
+    code, then solves the operating point with the detector's input at it (a linear RC with no
+    DC load settles exactly there): comparator, divider and gate currents as they are, without
+    the cost of the wait. Codes and Vread change by alter, so the circuit is loaded once."""
+    period = 1 / f_hz
+    step = period / 50
+    settle = settle_s(f_hz)
+    mean_to = settle + MEAN_PERIODS * period
+    dither_to = settle + 2 / F_REF_HZ
+    final_to = settle + FINAL_WINDOW_S + 2 * period
+    # integrals, not meas avg: avg ends its window at the first time point after `to`, which
+    # moved a mean over a few periods by up to 0.4%
+    mean = f"""  meas tran area_ck integ v(ck) from={settle:.4g} to={{to}}
+  meas tran area_vdd integ v(vdd) from={settle:.4g} to={{to}}
+  let preset = area_ck / area_vdd * {vdd_v}
   set presetvar = $&preset
   setplot const
   destroy all
   let preset = $presetvar
+"""
+    read = """  let shift = preset - ck_op
+  alter vread dc = $&shift
+  op
+  let dd_v = v(dd)
+  let input_v = v(ck_dd)
+  set ddvar = $&dd_v
+  set inputvar = $&input_v
+  setplot const
+  destroy all
+  let dd_v = $ddvar
+  let input_v = $inputvar
+  alter vread dc = 0
 """
     # vectors made by let belong to the current plot, so every figure a run leaves is carried
     # over to the const plot in a variable before the run's plot is destroyed
@@ -136,14 +169,18 @@ let vdd_v = {vdd_v}
 let code = {MID_CODE}
 let weight = {MID_CODE}
 
+* buffer output at the operating point
+op
+let ck_op = v(ck)
+set ckvar = $&ck_op
+setplot const
+destroy all
+let ck_op = $ckvar
+
 * binary search
 while weight >= 1
-  alterparam clo = $&code
-  alterparam chi = $&code
-  alterparam preset = {vdd_v / 2}
-  reset
-  tran {step:.4g} {mean_to:.4g} 0 {step:.4g}
-{mean.format(to=f"{mean_to:.4g}")}{read}  echo dutystep $&code $&preset $&dd_v
+{code_control("code", "code")}  tran {step:.4g} {mean_to:.4g} 0 {step:.4g}
+{mean.format(to=f"{mean_to:.4g}")}{read}  echo dutystep $&code $&preset $&dd_v $&input_v
   if dd_v > vdd_v / 2
     let code = code - weight
   end
@@ -158,23 +195,15 @@ end
 let final = code
 if code < {2 ** CODE_BITS - 1}
   let upper = code + 1
-  alterparam clo = $&code
-  alterparam chi = $&upper
-  alterparam preset = {vdd_v / 2}
-  reset
-  tran {step:.4g} {dither_to:.4g} 0 {step:.4g}
-{mean.format(to=f"{dither_to:.4g}")}{read}  echo dutycompare $&code $&upper $&preset $&dd_v
+{code_control("code", "upper")}  tran {step:.4g} {dither_to:.4g} 0 {step:.4g}
+{mean.format(to=f"{dither_to:.4g}")}{read}  echo dutycompare $&code $&upper $&preset $&dd_v $&input_v
   if dd_v < vdd_v / 2
     let final = upper
   end
 end
 
 * output at the chosen code
-alterparam clo = $&final
-alterparam chi = $&final
-alterparam preset = {vdd_v / 2}
-reset
-tran {step:.4g} {final_to:.4g} 0 {step:.4g}
+{code_control("final", "final")}tran {step:.4g} {final_to:.4g} 0 {step:.4g}
 echo dutyfinal $&final
 write final.raw v(ck) v(vdd) v(ck_ring)
 .endc
@@ -183,21 +212,31 @@ write final.raw v(ck) v(vdd) v(ck_ring)
 
 
 def steps_of(text):
-    """(code, mean duty of ck in %, dd) of every search read, and the compare and final lines."""
-    steps = []
+    """(code, mean of ck in V, dd in V) of every search read, the compare (lower and upper
+    code, mean, dd) and the final code. A read whose detector input missed the mean raises."""
+    steps, compares = [], []
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["dutystep"]:
-            code, preset, dd = int(float(words[1])), float(words[2]), float(words[3])
-            steps.append((code, preset, dd))
-    compare = re.search(r"^dutycompare\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+        if words[:1] == ["dutystep"] and len(words) == 5:
+            steps.append([float(w) for w in words[1:]])
+        elif words[:1] == ["dutycompare"] and len(words) == 6:
+            compares.append([float(w) for w in words[1:]])
     final = re.search(r"^dutyfinal\s+(\S+)", text, re.M)
-    if len(steps) != CODE_BITS or not final:
+    if len(steps) != CODE_BITS or len(compares) > 1 or not final:
         raise BenchError(f"search incomplete: {len(steps)} reads of {CODE_BITS}, "
-                         f"final code {'found' if final else 'missing'}")
+                         f"{len(compares)} compares, final code {'found' if final else 'missing'}")
     final_code = int(float(final.group(1)))
-    if not compare and final_code != 2 ** CODE_BITS - 1:
+    if not compares and final_code != 2 ** CODE_BITS - 1:
         raise BenchError(f"final code {final_code} without a compare of the bracketing codes")
+    for read in steps + compares:
+        mean_v, input_v = read[-3], read[-1]
+        if abs(input_v - mean_v) > READ_TOLERANCE_V:
+            raise BenchError(f"detector input {input_v:.6f} V at a read of {mean_v:.6f} V")
+    steps = [(int(code), mean_v, dd_v) for code, mean_v, dd_v, _ in steps]
+    compare = None
+    if compares:
+        low, high, mean_v, dd_v, _ = compares[0]
+        compare = (int(low), int(high), mean_v, dd_v)
     return steps, compare, final_code
 
 
@@ -226,9 +265,12 @@ def check_direction(steps, vdd_v):
 def output_duty(data, vdd_v, f_hz):
     """Crossing duty at vdd/2 and mean duty of ck, over one ripple period; duty at ck_ring."""
     t = data["time"]
-    t_from = FINAL_SETTLE_S
-    t_to = FINAL_SETTLE_S + FINAL_WINDOW_S + 1.5 / f_hz
+    t_from = settle_s(f_hz)
+    t_to = t_from + FINAL_WINDOW_S + 1.5 / f_hz
     times, signs = measure.edge_times(t, data["v(ck)"] - data["v(vdd)"] / 2, 0.0, "both")
+    if times[0] > t_from - SETTLE_MARGIN_S:
+        raise BenchError(f"ck's first edge comes at {times[0] * 1e9:.3f} ns, too late for the "
+                         f"means that start at {t_from * 1e9:.3f} ns")
     keep = (times >= t_from) & (times <= t_to)
     times, signs = times[keep], signs[keep]
     if signs[0] < 0:
@@ -247,7 +289,6 @@ def output_duty(data, vdd_v, f_hz):
     return cross, mean_pct, ring
 
 
-
 def trim_bench(folder):
     f_hz, din = condition()
     vdd_v = vdd()
@@ -261,16 +302,17 @@ def trim_bench(folder):
     for code, preset, dd in steps:
         log(f"code {code:2d}: ck mean {100 * preset / vdd_v:.3f}%, dd {int(dd > vdd_v / 2)}")
     if compare:
-        log(f"compare {int(float(compare.group(1)))}/{int(float(compare.group(2)))}: mean "
-            f"{100 * float(compare.group(3)) / vdd_v:.3f}%, dd {int(float(compare.group(4)) > vdd_v / 2)}")
+        low, high, mean_v, dd = compare
+        log(f"compare {low}/{high}: mean {100 * mean_v / vdd_v:.3f}%, dd {int(dd > vdd_v / 2)}")
     log(f"final code {final}")
     check_direction(steps, vdd_v)
 
     # output at the chosen code
+    settle = settle_s(f_hz)
     data = measure.read_raw(Path(folder) / "final.raw",
-                            t_stop=FINAL_SETTLE_S + FINAL_WINDOW_S + 2 / f_hz)
+                            t_stop=settle + FINAL_WINDOW_S + 2 / f_hz)
     cross, mean_pct, ring = output_duty(data, vdd_v, f_hz)
-    edge = measure.rise_time_s(data["time"], data["v(ck_ring)"], vdd_v, FINAL_SETTLE_S)
+    edge = measure.rise_time_s(data["time"], data["v(ck_ring)"], vdd_v, settle)
 
     print(f"duty_pct = {cross:.3f}")
     print(f"avg_vs_cross_pct = {mean_pct - cross:.3f}")

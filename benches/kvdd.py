@@ -8,9 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import measure  # noqa: E402
 from vielo.spice import F_REF_HZ, BenchError, log, print_cpu, vdd, workdir  # noqa: E402
-from vielo.ringsweep import kvdd_fit, preset_band, vint_for_frequency  # noqa: E402
+from vielo.ringsweep import SHORT_START_S, kvdd_fit, preset_band, vint_for_frequency  # noqa: E402
 
 F_TARGET_HZ = 16 * F_REF_HZ
+# Each band count settles for 4 ns and counts 8 ns. It keeps the 12 ps step: at fs two bands
+# lie 18 and 21 MHz either side of the target, and 25 ps reads 0.25% low, enough to swap them.
+BAND_COUNT = (SHORT_START_S, 12e-9, 4e-9, 12e-12)
 
 
 def main():
@@ -18,7 +21,7 @@ def main():
     vdd_v = vdd()
 
     # band and vint at 800 MHz, as band search and lock leave them
-    band, f_band = preset_band(folder, [], F_TARGET_HZ)
+    band, f_band = preset_band(folder, [], F_TARGET_HZ, BAND_COUNT)
     log(f"band {band}: {f_band / 1e6:.1f} MHz at vmid")
     vint_v = vint_for_frequency(folder, [], band, F_TARGET_HZ, "lock")
     log(f"vint for {F_TARGET_HZ / 1e6:.0f} MHz: {vint_v:.4f} V")
@@ -32,6 +35,11 @@ def main():
     held = kvdd_fit(folder, [], band, vint_v, "kvdd_held",
                     held_gates=(pumps["vn_v"], vdd_v - pumps["vp_v"]))
     log(f"gates held: {held['f_hz'] / 1e6:.1f} MHz, {held['kvdd_hz_per_v'] / 1e6:+.1f} MHz/V")
+
+    # a false operating point shows as a ring far from the frequency found for this vint
+    if abs(pumps["f_hz"] / F_TARGET_HZ - 1) > 0.02:
+        raise BenchError(f"ring at {pumps['f_hz'] / 1e6:.1f} MHz with the pumps attached, "
+                         f"not {F_TARGET_HZ / 1e6:.0f} MHz")
 
     scale_pumps = F_TARGET_HZ / pumps["f_hz"]
     scale_held = F_TARGET_HZ / held["f_hz"]

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from vielo import fit, measure, model  # noqa: E402
 from vielo.ringsweep import preset_band, ring_fixture  # noqa: E402
 from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_CHARGE, OPTIONS_PLAIN,  # noqa: E402
-                         T_REF_S,
+                         OPTIONS_SETTLE, T_REF_S,
                          BenchError, code_sources, control, header_lines, log, print_cpu,
                          run_deck, run_ngspice, run_parallel, vdd, workdir)
 
@@ -93,7 +93,7 @@ write {raw} {vectors}
 
 
 def settling_deck(folder, behavioural, params, band, ndiv, t_fb0_s, step_s, cycles, name,
-                  fb_rise_s=FB_RISE_S, options=OPTIONS_CHARGE):
+                  fb_rise_s=FB_RISE_S, options=OPTIONS_SETTLE):
     """PFD, both pumps and bias (transistors unless behavioural), ring and divider as the
     phase integrator circuits/behavioural/ringdiv.sp with this corner's fit.
 
@@ -131,7 +131,7 @@ def settling_deck(folder, behavioural, params, band, ndiv, t_fb0_s, step_s, cycl
 
 
 def settling_run(folder, behavioural, params, band, ndiv, cycles, name, fb_rise_s=FB_RISE_S,
-                 options=OPTIONS_CHARGE):
+                 options=OPTIONS_SETTLE):
     """Run 1 from pre release: returns waveforms, reference and fb edges, phase errors."""
     t_fb0 = 20e-9
     deck = settling_deck(folder, behavioural, params, band, ndiv, t_fb0, STEP_S, cycles, name,
@@ -185,10 +185,29 @@ def model_params(params):
     return model.Params(**params)
 
 
-def model_phase_errors_s(params, band, ndiv, vint_v, vprop_v, phase_s, cycles):
-    """The edge-by-edge model from a set state, with this corner's fit."""
-    return model.phase_errors_s(model_params(params), band, ndiv, CODE_INT, CODE_PROP, vint_v,
-                                vprop_v, phase_s, cycles)
+def model_phase_errors_s(params, band, ndiv, vint_v, vprop_v, phase_s, cycles, drift_hz=0.0):
+    """The edge-by-edge model from a set state, with this corner's fit; drift_hz moves the
+    ring's fitted frequency, for a state whose ring runs off the fit."""
+    if drift_hz == 0.0:
+        return model.phase_errors_s(model_params(params), band, ndiv, CODE_INT, CODE_PROP,
+                                    vint_v, vprop_v, phase_s, cycles)
+    loop = model.LoopModel(model_params(params), ring_drift_hz=drift_hz)
+    loop.set_state(vint_v, vprop_v, phase_s)
+    errors = []
+    for k in range(cycles):
+        err = loop.step(True, False, band, ndiv, CODE_INT, CODE_PROP, DUTY_CODE).phase_error_s
+        if err is None:
+            raise BenchError(f"model: no fb edge within half a period at compare {k}")
+        errors.append(err)
+    return np.array(errors)
+
+
+def fit_offset_hz(params, band, ndiv, state, period_s):
+    """The transistor ring's frequency at the end of the warm-up (N over its fb period) less
+    the fit's at the same vint and vprop."""
+    fitted = model.ring_frequency_hz(model_params(params), band, state["vint_v"],
+                                     state["vprop_v"])
+    return float(ndiv / period_s - fitted)
 
 
 def settling_cycles(params, band, ndiv, least=110, most=600):
@@ -208,7 +227,7 @@ def settling_cycles(params, band, ndiv, least=110, most=600):
 
 
 def settled_run(folder, behavioural, params, band, ndiv, name, fb_rise_s=FB_RISE_S,
-                options=OPTIONS_CHARGE):
+                options=OPTIONS_SETTLE):
     """Run 1 from the model's length on, until vint has settled."""
     cycles = settling_cycles(params, band, ndiv)
     log(f"{name}: at least {cycles} reference cycles")
@@ -250,24 +269,26 @@ CORE_NAMES = {"ib_ring": "xc.ibias_ring", "ck_ring": "xc.ck_ring", "vmid": "xc.v
 CORE_BLOCKS = ("xring.", "xbias.", "xbuf.", "xdiv.")
 
 
-def snapshot_ic(data, t_s):
-    """.ic lines at t_s for every node of the ring fixture that vielo_core also has: the ring,
-    bias, output buffer and divider inside it, and the nets between them."""
+def snapshot_ic(data, t_s, blocks=CORE_BLOCKS, nets=None, least=10):
+    """.ic lines at t_s for every node of a fixture that vielo_core also has: the nodes inside
+    the given block instances and the named nets between them (by default the ring fixture's
+    ring, bias, output buffer and divider)."""
+    nets = CORE_NAMES if nets is None else nets
     t = data["time"]
     lines = []
     for name, values in data.items():
         node = name[2:-1] if name.startswith("v(") else name
         if "#" in node:
             continue
-        if node.startswith(CORE_BLOCKS):
+        if node.startswith(blocks):
             core = "xc." + node
-        elif node in CORE_NAMES:
-            core = CORE_NAMES[node]
+        elif node in nets:
+            core = nets[node]
         else:
             continue
         lines.append(f".ic v({core})={np.interp(t_s, t, values):.9g}\n")
-    if len(lines) < 10:
-        raise BenchError(f"snapshot: {len(lines)} nodes found in the ring fixture")
+    if len(lines) < least:
+        raise BenchError(f"snapshot: {len(lines)} nodes found, need {least}")
     return "".join(lines)
 
 
@@ -278,9 +299,8 @@ def warm_state(folder, behavioural, band, ndiv, state, name):
     and the fb edges that follow, predicted from the last fb period, on the time axis of a
     whole-loop run started from those lines; and that period.
 
-    The whole loop started from its own operating point lies far from its running state (the
-    operating point is found only by gmin stepping, with the ring's bias filter node 0.15 V
-    off), and runs 25% fast at first and still 2% fast after 300 ns."""
+    The snapshot starts the ten-cycle runs with the ring, its divider and the buffer already
+    running at that state, so that their first compared edge is a settled one."""
     if "ring" in behavioural:
         return behavioural_start(folder, behavioural, band, ndiv, state, name)
     t_save = WARM_S - 2.5 * T_REF_S
@@ -308,6 +328,59 @@ def warm_state(folder, behavioural, band, ndiv, state, name):
     predicted = fb[-1] - t_snap + period * np.arange(1, COMPARED_CYCLES + 3)
     log(f"{name}: {elapsed:.0f} s, fb period {period * 1e9:.4f} ns, {ic.count(chr(10))} nodes")
     return ic, predicted, period
+
+
+PUMP_BLOCKS = ("xpfd.", "xcpi.", "xcpp.")
+PUMP_NETS = {"up": "xc.up", "upb": "xc.upb", "dn": "xc.dn", "dnb": "xc.dnb",
+             "ib_cpi": "xc.ibias_cpi", "ib_cpp": "xc.ibias_cpp", "vhi": "vhi", "vlo": "vlo"}
+PUMP_WARM_CYCLES = 3
+
+
+def pump_state_ic(folder, behavioural, state, name):
+    """.ic lines of the PFD's and both pumps' internal nodes in lock at (vint, vprop): bias, PFD
+    and pumps with vint and vprop held on sources, pre released, then PUMP_WARM_CYCLES cycles of
+    reference and feedback edges together, sampled 5 ns after the last pair, as the ring's
+    snapshot is. Started from their operating point instead, the PFD came up with a pump on and
+    drove 130 fC into C_I in the first 2 ns of a ten-cycle run (fs)."""
+    if {"pfd", "cp_int", "cp_prop"} & set(behavioural):
+        return ""
+    t_edges = [10e-9 + k * T_REF_S for k in range(PUMP_WARM_CYCLES)]
+    t_snap = t_edges[-1] + 5e-9
+
+    def pulses(node):
+        points = ["0 0"]
+        for t in t_edges:
+            points += [f"{t - 25e-12:.6g} 0", f"{t + 25e-12:.6g} {{vdd}}",
+                       f"{t + 2e-9:.6g} {{vdd}}", f"{t + 2.05e-9:.6g} 0"]
+        return f"V{node}s {node}s 0 PWL({' '.join(points)})\nR{node} {node}s {node} 50\n"
+
+    deck = (f"VIELO PFD and pumps in lock: state for the whole loop\n"
+            + header_lines(folder, behavioural, core=False)
+            + "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
+            + "Vpre pre 0 PWL(0 {vdd} 4n {vdd} 4.05n 0)\n"
+            + pulses("ref") + pulses("fb")
+            + "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
+            + "Xpfd ref fb pre up upb dn dnb vdd 0 pfd\n"
+            + "Xcpi up upb dn dnb ib_cpi pre vmid ci0 ci1 ci2 ci3 vint vhi vlo vdd 0 cp_int\n"
+            + "Xcpp up upb dn dnb ib_cpp pre vmid cp0 cp1 cp2 cp3 vprop vdd 0 cp_prop\n"
+            + fit.CONTROL_LOADS + fit.BIAS_LOADS
+            + f"Vint vint 0 {state['vint_v']:.6f}\nVprop vprop 0 {state['vprop_v']:.6f}\n"
+            + code_sources("ci", CODE_INT, 4) + code_sources("cp", CODE_PROP, 4)
+            + f".tran 5p {t_snap + 0.5e-9:.6g} {t_snap - 0.5e-9:.6g} 200p\n"
+            + control(f"{name}.raw", "", options=OPTIONS_SETTLE))
+    data, elapsed = run_deck(folder, name, deck, t_snap + 0.5e-9)
+    ic = snapshot_ic(data, t_snap, PUMP_BLOCKS, PUMP_NETS, least=20)
+    log(f"{name}: {elapsed:.0f} s, {ic.count(chr(10))} nodes")
+    return ic
+
+
+def loop_start(folder, behavioural, band, ndiv, state, name):
+    """The whole loop's start at run 1's end state: the ring's and the pumps' snapshots side by
+    side; returns (.ic lines, predicted fb edges, fb period) as warm_state does."""
+    (ic, fb_next, period), pump_ic = run_parallel(
+        [lambda: warm_state(folder, behavioural, band, ndiv, state, name),
+         lambda: pump_state_ic(folder, behavioural, state, f"{name}_pumps")], workers=2)
+    return ic + pump_ic, fb_next, period
 
 
 def behavioural_start(folder, behavioural, band, ndiv, state, name):
@@ -377,10 +450,11 @@ def state_before(run, k):
             float(np.interp(at, t, data["v(xc.vprop)"])))
 
 
-def correction(run, params, band, ndiv, offset_s):
+def correction(run, params, band, ndiv, offset_s, drift_hz):
     """correction_ok and its three parts: the first cycle's net charge into C_I opposes the
     offset, the tenth cycle's phase error is at most half the offset, every cycle lies within
-    20% of the offset of the model run from the same state."""
+    20% of the offset of the model run from the same state: the same vint, vprop and phase
+    error, and the ring at the frequency that the warm-up measured (drift_hz off the fit)."""
     vint0, vprop0 = state_before(run, 0)
     vint1, _ = state_before(run, 1)
     charge_c = (vint1 - vint0) * params["c_i_f"]
@@ -388,7 +462,7 @@ def correction(run, params, band, ndiv, offset_s):
     err = run["err"]
     halved = abs(err[COMPARED_CYCLES]) <= abs(offset_s) / 2
     predicted = model_phase_errors_s(params, band, ndiv, vint0, vprop0, err[0],
-                                     COMPARED_CYCLES + 1)
+                                     COMPARED_CYCLES + 1, drift_hz)
     worst = float(np.max(np.abs(err - predicted)))
     follows = worst <= 0.2 * abs(offset_s)
     log("phase error (ps), transistors: " + " ".join(f"{e * 1e12:.1f}" for e in err))
@@ -517,7 +591,7 @@ def loop_bench(folder, behavioural):
     # runs 2 and 3 from run 1's end state
     state = dict(vint_v=fig1["vint_v"], vprop_v=fig1["vprop_v"])
     (ic, fb_next, period), floor2 = run_parallel(
-        [lambda: warm_state(folder, behavioural, band, ndiv, state, "warm"),
+        [lambda: loop_start(folder, behavioural, band, ndiv, state, "warm"),
          lambda: floor_ten_cycles(folder, ndiv)], workers=2)
     run2, run3 = run_parallel(
         [lambda: whole_loop_run(folder, behavioural, band, ndiv, ic, fb_next, OFFSET_S,
@@ -525,10 +599,12 @@ def loop_bench(folder, behavioural):
          lambda: whole_loop_run(folder, behavioural, band, ndiv, ic, fb_next, 0.0, "inlock")],
         workers=2)
     print_figure("count_errors", count_errors(run2, ndiv), 0)
-    corr = correction(run2, params, band, ndiv, OFFSET_S)
+    drift = fit_offset_hz(params, band, ndiv, state, period)
+    corr = correction(run2, params, band, ndiv, OFFSET_S, drift)
     for name, value in corr.items():
         print_figure(name, value, 0 if name == "correction_ok" else 3)
     print_figure("handover_ppm", handover_ppm(period), 1)
+    print_figure("fit_offset_ppm", drift / (ndiv * F_REF_HZ) * 1e6, 1)
     print_figure("spur_dbc", spur_figure(run3, ndiv), 2)
     print_figure("floor2_ps", floor2)
     print_figure("offset_run_s", run2["elapsed"], 0)

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from vielo import closure, fit, measure, model, noise, pump_table  # noqa: E402
 from vielo.ringsweep import kvdd_hz_per_v  # noqa: E402
-from vielo.spice import BenchError, header_lines, log, print_cpu, workdir  # noqa: E402
+from vielo.spice import (F_REF_HZ, BenchError, header_lines, log, print_cpu,  # noqa: E402
+                         run_parallel, vdd, workdir)
 from pump import flag_thresholds_v  # noqa: E402
 
 NDIVS = range(10, 21)
@@ -23,15 +24,30 @@ RIPPLE_RUN_S = 600e-9           # one ripple period to settle, five measured
 
 
 def corner_params(folder):
-    """This corner's Params from its block runs: ring, pumps, vprop step and divider (fit), the
-    ring's signed K_vdd near 800 MHz, the window flags (pump bench). The duty table stays the
-    design's: the duty bench owns the buffer."""
-    vhi, vlo = flag_thresholds_v(folder, header_lines(folder, (), core=False))
-    fields, _ = fit.loop_params(folder)
-    params = model.Params(**fields, vhi_v=vhi, vlo_v=vlo)
-    band = model.band_search(params, NDIV_JITTER)
-    vint = model.lock_vint_v(params, band, NDIV_JITTER * params.f_ref_hz)
-    params.kvdd_hz_per_v = kvdd_hz_per_v(folder, (), band, vint)
+    """This corner's Params from its block runs: the ring table (fit), pumps, vprop step and
+    divider (fit), the ring's signed K_vdd near 800 MHz, the window flags (pump bench). The
+    duty table stays the design's: the duty bench owns the buffer.
+
+    The preset band is not measured again on its own, as the loop bench does: the table's gains
+    come from vmid +- 0.25 V, and its error at vmid (the divider's input stage in place of the
+    divider) moves the lock value of vint by a few mV, which no row of this bench sees."""
+    table = fit.ring_table(folder)
+    band = fit.preset_band(table, NDIV_JITTER * F_REF_HZ)
+    ring = {k: table[k] for k in ("vmid_v", "band_f0_hz", "band_ki", "band_kp", "band_kii")}
+    vint = model.lock_vint_v(model.Params(**ring), band, NDIV_JITTER * F_REF_HZ)
+    (vhi, vlo), pumps, step, kvdd = run_parallel(
+        [lambda: flag_thresholds_v(folder, header_lines(folder, (), core=False)),
+         lambda: fit.pump_gains(folder),
+         lambda: fit.ring_step_divider(folder, (), band, table["vmid_v"], NDIV_JITTER),
+         lambda: kvdd_hz_per_v(folder, (), band, vint)],
+        workers=2)
+    if not step["count_ok"]:
+        raise BenchError(f"divider does not divide by {NDIV_JITTER}: counts {step['counts']}")
+    params = model.Params(
+        **ring, vdd_v=vdd(), f_ref_hz=F_REF_HZ, tau_ctrl_s=step["tau_ctrl_s"],
+        t_div_s=step["t_div_s"], kvdd_hz_per_v=kvdd, vhi_v=vhi, vlo_v=vlo,
+        **{k: pumps[k] for k in ("i_unit_int_a", "i_unit_prop_a", "c_i_f", "r_p_ohm", "c_p_f",
+                                 "t_reset_s")})
     path = Path(folder) / "params.json"
     params.to_json(path)
     log(f"fit: band {band} near 800 MHz at vint {vint:.3f} V, K_vdd "

@@ -34,7 +34,7 @@ def power_bench(folder):
 
     # whole transistor loop from its end state, in lock
     state = dict(vint_v=fig1["vint_v"], vprop_v=fig1["vprop_v"])
-    ic, fb_next, _ = loop.warm_state(folder, (), band, ndiv, state, "warm")
+    ic, fb_next, _ = loop.loop_start(folder, (), band, ndiv, state, "warm")
     run = loop.whole_loop_run(folder, (), band, ndiv, ic, fb_next, 0.0, "inlock",
                               vectors="i(vdd) v(vdd)")
     data, t = run["data"], run["data"]["time"]

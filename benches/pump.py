@@ -19,39 +19,55 @@ CP_CODE = 9
 VINT_LOCK_V = 0.85          # vint at lock near 800 MHz, taken from the loop runs (0.82...1.04 V)
 PHASES_S = np.round(np.arange(-60, 60.1, 5), 1) * 1e-12
 CYCLES_PER_POINT = 1        # neighbouring points differ by 5 ps: the last cycle has settled
-LEAD_CYCLES = 3             # at the first point, after pre
+LEAD_CYCLES = 2             # at the first point, after pre
 T_START_S = 800e-9          # bias started and vmid settled
+T_START_FLOOR_S = 40e-9     # the behavioural bias needs no start
 EDGE_S = 50e-12             # 0...100% edge of the ref and fb sources
+FLOOR_STEP_S = 2e-12        # largest time step of the behavioural floor
 SOURCE_OHM = 1e3            # output resistance of a small on-chip driver
 SLOPE_SPAN_S = 20e-12       # slope fitted over |phase error| <= 20 ps
 SAMPLE_SPAN_S = 25e-12      # sweep of a mismatch sample: |phase error| <= 25 ps
 FLAG_RAMP_S = 20e-6         # vint ramp for the flag thresholds: 55 mV/us
 
+# The charge-accurate tolerances with ngspice's default trtol: the charge a cycle stays within
+# the trtol 1 run's own cycle-to-cycle scatter, at about half its time points. A PWL corner
+# inside the transistor decks' edges broke that, so only the floor's edges have one.
+OPTIONS_PUMP = OPTIONS_CHARGE.replace("trtol=1", "trtol=7")
+
 
 # ---------------------------------------------------------------- stimulus
 
-def edge_times_s():
+def edge_times_s(t_start_s):
     """Reference and feedback rising edges: lead-in cycles, then every phase point for
     CYCLES_PER_POINT cycles."""
     phases = np.concatenate([np.full(LEAD_CYCLES, PHASES_S[0]),
                              np.repeat(PHASES_S, CYCLES_PER_POINT)])
-    ref = T_START_S + T_REF_S * np.arange(len(phases))
+    ref = t_start_s + T_REF_S * np.arange(len(phases))
     return ref, ref + phases
 
 
-def clock_pwl(rises_s):
-    """PWL of a clock with 50% duty and EDGE_S edges rising at the given times."""
+def clock_pwl(rises_s, behavioural):
+    """PWL of a clock with 50% duty and EDGE_S edges rising at the given times.
+
+    For behavioural blocks each edge has a corner where it crosses 0.55 vdd, so that a
+    behavioural gate sees every edge at a time point the same distance after its start and its
+    threshold does not quantise the phase."""
     points = ["0 0"]
     for t in rises_s:
-        fall = t + T_REF_S / 2
-        points += [f"{t - EDGE_S / 2:.6e} 0", f"{t + EDGE_S / 2:.6e} {{vdd}}",
-                   f"{fall - EDGE_S / 2:.6e} {{vdd}}", f"{fall + EDGE_S / 2:.6e} 0"]
+        down = t + T_REF_S / 2
+        points += [f"{t - EDGE_S / 2:.6e} 0"]
+        if behavioural:
+            points += [f"{t + 0.05 * EDGE_S:.6e} {{0.55*vdd}}"]
+        points += [f"{t + EDGE_S / 2:.6e} {{vdd}}", f"{down - EDGE_S / 2:.6e} {{vdd}}"]
+        if behavioural:
+            points += [f"{down + 0.05 * EDGE_S:.6e} {{0.45*vdd}}"]
+        points += [f"{down + EDGE_S / 2:.6e} 0"]
     return "PWL(" + " ".join(points) + ")"
 
 
-def fixture(vint_line):
+def fixture(vint_line, t_start_s, behavioural):
     """Bias, PFD and both pumps; ref and fb through a source resistance, vprop held at vmid."""
-    ref, fb = edge_times_s()
+    ref, fb = edge_times_s(t_start_s)
     return (
         "Vdd vdd 0 {vdd}\n"
         # the bias starts on a rising en
@@ -61,8 +77,8 @@ def fixture(vint_line):
         "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
         "XDring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
         "XDdd ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
-        f"Vref ref_src 0 {clock_pwl(ref)}\n"
-        f"Vfb fb_src 0 {clock_pwl(fb)}\n"
+        f"Vref ref_src 0 {clock_pwl(ref, behavioural)}\n"
+        f"Vfb fb_src 0 {clock_pwl(fb, behavioural)}\n"
         f"Rref ref_src ref {SOURCE_OHM:g}\n"
         f"Rfb fb_src fb {SOURCE_OHM:g}\n"
         "Xpfd ref fb pre up upb dn dnb vdd 0 pfd\n"
@@ -76,24 +92,25 @@ def fixture(vint_line):
         + "Cring_int vint 0 20f\nCring_prop vprop 0 20f\n")
 
 
-def sweep_deck(header, behavioural, vint_v, name):
+def sweep_deck(header, behavioural, vint_v, t_start_s, name):
     """Charge sweep at one vint.
 
     vint is held by an ideal source, so C_I carries no current and the source's current is the
     pump's output: its integral over one reference cycle is the charge a cycle, at the vint
     that the loop would hold. vprop is held at vmid in the same way."""
-    ref, _ = edge_times_s()
+    if "trtol=7" not in OPTIONS_PUMP:
+        raise BenchError("OPTIONS_CHARGE no longer sets trtol=1: the pump's options are unknown")
+    ref, _ = edge_times_s(t_start_s)
     t_stop = ref[-1] + T_REF_S
-    # XSPICE gates see an edge at the first time point past it: a fine step keeps the
-    # behavioural floor from quantising the phase
-    t_max = "1p" if behavioural else "1n"
+    # the behavioural PFD's outputs ramp in 20 ps: a fine step resolves their charge
+    t_max_s = FLOOR_STEP_S if behavioural else 1e-9
     deck = (f"VIELO pump charge a cycle, vint {vint_v} V\n"
             + header
-            + fixture(f"Vint vint 0 {vint_v}\n")
-            + f".tran 5p {t_stop:.6e} 0 {t_max}\n"
+            + fixture(f"Vint vint 0 {vint_v}\n", t_start_s, bool(behavioural))
+            + f".tran 5p {t_stop:.6e} 0 {t_max_s:g}\n"
             + ".control\nset num_threads=1\nset filetype=binary\nrun\n"
             + f"write {name}.raw i(Vint) i(Vprop) v(up) v(dn) v(vmid)\n.endc\n"
-            + OPTIONS_CHARGE + "\n.end\n")
+            + OPTIONS_PUMP + "\n.end\n")
     return deck, t_stop
 
 
@@ -156,15 +173,17 @@ def reset_pulse_s(t, up, dn, ref_s):
     return min(widths)
 
 
-def sweep(folder, header, behavioural, vint_v, tag):
+def sweep(folder, header, behavioural, vint_v, t_start_s, tag):
+    """The integral and proportional pumps' charge a cycle at each phase point, and the reset
+    pulse at zero phase error."""
     name = f"pump_{tag}"
-    deck, t_stop = sweep_deck(header, behavioural, vint_v, name)
+    deck, t_stop = sweep_deck(header, behavioural, vint_v, t_start_s, name)
     data, seconds = run_deck(folder, name, deck, t_stop)
-    ref, _ = edge_times_s()
-    q_int = charges_fc(data["time"], data["i(vint)"], ref)
-    q_prop = charges_fc(data["time"], data["i(vprop)"], ref)
-    pulse = reset_pulse_s(data["time"], data["v(up)"], data["v(dn)"], ref)
-    return q_int, q_prop, seconds, t_stop, pulse
+    log(f"{name}: {seconds / (t_stop * 1e9):.3f} s of ngspice a simulated ns")
+    ref, _ = edge_times_s(t_start_s)
+    t = data["time"]
+    return (charges_fc(t, data["i(vint)"], ref), charges_fc(t, data["i(vprop)"], ref),
+            reset_pulse_s(t, data["v(up)"], data["v(dn)"], ref))
 
 
 def report_sweep(label, vint_v, q_int, q_prop):
@@ -230,17 +249,18 @@ def main():
     # netlists written once, before the runs start side by side
     behavioural = ("pfd", "cp_int", "cp_prop", "bias")
     header = header_lines(folder, (), core=False)
-    jobs = [lambda tag=tag, v=v: sweep(folder, header, (), v, tag) for tag, v in points]
+    jobs = [lambda tag=tag, v=v: sweep(folder, header, (), v, T_START_S, tag)
+            for tag, v in points]
     if not sample:
         header_floor = header_lines(folder, behavioural, core=False)
-        jobs.append(lambda: sweep(folder, header_floor, behavioural, VINT_LOCK_V, "floor"))
+        jobs.append(lambda: sweep(folder, header_floor, behavioural, VINT_LOCK_V,
+                                  T_START_FLOOR_S, "floor"))
     jobs.append(lambda: flag_thresholds_v(folder, header))
     results = run_parallel(jobs, workers=1 if sample else 2)
     count = len(points)
 
-    for (tag, v), (q_int, q_prop, seconds, t_stop, pulse) in zip(points, results[:count]):
+    for (tag, v), (q_int, q_prop, pulse) in zip(points, results[:count]):
         zero_int, zero_prop, slope_int, slope_prop = report_sweep(tag, v, q_int, q_prop)
-        log(f"vint {v:.2f} V: {seconds / (t_stop * 1e9):.3f} s of ngspice a simulated ns")
         print(f"# vint {v:.2f} V")
         print(f"zero_cross_ps = {zero_int * 1e12:.2f}")
         print(f"slope_fc_per_ps = {slope_int:.5f}")
@@ -251,7 +271,7 @@ def main():
             print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
 
     if not sample:
-        q_int, q_prop, _, _, _ = results[count]
+        q_int, q_prop, _ = results[count]
         zero_int, zero_prop, slope_int, _ = report_sweep("floor", VINT_LOCK_V, q_int, q_prop)
         print("# numerical floor: behavioural PFD, pumps and bias")
         print(f"floor_zero_cross_ps = {zero_int * 1e12:.3f}")
@@ -267,14 +287,12 @@ def main():
 def pulse_main():
     """The PFD's reset pulse alone: a short run at zero phase error with both pumps and the bias
     as its loads, so that a fault in the PFD is judged on a run of seconds."""
-    global T_START_S, PHASES_S, LEAD_CYCLES
-    T_START_S = 100e-9          # the bias running: the pulse sees the pumps' gate loads
+    global PHASES_S
     PHASES_S = np.array([0.0])
-    LEAD_CYCLES = 2
     folder = workdir()
     header = header_lines(folder, (), core=False)
-    _, _, seconds, t_stop, pulse = sweep(folder, header, (), VINT_LOCK_V, "pulse")
-    log(f"reset pulse run: {seconds:.0f} s of ngspice for {t_stop * 1e9:.0f} ns")
+    # 100 ns in: the bias running, so the pulse sees the pumps' gate loads
+    _, _, pulse = sweep(folder, header, (), VINT_LOCK_V, 100e-9, "pulse")
     print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
     print_cpu()
 

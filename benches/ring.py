@@ -12,12 +12,26 @@ sys.path.insert(0, str(ROOT))
 from vielo import measure  # noqa: E402
 from vielo.spice import (VINT_HI_V, VINT_LO_V, BenchError, cpu_seconds, log,  # noqa: E402
                          print_cpu, workdir)
-from vielo.ringsweep import START_S, band_at_vmid_hz, ring_sweep  # noqa: E402
+from vielo.ringsweep import SHORT_START_S, ring_sweep  # noqa: E402
 
 BANDS = 32
-SEGMENT_S = 28e-9       # 10 ns to settle after a band or vint change, then 18 ns counted
-SETTLE_S = 10e-9
+FAST_BANDS = 8          # swept first, at the short time step; their periods plan the rest
 CODE_BAND = 12          # one fixed code at vmid: its spread over the 20 points
+
+# Each state settles for two periods after a band step and is counted for three: that agrees
+# with the earlier 18 ns counts within 0.15%, far inside what the rows need.
+SETTLE_PERIODS = 2
+COUNT_PERIODS = 3
+PERIOD_MARGIN = 1.15    # planned periods are this much longer than the expected ones
+RAMP_S = 1e-9           # band and vint ramps, excluded from the counts
+VINT_SETTLE_S = 10e-9   # a vint step across the window moves the control nodes for about 8 ns
+
+# The time step, not the period, sets the error, because the stages switch within tens of ps
+# at every band. 25 ps reads the slow bands up to 0.2% low against 12 ps, which their rows do
+# not notice; the fast bands, which hold the largest step and the top of the range, keep 12 ps.
+STEP_FAST_S = 12e-12
+STEP_SLOW_S = 25e-12
+PERIOD_GUESS_S = 1.5e-9     # band 0 before anything is measured; band b is (1 + 0.12 b) times
 
 
 def overlaps_pct(f_lo, f_hi):
@@ -35,16 +49,71 @@ def steps_pct(f_lo, f_hi):
     return 100.0 * (mids[:-1] / mids[1:] - 1.0)
 
 
+def state_plan(states, periods_s):
+    """Segment and settle lengths of each state from its expected period."""
+    segments, settles = [], []
+    previous_vint = None
+    for (_, vint), period in zip(states, periods_s):
+        settle = SETTLE_PERIODS * period
+        if vint != previous_vint:
+            settle = max(settle, VINT_SETTLE_S)
+        previous_vint = vint
+        settles.append(settle)
+        segments.append(settle + COUNT_PERIODS * period + RAMP_S)
+    return segments, settles
+
+
+def planned_sweep(folder, states, periods_s, name, step_s):
+    """ring_sweep with lengths planned from the expected periods (times PERIOD_MARGIN); rerun
+    once with the measured periods when a state runs slower than planned."""
+    planned = [PERIOD_MARGIN * p for p in periods_s]
+    for attempt in range(2):
+        segments, settles = state_plan(states, planned)
+        res, vmid = ring_sweep(folder, [], states, segments, f"{name}{'_again' * attempt}",
+                               settles, SHORT_START_S, step_s)
+        measured = np.array([1.0 / f for f, _ in res])
+        if np.all(measured <= np.array(planned)):
+            return res, vmid, SHORT_START_S + sum(segments)
+        log(f"{name}: a state ran slower than planned, rerun with the measured periods")
+        planned = [PERIOD_MARGIN * max(p, m) for p, m in zip(planned, measured)]
+    raise BenchError(f"{name}: states still slower than planned after a rerun")
+
+
 def main():
     folder = workdir()
     start = time.time()
+    fast = list(range(FAST_BANDS))
+    slow = list(range(FAST_BANDS, BANDS))
 
-    # every band at both edges of the vint window
-    states = [(b, v) for b in range(BANDS) for v in (VINT_LO_V, VINT_HI_V)]
-    res, vmid = ring_sweep(folder, [], states, SEGMENT_S, "ring_bands", SETTLE_S, START_S)
-    f_lo = np.array([res[2 * b][0] for b in range(BANDS)])
-    f_hi = np.array([res[2 * b + 1][0] for b in range(BANDS)])
-    duty = np.array([[res[2 * b][1], res[2 * b + 1][1]] for b in range(BANDS)])
+    # fastest bands up the lower edge of the vint window and back down the upper
+    states = [(b, VINT_LO_V) for b in fast] + [(b, VINT_HI_V) for b in reversed(fast)]
+    guess = [PERIOD_GUESS_S * (1 + 0.12 * b) for b, _ in states]
+    res_fast, vmid_fast, fast_s = planned_sweep(folder, states, guess, "ring_fast", STEP_FAST_S)
+    f_fast = {state: f for state, (f, _) in zip(states, res_fast)}
+    duty_fast = {state: d for state, (_, d) in zip(states, res_fast)}
+
+    # slower bands, planned from the period of the fast ones extrapolated in band (linear in
+    # the band capacitance), then band 12 at vmid
+    fits = {}
+    for vint in (VINT_LO_V, VINT_HI_V):
+        fits[vint] = np.polyfit(fast, [1.0 / f_fast[(b, vint)] for b in fast], 1)
+    states = [(b, VINT_LO_V) for b in slow] + [(b, VINT_HI_V) for b in reversed(slow)]
+    states.append((CODE_BAND, None))
+    expected = [np.polyval(fits[VINT_LO_V if v is None else v], b) for b, v in states]
+    res_slow, vmid_slow, slow_s = planned_sweep(folder, states, expected, "ring_slow",
+                                                STEP_SLOW_S)
+    f_all = dict(f_fast)
+    duty_all = dict(duty_fast)
+    for state, (f, d) in zip(states, res_slow):
+        f_all[state] = f
+        duty_all[state] = d
+    code_hz = f_all.pop((CODE_BAND, None))
+    duty_all.pop((CODE_BAND, None))
+
+    # per-band table
+    f_lo = np.array([f_all[(b, VINT_LO_V)] for b in range(BANDS)])
+    f_hi = np.array([f_all[(b, VINT_HI_V)] for b in range(BANDS)])
+    duty = np.array([[duty_all[(b, VINT_LO_V)], duty_all[(b, VINT_HI_V)]] for b in range(BANDS)])
     print(f"# band  f(vint={VINT_LO_V:.2f} V) GHz  f(vint={VINT_HI_V:.2f} V) GHz  duty lo/hi %",
           flush=True)
     for b in range(BANDS):
@@ -63,10 +132,9 @@ def main():
         raise BenchError("bands are not monotonic (band 0 must be the fastest)")
 
     # duty at the states nearest 0.5 and 1.0 GHz
-    flat = [(f, d) for f, d in res]
+    flat = [(f_all[state], duty_all[state]) for state in f_all]
     duties = [min(flat, key=lambda fd: abs(fd[0] - f_target))[1] for f_target in (0.5e9, 1.0e9)]
 
-    code_hz = band_at_vmid_hz(folder, [], CODE_BAND, "code")
     print(f"f_lo_ghz = {f_lo[-1] / 1e9:.4f}")
     print(f"f_hi_ghz = {f_hi[0] / 1e9:.4f}")
     print(f"overlap_pct = {overlaps_pct(f_lo, f_hi).min():.2f}")
@@ -74,9 +142,8 @@ def main():
     print(f"duty_min_pct = {min(duties):.2f}")
     print(f"duty_max_pct = {max(duties):.2f}")
     print(f"code_ghz = {code_hz / 1e9:.4f}")
-    print(f"vmid_v = {vmid:.4f}")
-    simulated_ns = (len(states) * SEGMENT_S + START_S + 60e-9) * 1e9
-    print(f"cpu_s_per_ns = {cpu_seconds() / simulated_ns:.3f}")
+    print(f"vmid_v = {(vmid_fast + vmid_slow) / 2:.4f}")
+    print(f"cpu_s_per_ns = {cpu_seconds() / ((fast_s + slow_s) * 1e9):.3f}")
     log(f"ring bench: {time.time() - start:.0f} s wall")
     print_cpu()
 

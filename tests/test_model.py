@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from vielo import model, noise, pump_table
+from vielo import fit, model, noise, pump_table
 from vielo.spice import BenchError
 
 
@@ -119,6 +119,32 @@ def test_kick_shifts_of_synthetic_edges():
     assert found == pytest.approx(shifts, abs=1e-16)
     assert found_period == pytest.approx(period, rel=1e-9)
     assert np.all((phases > 0) & (phases < 1))
+
+
+def test_kick_on_an_edge_leaves_that_edge_out():
+    # kick 14 lands at phase 0.3 + 14/20 = 1.0, on an edge that takes half its shift
+    period = 1.25e-9
+    kicks = noise.kick_times_s(period) + 0.3 * period
+    shifts = np.linspace(-3e-12, 5e-12, noise.KICKS)
+    edges = np.arange(0.0, kicks[-1] + 6 * period, period)
+    hit = int(np.argmin(np.abs(edges - kicks[14])))
+    assert abs(edges[hit] - kicks[14]) < 1e-15
+    for m, (t, shift) in enumerate(zip(kicks, shifts)):
+        later = np.arange(edges.size) > hit if m == 14 else edges > t
+        edges[later] += shift
+        if m == 14:
+            edges[hit] += shift / 2
+    found, _, _ = noise.kick_shifts(edges, kicks)
+    assert found == pytest.approx(shifts, abs=1e-16)
+
+
+def test_state_sources_hold_each_state_for_its_own_length():
+    # states of 2, 3 and 4 ns after a 10 ns warm-up, each reached by a 1 ns ramp
+    text = fit.pwl_after(["a", "a", "b", "c"], [2e-9, 3e-9, 4e-9], 10e-9)
+    assert text == "PWL(0 a 1.1e-08 a 1.2e-08 b 1.4e-08 b 1.5e-08 c)"
+    assert fit.pwl_after(["a", "a", "b"], 2e-9, 10e-9) == "PWL(0 a 1.1e-08 a 1.2e-08 b)"
+    with pytest.raises(BenchError):
+        fit.pwl_after(["a", "a", "b"], [2e-9], 10e-9)
 
 
 def test_rms_jitter_of_flat_phase_noise():

@@ -4,9 +4,9 @@ import numpy as np
 
 from vielo import measure, model
 from vielo.ringsweep import START_S, ring_fixture, state_frequency_hz
-from vielo.spice import (F_REF_HZ, LOAD_F, OPTIONS_CHARGE, VINT_HI_V, VINT_LO_V, BenchError,
-                         code_sources, control, header_lines, log, pwl, run_deck, run_parallel,
-                         vdd)
+from vielo.spice import (F_REF_HZ, LOAD_F, OPTIONS_PLAIN, OPTIONS_SETTLE, VINT_HI_V, VINT_LO_V,
+                         BenchError, code_sources, control, header_lines, log, run_deck,
+                         run_parallel, vdd)
 
 BANDS = 32
 VPROP_STEP_V = 0.1
@@ -14,6 +14,10 @@ NDIV = 16
 CODE_INT = 3
 CODE_PROP = 9
 DUTY_CODE = 32
+RAMP_S = 1e-9                   # ramp of a state change (vielo.spice.pwl's)
+TABLE_GAIN_BANDS = (0, 5, 12, 31)
+TABLE_VINT_STEP_V = 0.25        # the loop's vint stays within 0.25 V of vmid once the band is set
+TABLE_WARM_S = 20e-9            # from the operating point: within 400 ppm after 15 ns at tt and ff
 
 # the ring's control inputs (its V-to-I gates) and the bias inputs of the ring and the duty
 # detector, where a bench leaves those blocks out
@@ -64,45 +68,67 @@ def ring_states(bands, vints=None):
     return [(b, vint, vprop) for b in bands for vint, vprop in points]
 
 
+def segment_lengths_s(seg_s, count):
+    """One length a state: seg_s itself when it is a list, else seg_s for each."""
+    if isinstance(seg_s, (int, float)):
+        return [float(seg_s)] * count
+    if len(seg_s) != count:
+        raise BenchError(f"{len(seg_s)} segment lengths for {count} states")
+    return [float(x) for x in seg_s]
+
+
 def ring_state_lines(states, seg_s, t_warm_s):
-    """Band, vint and vprop sources that hold each state for seg_s, after a warm-up in the
-    first state (the ring starts there, and its first periods are not counted)."""
+    """Band, vint and vprop sources that hold each state for its segment (seg_s, or a list of
+    one length a state), after a warm-up in the first state (the ring starts there, and its
+    first periods are not counted)."""
     held = [states[0]] + list(states)
+    lengths = segment_lengths_s(seg_s, len(states))
     bands = [b for b, _, _ in held]
     lines = ""
     for k in range(5):
         values = [f"{{{(b >> k) & 1}*vdd}}" for b in bands]
-        lines += f"Vb{k} b{k} 0 {pwl_after(values, seg_s, t_warm_s)}\n"
-    lines += f"Vint vint 0 {pwl_after([f'{v}' for _, v, _ in held], seg_s, t_warm_s)}\n"
-    lines += f"Vprop vprop 0 {pwl_after([f'{d}' for _, _, d in held], seg_s, t_warm_s)}\n"
+        lines += f"Vb{k} b{k} 0 {pwl_after(values, lengths, t_warm_s)}\n"
+    lines += f"Vint vint 0 {pwl_after([f'{v}' for _, v, _ in held], lengths, t_warm_s)}\n"
+    lines += f"Vprop vprop 0 {pwl_after([f'{d}' for _, _, d in held], lengths, t_warm_s)}\n"
     return lines
 
 
 def pwl_after(values, seg_s, t_first_s):
-    """PWL holding values[0] until t_first_s and values[k] for seg_s each after it."""
-    text = pwl(values[1:], seg_s)
-    points = text[4:-1].split()
-    times = [float(x) + t_first_s for x in points[0::2]]
-    pairs = [f"0 {values[0]}"] + [f"{t:.6g} {v}" for t, v in zip(times, points[1::2])]
+    """PWL holding values[0] until t_first_s and values[k] for seg_s each after it (or for the
+    k-th of a list of lengths), each change a RAMP_S ramp that ends where its segment begins."""
+    lengths = segment_lengths_s(seg_s, len(values) - 1)
+    pairs = [f"0 {values[0]}"]
+    t_start = t_first_s
+    for k in range(2, len(values)):
+        t_start += lengths[k - 2]
+        pairs += [f"{t_start - RAMP_S:.6g} {values[k - 1]}", f"{t_start:.6g} {values[k]}"]
     return "PWL(" + " ".join(pairs) + ")"
 
 
 def ring_sweep_run(folder, behavioural, states, name, seg_s=16e-9, settle_s=6e-9,
-                   t_warm_s=START_S, loads=None):
-    """Frequency of the loaded ring in each (band, vint, vprop) state, and the mean vmid."""
-    t_end = t_warm_s + len(states) * seg_s
+                   t_warm_s=START_S, loads=None, max_step_s=12e-12):
+    """Frequency of the loaded ring in each (band, vint, vprop) state, and the mean vmid.
+
+    seg_s and settle_s are lengths, or lists of one length a state. Each state's edges are
+    counted from its settle time to the start of the ramp into the next state. No device
+    bypass: with it the bias starts from a false operating point at ff (vmid 1.14 V) and the
+    ring creeps by 35% over the first 150 ns."""
+    lengths = segment_lengths_s(seg_s, len(states))
+    settles = segment_lengths_s(settle_s, len(states))
+    starts = t_warm_s + np.concatenate([[0.0], np.cumsum(lengths)])
+    t_end = float(starts[-1])
     deck = (f"VIELO loaded ring sweep: {name}\n"
             + header_lines(folder, behavioural, core=False)
-            + ring_fixture(ring_state_lines(states, seg_s, t_warm_s), "", vprop_node="vprop",
+            + ring_fixture(ring_state_lines(states, lengths, t_warm_s), "", vprop_node="vprop",
                            load_f="2f", settled=True)
             + (loads or loaded_ring_lines()) + ".ic v(xring.x3)=0\n"
-            + f".tran 10p {t_end:.6g} 0 12p\n"
-            + control(f"{name}.raw", "v(ck_ring) v(vmid)"))
+            + f".tran 10p {t_end:.6g} 0 {max_step_s:.4g}\n"
+            + control(f"{name}.raw", "v(ck_ring) v(vmid)", options=OPTIONS_PLAIN))
     data, _ = run_deck(folder, name, deck, t_end)
     t = data["time"]
     times, signs = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "both")
-    freqs = [state_frequency_hz(times, signs, t_warm_s + k * seg_s + settle_s,
-                                t_warm_s + (k + 1) * seg_s - 0.2e-9)
+    freqs = [state_frequency_hz(times, signs, starts[k] + settles[k],
+                                starts[k + 1] - RAMP_S - 0.1e-9)
              for k in range(len(states))]
     vmid = float(np.mean(data["v(vmid)"][t > t_warm_s]))
     return freqs, vmid
@@ -121,38 +147,85 @@ def band_fit(points, vmid_v):
     return float(f0), float(coef[1] / f0), float(coef[2] / f0), float(coef[3] / f0), residual
 
 
-def ring_table(folder, behavioural=(), sweeps=2):
-    """The ring with its bias and its loads, every band against vint (three points across the
-    window at vprop = vmid) and vprop (vmid + 0.1 V at the middle vint), each band fitted as
-    f = f0 * (1 + ki*(vint - vmid) + kp*(vprop - vmid) + kii*(vint - vmid)^2).
+def table_window_s(band):
+    """Counting window of a band: two periods of the slowest corner's ring in that band (about
+    0.9 ns at band 0 and 4 ns at band 31 at ss), and at least 2.5 ns. A settled ring's periods
+    scatter by about 0.2 ps at a 12 ps step, so one rising and one falling period give the
+    frequency to about 100 ppm."""
+    return max(2.5e-9, 2.1 * 0.9e-9 * (1 + 0.12 * band))
 
-    The bands run as `sweeps` decks, two at a time; each state settles for 4 ns and its rising
-    and falling edges are counted for 8 ns in the faster half of the bands and 16 ns in the
-    slower half. ck_ring drives the output buffer and a copy of the divider's input stage. Returns a dict with
-    vmid_v and the lists band_f0_hz, band_ki, band_kp, band_kii (1/V, 1/V^2)."""
+
+def table_states(bands):
+    """(band, vint, vprop) of a table deck with (settle, length) of each: every band at
+    vint = vprop = vdd/2, then the gain points of the deck's gain bands, in order of frequency.
+    A band change moves no control node and settles within 1 ns of its ramp; a step of vint or
+    vprop rings in the control path for about 4 ns."""
     vint_mid = round(vdd() / 2, 3)
-    points = [(VINT_LO_V, vint_mid), (vint_mid, vint_mid), (VINT_HI_V, vint_mid),
-              (vint_mid, vint_mid + VPROP_STEP_V)]
-    groups = np.array_split(np.arange(BANDS), sweeps)
+    states, timing = [], []
+    for b in bands:
+        states.append((b, vint_mid, vint_mid))
+        timing.append((1e-9, RAMP_S + 1e-9 + table_window_s(b)))
+    for b in (b for b in TABLE_GAIN_BANDS if b in bands):
+        for vint, vprop in ((vint_mid - TABLE_VINT_STEP_V, vint_mid),
+                            (vint_mid, vint_mid - VPROP_STEP_V),
+                            (vint_mid, vint_mid + VPROP_STEP_V),
+                            (vint_mid + TABLE_VINT_STEP_V, vint_mid)):
+            states.append((b, vint, vprop))
+            timing.append((4e-9, RAMP_S + 4e-9 + table_window_s(b)))
+    return states, timing
+
+
+def ring_table(folder, behavioural=(), sweeps=2):
+    """The ring with its bias and its loads: the frequency of every band at vint = vprop = vdd/2,
+    and in the bands TABLE_GAIN_BANDS the gains to vint (vdd/2 +- 0.25 V) and vprop
+    (vdd/2 +- 0.1 V), each fitted as f = f0 * (1 + ki*(vint - vmid) + kp*(vprop - vmid) +
+    kii*(vint - vmid)^2). Between the gain bands the gains are interpolated over the band: they
+    are relative gains, set by the control current, and change slowly with the band (most
+    between bands 0 and 5, where the ring's fixed delays weigh most). Each band's f0 is its
+    frequency at vdd/2 moved to the bias's vmid along those gains.
+
+    The bands run as `sweeps` decks, two at a time, each after a 20 ns warm-up. ck_ring drives
+    the output buffer and a copy of the divider's input stage. Returns a dict with vmid_v and
+    the lists band_f0_hz, band_ki, band_kp, band_kii (1/V, 1/V^2)."""
+    vint_mid = round(vdd() / 2, 3)
+    groups = [[int(b) for b in g] for g in np.array_split(np.arange(BANDS), sweeps)]
     jobs = []
     for k, group in enumerate(groups):
-        states = [(int(b), vint, vprop) for b in group for vint, vprop in points]
-        seg = 12e-9 if group[-1] < BANDS // 2 else 20e-9
-        jobs.append(lambda states=states, k=k, seg=seg: (states, ring_sweep_run(
-            folder, behavioural, states, f"fit_ring{k}", seg_s=seg, settle_s=4e-9,
-            loads=input_load_lines())))
+        states, timing = table_states(group)
+        # <= T/50 of the fastest band in the deck at ff (1.6 GHz at band 0, 0.7 GHz at band 16)
+        max_step = 12e-12 if group[0] < BANDS // 2 else 20e-12
+        jobs.append(lambda states=states, timing=timing, k=k, max_step=max_step: (
+            states, ring_sweep_run(folder, behavioural, states, f"fit_ring{k}",
+                                   seg_s=[t[1] for t in timing], settle_s=[t[0] for t in timing],
+                                   t_warm_s=TABLE_WARM_S, loads=input_load_lines(),
+                                   max_step_s=max_step)))
     results = run_parallel(jobs, workers=2)
     vmid = float(np.mean([r[1][1] for r in results]))
     measured = {b: [] for b in range(BANDS)}
     for states, (freqs, _) in results:
         for (b, vint, vprop), f in zip(states, freqs):
             measured[b].append((vint, vprop, f))
-    table = dict(vmid_v=vmid, band_f0_hz=[], band_ki=[], band_kp=[], band_kii=[])
-    for b in range(BANDS):
-        f0, ki, kp, kii, _ = band_fit(measured[b], vmid)
+
+    # gain bands: fitted
+    gains = {}
+    for b in TABLE_GAIN_BANDS:
+        _, ki, kp, kii, residual = band_fit(measured[b], vmid)
         # logged, not raised: a dead V-to-I must show in the loop's and the model's rows
         if ki <= 0 or kp <= 0:
             log(f"ring band {b}: no positive gain (ki {ki:.3g}/V, kp {kp:.3g}/V)")
+        gains[b] = (ki, kp, kii)
+        log(f"ring band {b}: ki {ki:.4f}/V, kp {kp:.4f}/V, kii {kii:+.4f}/V^2, worst residual "
+            f"{residual * 1e6:.0f} ppm")
+
+    # every band: gains between the gain bands, f0 moved from vdd/2 to vmid along them
+    table = dict(vmid_v=vmid, band_f0_hz=[], band_ki=[], band_kp=[], band_kii=[])
+    offset = vint_mid - vmid
+    for b in range(BANDS):
+        ki, kp, kii = (float(np.interp(b, TABLE_GAIN_BANDS, [gains[g][j] for g in
+                                                              TABLE_GAIN_BANDS]))
+                       for j in range(3))
+        f_mid = [f for vint, vprop, f in measured[b] if vint == vint_mid and vprop == vint_mid]
+        f0 = f_mid[0] / (1 + (ki + kp) * offset + kii * offset ** 2)
         for key, value in (("band_f0_hz", f0), ("band_ki", ki), ("band_kp", kp),
                            ("band_kii", kii)):
             table[key].append(value)
@@ -163,25 +236,35 @@ def ring_table(folder, behavioural=(), sweeps=2):
     return table
 
 
-def band_refit(folder, behavioural, table, band):
-    """The loop's band measured on its own at five vint points within 0.25 V of vmid and both
-    vprop points, and fitted as in ring_table: the loop runs need its frequency to a few hundred
-    ppm where vint moves, and the V-to-I's turn-on near the window's lower edge bends the
-    table's three-point fit. Returns a copy of the table with that band's fit replaced, the
-    fit's worst residual and the table's error at vmid."""
-    vint_mid = round(vdd() / 2, 3)
-    vints = tuple(round(vint_mid + d, 3) for d in (-0.25, -0.125, 0.0, 0.125, 0.25))
-    states = ring_states([band], vints)
-    freqs, _ = ring_sweep_run(folder, behavioural, states, f"fit_band{band}")
+def band_refit(folder, behavioural, table, band, f_target_hz):
+    """The loop's band measured on its own and fitted as in ring_table: five vint points within
+    0.1 V of the vint at which the table puts the target (where run 1 settles and runs 2 and 3
+    start), vmid itself when it lies further off (where run 1 starts), and both vprop points at
+    the lock vint. The ring runs at the ten-cycle runs' time step, T/50 of the target: at
+    half that step the same loaded ring runs 0.15% faster, which would show as a hand-over
+    error. Returns a copy of the table with that band's fit replaced, the fit's worst residual
+    and the table's error at vmid."""
+    vmid = table["vmid_v"]
+    vprop_mid = round(vdd() / 2, 3)
+    x_lock = (f_target_hz / table["band_f0_hz"][band] - 1) / table["band_ki"][band]
+    v_lock = float(np.clip(vmid + x_lock, VINT_LO_V + 0.1, VINT_HI_V - 0.1))
+    vints = [round(v_lock + d, 3) for d in (-0.1, -0.05, 0.0, 0.05, 0.1)]
+    if abs(vmid - v_lock) > 0.1:
+        vints.append(round(vmid, 3))
+    states = ([(band, v, vprop_mid) for v in vints]
+              + [(band, round(v_lock, 3), round(vprop_mid + d, 3))
+                 for d in (-VPROP_STEP_V, VPROP_STEP_V)])
+    freqs, _ = ring_sweep_run(folder, behavioural, states, f"fit_band{band}",
+                              t_warm_s=TABLE_WARM_S, max_step_s=1 / (50 * f_target_hz))
     f0, ki, kp, kii, residual = band_fit([(v, d, f) for (_, v, d), f in zip(states, freqs)],
-                                         table["vmid_v"])
+                                         vmid)
     refit = {k: (list(v) if isinstance(v, list) else v) for k, v in table.items()}
     table_err = table["band_f0_hz"][band] / f0 - 1
     for key, value in (("band_f0_hz", f0), ("band_ki", ki), ("band_kp", kp), ("band_kii", kii)):
         refit[key][band] = value
-    log(f"band {band} measured: f0 {f0 / 1e6:.3f} MHz, ki {ki:.4f}/V, kp {kp:.4f}/V, "
-        f"kii {kii:.4f}/V^2, worst residual {residual * 1e6:.0f} ppm; the table was "
-        f"{table_err * 1e6:+.0f} ppm at vmid")
+    log(f"band {band} measured around vint {v_lock:.3f} V: f0 {f0 / 1e6:.3f} MHz, ki "
+        f"{ki:.4f}/V, kp {kp:.4f}/V, kii {kii:.4f}/V^2, worst residual {residual * 1e6:.0f} "
+        f"ppm; the table was {table_err * 1e6:+.0f} ppm at vmid")
     return refit, residual, table_err
 
 
@@ -223,7 +306,7 @@ def ring_step_divider(folder, behavioural, band, vmid_v, ndiv=NDIV):
     the delay from the ck_ring edge to the fb edge, fb's 10-90% rise time and the count of
     ck_ring edges between fb edges. Returns a dict with tau_ctrl_s, t_div_s, t_fb_rise_s,
     step_gain_kp (relative gain of the step, 1/V), count_ok and counts."""
-    t_up, t_down, t_stop = 50e-9, 90e-9, 130e-9
+    t_up, t_down, t_stop = 25e-9, 65e-9, 105e-9
     ramp = 20e-12
     low, high = f"{vmid_v:.5f}", f"{vmid_v + VPROP_STEP_V:.5f}"
     vprop = (f"PWL(0 {low} {t_up:.6g} {low} {t_up + ramp:.6g} {high} {t_down:.6g} {high} "
@@ -319,7 +402,7 @@ def pump_gains(folder, behavioural=(), code_int=CODE_INT, code_prop=CODE_PROP):
             + code_sources("c", code_int, 4) + code_sources("p", code_prop, 4)
             + f".tran 5p {t_stop:.6g} 0 200p\n"
             + control(f"{name}.raw", "v(vint) v(vprop) v(vmid) v(up) v(dn)",
-                      options=OPTIONS_CHARGE))
+                      options=OPTIONS_SETTLE))
     data, _ = run_deck(folder, name, deck, t_stop)
     t = data["time"]
     vint, vprop, vmid = data["v(vint)"], data["v(vprop)"], data["v(vmid)"]
@@ -387,11 +470,11 @@ def loop_params(folder, behavioural=(), f_target_hz=NDIV * F_REF_HZ, ndiv=NDIV):
     """Every fit of this corner as vielo.model.Params fields (a dict; the supply sensitivity and
     the window flags are not measured here and are left out), with the preset band for the
     target measured on its own (band_refit). Returns (params, details)."""
-    table = ring_table(folder, behavioural)
+    table, pumps = run_parallel([lambda: ring_table(folder, behavioural),
+                                 lambda: pump_gains(folder, behavioural)], workers=2)
     band = preset_band(table, f_target_hz)
-    pumps, (refit, residual, table_err), step = run_parallel(
-        [lambda: pump_gains(folder, behavioural),
-         lambda: band_refit(folder, behavioural, table, band),
+    (refit, residual, table_err), step = run_parallel(
+        [lambda: band_refit(folder, behavioural, table, band, f_target_hz),
          lambda: ring_step_divider(folder, behavioural, band, table["vmid_v"], ndiv)],
         workers=2)
     if not step["count_ok"]:

@@ -10,13 +10,14 @@ import numpy as np
 from vielo import measure, model
 from vielo.ringsweep import ring_fixture
 from vielo.spice import (F_REF_HZ, T_REF_S, BenchError, code_sources, control, header_lines, log,
-                         run_deck, run_ngspice, vdd)
+                         run_deck, run_ngspice, run_parallel, vdd)
 
 KICKS = 20                  # charge kicks, one every KICK_CYCLES ring periods, each 1/KICKS later
 KICK_CYCLES = 3
 KICK_Q_C = 4e-15            # ~3% of the stage node's swing charge: linear, well above numeric noise
 KICK_WIDTH_S = 10e-12
-KICK_SETTLE_S = 30e-9       # the ring starts at 1 ns and settles its amplitude
+KICK_GUARD = 0.02           # share of a period either side of a kick, where no edge is used
+KICK_SETTLE_S = 15e-9       # the ring starts from its operating point and settles its amplitude
 CYCLE_POINTS = 24           # .noise points of the ring's cycle (a multiple of the three stages)
 STAGE_NODES = ("x1", "x2", "x3")
 NOISE_SWEEP = "dec 4 1e3 1e10"
@@ -24,7 +25,8 @@ JITTER_BAND_HZ = (10e3, 25e6)
 SOURCES = ("ring", "ctrl", "pump", "bias", "div_pfd")
 EDGE_NOISE_BAND_HZ = 100e9  # static output node noise integrated to its own pole (kT/C)
 
-_OPTIONS_KICK = ".options method=trap reltol=1e-5 chgtol=1e-16"
+# reltol 1e-4 gives h within 0.03 ps/fC of reltol 1e-5 at tt, in half the time steps
+_OPTIONS_KICK = ".options method=trap reltol=1e-4 chgtol=1e-16"
 _SUBPART = re.compile(r"(^|[._])(1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
 
 
@@ -106,10 +108,11 @@ def ring_kick_run(folder, band, vint_v, f_hz):
     probes = " ".join(f"v(xring.{n})" for n in STAGE_NODES)
     deck = (f"VIELO ring impulse sensitivity, band {band}\n"
             + header_lines(folder, (), core=False)
-            + ring_fixture(code_sources("b", band, 5), f"Vint vint 0 {vint_v:.5f}\n")
+            + ring_fixture(code_sources("b", band, 5), f"Vint vint 0 {vint_v:.5f}\n",
+                           settled=True)
             + "* kicks of charge into stage node x1\n"
             + f"Ikick 0 xring.x1 PWL({' '.join(points)})\n"
-            + f".tran {step:.4g} {t_stop:.6e} 0 {step:.4g}\n"
+            + f".ic v(xring.x3)=0\n.tran {step:.4g} {t_stop:.6e} 0 {step:.4g}\n"
             + control("ring_kicks.raw", probes, options=_OPTIONS_KICK))
     data, seconds = run_deck(folder, "ring_kicks", deck, t_stop)
     log(f"ring kicks: {seconds / (t_stop * 1e9):.2f} s of ngspice a simulated ns")
@@ -132,9 +135,12 @@ def ring_kick_run(folder, band, vint_v, f_hz):
 def kick_shifts(edges, kicks):
     """Each kick's shift of the later edges: a line e_n = a + b*n through the edges of the
     intervals before and after the kick, plus the shift after it (least squares, the first edge
-    after a kick left out while the stage recovers). Returns the shifts, the kick phases after
-    the previous rising edge (0...1) and the period."""
+    after a kick left out while the stage recovers, and any edge within KICK_GUARD of a period
+    of a kick). Returns the shifts, the kick phases after the previous rising edge (0...1) and
+    the period."""
     period = float(np.median(np.diff(edges)))
+    kicks = np.asarray(kicks, dtype=float)
+    guard = KICK_GUARD * period
     bounds = np.concatenate([[kicks[0] - (KICK_CYCLES + 0.5) * period], kicks,
                              [kicks[-1] + (KICK_CYCLES + 0.5) * period]])
     if edges[0] > bounds[0] or edges[-1] < bounds[-1] - period:
@@ -146,7 +152,10 @@ def kick_shifts(edges, kicks):
         if m > 0:
             before = before[1:]
         after = after[1:]
-        if before.size < 2 or after.size < 1:
+        # an edge that a kick lands on takes only part of its charge: left out
+        before, after = (x[np.min(np.abs(x[:, None] - kicks[None, :]), axis=1) > guard]
+                         for x in (before, after))
+        if before.size < 1 or after.size < 1 or before.size + after.size < 3:
             raise BenchError(f"ring kicks: too few clean edges around kick {m}")
         e = np.concatenate([before, after])
         n = np.round((e - e[0]) / period)
@@ -311,7 +320,10 @@ def edge_noise_run(folder, ndiv):
              "Xpfd ref fb pre up upb dn dnb vdd 0 pfd\n"
              "* pump switch loads\nCup up 0 20f\nCupb upb 0 20f\nCdn dn 0 20f\nCdnb dnb 0 20f\n"
              + code_sources("n", ndiv, 5))
-    deck = ("VIELO divider and PFD edges\n" + header_lines(folder, (), core=False) + lines
+    # pre clears the PFD for the first 2 ns: at ss its operating point has up high, which then
+    # never rises in the run
+    cleared = lines.replace("Vpre pre 0 0\n", "Vpre pre 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)\n")
+    deck = ("VIELO divider and PFD edges\n" + header_lines(folder, (), core=False) + cleared
             + f".tran 10p {t_stop:.5e} 0 10p\n"
             + control("edges.raw", "v(fb) v(up) v(dn)"))
     data, _ = run_deck(folder, "edges", deck, t_stop)
@@ -379,12 +391,18 @@ def jitter_estimate(folder, params, band, ndiv, icp_i, icp_p):
     vint = model.lock_vint_v(params, band, f0)
     f_hz = np.logspace(np.log10(JITTER_BAND_HZ[0]), np.log10(JITTER_BAND_HZ[1]), 200)
     f_ring = float(model.ring_frequency_hz(params, band, vint, params.vmid_v))
-    isf = ring_kick_run(folder, band, vint, f_ring)
-    freqs, into = ring_noise_run(folder, band, vint, isf["ops_v"])
+
+    def ring_runs():
+        isf = ring_kick_run(folder, band, vint, f_ring)
+        return isf, ring_noise_run(folder, band, vint, isf["ops_v"])
+
+    def other_runs():
+        return pump_noise_run(folder, vint, icp_i, icp_p), edge_noise_run(folder, ndiv)
+
+    # the ring's runs beside the pumps', divider's and PFD's
+    (isf, (freqs, into)), (pump_runs, compare) = run_parallel([ring_runs, other_runs], workers=2)
     ring = ring_time_noise(isf, freqs, into, f_hz, 1.0 / isf["period_s"])
-    pumps = pump_frequency_noise(params, band, ndiv, icp_i, icp_p,
-                                 pump_noise_run(folder, vint, icp_i, icp_p), f_hz)
-    compare = edge_noise_run(folder, ndiv)
+    pumps = pump_frequency_noise(params, band, ndiv, icp_i, icp_p, pump_runs, f_hz)
     s_phi = output_phase_noise(params, band, ndiv, icp_i, icp_p, ring, pumps, compare, f_hz)
     jitter = {s: rms_jitter_s(s_phi[s], f_hz, f0) for s in SOURCES}
     jitter["total"] = math.sqrt(sum(j ** 2 for j in jitter.values()))

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Pump-code reset table
-
-The reset values of the register table: for each divide ratio N = 10...20 and band group
-band[4:3], the integral and proportional pump codes that hold the loop bandwidth near 2.45 MHz
-(I*K/N constant) with the zero at or below 0.375 MHz. The table in rtl/vielo_pump_table.svh
-comes from the tt fit of the model bench (`signoff sim signoff/vielo.toml model --corner tt`):
-its ring table, control-node pole and divider delay from build/signoff/vielo.sim.model/spec/
-model/tt/params.json, with the pump gains of vielo.fit.pump_gains rerun at tt after that fit's
-proportional gain was corrected. The complete tt fit of build/signoff/model_tt/spec/model/tt
-moves six entries that band search at tt never selects (N = 11...14 in group 2, N = 17 and 20 in
-group 1) up by one proportional code. To recompute it from a fit, you run
-
-    python3 vielo/pump_table.py build/signoff/model_tt/spec/model/tt/params.json
-
-which rewrites rtl/vielo_pump_table.svh. The model bench and the logic both read that file.
-"""
+"""Pump-code reset table"""
 
 import math
 import re
@@ -78,7 +63,9 @@ def pump_codes(params, ndiv, group):
 
 
 def table(params):
-    """{(ndiv, group): (icp_i, icp_p)} for every divide ratio and band group."""
+    """{(ndiv, group): (icp_i, icp_p)} for every divide ratio N = 10...20 and band group
+    band[4:3]: the codes that hold the loop bandwidth near F_C_TARGET_HZ (I*K/N constant) with
+    the zero at or below F_Z_MAX_HZ."""
     return {(n, g): pump_codes(params, n, g) for n in NDIVS for g in range(GROUPS)}
 
 
@@ -122,6 +109,14 @@ def read_svh(path=SVH):
 
 
 def main():
+    """Rewrite rtl/vielo_pump_table.svh from a fit's params.json (the design's defaults without
+    one). The model bench and the logic both read that file. The table in it comes from the tt
+    fit of the model bench: its ring table, control-node pole and divider delay from
+    build/signoff/vielo.sim.model/spec/model/tt/params.json, with the pump gains of
+    vielo.fit.pump_gains rerun at tt after that fit's proportional gain was corrected. The
+    complete tt fit of build/signoff/model_tt/spec/model/tt moves six entries that band search
+    at tt never selects (N = 11...14 in group 2, N = 17 and 20 in group 1) up by one
+    proportional code."""
     if len(sys.argv) > 2:
         raise SystemExit("usage: pump_table.py [PARAMS_JSON]")
     params = model.Params.from_json(sys.argv[1]) if len(sys.argv) == 2 else model.Params()

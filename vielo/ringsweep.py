@@ -9,12 +9,19 @@ from pathlib import Path
 import numpy as np
 
 from vielo import measure
-from vielo.spice import (VINT_HI_V, VINT_LO_V, BenchError, block_netlist, code_sources, control,
-                         header_lines, log, pwl, run_deck, vdd)
+from vielo.spice import (OPTIONS_PLAIN, VINT_HI_V, VINT_LO_V, BenchError, block_netlist,
+                         code_sources, control, header_lines, log, run_deck, vdd)
 
+
+# Plain tolerances: with device bypass the operating point put vmid 40...170 mV high at cold
+# points, and the ring then ran up to 90% fast and crept back for over 150 ns. minbreak of
+# 1 fs: without it a run stalled a rounding error short of a ramp's corner, with "timestep too
+# small".
+SWEEP_OPTIONS = OPTIONS_PLAIN + " minbreak=1e-15"
 
 START_S = 150e-9        # the ring starts from its operating point: two time constants of its bias filter
 COUNT_START_S = 60e-9   # the same before a single count, as band search waits before its counts
+SHORT_START_S = 20e-9   # enough where 0.1% serves: the first periods from the operating point are that close
 
 
 def ring_fixture(band_lines, vint_line, vprop_node="vmid", load_f="30f", settled=False):
@@ -41,17 +48,6 @@ def ring_fixture(band_lines, vint_line, vprop_node="vmid", load_f="30f", settled
     )
 
 
-def delayed_pwl(values, seg_s, start_s):
-    """PWL text as vielo.spice.pwl, with the first value held for start_s more."""
-    text = pwl(values, seg_s)
-    if start_s <= 0:
-        return text
-    points = text[len("PWL("):-1].split()
-    shifted = [f"{float(x) + start_s:.6g}" if k % 2 == 0 and k > 0 else x
-               for k, x in enumerate(points)]
-    return "PWL(" + " ".join(shifted) + ")"
-
-
 def state_frequency_hz(times, signs, t_from, t_to):
     """Mean frequency from the rising and the falling edges in a window, together: a slow band
     gives two whole periods in a window that holds only two rising edges."""
@@ -67,52 +63,101 @@ def state_frequency_hz(times, signs, t_from, t_to):
     return periods / span_s
 
 
-def ring_sweep(folder, behavioural, states, seg_s, name, settle_s, start_s=0.0):
+def state_pwl(values, starts_s, edge_s=1e-9):
+    """PWL text that holds values[k] from starts_s[k] on, reached by a ramp of edge_s that ends
+    there (50 ps steps of a band bit stalled the time step at a corner)."""
+    points = [f"0 {values[0]}"]
+    for k in range(1, len(values)):
+        points.append(f"{starts_s[k] - edge_s:.6g} {values[k - 1]}")
+        points.append(f"{starts_s[k]:.6g} {values[k]}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def ring_sweep(folder, behavioural, states, seg_s, name, settle_s, start_s=0.0, step_s=12e-12):
     """Run the ring through (band, vint or None for vmid) states; (frequency, duty) of each,
-    and the mean vmid. With start_s, the ring starts from its operating point and its first
-    state is start_s longer."""
+    and the mean vmid. seg_s and settle_s are one length for every state or a list with one a
+    state. With start_s, the ring starts from its operating point and its first state is
+    start_s longer. step_s is the largest time step. A vmid that moves more than 5 mV in the
+    run raises, as the sign of a false operating point."""
     n = len(states)
+    segs = list(seg_s) if np.ndim(seg_s) else [seg_s] * n
+    settles = list(settle_s) if np.ndim(settle_s) else [settle_s] * n
+    starts = [0.0] + list(start_s + np.cumsum(segs[:-1]))
+    ends = [start_s + float(x) for x in np.cumsum(segs)]
+
+    # band bits and vint, each state from its own start
     band_lines = ""
     for k in range(5):
         vals = [f"{{{(b >> k) & 1}*vdd}}" for b, _ in states]
-        band_lines += f"Vb{k} b{k} 0 {delayed_pwl(vals, seg_s, start_s)}\n"
-    if all(v is None for _, v in states):
-        vint_line = "Vint vint vmid 0\n"
+        band_lines += f"Vb{k} b{k} 0 {state_pwl(vals, starts)}\n"
+    fixed = [("0" if v is None else f"{v}") for _, v in states]
+    share = [("1" if v is None else "0") for _, v in states]
+    if all(v is not None for _, v in states):
+        vint_line = f"Vint vint 0 {state_pwl(fixed, starts)}\n"
     else:
-        if any(v is None for _, v in states):
-            raise BenchError("ring_sweep: mix of vmid and fixed vint is not supported")
-        vint_line = f"Vint vint 0 {delayed_pwl([f'{v}' for _, v in states], seg_s, start_s)}\n"
-    t_stop = n * seg_s + start_s
-    deck = (f"VIELO ring with bias: {name}\n" + header_lines(folder, behavioural, core=False)
-            + ring_fixture(band_lines, vint_line, settled=start_s > 0)
-            + (".ic v(xring.x3)=0\n" if start_s > 0 else "")
-            + ".tran 10p {:.6g} 0 12p\n".format(t_stop)   # <= T/50 up to 1.6 GHz
-            + control(f"{name}.raw", "v(ck_ring) v(vmid)"))
-    data, _ = run_deck(folder, name, deck, t_stop)
+        vint_line = ("* vint fixed, or at vmid in the states that ask for it\n"
+                     f"Vintf vintf 0 {state_pwl(fixed, starts)}\n"
+                     f"Vints vints 0 {state_pwl(share, starts)}\n"
+                     "Bint vint 0 V = v(vintf) + v(vints)*v(vmid)\n")
+
+    # run
+    t_stop = ends[-1]
+    fixture = (header_lines(folder, behavioural, core=False)
+               + ring_fixture(band_lines, vint_line, settled=start_s > 0)
+               + (".ic v(xring.x3)=0\n" if start_s > 0 else ""))
+    try:
+        deck = (f"VIELO ring with bias: {name}\n" + fixture
+                + f".tran 10p {t_stop:.6g} 0 {step_s:.4g}\n"
+                + control(f"{name}.raw", "v(ck_ring) v(vmid)", SWEEP_OPTIONS))
+        data, _ = run_deck(folder, name, deck, t_stop)
+    except BenchError as exc:
+        # should a run still stall at a ramp's corner, a step 1% shorter lands elsewhere and
+        # moves the frequencies by less than 0.1%
+        if "timestep too small" not in str(exc).lower():
+            raise
+        log(f"{name}: time step stalled at a ramp corner, rerun with a step 1% shorter")
+        name = f"{name}_step"
+        deck = (f"VIELO ring with bias: {name}\n" + fixture
+                + f".tran 10p {t_stop:.6g} 0 {0.99 * step_s:.4g}\n"
+                + control(f"{name}.raw", "v(ck_ring) v(vmid)", SWEEP_OPTIONS))
+        data, _ = run_deck(folder, name, deck, t_stop)
+
+    # each state counted from its settle to the next state's ramp
     t, v = data["time"], data["v(ck_ring)"]
     times, signs = measure.edge_times(t, v, vdd() / 2, "both")
     out = []
     for k in range(n):
-        t0, t1 = start_s + k * seg_s + settle_s, start_s + (k + 1) * seg_s - 0.2e-9
+        t0 = (starts[k] if k else start_s) + settles[k]
+        t1 = ends[k] - (1e-9 if k < n - 1 else 0.2e-9)
         out.append((state_frequency_hz(times, signs, t0, t1), measure.duty_pct(times, signs, t0, t1)))
-    vmid = float(np.mean(data["v(vmid)"][t > settle_s]))
+    vmid_all = data["v(vmid)"]
+    vmid = float(np.mean(vmid_all[t > start_s + settles[0]]))
+    if np.ptp(vmid_all) > 5e-3:
+        raise BenchError(f"{name}: vmid moves {np.ptp(vmid_all) * 1e3:.1f} mV in the run "
+                         f"({vmid_all[0]:.4f} V at the operating point, {vmid:.4f} V mean)")
     return out, vmid
 
 
-def band_at_vmid_hz(folder, behavioural, band, tag):
-    res, _ = ring_sweep(folder, behavioural, [(band, None)], 40e-9, f"band{tag}_{band}", 15e-9,
-                        COUNT_START_S)
+def band_at_vmid_hz(folder, behavioural, band, tag, count=None):
+    """Frequency of one band at (vmid, vmid). count = (start_s, seg_s, settle_s, step_s) sets
+    the run's lengths and time step; by default 60 ns from the operating point, then 40 ns
+    of which the last 25 ns are counted, at 12 ps."""
+    start_s, seg_s, settle_s, step_s = count or (COUNT_START_S, 40e-9, 15e-9, 12e-12)
+    res, _ = ring_sweep(folder, behavioural, [(band, None)], seg_s, f"band{tag}_{band}",
+                        settle_s, start_s, step_s)
     return res[0][0]
 
 
-def preset_band(folder, behavioural, f_target_hz):
+def preset_band(folder, behavioural, f_target_hz, count=None):
     """The band whose frequency at (vmid, vmid) is nearest the target, by a binary search over
-    the 32 bands (band 0 fastest) and one more count of the neighbour, as the logic does."""
+    the 32 bands (band 0 fastest) and one more count of the neighbour, as the logic does.
+    count as in band_at_vmid_hz."""
     seen = {}
 
     def f_of(b):
         if b not in seen:
-            seen[b] = band_at_vmid_hz(folder, behavioural, b, f"{int(f_target_hz / 1e6)}")
+            seen[b] = band_at_vmid_hz(folder, behavioural, b, f"{int(f_target_hz / 1e6)}",
+                                      count)
             log(f"band {b}: {seen[b] / 1e6:.1f} MHz at vmid")
         return seen[b]
 
@@ -135,9 +180,10 @@ def preset_band(folder, behavioural, f_target_hz):
 
 KVDD_RIPPLE_HZ = 10e6
 KVDD_AMPLITUDE_V = 0.025        # 50 mV pp: linear, and well above the numerical noise of a period
-KVDD_START_S = 30e-9            # the sine starts here
-KVDD_SETTLE_S = 50e-9           # then half a ripple period before the fitted window
-KVDD_PERIODS = 2                # ripple periods fitted
+KVDD_START_S = 10e-9            # the sine starts here, the ring running from its operating point
+KVDD_SETTLE_S = 30e-9           # then about a third of a ripple period before the fitted window
+KVDD_PERIODS = 1.0              # ripple periods fitted: later or longer windows agree within 0.3%
+KVDD_STEP_S = 25e-12            # T/50 at 800 MHz
 PUMP_CODE_INT = 3               # reset codes of the pump table near 800 MHz
 PUMP_CODE_PROP = 9
 
@@ -146,8 +192,8 @@ def vint_for_frequency(folder, behavioural, band, f_target_hz, tag):
     """The vint at which the ring gives f_target_hz in this band, by linear interpolation
     between the two nearest of seven points across the window."""
     vints = [round(VINT_LO_V + k * (VINT_HI_V - VINT_LO_V) / 6, 4) for k in range(7)]
-    res, _ = ring_sweep(folder, behavioural, [(band, v) for v in vints], 30e-9,
-                        f"vint_{tag}_{band}", 12e-9, START_S)
+    res, _ = ring_sweep(folder, behavioural, [(band, v) for v in vints], 16e-9,
+                        f"vint_{tag}_{band}", 8e-9, SHORT_START_S, KVDD_STEP_S)
     freqs = np.array([f for f, _ in res])
     if np.any(np.diff(freqs) <= 0):
         raise BenchError(f"band {band}: frequency does not rise with vint: "
@@ -202,8 +248,8 @@ def kvdd_deck(folder, behavioural, band, vint_v, netlist=None):
         "Cload ck_ring 0 30f\n"
         + code_sources("b", band, 5)
         + f".ic v(xring.x3)=0 v(vint)={vint_v:.5f}\n"
-        + f".tran 10p {t_stop:.6g} 0 20p\n"
-        + control(f"{{raw}}", "v(ck_ring) v(vint) v(xring.vn) v(xring.vp)"))
+        + f".tran {KVDD_STEP_S:.4g} {t_stop:.6g} 0 {KVDD_STEP_S:.4g}\n"
+        + control("{raw}", "v(ck_ring) v(vint) v(xring.vn) v(xring.vp)", SWEEP_OPTIONS))
     return deck, t_stop
 
 
@@ -229,6 +275,13 @@ def kvdd_fit(folder, behavioural, band, vint_v, name, held_gates=None):
     basis = np.column_stack([np.sin(w), np.cos(w), np.ones_like(tm), tm - tm[0]])
     coef, *_ = np.linalg.lstsq(basis, 1.0 / per, rcond=None)
     magnitude = np.hypot(coef[0], coef[1]) / KVDD_AMPLITUDE_V
+
+    # a false operating point shows as a ring that creeps by percent in the window, against
+    # 0.07% in sound runs
+    drift_pct = 100 * coef[3] * (tm[-1] - tm[0]) / coef[2]
+    if abs(drift_pct) > 1.0:
+        raise BenchError(f"{name}: the ring drifts {drift_pct:+.2f}% in the fitted window, "
+                         f"as from a false operating point")
     sel = t > t_fit
     return dict(kvdd_hz_per_v=float(np.sign(coef[0]) * magnitude),
                 magnitude_hz_per_v=float(magnitude),

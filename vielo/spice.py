@@ -107,9 +107,11 @@ def pwl(values, seg_s, edge_s=1e-9):
 
 # ---------------------------------------------------------------- options and runs
 
-# Fast runs (ring frequency, duty, power): trap, KLU (halves a ring run; never for .noise), and
-# device bypass with vntol = 10 uV.
-OPTIONS_FAST = ".options method=trap klu bypass=1 vntol=1e-5"
+# Fast runs (ring frequency, duty, power): trap, KLU (halves a ring run; never for .noise),
+# vntol = 10 uV. No device bypass: with it every deck that holds the bias started from a false
+# operating point (at ff ib_ring 0.99 V against 0.79 V, vmid 1.11 V), and the ring crept for
+# hundreds of ns behind its filtered bias, by 35% at ff.
+OPTIONS_FAST = ".options method=trap klu vntol=1e-5"
 
 # Default tolerances without bypass: bypass let the bias and the duty detector converge to a
 # false operating point at ff (vmid 1.11 V, comparator dead).
@@ -119,6 +121,13 @@ OPTIONS_PLAIN = ".options method=trap klu"
 # bypass get the charge into vint wrong by up to 1 fC a cycle, with a sign that changes from
 # cycle to cycle.
 OPTIONS_CHARGE = ".options method=trap klu bypass=0 chgtol=1e-16 reltol=1e-4 trtol=1"
+
+# The same tolerances by Gear integration at ngspice's default truncation-error factor, for the
+# long settling runs: 70% of the time points of OPTIONS_CHARGE. Over 20 cycles of the settling
+# run at tt its phase errors stayed within 0.04 ps of OPTIONS_CHARGE's and the charge into vint
+# within 0.01 fC; trap at the default factor strayed by 9.8 ps, and Gear at a factor of 20
+# (half the points) by 0.42 ps, with a floor of 6.3 ps at ff.
+OPTIONS_SETTLE = ".options method=gear klu bypass=0 chgtol=1e-16 reltol=1e-4"
 
 CONTROL = """{options}
 .control

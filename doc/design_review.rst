@@ -33,7 +33,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - A one-sided search lands up to a whole band step from the target.
      - major
      - One more count of the neighbour, the nearer kept; 64-cycle counts; fine span 24...28%.
-     - Logic bench, band_nearest_every_ndiv (N = 11 takes the band one count away: a tie at the 64-cycle resolution). The model bench logs the landing and vint at lock for every N, outside CI (make model).
+     - Logic bench, band_nearest_every_ndiv (N = 11 takes the band one count away: a tie at the 64-cycle resolution). The model bench logs the band, its landing and vint at lock for every N at every corner (CI run of commit 65b3f05).
      - part shown
    * - DR-3
      - Loss of lock is blind to vint at a rail.
@@ -45,37 +45,37 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The ports did not join: CP_PROP had no vmid, the ring no bias input.
      - major
      - Ports as the architecture lists them.
-     - Loop bench, run 1: vprop - vmid at lock (project row vprop_at_lock, +-50 mV).
-     - part shown (ff void: vielo:spec:vprop_at_lock)
+     - Loop bench, run 1: vprop - vmid at lock (project row vprop_at_lock, +-50 mV): -0.65...-0.01 mV at the five corners (CI run of commit 65b3f05).
+     - shown
    * - DR-5
      - A 5-bit duty code could not give both step and range.
      - major
      - dcc[5:0], step <= 0.8% at ss 1 GHz, range >= +-6% at ff 0.5 GHz, final compare of the two bracketing codes.
-     - Logic bench, duty_trim_lower_nearer and duty_trim_upper_nearer. Bench duty_range: largest step 3.17% at ss 1 GHz (codes 62 to 63), range 43.7...57.4% at ff 0.5 GHz with two small falls. The duty row's runs (make duty) all land within 49.56...50.62%.
+     - Logic bench, duty_trim_lower_nearer and duty_trim_upper_nearer. Bench duty_range: largest step 3.17% at ss 1 GHz (codes 62 to 63), range 43.7...57.4% at ff 0.5 GHz with two small falls. The duty row's 200 runs land within 49.53...50.47% (CI run of commit 65b3f05).
      - open (dr5/duty_step)
    * - DR-6
      - The phase-margin target ignored the PFD's sampling.
      - major
      - T_ref/2 delay in T(s), f_3 about 16 MHz, f_z <= 0.375 MHz, design window 1.5...4.0 MHz.
-     - Model bench at tt (make model): bandwidth 2.36...2.48 MHz over N, least phase margin 61.3 deg, the magnitude of 1 - H at 10 MHz at most 1.24.
-     - part shown (tt only)
+     - Model bench at every corner (CI run of commit 65b3f05): bandwidth 1.90...3.22 MHz over N and corners, least phase margin 59.7 deg, the magnitude of 1 - H at 10 MHz at most 1.35.
+     - shown
    * - DR-7
      - Supply cancellation fitted in DC is lost at 10 MHz.
      - major
      - K_vdd measured with a 10 MHz sine on the whole supply, pumps attached; filter capacitors to the mirror's source rail.
-     - kvdd bench at every corner (project row kvdd, 150 MHz/V): 349 MHz/V at tt, 605 at sf. See FC-1.
+     - kvdd bench at every corner (project row kvdd, 150 MHz/V): 343 MHz/V at tt, 592 at sf (CI run of commit 65b3f05). See FC-1.
      - open (vielo:spec:kvdd)
    * - DR-8
      - The ring's range did not cover process, supply, temperature and extraction.
      - major
      - 32 bands, largest step <= 9%, code spread printed, bands re-centred after extraction.
-     - Ring bench at all 20 points (range rows met in CI CI run of commit 1d31b87); band step 11.7% at ss cold; the code spread is printed by CI. Extraction comes with the layout.
+     - Ring bench at all 20 points (range rows met in the CI run of commit 65b3f05); band step 11.83% at ss cold; the code spread is printed by CI. Extraction comes with the layout.
      - part shown; open (vielo:spec:band_step, dr8/code_spread, dr8/range_budget, layout/ring)
    * - DR-9
      - The checks did not fit CI.
      - major
      - Short faults, matched detector filter, T/200 only in measuring windows, stage times printed.
-     - .ci/run prints each stage's time and each bench's CPU time. The duty and model benches run outside CI as make targets, and CI still runs past 60 min.
+     - .ci/run prints each stage's time and each bench's CPU time. Every bench is in CI again, and CI still runs past 60 min (4527 s and 508 core-minutes in the CI run of commit 65b3f05).
      - open (dr9/ci_time)
    * - DR-10
      - A divide-ratio change could load a mixed modulus.
@@ -87,14 +87,14 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The K_vdd bench missed ripple through vmid and R_P.
      - minor
      - The kvdd bench moves the whole supply with both pumps attached and idle.
-     - kvdd bench at every corner; the model bench takes K_vdd the same way (make model).
-     - shown (bench); part shown (model outside CI)
+     - kvdd bench at every corner; the model bench takes K_vdd the same way at every corner (CI run of commit 65b3f05).
+     - shown
    * - R2-2
      - The direction of the duty code was undefined.
      - minor
      - A higher code raises the high share at ck.
-     - Duty bench: it fails when a higher visited code lowers duty by more than 0.05%; the model's duty table rises with the code.
-     - shown (outside CI, make duty)
+     - Duty bench: it fails when a higher visited code lowers duty by more than 0.05%; the model's duty table rises with the code. Bench duty_range (by hand) still finds a 0.10% fall at codes 10 to 11 at ff, 0.5 GHz.
+     - part shown (case/duty_range_r2_2)
    * - R2-3
      - No bench checked the ring's own duty.
      - minor
@@ -105,38 +105,38 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The ring's frequency rises with vdd (+255...+606 MHz/V), so the plan's cancellation adds to the error.
      - major
      - Delete the vdd-tracking resistor, PMOS gates with headroom, long control mirrors, current-limited stages, then a trim of the sign the stages ask for.
-     - kvdd bench prints the stages' own K_vdd with the starving gates held: +85 MHz/V at tt, +243 at sf, so the stages rise with vdd too. Three attempts at the control path, none kept (doc/failures.md).
+     - kvdd bench prints the stages' own K_vdd with the starving gates held: +86 MHz/V at tt, +240 at sf, so the stages rise with vdd too. Three attempts at the control path, none kept (doc/failures.md).
      - open (vielo:spec:kvdd, ring/control_path_repair)
    * - FC-2
      - Flicker of a tiny reference diode sets the ring's jitter.
      - major
      - Ten times the diode area, bias filter pole <= 250 kHz.
-     - Model bench at tt: jitter 30.2 ps, of it 25.8 ps from the ring's control path (make model). A 250 kHz filter also delays the ring's start by microseconds (doc/failures.md).
+     - Model bench at every corner: jitter 28.4...36.1 ps, at tt 30.4 ps of it 26.0 ps from the ring's control path (CI run of commit 65b3f05). A 250 kHz filter also delays the ring's start by microseconds (doc/failures.md).
      - open (vielo:spec:jitter)
    * - FC-3
      - CP_INT loses charge every cycle at sf (zero crossing +78 ps).
      - major
      - Charge balance by construction.
-     - Pump bench at every corner (project row pump_zero_cross, +-10 ps): 3.2, 11.0 and 19.9 ps at vint 0.40, 0.85, 1.30 V at tt.
+     - Pump bench at every corner (project row pump_zero_cross, +-10 ps): 3.4, 11.0 and 19.7 ps at vint 0.40, 0.85, 1.30 V at tt, up to +60.8 ps at ss. Attempt 2 measured the cause (the balance loop's offset on the steered nodes, the dn switch's turn-on) and tried five variants, none kept (doc/failures.md).
      - open (vielo:spec:pump_zero_cross)
    * - FC-4
      - The lock runs did not resolve charge a cycle.
      - major
      - Charge-accurate options wherever lock or charge is judged, with the floor printed.
-     - Loop bench, run 1 at the charge-accurate options with its floor (floor1_ps); pump bench likewise. Runs 2 and 3 use default tolerances with their own floor (floor2_ps) for CPU.
-     - part shown (fc4/ten_cycle_options)
+     - Loop bench, run 1 at reltol 1e-4 and chgtol 1e-16 by Gear integration (within 0.04 ps of trap at a factor of 1), with its floor (floor1_ps, 0.8...7.2 ps); pump bench at trap with a factor of 7. Runs 2 and 3 use default tolerances with their own floor (floor2_ps) for CPU.
+     - part shown (fc4/ten_cycle_options, fc4/settle_options)
    * - FC-5
      - The whole-loop run did not fit CI at five corners.
      - major
      - The specification's two runs: a settling run with a fitted phase integrator, then ten cycles on transistors.
-     - Loop bench at every corner (CI run of commit 1d31b87).
-     - part shown (ff void; CI over 60 min: dr9/ci_time)
+     - Loop bench at every corner (CI run of commit 65b3f05): every lock row met at all five corners.
+     - part shown (CI over 60 min: dr9/ci_time)
    * - FC-6
      - The detector reads the average, the row reads the crossings.
      - major
      - Last stage with equal rise and fall; 8 + 8 common-centroid divider; larger input pair.
-     - Duty bench prints average less crossing duty (project rows duty_avg_vs_cross): -0.166...+0.089% in the runs of make duty; -1.01% at the ss, -40 C crossing.
-     - part shown (outside CI)
+     - Duty bench prints average less crossing duty (project rows duty_avg_vs_cross): -0.166...+0.089% in the 200 runs of the CI run of commit 65b3f05; -1.01% at the ss, -40 C crossing. The planted swapped output stage is caught (fault entry).
+     - shown
    * - FC-7
      - The buffer's first stage is not the required form.
      - major
@@ -172,12 +172,12 @@ shown. Every open item is also a row of ``signoff/pending``.
      - major
      - The settling run goes on until vint's slope over the last 20 cycles is within 0.2 mV/us, and prints it.
      - Loop bench, vint_slope_mv_per_us beside the lock rows.
-     - shown (run 1 at tt, sf, fs: slope within 0.08 mV/us)
+     - shown (run 1 at every corner: slope within 0.08 mV/us)
    * - AR-1
      - The corner lock rows could pass with the ring's control dead.
      - major
      - 200 ps offset; correction only when the pumps oppose it, the error halves and the cycles follow the model; fits with vprop and the step response; hand-over error printed.
-     - Loop bench, run 2 (lock_count, lock_correction, handover_ppm). The planted dead V-to-I is not entered (ci/faults_vtoi).
+     - Loop bench, run 2 at every corner (lock_count, lock_correction, handover_ppm, fit_offset_ppm). The planted dead V-to-I is not entered: the model bench stops on it (ci/faults_vtoi).
      - part shown
    * - AR-2
      - The supply trim had the wrong sign for a current-limited ring.
@@ -189,7 +189,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - CI could not fit.
      - major
      - The settling run's ring and divider give only feedback edges; the whole transistor run is make sim; per-bench CPU printed.
-     - Loop bench run 1 (about 0.6 CPU-s a simulated ns); .ci/run prints CPU by bench. CI still runs over 60 min.
+     - Loop bench run 1 (about 0.5 CPU-s a simulated ns by Gear integration); .ci/run prints CPU by bench. CI still runs over 60 min.
      - part shown (dr9/ci_time)
    * - AR-4
      - The whole transistor run had no accuracy floor.
@@ -201,7 +201,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Two length rules for the ring collided; control-node poles near the loop.
      - major
      - One length rule, control-node poles >= 25 f_c, a vprop step response in the fits.
-     - The loop's fit measures the control-node pole from a vprop step (926 ps at tt, a pole near 170 MHz) and the model uses it. The ring keeps its first-cut lengths.
+     - The loop's fit measures the control-node pole from a vprop step (828 ps up, 800 ps down at tt, a pole near 195 MHz) and the model uses it. The ring keeps its first-cut lengths.
      - part shown
    * - L-1
      - The kit's xhigh-poly model has a false high-voltage operating point.
@@ -218,7 +218,12 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - L-3
      - Bypass with a loose vntol gives a false operating point of the bias and detector at ff.
      - major
-     - Benches that start from an operating point use the default tolerances without bypass (vielo/spice.py OPTIONS_PLAIN) or the charge-accurate ones.
-     - Duty bench at ff (duty_corners).
+     - No run uses device bypass (vielo/spice.py). The same false point had made the ring creep by up to 35% behind its bias filter in every ring deck, voided the loop at ff and put five ring points off.
+     - Loop bench at ff, ring bench at 20 points, duty bench at ff (CI run of commit 65b3f05).
      - shown
-
+   * - L-4
+     - The ten-cycle runs started off the loop's state: a pump on in the PFD's operating point (130 fC into C_I in 2 ns at fs), and a refit at another time step than the whole loop (0.15% apart).
+     - major
+     - Snapshots of the running PFD and pumps beside the ring's; the band refit at the whole loop's step, centred on the lock vint; the model started at the ring's measured frequency.
+     - Loop bench, run 2 at every corner: correction_ok 1, model within 15.8...27.9 ps (CI run of commit 65b3f05).
+     - shown

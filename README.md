@@ -31,54 +31,56 @@ and a register block with the pump-code table.
 
 ## Results
 
-The figures below come from `.ci/run` of commit `1d31b87` in a clean clone with an empty HOME,
-run on 2026-12-20 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`).
-The run's verdict line had not been printed when this commit was made (its pump fault and the ring configuration were still running), so it is not quoted here; the figures are read from the bench logs of that run. Later commits changed no circuit: they moved the PFD's reset pulse into a short bench
-of its own, shared two helper functions and rewrote the documents. Every figure is from the
-schematic with wire-load estimates, since nothing is drawn yet. Rows in **bold** are unmet and
-stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit `65b3f05` in a clean clone with an empty HOME,
+run on 2026-12-20 and 21 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`).
+Its verdict lines were `SIGNOFF FAIL vielo (not signed off): 2 passed; failed: spec; open: goals; ...`
+and `SIGNOFF OPEN ring`: the one failing item was the row `vielo:spec:lock_correction`, which
+`signoff/pending` of that commit still listed although the row was met at every corner; the
+next commit removed it and changed only documents and that list. Every other miss below is on
+the list, and the three planted faults were caught (`PASS faults 3 of 3`). Every figure is from the schematic with wire-load estimates, since nothing is drawn yet.
+Rows in **bold** are unmet and stand in `signoff/pending`.
 
 | row (limit) | figure | where | state |
 |---|---|---|---|
-| lock_freq_typical (≤ 100 ppm) | 1.57 ppm | tt, run 1 | met |
-| lock_phase_typical (≤ 20 ps) | 0.59 ps | tt, run 1 | met |
-| lock_freq (≤ 100 ppm) | tt 1.57, ss 1.16, sf 2.00, fs 1.16 ppm | run 1 | **void at ff** |
-| lock_phase (≤ 20 ps) | tt 0.59, ss 0.44, sf 0.75, fs 0.43 ps | run 1 | **void at ff** |
-| step_agreement (≤ 20%) | tt 1.2, ss 4.2, sf 1.3, fs 2.3% | run 1 against the model | **void at ff** |
-| lock_count (0) | 0 at tt, ss, sf and fs | run 2 | **void at ff** |
-| lock_correction (1) | tt 0, ss 0, sf 1, fs 0 | run 2 | **unmet at tt, ss, fs**, void at ff |
-| spur (≤ −32 dBc) | tt −45.3, ss −34.9, sf −51.0, fs −45.3 dBc | run 3 | **void at ff** |
-| range_low (≤ 0.5 GHz) | 0.473 GHz worst (ff, 125 °C, 1.89 V) | 20 points | met at 20 of 20 points |
-| range_high (≥ 1.0 GHz) | 1.114 GHz worst (ss, −40 °C, 1.71 V) | 20 points | met at 20 of 20 points |
-| band_overlap (≥ 10%) | 59.1% least (ff, −40 °C, 1.71 V) | 20 points | met at 20 of 20 points |
+| lock_freq_typical (≤ 100 ppm) | 0.96 ppm | tt, run 1 | met |
+| lock_phase_typical (≤ 20 ps) | 0.36 ps | tt, run 1 | met |
+| lock_freq (≤ 100 ppm) | tt 0.96, ss 1.10, ff 0.07, sf 2.10, fs 1.21 ppm | run 1 | met |
+| lock_phase (≤ 20 ps) | tt 0.36, ss 0.41, ff 0.03, sf 0.78, fs 0.45 ps | run 1 | met |
+| step_agreement (≤ 20%) | tt 1.2, ss 3.8, ff 1.5, sf 1.3, fs 2.5% | run 1 against the model | met |
+| lock_count (0) | 0 at every corner | run 2 | met |
+| lock_correction (1) | 1 at every corner; model within 15.8 … 27.9 ps of run 2, tenth error −23.5 … −64.6 ps | run 2 | met |
+| spur (≤ −32 dBc) | tt −51.3, ss −50.7, ff −51.3, sf −47.7, fs −52.5 dBc | run 3 | met |
+| range_low (≤ 0.5 GHz) | 0.472 GHz worst (ff, 125 °C, 1.89 V) | 20 points | met |
+| range_high (≥ 1.0 GHz) | 1.114 GHz worst (ss, −40 °C, 1.71 V) | 20 points | met |
+| band_overlap (≥ 10%) | 59.5% least (sf, 125 °C, 1.71 V) | 20 points | met |
+| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 1.90 MHz least (sf), 3.22 MHz greatest (ff) | model, N = 10 … 20 | met |
+| lock_time (≤ 20 µs) | 11.3 µs worst (ss) | model with the logic in cocotb | met |
+| supply_jitter (≤ 100 ps) | tt 81.2, ss 96.1, ff 62.4, fs 63.2 ps; **138.9 ps at sf** | model | **unmet at sf** |
+| jitter (≤ 14 ps) | 28.4 … 36.1 ps (an estimate; noiseless reference) | model | **unmet** |
+| duty (48 … 52%) | 49.53 … 50.47% in all 200 runs | duty bench, 10 samples at every corner | met |
 | power (≤ 18 mW, 1.0 GHz) | 8.16 mW | tt | met |
 | logic_bench, logic_reset (0) | 0 failures in 9 cases, 0 unknown outputs | Icarus, cocotb | met |
-| bandwidth_min/max (1.5 … 5 MHz), lock_time (≤ 20 µs), supply_jitter (≤ 100 ps) | 2.36 … 2.48 MHz, 10.6 µs, 84.5 ps | tt only, `make model` outside CI ¹ | **not in CI** |
-| jitter (≤ 14 ps) | 30.2 ps (an estimate) | tt only, `make model` ¹ | **unmet** |
-| duty (48 … 52%) | 49.56 … 50.62% | `make duty` outside CI ² | **not in CI** |
 | flow rows, total power | | | **not built** |
-| own: kvdd (≤ 150 MHz/V) | tt 348, ss 413, ff 276, sf 606, fs 269 | kvdd bench | **unmet** |
-| own: band_step (≤ 9%) | 16.35% at ff, −40 °C, 1.71 V; over 9% at 10 of 20 points | ring bench | **unmet** |
-| own: pump_zero_cross (±10 ps) | tt 3.2 / 11.0 / 19.9 ps at vint 0.40 / 0.85 / 1.30 V; worst +61.1 ps (ss, 1.30 V) | pump bench | **unmet** |
+| own: kvdd (≤ 150 MHz/V) | tt 343, ss 408, ff 265, sf 592, fs 268 MHz/V | kvdd bench | **unmet** |
+| own: band_step (≤ 9%) | 11.83% at ss, −40 °C, 1.71 V; over 9% at 8 of 20 points | ring bench | **unmet** |
+| own: pump_zero_cross (±10 ps) | tt 3.4 / 11.0 / 19.7 ps at vint 0.40 / 0.85 / 1.30 V; worst +60.8 ps (ss, 1.30 V) | pump bench | **unmet** |
 | own: pump_gain, pump_reset_pulse | slope ≥ 0.0169 fC/ps; reset pulse 172 … 285 ps | pump, pfd benches | met |
 | own: divider_count (0) | 0 at every corner (test clock 1.53 … 2.26 GHz) | divider bench | met |
-| own: ring_duty_min/max (46 … 54%) | 49.3 … 53.3% | ring bench | met |
-
-¹ Run `build/signoff/model_tt` of this session, on the working tree before commit `1d31b87`
-(its ring table then loaded the whole divider). The bench costs about 2200 CPU-s a corner.
-
-² Runs of this session on the working tree before commit `1d31b87`, folders
-`build/signoff/duty_*`: tt, ss and ff with 10 mismatch samples at all four conditions, sf and fs
-in part (`signoff/pending` says which).
+| own: ring_duty_min/max (46 … 54%) | 49.3 … 53.2% | ring bench | met |
+| own: duty_avg_vs_cross (±0.2%) | −0.166 … +0.089% | duty bench | met |
+| own: vprop_at_lock (±50 mV) | −0.65 … −0.01 mV | run 1 | met |
 
 Run 1 is the settling run (transistor PFD, pumps and bias, the ring and divider as a fitted phase
-integrator) at the charge-accurate options, with its numerical floor `floor1_ps` of 1.2 … 4.9 ps.
-Runs 2 and 3 are ten cycles of the whole transistor loop from run 1's end state, at ngspice's
-default tolerances, because the charge-accurate ones cost about 15 CPU-s a simulated ns. At ff
-the warm-up of the transistor ring for runs 2 and 3 ran at 892 MHz instead of 800, so the bench
-stopped and signoff voids all its figures there. The phase-noise estimate by source at tt comes from the run
-`model_tt` named above, and the ring's tuning curves from the tuning bench of an earlier commit
-(`feab861`; the ring's devices have not changed since).
+integrator), with Gear integration at reltol 1e-4 and chgtol 1e-16, and its numerical floor
+`floor1_ps` of 0.8 … 7.2 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
+from snapshots of the running ring, PFD and pumps at run 1's end state, at ngspice's default
+tolerances, because the charge-accurate ones cost about 15 CPU-s a simulated ns. The model for
+the correction check starts from the same state with the ring at the frequency that its warm-up
+measured (0.25 … 0.55 per mille off the fit). The jitter and the phase noise by source are
+estimates from .noise and the ring's impulse sensitivity; the plot below comes from the model
+run `model_tt` of an earlier commit (`1d31b87` working tree), whose tt figures differ from the
+CI run's by under 1%. The ring's tuning curves come from the tuning bench of commit `feab861`
+(the ring's devices have not changed since, but that run kept device bypass).
 
 ![phase noise by source at tt](doc/plots/phase_noise.png) ![ring tuning curves at tt](doc/plots/ring_tuning.png)
 
@@ -87,8 +89,8 @@ stopped and signoff voids all its figures there. The phase-noise estimate by sou
     make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step (about 14 CPU-hours)
     make test    # the measurement, model and closure tests (pytest)
 
-`make model`, `make duty` and `make pump-mismatch` run the benches that stay outside CI for
-its time budget, `make crossings` the block benches at the crossings of the specification's
+`make model` and `make duty` run the model and duty benches at every corner on their own,
+`make pump-mismatch` the pump's mismatch samples at tt, `make crossings` the block benches at the crossings of the specification's
 ranges (doc/crossings.md), `make behavioural` the reference loop of behavioural blocks, and
 `make plots` the ring's tuning curves. CI is `.ci/run`. It installs what it uses, runs
 `make test`, then `signoff run` on `signoff/vielo.toml` and `signoff/ring.toml`, and prints the

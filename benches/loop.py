@@ -354,7 +354,7 @@ def pump_state_ic(folder, behavioural, state, name):
                        f"{t + 2e-9:.6g} {{vdd}}", f"{t + 2.05e-9:.6g} 0"]
         return f"V{node}s {node}s 0 PWL({' '.join(points)})\nR{node} {node}s {node} 50\n"
 
-    deck = (f"VIELO PFD and pumps in lock: state for the whole loop\n"
+    deck = ("VIELO PFD and pumps in lock: state for the whole loop\n"
             + header_lines(folder, behavioural, core=False)
             + "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\n"
             + "Vpre pre 0 PWL(0 {vdd} 4n {vdd} 4.05n 0)\n"

@@ -3,7 +3,8 @@
 import numpy as np
 
 from vielo import measure, model
-from vielo.ringsweep import START_S, ring_fixture, state_frequency_hz
+from vielo.ringsweep import (START_S, ring_fixture, segment_lengths_s, state_frequency_hz,
+                              state_pwl)
 from vielo.spice import (F_REF_HZ, LOAD_F, OPTIONS_PLAIN, OPTIONS_SETTLE, VINT_HI_V, VINT_LO_V,
                          BenchError, code_sources, control, header_lines, log, run_deck,
                          run_parallel, vdd)
@@ -14,7 +15,7 @@ NDIV = 16
 CODE_INT = 3
 CODE_PROP = 9
 DUTY_CODE = 32
-RAMP_S = 1e-9                   # ramp of a state change (vielo.spice.pwl's)
+RAMP_S = 1e-9                   # ramp of a state change
 TABLE_GAIN_BANDS = (0, 5, 12, 31)
 TABLE_VINT_STEP_V = 0.25        # the loop's vint stays within 0.25 V of vmid once the band is set
 TABLE_WARM_S = 20e-9            # from the operating point: within 400 ppm after 15 ns at tt and ff
@@ -68,15 +69,6 @@ def ring_states(bands, vints=None):
     return [(b, vint, vprop) for b in bands for vint, vprop in points]
 
 
-def segment_lengths_s(seg_s, count):
-    """One length a state: seg_s itself when it is a list, else seg_s for each."""
-    if isinstance(seg_s, (int, float)):
-        return [float(seg_s)] * count
-    if len(seg_s) != count:
-        raise BenchError(f"{len(seg_s)} segment lengths for {count} states")
-    return [float(x) for x in seg_s]
-
-
 def ring_state_lines(states, seg_s, t_warm_s):
     """Band, vint and vprop sources that hold each state for its segment (seg_s, or a list of
     one length a state), after a warm-up in the first state (the ring starts there, and its
@@ -97,12 +89,8 @@ def pwl_after(values, seg_s, t_first_s):
     """PWL holding values[0] until t_first_s and values[k] for seg_s each after it (or for the
     k-th of a list of lengths), each change a RAMP_S ramp that ends where its segment begins."""
     lengths = segment_lengths_s(seg_s, len(values) - 1)
-    pairs = [f"0 {values[0]}"]
-    t_start = t_first_s
-    for k in range(2, len(values)):
-        t_start += lengths[k - 2]
-        pairs += [f"{t_start - RAMP_S:.6g} {values[k - 1]}", f"{t_start:.6g} {values[k]}"]
-    return "PWL(" + " ".join(pairs) + ")"
+    starts = [0.0] + list(t_first_s + np.cumsum(lengths[:-1]))
+    return state_pwl(values[1:], starts, RAMP_S)
 
 
 def ring_sweep_run(folder, behavioural, states, name, seg_s=16e-9, settle_s=6e-9,

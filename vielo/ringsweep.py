@@ -1,6 +1,4 @@
-"""Ring with its bias swept through band and control states, shared by the ring, kvdd, loop
-and model benches: frequency and duty of every state, and the band preset as band search
-makes it."""
+"""Ring sweeps with its bias"""
 
 import os
 import re
@@ -19,7 +17,7 @@ from vielo.spice import (OPTIONS_PLAIN, VINT_HI_V, VINT_LO_V, BenchError, block_
 # small".
 SWEEP_OPTIONS = OPTIONS_PLAIN + " minbreak=1e-15"
 
-START_S = 150e-9        # the ring starts from its operating point: two time constants of its bias filter
+START_S = 150e-9        # the ring from its operating point, for the divider and tuning benches' long counts
 COUNT_START_S = 60e-9   # the same before a single count, as band search waits before its counts
 SHORT_START_S = 20e-9   # enough where 0.1% serves: the first periods from the operating point are that close
 
@@ -63,6 +61,15 @@ def state_frequency_hz(times, signs, t_from, t_to):
     return periods / span_s
 
 
+def segment_lengths_s(seg_s, count):
+    """One length a state: seg_s itself when it is a list, else seg_s for each."""
+    if isinstance(seg_s, (int, float)):
+        return [float(seg_s)] * count
+    if len(seg_s) != count:
+        raise BenchError(f"{len(seg_s)} segment lengths for {count} states")
+    return [float(x) for x in seg_s]
+
+
 def state_pwl(values, starts_s, edge_s=1e-9):
     """PWL text that holds values[k] from starts_s[k] on, reached by a ramp of edge_s that ends
     there (50 ps steps of a band bit stalled the time step at a corner)."""
@@ -80,8 +87,8 @@ def ring_sweep(folder, behavioural, states, seg_s, name, settle_s, start_s=0.0, 
     start_s longer. step_s is the largest time step. A vmid that moves more than 5 mV in the
     run raises, as the sign of a false operating point."""
     n = len(states)
-    segs = list(seg_s) if np.ndim(seg_s) else [seg_s] * n
-    settles = list(settle_s) if np.ndim(settle_s) else [settle_s] * n
+    segs = segment_lengths_s(seg_s, n)
+    settles = segment_lengths_s(settle_s, n)
     starts = [0.0] + list(start_s + np.cumsum(segs[:-1]))
     ends = [start_s + float(x) for x in np.cumsum(segs)]
 
@@ -102,25 +109,13 @@ def ring_sweep(folder, behavioural, states, seg_s, name, settle_s, start_s=0.0, 
 
     # run
     t_stop = ends[-1]
-    fixture = (header_lines(folder, behavioural, core=False)
-               + ring_fixture(band_lines, vint_line, settled=start_s > 0)
-               + (".ic v(xring.x3)=0\n" if start_s > 0 else ""))
-    try:
-        deck = (f"VIELO ring with bias: {name}\n" + fixture
-                + f".tran 10p {t_stop:.6g} 0 {step_s:.4g}\n"
-                + control(f"{name}.raw", "v(ck_ring) v(vmid)", SWEEP_OPTIONS))
-        data, _ = run_deck(folder, name, deck, t_stop)
-    except BenchError as exc:
-        # should a run still stall at a ramp's corner, a step 1% shorter lands elsewhere and
-        # moves the frequencies by less than 0.1%
-        if "timestep too small" not in str(exc).lower():
-            raise
-        log(f"{name}: time step stalled at a ramp corner, rerun with a step 1% shorter")
-        name = f"{name}_step"
-        deck = (f"VIELO ring with bias: {name}\n" + fixture
-                + f".tran 10p {t_stop:.6g} 0 {0.99 * step_s:.4g}\n"
-                + control(f"{name}.raw", "v(ck_ring) v(vmid)", SWEEP_OPTIONS))
-        data, _ = run_deck(folder, name, deck, t_stop)
+    deck = (f"VIELO ring with bias: {name}\n"
+            + header_lines(folder, behavioural, core=False)
+            + ring_fixture(band_lines, vint_line, settled=start_s > 0)
+            + (".ic v(xring.x3)=0\n" if start_s > 0 else "")
+            + f".tran 10p {t_stop:.6g} 0 {step_s:.4g}\n"
+            + control(f"{name}.raw", "v(ck_ring) v(vmid)", SWEEP_OPTIONS))
+    data, _ = run_deck(folder, name, deck, t_stop)
 
     # each state counted from its settle to the next state's ramp
     t, v = data["time"], data["v(ck_ring)"]

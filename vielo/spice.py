@@ -1,10 +1,4 @@
-"""Deck writing and ngspice runs shared by the VIELO benches.
-
-Every bench runs under signoff, which sets SIGNOFF_HEADER (models, temperature, supply),
-SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD. Decks are written
-to and run in SIGNOFF_DIR; nothing is shared between benches and nothing is cached. A failed
-ngspice run or a truncated waveform raises BenchError.
-"""
+"""Deck writing and ngspice runs"""
 
 import os
 import re
@@ -35,6 +29,9 @@ def log(msg):
     print(f"# {msg}", file=sys.stderr, flush=True)
 
 
+# Every bench runs under signoff, which sets SIGNOFF_HEADER (models, temperature, supply),
+# SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD. Decks are written
+# to and run in SIGNOFF_DIR, nothing is shared between benches, and nothing is cached.
 def vdd():
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -92,17 +89,6 @@ def code_sources(prefix, value, width):
     """One DC source a bit, named V<prefix><k>, driving net <prefix><k> to 0 or vdd."""
     return "".join(f"V{prefix}{k} {prefix}{k} 0 {{{b}*vdd}}\n"
                    for k, b in enumerate(bits(value, width)))
-
-
-def pwl(values, seg_s, edge_s=1e-9):
-    """PWL text that holds values[k] from k*seg to (k+1)*seg, with 1 ns ramps (50 ps steps of
-    a band bit stalled the time step at a corner)."""
-    pts = [f"0 {values[0]}"]
-    for k in range(1, len(values)):
-        t = k * seg_s
-        pts.append(f"{t - edge_s:.6g} {values[k - 1]}")
-        pts.append(f"{t:.6g} {values[k]}")
-    return "PWL(" + " ".join(pts) + ")"
 
 
 # ---------------------------------------------------------------- options and runs

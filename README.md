@@ -35,8 +35,11 @@ The figures below come from `.ci/run` of commit `65b3f05` in a clean clone with 
 run on 2026-12-20 and 21 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`).
 Its verdict lines were `SIGNOFF FAIL vielo (not signed off): 2 passed; failed: spec; open: goals; ...`
 and `SIGNOFF OPEN ring`: the one failing item was the row `vielo:spec:lock_correction`, which
-`signoff/pending` of that commit still listed although the row was met at every corner; the
-next commit removed it and changed only documents and that list. Every other miss below is on
+`signoff/pending` of that commit still listed although the row was met at every corner; a
+later commit removed it. Commit `583429c` then shared one PWL builder between the ring sweeps
+and removed unused code (its fit PWL text equals the old one in 500 test cases, and the ring
+bench at ss, −40 °C, 1.71 V and the kvdd bench at tt reproduce that run's figures exactly);
+no whole CI run of it was made here. Every other miss below is on
 the list, and the three planted faults were caught (`PASS faults 3 of 3`). Every figure is from the schematic with wire-load estimates, since nothing is drawn yet.
 Rows in **bold** are unmet and stand in `signoff/pending`.
 

@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CFG := signoff/vielo.toml
 RUNS := build/signoff
 
-.PHONY: sim test behavioural plots crossings duty model pump-mismatch ci
+.PHONY: sim test behavioural plots crossings duty model pump-mismatch bringup ci
 
 # the whole transistor loop at tt, 800 MHz: lock figures and the lock-transient plot
 sim:
@@ -68,6 +68,13 @@ model:
 # the pump's zero crossing with mismatch at tt, 10 samples
 pump-mismatch:
 	$(SIGNOFF) sim $(CFG) pump --corner tt --samples 10 --out $(RUNS)/pump.mismatch
+
+# the bring-up library; the logic bench builds its own copy into its run folder
+BRINGUP_BUILD ?= build/bringup
+bringup:
+	mkdir -p $(BRINGUP_BUILD)
+	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -Werror \
+	  -o $(BRINGUP_BUILD)/libvielo_bringup.so bringup/vielo_bringup.cpp
 
 ci:
 	bash .ci/run

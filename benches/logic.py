@@ -13,6 +13,7 @@ from vielo import closure, spice  # noqa: E402
 RESET_TB = ROOT / "tests" / "logic" / "reset_tb.sv"
 PARAMS = ROOT / "tests" / "cases" / "logic_params_tt.json"
 CASES = "logic_cases"
+BRINGUP_CASES = "bringup_cases"
 
 
 def log(msg):
@@ -42,10 +43,28 @@ def unknown_outputs(work_dir):
     return count
 
 
-def failed_cases(work_dir):
-    """Run the cocotb cases around the model; the names of the cases that failed."""
+def bringup_library(work_dir):
+    """Build the bring-up library into the run folder; its path."""
+    folder = Path(work_dir) / "bringup"
+    build = subprocess.run(["make", "-s", "-C", str(ROOT), "bringup", f"BRINGUP_BUILD={folder}"],
+                           capture_output=True, text=True)
+    (Path(work_dir) / "bringup_build.log").write_text(build.stdout + build.stderr)
+    library = folder / "libvielo_bringup.so"
+    if build.returncode != 0 or not library.is_file():
+        raise spice.BenchError(f"bring-up library does not build: {build.stderr.strip()[:400]}")
+    return library
+
+
+def failed_cases(work_dir, library):
+    """Run the cocotb cases around the model, the logic's own and the bring-up library's; the
+    names of the cases that failed."""
     runner = closure.build_logic(Path(work_dir) / "sim_build")
     results = closure.run_cases(runner, CASES, PARAMS, work_dir)
+    bringup = closure.run_cases(runner, BRINGUP_CASES, PARAMS, work_dir,
+                                env={"VIELO_BRINGUP_LIB": str(library)})
+    if results.keys() & bringup.keys():
+        raise spice.BenchError(f"case names in both modules: {sorted(results.keys() & bringup.keys())}")
+    results.update(bringup)
     for name, passed in results.items():
         log(f"case {name}: {'pass' if passed else 'FAIL'}")
     return [name for name, passed in results.items() if not passed]
@@ -57,8 +76,11 @@ def main():
     log("reset test (Icarus)")
     unknown = unknown_outputs(work_dir)
 
+    log("bring-up library (g++)")
+    library = bringup_library(work_dir)
+
     log(f"cases around the model with {PARAMS.relative_to(ROOT)}")
-    failed = failed_cases(work_dir)
+    failed = failed_cases(work_dir, library)
     if failed:
         log(f"failed cases: {', '.join(failed)}")
 

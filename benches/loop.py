@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from vielo import fit, measure, model  # noqa: E402
+from vielo import fit, measure, model, pump_table  # noqa: E402
 from vielo.ringsweep import preset_band, ring_fixture  # noqa: E402
 from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_CHARGE, OPTIONS_PLAIN,  # noqa: E402
                          OPTIONS_SETTLE, T_REF_S,
@@ -18,8 +18,6 @@ from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_CHARGE, OPTIONS_PLAIN
                          run_deck, run_ngspice, run_parallel, vdd, workdir)
 
 NDIV = 16
-CODE_INT = 3            # integral pump (3+1) units
-CODE_PROP = 9           # proportional pump (9+1) units
 DUTY_CODE = 32
 STEP_S = 2e-9           # run 1: the first reference edge this late
 OFFSET_S = 200e-12      # run 2: the feedback edge this late at the first compared edge
@@ -54,10 +52,20 @@ def periodic_edges(t_first_s, t_stop_s):
     return list(np.arange(t_first_s, t_stop_s, T_REF_S))
 
 
+def preset_pump_codes(ndiv, band):
+    """(icp_i, icp_p) that the register table's reset values give at this ratio and band, as
+    the logic applies them."""
+    return pump_table.read_svh()[(ndiv, pump_table.group_of(band))]
+
+
+def pump_code_sources(ndiv, band):
+    icp_i, icp_p = preset_pump_codes(ndiv, band)
+    return code_sources("ci", icp_i, 4) + code_sources("cp", icp_p, 4)
+
+
 def codes(band, ndiv):
     return (code_sources("b", band, 5) + code_sources("n", ndiv, 5)
-            + code_sources("ci", CODE_INT, 4) + code_sources("cp", CODE_PROP, 4)
-            + code_sources("d", DUTY_CODE, 6))
+            + pump_code_sources(ndiv, band) + code_sources("d", DUTY_CODE, 6))
 
 
 # ---------------------------------------------------------------- run 1: the settling run
@@ -120,7 +128,7 @@ def settling_deck(folder, behavioural, params, band, ndiv, t_fb0_s, step_s, cycl
             + "Xcpp up upb dn dnb ib_cpp pre vmid cp0 cp1 cp2 cp3 vprop vdd 0 cp_prop\n"
             + fit.CONTROL_LOADS + fit.BIAS_LOADS
             + ringdiv
-            + code_sources("ci", CODE_INT, 4) + code_sources("cp", CODE_PROP, 4)
+            + pump_code_sources(ndiv, band)
             + f".tran 5p {t_max:.9g} 0 200p\n"
             + SETTLE_CONTROL.format(
                 options=options, t_first=f"{t_first:.9g}", chunks=3 * cycles // WINDOW_CYCLES,
@@ -189,13 +197,15 @@ def model_phase_errors_s(params, band, ndiv, vint_v, vprop_v, phase_s, cycles, d
     """The edge-by-edge model from a set state, with this corner's fit; drift_hz moves the
     ring's fitted frequency, for a state whose ring runs off the fit."""
     if drift_hz == 0.0:
-        return model.phase_errors_s(model_params(params), band, ndiv, CODE_INT, CODE_PROP,
-                                    vint_v, vprop_v, phase_s, cycles)
+        return model.phase_errors_s(model_params(params), band, ndiv,
+                                    *preset_pump_codes(ndiv, band), vint_v, vprop_v, phase_s,
+                                    cycles)
     loop = model.LoopModel(model_params(params), ring_drift_hz=drift_hz)
     loop.set_state(vint_v, vprop_v, phase_s)
     errors = []
     for k in range(cycles):
-        err = loop.step(True, False, band, ndiv, CODE_INT, CODE_PROP, DUTY_CODE).phase_error_s
+        err = loop.step(True, False, band, ndiv, *preset_pump_codes(ndiv, band),
+                        DUTY_CODE).phase_error_s
         if err is None:
             raise BenchError(f"model: no fb edge within half a period at compare {k}")
         errors.append(err)
@@ -217,7 +227,8 @@ def settling_cycles(params, band, ndiv, least=110, most=600):
     loop.set_state(params["vmid_v"], params["vmid_v"], -STEP_S)
     vints = []
     for k in range(most):
-        vints.append(loop.step(True, False, band, ndiv, CODE_INT, CODE_PROP, DUTY_CODE).vint_v)
+        vints.append(loop.step(True, False, band, ndiv, *preset_pump_codes(ndiv, band),
+                               DUTY_CODE).vint_v)
         if k > WINDOW_CYCLES and k >= least:
             slope = np.polyfit(np.arange(WINDOW_CYCLES + 1) * T_REF_S, vints[-WINDOW_CYCLES - 1:],
                                1)[0]
@@ -336,7 +347,7 @@ PUMP_NETS = {"up": "xc.up", "upb": "xc.upb", "dn": "xc.dn", "dnb": "xc.dnb",
 PUMP_WARM_CYCLES = 3
 
 
-def pump_state_ic(folder, behavioural, state, name):
+def pump_state_ic(folder, behavioural, band, ndiv, state, name):
     """.ic lines of the PFD's and both pumps' internal nodes in lock at (vint, vprop): bias, PFD
     and pumps with vint and vprop held on sources, pre released, then PUMP_WARM_CYCLES cycles of
     reference and feedback edges together, sampled 5 ns after the last pair, as the ring's
@@ -365,7 +376,7 @@ def pump_state_ic(folder, behavioural, state, name):
             + "Xcpp up upb dn dnb ib_cpp pre vmid cp0 cp1 cp2 cp3 vprop vdd 0 cp_prop\n"
             + fit.CONTROL_LOADS + fit.BIAS_LOADS
             + f"Vint vint 0 {state['vint_v']:.6f}\nVprop vprop 0 {state['vprop_v']:.6f}\n"
-            + code_sources("ci", CODE_INT, 4) + code_sources("cp", CODE_PROP, 4)
+            + pump_code_sources(ndiv, band)
             + f".tran 5p {t_snap + 0.5e-9:.6g} {t_snap - 0.5e-9:.6g} 200p\n"
             + control(f"{name}.raw", "", options=OPTIONS_SETTLE))
     data, elapsed = run_deck(folder, name, deck, t_snap + 0.5e-9)
@@ -379,7 +390,8 @@ def loop_start(folder, behavioural, band, ndiv, state, name):
     side; returns (.ic lines, predicted fb edges, fb period) as warm_state does."""
     (ic, fb_next, period), pump_ic = run_parallel(
         [lambda: warm_state(folder, behavioural, band, ndiv, state, name),
-         lambda: pump_state_ic(folder, behavioural, state, f"{name}_pumps")], workers=2)
+         lambda: pump_state_ic(folder, behavioural, band, ndiv, state, f"{name}_pumps")],
+        workers=2)
     return ic + pump_ic, fb_next, period
 
 
@@ -563,7 +575,8 @@ def loop_bench(folder, behavioural):
     ndiv = NDIV
     params, details = fit.loop_params(folder, behavioural, ndiv * F_REF_HZ, ndiv)
     band = details["band"]
-    log(f"preset band {band}: {params['band_f0_hz'][band] / 1e6:.2f} MHz at vmid")
+    log(f"preset band {band}: {params['band_f0_hz'][band] / 1e6:.2f} MHz at vmid, pump codes "
+        f"{preset_pump_codes(ndiv, band)} from {pump_table.SVH.relative_to(ROOT)}")
 
     # run 1 and its floor
     beh_pumps = sorted(set(behavioural) | {"pfd", "cp_int", "cp_prop", "bias"})

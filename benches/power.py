@@ -25,7 +25,8 @@ def power_bench(folder):
     # fits and the settling run at N = 20
     params, details = fit.loop_params(folder, (), f0, ndiv)
     band = details["band"]
-    log(f"preset band {band}: {params['band_f0_hz'][band] / 1e6:.2f} MHz at vmid")
+    log(f"preset band {band}: {params['band_f0_hz'][band] / 1e6:.2f} MHz at vmid, pump codes "
+        f"{loop.preset_pump_codes(ndiv, band)}")
     # power needs vint near its lock value, not charge a cycle: default tolerances
     run1, fig1 = loop.settled_run(folder, (), params, band, ndiv, "settle",
                                   details["step"]["t_fb_rise_s"], options=OPTIONS_PLAIN)

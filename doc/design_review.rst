@@ -227,3 +227,15 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Snapshots of the running PFD and pumps beside the ring's; the band refit at the whole loop's step, centred on the lock vint; the model started at the ring's measured frequency.
      - Loop bench, run 2 at every corner: correction_ok 1, model within 15.8...27.9 ps (CI run of commit 65b3f05).
      - shown
+   * - L-5
+     - The pump codes followed the table at every clock, so a table write or a band override changed both pump currents in a closed loop, where a code change disturbs the pumps' bias lines for about 0.33 us.
+     - minor
+     - The logic loads the pump codes only while pre holds the loop open, as it does the divide ratio; a write takes effect at the next search or restart.
+     - Logic bench, pump_table_registers (codes unchanged after a write while locked, the written entry applied after a restart).
+     - shown
+   * - L-6
+     - The loop and power benches ran fixed pump codes (3 and 9), where the register table gives a proportional code of 10 at N = 16 in band group 1 (ff and fs) and at N = 20 in group 0.
+     - minor
+     - Both benches take the preset codes from rtl/vielo_pump_table.svh for their ratio and band, as the model bench does.
+     - Loop bench at ff (band 13, codes 3 and 10) and the whole CI run of the commit.
+     - part shown

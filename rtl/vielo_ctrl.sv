@@ -156,7 +156,7 @@ module vielo_ctrl #(
     .done_o  (trim_done)
   );
 
-  // applied codes: the divide ratio changes only while pre holds the loop open
+  // applied codes: the divide ratio and pump codes change only while pre holds the loop open
   logic [NdivWidth-1:0] ndiv_q;
   logic [PumpWidth-1:0] icp_i_q;
   logic [PumpWidth-1:0] icp_p_q;
@@ -172,10 +172,10 @@ module vielo_ctrl #(
       icp_p_q <= '0;
     end else begin
       if (pre) begin
-        ndiv_q <= ndiv_reg;
+        ndiv_q  <= ndiv_reg;
+        icp_i_q <= table_code[7:4];
+        icp_p_q <= table_code[3:0];
       end
-      icp_i_q <= table_code[7:4];
-      icp_p_q <= table_code[3:0];
     end
   end
 

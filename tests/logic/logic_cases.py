@@ -242,8 +242,8 @@ async def band_and_dcc_override(dut):
 
 @cocotb.test()
 async def pump_table_registers(dut):
-    """Pump-code table: reset values from the table file, a write, the read-back and the applied
-    codes."""
+    """Pump-code table: reset values from the table file, a write, the read-back, and the
+    applied codes, which change only while pre holds the loop open."""
     params = params_from_env()
     table = pump_table.read_svh()
     loop = Loop(dut, params)
@@ -262,12 +262,19 @@ async def pump_table_registers(dut):
     addr = TABLE + 4 * (16 - 10) + (last.band >> 3)
     check((last.icp_i, last.icp_p) == table[(16, last.band >> 3)],
           "applied pump codes are not the table's")
+    applied = (last.icp_i, last.icp_p)
     await loop.write(addr, 0x5A)
     await loop.cycles(2)
     check(await loop.read(addr) == 0x5A, "table entry does not read back what was written")
-    check(await loop.read(ICP) == 0x5A, "ICP register does not show the written entry")
     last = loop.records[-1]
-    check((last.icp_i, last.icp_p) == (5, 10), "written table entry not applied to the pumps")
+    check((last.icp_i, last.icp_p) == applied, "pump codes changed while the loop was closed")
+    check(await loop.read(ICP) == applied[0] << 4 | applied[1],
+          "ICP register does not show the applied codes")
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_RESTART)
+    await loop.until(lambda r: r.ready, READY_PERIODS, "ready after the restart")
+    last = loop.records[-1]
+    check((last.icp_i, last.icp_p) == (5, 10), "written table entry not applied at the restart")
+    check(await loop.read(ICP) == 0x5A, "ICP register does not show the written entry")
     await loop.write(BAND, 7)
     check(await loop.read(BAND) == last.band, "BAND reads the override value, not the applied band")
     await loop.write(NDIV, 31)

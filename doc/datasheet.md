@@ -1,0 +1,447 @@
+# VIELO datasheet
+
+VIELO is a dual-path integer-N ring PLL in SKY130 (1.8 V devices). It multiplies a 50 MHz
+reference by an integer N from 10 to 20 and makes the 0.5 to 1.0 GHz CK and DQS write clock of a
+DDR PHY in 50 MHz steps, driving 0.5 pF. An integral charge pump charges a MIM capacitor, and a
+separate proportional pump drives a second starving input of a three-stage current-starved ring
+with 32 capacitor bands. A constant-gm bias, a TSPC divider, a duty detector and a code-trimmed
+output buffer complete the analog core. Its own logic runs the start-up sequence, the band
+search, lock and loss-of-lock detection and the duty trim, and holds the registers through which
+you control it.
+
+VIELO is not signed off. Every figure in this datasheet comes from the schematic with wire-load
+estimates, or from the loop model fitted to benches of that schematic. The ring is drawn in
+`layout/ring.tcl`, and its sign-off (DRC, LVS, extraction and the loop with the extracted ring)
+is still to come. The rows that are unmet are named as such below, and each of them stands in
+`signoff/pending` with its reason.
+
+## Using VIELO
+
+VIELO comes as two parts that you join: the analog core, the subcircuit `vielo_core` in
+`circuits/vielo_core.sp`, and its logic, the module `vielo_ctrl` in `rtl/vielo_ctrl.sv`. You
+connect the core's control inputs to the logic's outputs, and the core's `fb` and flags to the
+logic's inputs, as the core's port table below shows.
+
+You must provide the following:
+
+- a 1.8 V supply within ±5% (1.71 to 1.89 V) on `vdd` against `vss`, at a temperature from
+  −40 to 125 °C
+- the 50 MHz reference, on both the core's `ref` and the logic's `clk_ref`
+- an asynchronous active-low reset `rst_n` for the logic
+- a register bus driven from the `clk_ref` domain
+- the load of `ck`, for which every figure assumes 0.5 pF
+
+To start the PLL, you release `rst_n`, write the divide ratio N to `NDIV` and write 1 to `CTRL`.
+The logic then lets the bias start, searches the band, closes the loop, waits for lock and trims
+the duty cycle. You poll `STATUS` until both `lock` and `ready` are set, or watch the `lock` and
+`ready` outputs of the logic. Until then `ck` runs at the frequencies of the bands under test,
+so you should not use it before `ready`. Afterwards you watch `lol` (or the record `lol_seen` in
+`STATUS`), which tells you that the logic lost lock and is acquiring again. The bring-up library
+in `bringup/` does all of this through your own register hooks.
+
+## Ports
+
+### Analog core (`vielo_core`)
+
+The ports are listed in the subcircuit's order. Buses are bit by bit with bit 0 first, and bit 0
+is the least significant bit.
+
+| port | direction | connect to | function |
+|---|---|---|---|
+| `ref` | in | 50 MHz reference | reference input of the phase-frequency detector |
+| `pre` | in | logic `pre` | holds the phase-frequency detector in reset and ties the integral node `vint` and the proportional node `vprop` to mid-supply, so the ring runs open-loop |
+| `en` | in | logic `en` | enables the bias and the ring |
+| `b0` … `b4` | in | logic `band[4:0]` | ring band, 0 the fastest and 31 the slowest |
+| `n0` … `n4` | in | logic `ndiv[4:0]` | divide ratio, 10 to 20 |
+| `ci0` … `ci3` | in | logic `icp_i[3:0]` | integral pump code c, current (c + 1) units |
+| `cp0` … `cp3` | in | logic `icp_p[3:0]` | proportional pump code c, current (c + 1) units |
+| `d0` … `d5` | in | logic `dcc[5:0]` | duty code of the output buffer, a higher code gives a higher duty |
+| `ck` | out | your clock network (0.5 pF) | the output clock, N × 50 MHz |
+| `fb` | out | logic `fb` | divider output, N times slower than the ring |
+| `dd` | out | logic `dd` | duty detector, high when the duty of `ck` is above 50% |
+| `vhi` | out | logic `vhi` | `vint` near the top of its window |
+| `vlo` | out | logic `vlo` | `vint` near the bottom of its window |
+| `vdd`, `vss` | supply | 1.8 V and ground | the core's only supply |
+
+The window flags come from a resistor ladder on `vdd`. In the pump bench of the CI run of commit
+`65b3f05` their thresholds lie between 1.20 and 1.39 V (`vhi`) and between 0.46 and 0.51 V
+(`vlo`) over the five corners.
+
+### Logic (`vielo_ctrl`)
+
+| port | direction | function |
+|---|---|---|
+| `clk_ref` | in | 50 MHz reference, the logic's clock (the lock detector also samples at its falling edge) |
+| `rst_n` | in | asynchronous reset, active low |
+| `dd`, `vhi`, `vlo` | in | from the core, each through a two-flop synchroniser |
+| `fb` | in | from the core, clocking its own edge counters, which the logic reads through synchronisers |
+| `reg_addr[5:0]`, `reg_wdata[7:0]`, `reg_we`, `reg_re` | in | register bus |
+| `reg_rdata[7:0]` | out | register read data |
+| `en`, `pre`, `band[4:0]`, `ndiv[4:0]`, `icp_i[3:0]`, `icp_p[3:0]`, `dcc[5:0]` | out | to the core |
+| `lock` | out | locked, the same as `STATUS` bit 0 |
+| `ready` | out | locked and trimmed, the same as `STATUS` bit 1 |
+| `lol` | out | lock was lost and is being acquired again, the same as `STATUS` bit 2 |
+
+The register bus is synchronous to `clk_ref` and has no synchroniser of its own. A write takes
+effect at the rising edge at which `reg_we` is high. A read latches the addressed register at the
+rising edge at which `reg_re` is high, and `reg_rdata` holds that value until the next read.
+
+## Registers
+
+Addresses are 6 bits wide and data 8 bits. Addresses that the table does not list read 0 and
+ignore writes.
+
+| address | name | access | reset | contents |
+|---|---|---|---|---|
+| 0x00 | `CTRL` | read, write | 0x00 | control bits, below |
+| 0x01 | `STATUS` | read, write 1 to bit 4 to clear it | 0x00 | status bits, below |
+| 0x02 | `NDIV` | read, write | 0x10 (16) | divide ratio in bits 4:0 |
+| 0x03 | `BAND` | write the override band, read the band applied | 0x00 written, 0x10 read | band in bits 4:0 |
+| 0x04 | `DCC` | write the override code, read the code applied | 0x20 written, 0x20 read | duty code in bits 5:0 |
+| 0x05 | `COUNT` | read | 0x00 | `fb` edges in the last count of band search, 0xFF for 255 or more |
+| 0x06 | `STATE` | read | 0x00 | sequencer state, below |
+| 0x07 | `ICP` | read | 0x00 | pump codes applied, `icp_i` in bits 7:4 and `icp_p` in bits 3:0 |
+| 0x10 … 0x3B | `TABLE` | read, write | the pump-code table below | 44 entries of pump codes |
+
+`CTRL` holds three control bits and a restart command. Every write to `CTRL` sets bits 2:0 as
+well, so you write `restart` together with the enable and override bits that you want to keep.
+
+| bit | name | function |
+|---|---|---|
+| 0 | `enable` | 1 starts the sequence, 0 switches the core off at once |
+| 1 | `band_override` | 1 skips band search and applies the band written to `BAND` |
+| 2 | `dcc_override` | 1 skips duty trim and applies the code written to `DCC` |
+| 3 | `restart` | writing 1 starts band search again (reads 0) |
+
+`STATUS` is read only, except for bit 4:
+
+| bit | name | meaning |
+|---|---|---|
+| 0 | `lock` | the loop is closed and the lock detector reports lock |
+| 1 | `ready` | the sequence has reached its ready state |
+| 2 | `lol` | lock was lost (or `vint` stayed at a window flag) and the logic is acquiring again, until the next lock |
+| 3 | `error` | band search found no band near N × 50 MHz |
+| 4 | `lol_seen` | a loss of lock has happened since you last cleared this bit, which you do by writing 1 to it |
+| 5 | `vhi` | the `vhi` flag, synchronised |
+| 6 | `vlo` | the `vlo` flag, synchronised |
+| 7 | | reads 0 |
+
+`NDIV` takes bits 4:0 of what you write and stores a value below 10 as 10 and a value above 20 as
+20, so you can read it back to see what was stored. A write to `NDIV` also restarts a running
+sequence, as described under ratio change below. The ratio applied to the divider follows `NDIV`
+only while `pre` is high, so it never changes in a closed loop.
+
+`ICP` reads 0x00 while the logic is in reset. From the first clock edge after reset it follows
+the table entry for the applied ratio and band (0x3E for N = 16 and band 16).
+
+### Pump-code table
+
+The logic takes both pump codes from the table entry at address 0x10 + 4 × (N − 10) +
+`band[4:3]`, so each divide ratio has one entry for each group of eight bands. An entry holds
+`icp_i` in bits 7:4 and `icp_p` in bits 3:0. The reset values set both pump currents so that
+the loop gain, and with it the bandwidth, stays about constant over the ratios and bands. They
+are generated by `vielo/pump_table.py` into `rtl/vielo_pump_table.svh`.
+
+The logic loads the pump codes from the entry in use only while `pre` holds the loop open
+(off, bias, search or error), as it does the divide ratio. A change of pump code disturbs the
+pumps' bias lines for about 0.33 µs at tt, so a write to the table entry in use, or to `BAND`
+while `band_override` is set, takes effect at the next search: you write `restart` to apply it
+to a locked loop. `ICP` shows the codes applied.
+
+Each cell gives the reset value and, in parentheses, `icp_i` and `icp_p`. The address of a cell
+is that of its row's first entry plus 0, 1, 2 or 3 for the four band groups.
+
+| N | output (MHz) | first address | bands 0 … 7 | bands 8 … 15 | bands 16 … 23 | bands 24 … 31 |
+|---|---|---|---|---|---|---|
+| 10 | 500 | 0x10 | 0x15 (1, 5) | 0x38 (3, 8) | 0x39 (3, 9) | 0x3C (3, 12) |
+| 11 | 550 | 0x14 | 0x26 (2, 6) | 0x39 (3, 9) | 0x39 (3, 9) | 0x3D (3, 13) |
+| 12 | 600 | 0x18 | 0x27 (2, 7) | 0x39 (3, 9) | 0x3A (3, 10) | 0x3E (3, 14) |
+| 13 | 650 | 0x1C | 0x27 (2, 7) | 0x39 (3, 9) | 0x3B (3, 11) | 0x3F (3, 15) |
+| 14 | 700 | 0x20 | 0x28 (2, 8) | 0x39 (3, 9) | 0x3C (3, 12) | 0x3F (3, 15) |
+| 15 | 750 | 0x24 | 0x28 (2, 8) | 0x39 (3, 9) | 0x3D (3, 13) | 0x3F (3, 15) |
+| 16 | 800 | 0x28 | 0x39 (3, 9) | 0x3A (3, 10) | 0x3E (3, 14) | 0x3F (3, 15) |
+| 17 | 850 | 0x2C | 0x39 (3, 9) | 0x3A (3, 10) | 0x3F (3, 15) | 0x3F (3, 15) |
+| 18 | 900 | 0x30 | 0x39 (3, 9) | 0x3B (3, 11) | 0x3F (3, 15) | 0x3F (3, 15) |
+| 19 | 950 | 0x34 | 0x39 (3, 9) | 0x3C (3, 12) | 0x3F (3, 15) | 0x2F (2, 15) |
+| 20 | 1000 | 0x38 | 0x3A (3, 10) | 0x3C (3, 12) | 0x3F (3, 15) | 0x2F (2, 15) |
+
+A pump code c gives (c + 1) units of current. In the model bench of the CI run of commit
+`65b3f05` at tt, the integral pump gives 18.56 µA at code 3, and the proportional pump gives
+0.488 V across its resistor at code 9.
+
+## Operating sequence
+
+The sequencer's state reads in `STATE`. The core's `en` is high in every state but off, and `pre`
+is low only while the loop is closed (lock wait, trim and ready).
+
+| `STATE` | state | `en` | `pre` | what happens | next |
+|---|---|---|---|---|---|
+| 0 | off | 0 | 1 | the core is off | bias, when `enable` is set |
+| 1 | bias | 1 | 1 | the bias starts, for 50 reference cycles (1 µs) | search |
+| 2 | search | 1 | 1 | band search with the loop open | lock wait, or error |
+| 3 | lock wait | 1 | 0 | the loop acquires lock | trim on lock, or search after 1024 cycles without it |
+| 4 | trim | 1 | 0 | duty trim | ready |
+| 5 | ready | 1 | 0 | locked and trimmed | search on loss of lock, restart or a new ratio |
+| 6 | error | 1 | 1 | no band comes near N × 50 MHz | search on restart or a new ratio |
+
+Clearing `enable` returns the sequencer to off from any state at once, and also clears `lol` and
+`error`.
+
+### Power-up
+
+After reset the logic holds the core off with `pre` high, `NDIV` at 16 and both overrides
+cleared. When you set `enable`, the logic raises `en` and waits 50 reference cycles for the bias
+before it searches the band. You write `NDIV` before the enable. A ratio written while the core
+is off is only stored, and it applies at the next enable.
+
+### Band search
+
+With `pre` high the phase-frequency detector is held in reset and `vint` and `vprop` sit at
+mid-supply, so the ring runs open-loop at the centre of its tuning window. The logic counts the
+`fb` edges in 64 reference cycles after 8 cycles of settling in each band it tries. A ring at
+exactly N × 50 MHz gives 64 edges. The search is binary over the five band bits, starting at
+band 16, and it ends with the band of the two bracketing ones whose count is nearer 64. If the
+nearer count is off by more than 7 edges (about 11%), the logic stops in the error state and sets
+`error`. A search takes five counts, or six when every band tried counts slow, because band 0 is
+then counted as well. `COUNT` holds the last count taken and `BAND` the band applied.
+
+### Lock
+
+After the search the logic lowers `pre` and the loop acquires lock from mid-supply. The lock
+detector looks for exactly one `fb` edge in each reference cycle, sampled at the falling edge of
+the reference, and reports lock after 64 such cycles in a row. The logic then sets `lock` and
+starts the duty trim. If lock has not come within 1024 reference cycles (20.5 µs), the logic
+searches the band again without setting `lol`.
+
+In the model closed around the logic, the cold-start lock time was at most 11.3 µs over every
+divide ratio and corner, against the limit of 20 µs (model bench, CI run of commit `65b3f05`).
+
+### Duty trim
+
+The duty detector compares the average of `ck`, through a two-pole RC filter, with half the
+supply, and `dd` is high when the duty is above 50%. The logic searches the six-bit duty code
+binary from code 32 and waits 20 reference cycles (400 ns) before each read of `dd`, so that the
+filter settles. It then alternates the two codes that bracket 50% for 20 cycles, so that the
+filter reads their mean. It keeps the lower code when `dd` finds that mean above 50% and the
+upper code otherwise, which is the nearer of the two. This takes about 140 reference cycles
+(2.8 µs) after lock, and then the logic sets `ready`. A higher code gives a higher duty.
+
+The logic trims once after each lock. If you want a fresh trim later, `vielo_duty_trim` in the
+bring-up library restarts the sequence with the present band held.
+
+The specification asks for a first stage of two CMOS inverter groups whose pull-up and pull-down
+strengths the code selects. The buffer still trims by code-selected capacitor loads on four
+cascaded inverter groups, and the required form stands in `signoff/pending`
+(`block/outbuf_first_stage`), with four recorded attempts.
+
+### Loss of lock
+
+Once locked, the detector reports a loss when two reference cycles within 16 miss their `fb`
+edge. The logic also treats `vint` held at `vhi` or `vlo` for 16 cycles as a loss, because the
+loop has then run out of its tuning window. On a loss the logic sets `lol` and `lol_seen`, raises
+`pre` and searches the band again, then relocks and trims. `lol` clears at the next lock, while
+`lol_seen` stays set until you clear it. A single missed edge does not drop lock.
+
+### Ratio change
+
+To change the output frequency, you write the new N to `NDIV`. A running sequence then returns
+to search with `pre` high, applies the new ratio, searches the band again, relocks and trims.
+`lol` is not set by a ratio change. You wait for `ready` again before you use `ck`.
+
+### Overrides and restart
+
+With `band_override` set, the logic skips the search and applies the band that you wrote to
+`BAND`. The pump codes then come from that band's group in the table. With `dcc_override` set,
+the logic skips the trim and applies the code that you wrote to `DCC`, and it goes from lock
+straight to ready. Writing `restart` starts band search again from any state but off and bias,
+and it also leaves the error state.
+
+## Bring-up library
+
+`bringup/vielo_bringup.h` declares a small C interface, built with g++ as a shared library
+(`make bringup` leaves `build/bringup/libvielo_bringup.so`). You give it three hooks: a register
+read, a register write and a wait of a number of reference cycles. The library keeps no state
+beyond the device structure that holds them.
+
+| call | what it does |
+|---|---|
+| `vielo_init` | fills a device from your hooks |
+| `vielo_bring_up` | switches off, programs the ratio, enables, and returns once the loop is locked and ready, with the band and duty code |
+| `vielo_set_divide_ratio` | stores the ratio in an IP that is off, or changes it in a running one and waits for ready |
+| `vielo_band_search` | enables or restarts the search and returns the band chosen |
+| `vielo_duty_trim` | waits for the trim after lock, or trims a ready IP again in its present band |
+| `vielo_read_status` | reads `STATUS` and reports lock, loss of lock (once for each loss) or calibration failure |
+| `vielo_status_name` | a short name of a status code, for logs |
+
+The calls that wait poll every 16 reference cycles and give up after 256 polls. When a wait ends
+in a timeout or a failed calibration, the library writes 0 to `CTRL` before it returns, so the
+IP is left off. The header states every return code and what the IP holds after each one. The
+library came after the CI run of commit `65b3f05`, so no figure of that run covers it.
+
+## Results
+
+The tables below are the specification's rows and the design's own rows with the worst figure
+of each and where it occurred, from the CI run of commit `65b3f05` in a clean clone. They are
+generated by `doc/datasheet_table.py` from signoff's `spec/table.md` of that run. To refresh them
+from a later run, you run
+
+    python3 doc/datasheet_table.py build/signoff/vielo build/signoff/ring --commit COMMIT
+
+from the project's root. Each row is measured at the corners, supplies and temperatures that its
+definition names, and the Where column names the run that gave the worst figure. The lock
+rows come from two runs at every corner. The settling run has the PFD, pumps and bias as
+transistors, with the ring and divider as a phase integrator fitted to that corner's benches.
+The ten-cycle runs have every block as transistors, started in lock. They and the power run use
+ngspice's default tolerances, because the charge-accurate ones cost about 15 CPU-seconds a
+simulated ns. The model rows are figures of the edge-by-edge loop model fitted to the
+schematic's block benches at that corner.
+
+The verdict of that run was FAIL because `signoff/pending` of that commit still listed the row
+`lock_correction`, which was met at every corner. A later commit removed the row from the list.
+
+<!-- table: generated by doc/datasheet_table.py from the vielo run in /tmp/ci_clone/build/signoff/vielo at commit 65b3f05 -->
+These rows of the configuration `vielo` come from the signoff run of commit `65b3f05` in `/tmp/ci_clone/build/signoff/vielo`, whose verdict was FAIL.
+Besides the rows, these items failed or stayed open: spec pending/lock_correction (nothing fails under the pending row vielo:spec:lock_correction: remove the row), goals total_power_mw (this run measured no figure spec.logic_power).
+
+The specification's rows:
+
+| Row | Limit | Worst | Where | Least … greatest | Values | State |
+|---|---|---|---|---|---|---|
+| `lock_freq_typical` Lock at typical, settling run: mean frequency error over the last 20 reference cycles | ≤ 100 ppm | 0.957 ppm | tt |  | 1 | met on the schematic |
+| `lock_phase_typical` Lock at typical, settling run: peak-to-peak phase error over the last 20 reference cycles | ≤ 20 ps | 0.3557 ps | tt |  | 1 | met on the schematic |
+| `lock_freq` Lock, settling run: mean frequency error over the last 20 reference cycles | ≤ 100 ppm | 2.1038 ppm | sf | 0.0739 … 2.1038 | 5 | met on the schematic |
+| `lock_phase` Lock, settling run: peak-to-peak phase error over the last 20 reference cycles | ≤ 20 ps | 0.7799 ps | sf | 0.0278 … 0.7799 | 5 | met on the schematic |
+| `lock_count` Ten reference cycles on transistors started in lock: cycles whose ring-edge count between feedback edges is not N | ≤ 0 | 0 | tt | 0 in every one | 5 | met on the schematic |
+| `lock_correction` Ten reference cycles on transistors started in lock with a 200 ps offset: 1 when the pumps oppose the offset, the error falls to half, and the cycles follow the model run from the same state | ≥ 1 | 1 | tt | 1 in every one | 5 | met on the schematic |
+| `step_agreement` Model against the settling run: largest difference of the phase-step responses, share of the step | ≤ 20 % | 3.762 % | ss | 1.213 … 3.762 | 5 | met on the schematic |
+| `spur` Reference spur at 800 MHz, ten cycles on transistors started in lock with no offset | ≤ -32 dBc | -47.69 dBc | sf | -52.45 … -47.69 | 5 | met on the schematic |
+| `range_low` Lowest frequency of the slowest band | ≤ 0.5 GHz | 0.4719 GHz | ff, 125 °C, 1.89 V | 0.1545 … 0.4719 | 20 | met on the schematic |
+| `range_high` Highest frequency of the fastest band | ≥ 1 GHz | 1.1139 GHz | ss, -40 °C, 1.71 V | 1.1139 … 1.8791 | 20 | met on the schematic |
+| `band_overlap` Least overlap of adjacent bands, share of the narrower band's span | ≥ 10 % | 59.53 % | sf, 125 °C, 1.71 V | 59.53 … 76.66 | 20 | met on the schematic |
+| `bandwidth_min` Least loop bandwidth over divide ratios 10 to 20 | ≥ 1.5 MHz | 1.8997 MHz | sf | 1.8997 … 2.421 | 5 | met on the schematic |
+| `bandwidth_max` Greatest loop bandwidth over divide ratios 10 to 20 | ≤ 5 MHz | 3.2222 MHz | ff | 2.4867 … 3.2222 | 5 | met on the schematic |
+| `jitter` Integrated jitter 10 kHz to 25 MHz at 800 MHz, rms | ≤ 14 ps | 36.074 ps | sf | 28.434 … 36.074 | 5 | **unmet** on the schematic, listed in signoff/pending |
+| `jitter_stretch` Integrated jitter, stretch goal | ≤ 10 ps | 36.074 ps | sf | 28.434 … 36.074 | 5 | **unmet** on the schematic (stretch) |
+| `supply_jitter` Jitter from 10 mV peak-to-peak ripple at 10 MHz on the 1.8 V rail, peak-to-peak | ≤ 100 ps | 138.93 ps | sf | 62.44 … 138.93 | 5 | **unmet** on the schematic, listed in signoff/pending |
+| `supply_jitter_stretch` Supply-induced jitter, stretch goal | ≤ 60 ps | 138.93 ps | sf | 62.44 … 138.93 | 5 | **unmet** on the schematic (stretch) |
+| `lock_time` Cold-start lock time including band search, worst divide ratio (logic closed around the model) | ≤ 20 µs | 11.3 µs | ss | 10.16 … 11.3 | 5 | met on the schematic |
+| `duty` Duty cycle at the 0.5 pF output after trim, with mismatch and supply ripple | 48 … 52 % | 49.528 % | fs, input duty 46%, 1 GHz, sample 7 | 49.528 … 50.47 | 200 | met on the schematic |
+| `duty_3sigma` Duty cycle after trim, mean plus and minus three sigma | 48 … 52 % | 50.872 % | ss, input duty 54%, 1 GHz, 3σ of 10 samples | 49.188 … 50.872 | 40 | met on the schematic (stretch) |
+| `power` Power of the locked loop at 1.0 GHz with the buffer into 0.5 pF | ≤ 18 mW | 8.1611 mW | tt |  | 1 | met on the schematic |
+| `logic_power` Power of the placed and routed logic at 50 MHz | no limit |  |  |  |  | **not measured** (stretch) |
+| `logic_bench` Failed cases of the logic's own bench | ≤ 0 | 0 | tt |  | 1 | met |
+| `logic_reset` Output bits unknown or floating after reset in the logic's Icarus reset test | ≤ 0 | 0 | tt |  | 1 | met |
+| `flow_setup` Worst setup slack of the routed logic | ≥ 0 ns |  |  |  |  | **not measured**, listed in signoff/pending |
+| `flow_hold` Worst hold slack of the routed logic | ≥ 0 ns |  |  |  |  | **not measured**, listed in signoff/pending |
+| `flow_drc` DRC errors in the logic's GDS | ≤ 0 |  |  |  |  | **not measured**, listed in signoff/pending |
+| `flow_lvs` LVS mismatches of the logic's GDS against its netlist | ≤ 0 |  |  |  |  | **not measured**, listed in signoff/pending |
+
+The design's own rows:
+
+| Row | Limit | Worst | Where | Least … greatest | Values | State |
+|---|---|---|---|---|---|---|
+| `ring_duty_min` Ring duty at ck_ring at 0.5 and 1.0 GHz, least (the duty row drives the buffer with 46%) | ≥ 46 % | 49.33 % | sf, -40 °C, 1.71 V | 49.33 … 52.69 | 20 | met on the schematic |
+| `ring_duty_max` Ring duty at ck_ring at 0.5 and 1.0 GHz, greatest (the duty row drives the buffer with 54%) | ≤ 54 % | 53.24 % | ff, 125 °C, 1.89 V | 49.71 … 53.24 | 20 | met on the schematic |
+| `band_step` Largest frequency step between adjacent bands (DR-8) | ≤ 9 % | 11.83 % | ss, -40 °C, 1.71 V | 6.39 … 11.83 | 20 | **unmet** on the schematic, listed in signoff/pending |
+| `band_code_freq` Band 12 at vmid; its spread over the 20 points is the code spread of DR-8 (printed by CI) | no limit | 0.497 GHz | tt, -40 °C, 1.71 V | 0.3694 … 0.9507 | 20 | measured on the schematic (stretch) |
+| `kvdd` Ring supply sensitivity at 10 MHz, whole supply moved, both pumps attached and idle, in the band nearest 800 MHz at the vint that gives 800 MHz, normalised to 800 MHz (architecture budget) | ≤ 150 MHz/V | 591.66 MHz/V | sf | 264.66 … 591.66 | 5 | **unmet** on the schematic, listed in signoff/pending |
+| `vprop_at_lock` vprop less vmid at lock, mean over the last 20 reference cycles (DR-4) | -50 … 50 mV | -0.6533 mV | fs | -0.6533 … -0.0096 | 5 | met on the schematic |
+| `duty_avg_vs_cross` Mean duty of ck (what the detector reads) less its duty at the vdd/2 crossings (what the duty row reads), after trim, over one ripple period (FC-6) | -0.2 … 0.2 % | -0.166 % | ff, input duty 46%, 0.5 GHz, sample 4 | -0.166 … 0.089 | 200 | met on the schematic |
+| `duty_avg_vs_cross_typical` The same at tt, 1 GHz and 46% input without mismatch: one short run, which the planted swapped-edge fault reruns | -0.2 … 0.2 % | -0.06 % | tt, input duty 46%, 1 GHz |  | 1 | met on the schematic |
+| `divider_count` Feedback periods whose ck_ring count is not N, at N = 10, 11, 19 and 20, clock at 1.2 times the ring's fastest frequency at that corner (FC-9) | ≤ 0 | 0 | tt | 0 in every one | 5 | met on the schematic |
+| `pump_zero_cross` Phase error at which the integral pump's net charge a reference cycle is zero, at vint 0.40, 0.85 and 1.30 V (FC-3) | -10 … 10 ps | 60.79 ps | ss | -36.6 … 60.79 | 15 | **unmet** on the schematic, listed in signoff/pending |
+| `pump_gain` Integral pump's charge a cycle per ps of phase error, fitted over \|phase error\| <= 20 ps, at vint 0.40, 0.85 and 1.30 V | ≥ 0.012 fC/ps | 0.01697 fC/ps | sf | 0.01697 … 0.02858 | 15 | met on the schematic |
+| `pump_reset_pulse` PFD reset pulse: width of the up and dn pulses at zero phase error, at vdd/2, loaded by both pumps (architecture target 150...300 ps at every corner) | 150 … 300 ps | 284.2 ps | ss | 171.7 … 284.2 | 5 | met on the schematic |
+
+<!-- end of table -->
+
+The ring's own configuration judges the span of the ring alone. Signoff holds it open until the
+ring's layout is signed off.
+
+<!-- table: generated by doc/datasheet_table.py from the ring run in /tmp/ci_clone/build/signoff/ring at commit 65b3f05 -->
+These rows of the configuration `ring` come from the signoff run of commit `65b3f05` in `/tmp/ci_clone/build/signoff/ring`, whose verdict was OPEN.
+
+The specification's rows:
+
+| Row | Limit | Worst | Where | Least … greatest | Values | State |
+|---|---|---|---|---|---|---|
+| `ring_span` The ring alone (bias current 10 uA from the bench, vprop at vdd/2, ck_ring loaded by the buffer's and divider's input capacitance): fastest band at vint 1.30 V over slowest band at vint 0.40 V, the 0.42 to 1.20 GHz span of the architecture | ≥ 2.86 | 4.1891 | ff, 125 °C, 1.89 V | 4.1891 … 6.8452 | 20 | met on the schematic, **failed** in signoff (ring has no layout yet), listed in signoff/pending |
+
+<!-- end of table -->
+
+### Unmet rows
+
+Integrated jitter is unmet at every corner, at 28.4 to 36.1 ps rms against 14 ps. The figure is
+an estimate, because ngspice has no periodic noise analysis. It adds the ring's device noise from
+.noise at points of its cycle, weighted by its impulse sensitivity, to the .noise of the pumps,
+bias, divider and phase-frequency detector, with the reference taken as noiseless. At tt the
+ring's control path gives 25.97 ps and the bias 14.85 ps of the 30.38 ps, which add as a root
+sum of squares with the other sources. Flicker noise of the control path's
+reference diodes and the noise of the mid-supply buffer through the proportional resistor
+dominate, and the repair of the control path is not done.
+
+Supply-induced jitter is unmet at sf only, at 138.9 ps peak-to-peak against 100 ps. The ring's
+supply sensitivity at sf is 592 MHz/V with both pumps attached, against the architecture's
+budget of 150 MHz/V, and the repair of the ring's supply path is not done. Three recorded
+attempts at it stand in `signoff/pending` under `vielo:spec:kvdd`.
+
+Three of the design's own rows are unmet. The ring's supply sensitivity misses its budget at every
+corner, with 265 to 592 MHz/V against 150 MHz/V. The largest step between adjacent bands reaches
+11.83% at ss, −40 °C and 1.71 V against 9%, although the bands still overlap by at least 59.5%.
+The integral pump's zero crossing of charge against phase error lies up to 60.8 ps from zero
+against ±10 ps. The lock rows are met at every corner in spite of them.
+
+The logic's OpenROAD flow did not exist at that run, so the rows of setup and hold slack, DRC
+and LVS of the routed logic and the logic's power were not measured.
+
+### Model figures by corner
+
+These come from the model bench of the same CI run, over divide ratios 10 to 20 with the band
+that band search picks and the reset values of the pump-code table.
+
+| corner | loop bandwidth (MHz) | least phase margin (°) | jitter (ps rms) | supply jitter (ps pp) | lock time (µs) |
+|---|---|---|---|---|---|
+| tt | 2.42 … 2.51 | 61.1 | 30.4 | 81.2 | 10.5 |
+| ss | 2.03 … 2.49 | 59.7 | 31.8 | 96.1 | 11.3 |
+| ff | 2.32 … 3.22 | 60.1 | 31.4 | 62.4 | 10.2 |
+| sf | 1.90 … 2.49 | 62.7 | 36.1 | 138.9 | 10.8 |
+| fs | 2.14 … 2.56 | 61.1 | 28.4 | 63.2 | 10.7 |
+
+The jitter at tt divides by source as follows (rms, 10 kHz to 25 MHz, 800 MHz).
+
+| source | jitter (ps) |
+|---|---|
+| ring stages | 4.20 |
+| ring control path | 25.97 |
+| charge pumps | 3.20 |
+| bias | 14.85 |
+| divider and PFD | 0.01 |
+| total | 30.38 |
+
+### Runs not made
+
+The whole transistor loop from the phase step to settled lock (`make sim`) has not been run,
+because at the charge-accurate options it costs about 14 CPU-hours. There is therefore no
+figure of it and no plot of the lock transient.
+
+## Plots
+
+The ring's tuning curves at tt, with `vprop` at mid-supply, come from the tuning bench
+(`make plots`) of commit `feab861`, whose run kept ngspice's device bypass. The ring netlist of
+that run (`build/signoff/vielo.sim.tuning/spec/tuning/tt/cells.spice`) has the same devices as
+`circuits/ring.sp` has now. The shaded band is the output range of 0.5 to 1.0 GHz.
+
+![ring tuning curves at tt](plots/ring_tuning.png)
+
+The output phase noise at 800 MHz by source is an estimate from the model bench at tt, run on
+the working tree of commit `1d31b87` (folder `build/signoff/model_tt`). Its total jitter of
+30.19 ps differs from the 30.38 ps of the CI run of commit `65b3f05` by under 1%. The reference
+is taken as noiseless.
+
+![output phase noise by source at tt](plots/phase_noise.png)
+
+The ring with its band switches is drawn by the Magic script `layout/ring.tcl` (`make layout`),
+and `doc/plots/ring_layout.png` shows its present state. Its DRC, LVS and extraction, and the
+loop with the extracted ring, are still to come, so no figure above comes from the layout.
+
+![ring layout](plots/ring_layout.png)

@@ -28,6 +28,8 @@ SOURCE_OHM = 1e3            # output resistance of a small on-chip driver
 SLOPE_SPAN_S = 20e-12       # slope fitted over |phase error| <= 20 ps
 SAMPLE_SPAN_S = 25e-12      # sweep of a mismatch sample: |phase error| <= 25 ps
 FLAG_RAMP_S = 20e-6         # vint ramp for the flag thresholds: 55 mV/us
+PRE_PHASES_S = (1e-9, -1e-9)    # feedback late, then early, while pre holds the loop open
+PRE_START_S = 100e-9
 
 # The charge-accurate tolerances with ngspice's default trtol: the charge a cycle stays within
 # the trtol 1 run's own cycle-to-cycle scatter, at about half its time points. A PWL corner
@@ -65,19 +67,21 @@ def clock_pwl(rises_s, behavioural):
     return "PWL(" + " ".join(points) + ")"
 
 
-def fixture(vint_line, t_start_s, behavioural):
-    """Bias, PFD and both pumps; ref and fb through a source resistance, vprop held at vmid."""
-    ref, fb = edge_times_s(t_start_s)
+def fixture(vint_line, t_start_s, behavioural, edges=None,
+            pre_line="Vpre pre 0 PWL(0 {vdd} 20n {vdd} 21n 0)\n"):
+    """Bias, PFD and both pumps; ref and fb through a source resistance, vprop held at vmid.
+    By default pre is high only at the start: it ties vmid to the held vint, and vmid takes
+    about 0.3 us to recover."""
+    ref, fb = edges if edges is not None else edge_times_s(t_start_s)
     return (
         "Vdd vdd 0 {vdd}\n"
         # the bias starts on a rising en
         "Ven en 0 PWL(0 0 5n 0 6n {vdd})\n"
-        # pre only at the start: it ties vmid to the held vint, and vmid takes ~0.3 us to recover
-        "Vpre pre 0 PWL(0 {vdd} 20n {vdd} 21n 0)\n"
+        + pre_line +
         "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
         "XDring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
         "XDdd ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
-        f"Vref ref_src 0 {clock_pwl(ref, behavioural)}\n"
+        + f"Vref ref_src 0 {clock_pwl(ref, behavioural)}\n"
         f"Vfb fb_src 0 {clock_pwl(fb, behavioural)}\n"
         f"Rref ref_src ref {SOURCE_OHM:g}\n"
         f"Rfb fb_src fb {SOURCE_OHM:g}\n"
@@ -195,6 +199,46 @@ def report_sweep(label, vint_v, q_int, q_prop):
     return zero_int, zero_prop, slope_fc_per_ps(PHASES_S, q_int), slope_fc_per_ps(PHASES_S, q_prop)
 
 
+# ---------------------------------------------------------------- pre holds the loop open
+
+def time_high_s(t, v, level, t_from, t_to):
+    """Time that v spends above level between t_from and t_to, crossings interpolated."""
+    grid = np.concatenate([[t_from], t[(t > t_from) & (t < t_to)], [t_to]])
+    above = np.interp(grid, t, v) - level
+    total = 0.0
+    for t0, t1, a0, a1 in zip(grid[:-1], grid[1:], above[:-1], above[1:]):
+        if a0 >= 0 and a1 >= 0:
+            total += t1 - t0
+        elif a0 >= 0 or a1 >= 0:
+            total += (t1 - t0) * max(a0, a1) / abs(a1 - a0)
+    return total
+
+
+def pre_hold(folder, header):
+    """With pre high throughout and the feedback edge 1 ns late, then 1 ns early: the widest up
+    or dn pulse. pre must hold the PFD in reset, so that band search counts the ring open loop
+    (DR-1); vint and vprop sit at vmid, where pre ties them."""
+    name = "pump_pre"
+    ref = PRE_START_S + T_REF_S * np.arange(LEAD_CYCLES + len(PRE_PHASES_S))
+    fb = ref + np.concatenate([np.zeros(LEAD_CYCLES), PRE_PHASES_S])
+    t_stop = ref[-1] + T_REF_S
+    deck = ("VIELO PFD and pumps with pre held high\n" + header
+            + fixture("Vint vint vmid 0\n", PRE_START_S, False, edges=(ref, fb),
+                      pre_line="Vpre pre 0 {vdd}\n")
+            + f".tran 5p {t_stop:.6e} 0 1e-09\n"
+            + ".control\nset num_threads=1\nset filetype=binary\nrun\n"
+            + f"write {name}.raw v(up) v(dn)\n.endc\n"
+            + OPTIONS_PUMP + "\n.end\n")
+    data, _ = run_deck(folder, name, deck, t_stop)
+    t = data["time"]
+    compared = ref[LEAD_CYCLES:]
+    widths = [time_high_s(t, data[v], vdd() / 2, r - T_REF_S / 4, r + T_REF_S / 4)
+              for r in compared for v in ("v(up)", "v(dn)")]
+    log(f"pre high: up and dn high for {', '.join(f'{w * 1e12:.1f}' for w in widths)} ps "
+        f"at the compared edges (fb {', '.join(f'{p * 1e9:+.0f}' for p in PRE_PHASES_S)} ns)")
+    return max(widths)
+
+
 # ---------------------------------------------------------------- window flags
 
 def flag_deck(header, name):
@@ -286,14 +330,18 @@ def main():
 
 def pulse_main():
     """The PFD's reset pulse alone: a short run at zero phase error with both pumps and the bias
-    as its loads, so that a fault in the PFD is judged on a run of seconds."""
+    as its loads, so that a fault in the PFD is judged on a run of seconds; beside it the short
+    run with pre held high."""
     global PHASES_S
     PHASES_S = np.array([0.0])
     folder = workdir()
     header = header_lines(folder, (), core=False)
     # 100 ns in: the bias running, so the pulse sees the pumps' gate loads
-    _, _, pulse = sweep(folder, header, (), VINT_LOCK_V, 100e-9, "pulse")
+    (_, _, pulse), pre_pulse = run_parallel(
+        [lambda: sweep(folder, header, (), VINT_LOCK_V, 100e-9, "pulse"),
+         lambda: pre_hold(folder, header)], workers=2)
     print(f"reset_pulse_ps = {pulse * 1e12:.1f}")
+    print(f"pre_pulse_ps = {pre_pulse * 1e12:.1f}")
     print_cpu()
 
 

@@ -27,7 +27,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Band search counts a loop that is still closed: pre held only CP_INT, so the proportional path pulled every band to the target.
      - major
      - pre holds the PFD in reset, stops CP_PROP and ties vprop and vint to vmid; the ring is counted open loop.
-     - First-cut block benches (pre = 1: up, dn below 74 uV, vprop and vint at vmid). The model's pre behaves the same, and the cocotb case band_nearest_every_ndiv picks a band within one count of the nearest at every N (logic bench). The planted patch is not built.
+     - The pfd bench's row pre_pulse at every corner: no up or dn pulse while pre is high with the feedback 1 ns late and early (0 ps at tt and ss, signoff sim runs). The planted patch tests/faults/pfd_pre_ignored.patch (the reset NAND's pre input tied off) gives 1271 ps pulses at ss and is a [[fault]] of signoff/vielo.toml. The model's pre behaves the same, and the cocotb case band_nearest_every_ndiv picks a band within one count of the nearest at every N (logic bench).
      - part shown
    * - DR-2
      - A one-sided search lands up to a whole band step from the target.

@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CFG := signoff/vielo.toml
 RUNS := build/signoff
 
-.PHONY: sim test behavioural plots crossings duty model pump-mismatch bringup ci
+.PHONY: sim test behavioural plots crossings duty model pump-mismatch bringup layout ci
 
 # the whole transistor loop at tt, 800 MHz: lock figures and the lock-transient plot
 sim:
@@ -75,6 +75,14 @@ bringup:
 	mkdir -p $(BRINGUP_BUILD)
 	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -Werror \
 	  -o $(BRINGUP_BUILD)/libvielo_bringup.so bringup/vielo_bringup.cpp
+
+# the ring's layout from its Magic script (build/layout/ring.gds) and its picture for the docs
+LAYOUT_PNG ?= doc/plots/ring_layout.png
+layout:
+	rm -f build/layout/ring.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl < /dev/null
+	test -s build/layout/ring.gds
+	"$${PYTHON_EXE:-python3}" layout/png.py build/layout/ring.gds $(LAYOUT_PNG)
 
 ci:
 	bash .ci/run

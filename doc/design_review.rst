@@ -237,5 +237,5 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The loop and power benches ran fixed pump codes (3 and 9), where the register table gives a proportional code of 10 at N = 16 in band group 1 (ff and fs) and at N = 20 in group 0.
      - minor
      - Both benches take the preset codes from rtl/vielo_pump_table.svh for their ratio and band, as the model bench does.
-     - Loop bench at ff (band 13, codes 3 and 10) and the whole CI run of the commit.
+     - Loop bench at ff (band 13, codes 3 and 10): freq error 0.64 ppm, wander 0.23 ps, count 0, correction_ok 1 with the model within 26.8 ps, spur -50.5 dBc (signoff sim run); the other corners in the whole CI run of the commit.
      - part shown

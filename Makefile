@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CFG := signoff/vielo.toml
 RUNS := build/signoff
 
-.PHONY: sim test behavioural plots crossings duty model pump-mismatch bringup layout ci
+.PHONY: sim test behavioural plots crossings duty model pump-mismatch ring-mismatch bringup layout ci
 
 # the whole transistor loop at tt, 800 MHz: lock figures and the lock-transient plot
 sim:
@@ -68,6 +68,18 @@ model:
 # the pump's zero crossing with mismatch at tt, 10 samples
 pump-mismatch:
 	$(SIGNOFF) sim $(CFG) pump --corner tt --samples 10 --out $(RUNS)/pump.mismatch
+
+# the ring's duty at ck_ring with 5 mismatch samples, each corner at its own supply and
+# temperature (review case R2-3); results in doc/crossings.md
+RING_MISMATCH := tt:1.8:27 ss:1.71:125 ff:1.89:-40 sf:1.71:-40 fs:1.89:125
+ring-mismatch:
+	@failed=""; \
+	for point in $(RING_MISMATCH); do \
+	  set -- $$(echo $$point | tr : ' '); \
+	  $(SIGNOFF) sim $(CFG) -j 3 ring --corner $$1 --samples 5 --at vdd=$$2 --at temp=$$3 \
+	    --out $(RUNS)/ring.mismatch.$$1 || failed="$$failed $$1"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "ring mismatch runs that failed:$$failed"; exit 1; fi
 
 # the bring-up library; the logic bench builds its own copy into its run folder
 BRINGUP_BUILD ?= build/bringup

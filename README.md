@@ -92,7 +92,10 @@ CI run's by under 1%. The ring's tuning curves come from the tuning bench of com
     make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step (about 14 CPU-hours)
     make test    # the measurement, model and closure tests (pytest)
 
-`make model` and `make duty` run the model and duty benches at every corner on their own,
+`make layout` builds the drawn ring's GDS from `layout/ring.tcl` (Magic) and its picture,
+`make bringup` the C++ bring-up library (`bringup/`), which the logic bench builds and drives
+through its register hooks. `make model` and `make duty` run the model and duty benches at
+every corner on their own,
 `make pump-mismatch` the pump's mismatch samples at tt, `make crossings` the block benches at the crossings of the specification's
 ranges (doc/crossings.md), `make behavioural` the reference loop of behavioural blocks, and
 `make plots` the ring's tuning curves. CI is `.ci/run`. It installs what it uses, runs
@@ -117,6 +120,8 @@ phase integrator (`ringdiv.sp`). `benches/` has one script a bench, and `vielo/`
 code: deck writing and runs (`spice.py`), ring sweeps (`ringsweep.py`), fits (`fit.py`), the
 edge-by-edge loop model (`model.py`), its noise estimate (`noise.py`), the pump-code table
 (`pump_table.py`), the logic's closure around the model (`closure.py`) and the measurements
-(`measure.py`). `rtl/` holds the logic, `tests/` the pytest and cocotb tests with their inputs
-in `tests/cases/` and the planted faults in `tests/faults/`, and `doc/` the review table
+(`measure.py`). `rtl/` holds the logic, `bringup/` its C++ bring-up library, `layout/` the
+ring's Magic script, `tests/` the pytest and cocotb tests with their inputs in `tests/cases/`
+and the planted faults in `tests/faults/`, and `doc/` the datasheet (`datasheet.md`, whose
+table `doc/datasheet_table.py` writes from a sign-off run), the review table
 (`design_review.rst`), the design failures, the crossings and the plots.

@@ -75,3 +75,23 @@ ground-referenced vlo threshold was meant to remove. At the other three crossing
 
 Each divider run took 162…203 s of CPU, each ring run 275…343 s, each duty run 23…48 s and each
 pump run 824…1024 s. The pump bench runs two ngspice processes side by side.
+
+## The ring's duty with mismatch
+
+`make ring-mismatch` runs the ring bench with five mismatch samples at each corner, at that
+corner's own supply and temperature (review case R2-3), and leaves the runs in
+`build/signoff/ring.mismatch.CORNER/`. Its runs of 2026-12-21 on the tree of commit `bdc194b`
+gave these figures over the five samples:
+
+| corner | supply, temperature | ck_ring duty, least … greatest | largest band step | result |
+|---|---|---|---|---|
+| tt | 1.8 V, 27 °C | 50.65 … 52.05% | 8.79 … 9.18% | the run without mismatch failed (below) |
+| ss | 1.71 V, 125 °C | 51.11 … 53.06% | 8.62 … 9.26% | band step over 9% in some samples |
+| ff | 1.89 V, −40 °C | 50.53 … 52.05% | 7.77 … 8.08% | met |
+| sf | 1.71 V, −40 °C | 48.72 … 50.72% | 9.86 … 10.21% | band step over 9% (as without mismatch) |
+| fs | 1.89 V, 125 °C | 51.44 … 53.23% | 6.90 … 7.30% | met |
+
+The ring's duty stays within the rows' 46 … 54% in every sample. The band step misses its 9%
+at sf without mismatch too (`vielo:spec:band_step` in `signoff/pending`). At tt the run without
+mismatch stopped on an overflow in the kit's `res_xhigh_po` model while ngspice sought an
+operating point (`doc/failures.md`, ring, item 11); its five mismatch samples ran.

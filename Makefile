@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CFG := signoff/vielo.toml
 RUNS := build/signoff
 
-.PHONY: sim test behavioural plots crossings duty model pump-mismatch ring-mismatch bringup layout ci
+.PHONY: sim test behavioural plots crossings duty model pump-mismatch ring-mismatch bringup layout flow ci
 
 # the whole transistor loop at tt, 800 MHz: lock figures and the lock-transient plot
 sim:
@@ -95,6 +95,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl < /dev/null
 	test -s build/layout/ring.gds
 	"$${PYTHON_EXE:-python3}" layout/png.py build/layout/ring.gds $(LAYOUT_PNG)
+
+# the logic through the stock OpenROAD flow into build/flow (the flow bench runs it afresh)
+flow:
+	flow/run.sh
 
 ci:
 	bash .ci/run

@@ -99,7 +99,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - No bench checked the ring's own duty.
      - minor
      - Ring duty at ck_ring at 0.5 and 1.0 GHz, project rows ring_duty_min and ring_duty_max (46...54%).
-     - Ring bench at all 20 points. Mismatch samples and the extracted ring come later.
+     - Ring bench at all 20 points; make ring-mismatch, 5 samples at each corner at its own supply and temperature: 48.72...53.23% (doc/crossings.md). The extracted ring comes later.
      - part shown (case/ring_duty_mismatch)
    * - FC-1
      - The ring's frequency rises with vdd (+255...+606 MHz/V), so the plan's cancellation adds to the error.
@@ -117,7 +117,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - CP_INT loses charge every cycle at sf (zero crossing +78 ps).
      - major
      - Charge balance by construction.
-     - Pump bench at every corner (project row pump_zero_cross, +-10 ps): 3.4, 11.0 and 19.7 ps at vint 0.40, 0.85, 1.30 V at tt, up to +60.8 ps at ss. Attempt 2 measured the cause (the balance loop's offset on the steered nodes, the dn switch's turn-on) and tried five variants, none kept (doc/failures.md).
+     - Pump bench at every corner (project row pump_zero_cross, +-10 ps): 3.4, 11.0 and 19.7 ps at vint 0.40, 0.85, 1.30 V at tt, up to +60.8 ps at ss. Attempt 2 measured the cause (the balance loop's offset on the steered nodes, the dn switch's turn-on) and tried five variants, none kept; attempt 3 (idle legs' gates to their rails, aligned local steering drive) reached +23.6 ps worst on a scratch copy, not kept (doc/failures.md).
      - open (vielo:spec:pump_zero_cross)
    * - FC-4
      - The lock runs did not resolve charge a cycle.
@@ -239,3 +239,15 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Both benches take the preset codes from rtl/vielo_pump_table.svh for their ratio and band, as the model bench does.
      - Loop bench at ff (band 13, codes 3 and 10): freq error 0.64 ppm, wander 0.23 ps, count 0, correction_ok 1 with the model within 26.8 ps, spur -50.5 dBc (signoff sim run); the other corners in the whole CI run of the commit.
      - part shown
+   * - L-7
+     - The kit's res_xhigh_po body expression overflows while ngspice seeks the ring's operating point at tt, 1.8 V, 27 C (not one of the CI points).
+     - minor
+     - None yet: XRf and XRb are to become linear res_high_po with the ring's resizing for its extraction.
+     - make ring-mismatch at tt (doc/crossings.md); doc/failures.md, ring, item 11.
+     - open (ring/xhigh_overflow)
+   * - L-8
+     - The routed logic draws 2.82 mW at 50 MHz against the architecture's 1 mW for the logic: 542 flip-flops clocked every cycle, most of them the pump-code table.
+     - minor
+     - None yet: clock gating of the table. The total-power goal (18 mW) is met.
+     - Flow bench (logic_power).
+     - open (arch/logic_power)

@@ -31,28 +31,26 @@ and a register block with the pump-code table.
 
 ## Results
 
-The figures below come from `.ci/run` of commit `65b3f05` in a clean clone with an empty HOME,
-run on 2026-12-20 and 21 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`).
-Its verdict lines were `SIGNOFF FAIL vielo (not signed off): 2 passed; failed: spec; open: goals; ...`
-and `SIGNOFF OPEN ring`: the one failing item was the row `vielo:spec:lock_correction`, which
-`signoff/pending` of that commit still listed although the row was met at every corner; a
-later commit removed it. Commit `583429c` then shared one PWL builder between the ring sweeps
-and removed unused code (its fit PWL text equals the old one in 500 test cases, and the ring
-bench at ss, −40 °C, 1.71 V and the kvdd bench at tt reproduce that run's figures exactly);
-no whole CI run of it was made here. Every other miss below is on
-the list, and the three planted faults were caught (`PASS faults 3 of 3`). Every figure is from the schematic with wire-load estimates, since nothing is drawn yet.
-Rows in **bold** are unmet and stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit `1d3dfca` in a clean clone with an empty HOME,
+run on 2026-12-21 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`). It
+took 4829 s and 539 core-minutes. Its verdict lines were
+`SIGNOFF OPEN vielo (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt`
+and `SIGNOFF OPEN ring (not signed off): 1 passed; open: spec; ...`, with the four planted
+faults caught (`PASS faults 4 of 4`) and the total-power goal met. The commits after it change
+documents only. Every figure is from the schematic with wire-load estimates: the ring is drawn
+(`layout/ring.tcl`), but its extraction is not yet in the loop. Rows in **bold** are unmet and
+stand in `signoff/pending`.
 
 | row (limit) | figure | where | state |
 |---|---|---|---|
 | lock_freq_typical (≤ 100 ppm) | 0.96 ppm | tt, run 1 | met |
 | lock_phase_typical (≤ 20 ps) | 0.36 ps | tt, run 1 | met |
-| lock_freq (≤ 100 ppm) | tt 0.96, ss 1.10, ff 0.07, sf 2.10, fs 1.21 ppm | run 1 | met |
-| lock_phase (≤ 20 ps) | tt 0.36, ss 0.41, ff 0.03, sf 0.78, fs 0.45 ps | run 1 | met |
-| step_agreement (≤ 20%) | tt 1.2, ss 3.8, ff 1.5, sf 1.3, fs 2.5% | run 1 against the model | met |
+| lock_freq (≤ 100 ppm) | tt 0.96, ss 1.10, ff 0.64, sf 2.10, fs 1.07 ppm | run 1 | met |
+| lock_phase (≤ 20 ps) | tt 0.36, ss 0.41, ff 0.23, sf 0.78, fs 0.40 ps | run 1 | met |
+| step_agreement (≤ 20%) | tt 1.2, ss 3.8, ff 1.6, sf 1.3, fs 2.2% | run 1 against the model | met |
 | lock_count (0) | 0 at every corner | run 2 | met |
-| lock_correction (1) | 1 at every corner; model within 15.8 … 27.9 ps of run 2, tenth error −23.5 … −64.6 ps | run 2 | met |
-| spur (≤ −32 dBc) | tt −51.3, ss −50.7, ff −51.3, sf −47.7, fs −52.5 dBc | run 3 | met |
+| lock_correction (1) | 1 at every corner; model within 19.0 … 26.8 ps of run 2, tenth error −23.5 … −64.6 ps | run 2 | met |
+| spur (≤ −32 dBc) | tt −51.3, ss −50.7, ff −50.5, sf −47.7, fs −51.6 dBc | run 3 | met |
 | range_low (≤ 0.5 GHz) | 0.472 GHz worst (ff, 125 °C, 1.89 V) | 20 points | met |
 | range_high (≥ 1.0 GHz) | 1.114 GHz worst (ss, −40 °C, 1.71 V) | 20 points | met |
 | band_overlap (≥ 10%) | 59.5% least (sf, 125 °C, 1.71 V) | 20 points | met |
@@ -61,9 +59,11 @@ Rows in **bold** are unmet and stand in `signoff/pending`.
 | supply_jitter (≤ 100 ps) | tt 81.2, ss 96.1, ff 62.4, fs 63.2 ps; **138.9 ps at sf** | model | **unmet at sf** |
 | jitter (≤ 14 ps) | 28.4 … 36.1 ps (an estimate; noiseless reference) | model | **unmet** |
 | duty (48 … 52%) | 49.53 … 50.47% in all 200 runs | duty bench, 10 samples at every corner | met |
-| power (≤ 18 mW, 1.0 GHz) | 8.16 mW | tt | met |
-| logic_bench, logic_reset (0) | 0 failures in 9 cases, 0 unknown outputs | Icarus, cocotb | met |
-| flow rows, total power | | | **not built** |
+| power (≤ 18 mW, 1.0 GHz) | 8.17 mW | tt | met |
+| logic_bench, logic_reset (0) | 0 failures in 16 cases (9 of the logic, 7 of the bring-up library), 0 unknown outputs | Icarus, cocotb | met |
+| flow_setup, flow_hold (≥ 0 ns) | setup 0.836 ns, hold 0.111 ns (worst of the slow and fast corners, 5% derate) | flow bench | met |
+| flow_drc, flow_lvs (0) | 0 DRC errors (Magic), 0 LVS mismatches (Magic, Netgen) | flow bench | met |
+| logic_power, total power (≤ 18 mW) | 2.82 mW, 10.99 mW in all | flow bench, goal | met (logic over the plan's 1 mW) |
 | own: kvdd (≤ 150 MHz/V) | tt 343, ss 408, ff 265, sf 592, fs 268 MHz/V | kvdd bench | **unmet** |
 | own: band_step (≤ 9%) | 11.83% at ss, −40 °C, 1.71 V; over 9% at 8 of 20 points | ring bench | **unmet** |
 | own: pump_zero_cross (±10 ps) | tt 3.4 / 11.0 / 19.7 ps at vint 0.40 / 0.85 / 1.30 V; worst +60.8 ps (ss, 1.30 V) | pump bench | **unmet** |
@@ -71,7 +71,8 @@ Rows in **bold** are unmet and stand in `signoff/pending`.
 | own: divider_count (0) | 0 at every corner (test clock 1.53 … 2.26 GHz) | divider bench | met |
 | own: ring_duty_min/max (46 … 54%) | 49.3 … 53.2% | ring bench | met |
 | own: duty_avg_vs_cross (±0.2%) | −0.166 … +0.089% | duty bench | met |
-| own: vprop_at_lock (±50 mV) | −0.65 … −0.01 mV | run 1 | met |
+| own: vprop_at_lock (±50 mV) | −0.72 … −0.03 mV | run 1 | met |
+| own: pre_pulse (≤ 20 ps) | 0 ps at every corner | pfd bench | met |
 
 Run 1 is the settling run (transistor PFD, pumps and bias, the ring and divider as a fitted phase
 integrator), with Gear integration at reltol 1e-4 and chgtol 1e-16, and its numerical floor
@@ -79,7 +80,7 @@ integrator), with Gear integration at reltol 1e-4 and chgtol 1e-16, and its nume
 from snapshots of the running ring, PFD and pumps at run 1's end state, at ngspice's default
 tolerances, because the charge-accurate ones cost about 15 CPU-s a simulated ns. The model for
 the correction check starts from the same state with the ring at the frequency that its warm-up
-measured (0.25 … 0.55 per mille off the fit). The jitter and the phase noise by source are
+measured (0.25 … 0.56 per mille off the fit). The jitter and the phase noise by source are
 estimates from .noise and the ring's impulse sensitivity; the plot below comes from the model
 run `model_tt` of an earlier commit (`1d31b87` working tree), whose tt figures differ from the
 CI run's by under 1%. The ring's tuning curves come from the tuning bench of commit `feab861`

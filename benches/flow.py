@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic flow bench: slack, DRC, LVS and power of the routed logic"""
+"""Logic flow bench"""
 
 import json
 import os

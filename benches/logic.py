@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: reset test and cases around the model"""
+"""Logic bench"""
 
 import re
 import subprocess

@@ -2,6 +2,7 @@
 """Loop lock bench"""
 
 import argparse
+import functools
 import re
 import sys
 from pathlib import Path
@@ -52,9 +53,10 @@ def periodic_edges(t_first_s, t_stop_s):
     return list(np.arange(t_first_s, t_stop_s, T_REF_S))
 
 
+@functools.lru_cache(maxsize=None)
 def preset_pump_codes(ndiv, band):
     """(icp_i, icp_p) that the register table's reset values give at this ratio and band, as
-    the logic applies them."""
+    the logic applies them (the table file read once for each ratio and band)."""
     return pump_table.read_svh()[(ndiv, pump_table.group_of(band))]
 
 
@@ -202,10 +204,10 @@ def model_phase_errors_s(params, band, ndiv, vint_v, vprop_v, phase_s, cycles, d
                                     cycles)
     loop = model.LoopModel(model_params(params), ring_drift_hz=drift_hz)
     loop.set_state(vint_v, vprop_v, phase_s)
+    icp_i, icp_p = preset_pump_codes(ndiv, band)
     errors = []
     for k in range(cycles):
-        err = loop.step(True, False, band, ndiv, *preset_pump_codes(ndiv, band),
-                        DUTY_CODE).phase_error_s
+        err = loop.step(True, False, band, ndiv, icp_i, icp_p, DUTY_CODE).phase_error_s
         if err is None:
             raise BenchError(f"model: no fb edge within half a period at compare {k}")
         errors.append(err)
@@ -225,10 +227,10 @@ def settling_cycles(params, band, ndiv, least=110, most=600):
     vint's slope over the last WINDOW_CYCLES cycles is within half the limit."""
     loop = model.LoopModel(model_params(params))
     loop.set_state(params["vmid_v"], params["vmid_v"], -STEP_S)
+    icp_i, icp_p = preset_pump_codes(ndiv, band)
     vints = []
     for k in range(most):
-        vints.append(loop.step(True, False, band, ndiv, *preset_pump_codes(ndiv, band),
-                               DUTY_CODE).vint_v)
+        vints.append(loop.step(True, False, band, ndiv, icp_i, icp_p, DUTY_CODE).vint_v)
         if k > WINDOW_CYCLES and k >= least:
             slope = np.polyfit(np.arange(WINDOW_CYCLES + 1) * T_REF_S, vints[-WINDOW_CYCLES - 1:],
                                1)[0]

@@ -21,6 +21,7 @@ NDIV_JITTER = 16
 RIPPLE_PP_V = 10e-3
 RIPPLE_SETTLE_CYCLES = 200      # locked model before the ripple starts
 RIPPLE_RUN_S = 600e-9           # one ripple period to settle, five measured
+TOP_DEVICES = 8
 
 
 def corner_params(folder):
@@ -137,13 +138,29 @@ def main():
     # random jitter at 800 MHz
     log("jitter: an estimate from .noise at points of the ring's cycle and its impulse "
         "sensitivity, pump, bias, divider and PFD .noise; the reference is taken as noiseless")
-    jitter, f_hz, s_phi = noise.jitter_estimate(folder, params, band, NDIV_JITTER, icp_i, icp_p)
+    jitter, devices, ratio, f_hz, s_phi = noise.jitter_estimate(folder, params, band, NDIV_JITTER,
+                                                                icp_i, icp_p)
     np.savetxt(Path(folder) / "phase_noise.txt",
                np.column_stack([f_hz] + [s_phi[s] for s in noise.SOURCES]),
                header="f_hz " + " ".join(f"s_phi_{s}_rad2_per_hz" for s in noise.SOURCES))
+    print(f"ring_gain_ratio = {ratio:.4f}")
     for source in noise.SOURCES:
         print(f"jitter_{source}_ps = {jitter[source] * 1e12:.3f}")
+    log("jitter: divider and PFD from their rest states, a lower bound")
+    print(f"jitter_div_pfd_lower_bound_ps = {jitter['div_pfd'] * 1e12:.3f}")
     print(f"jitter_ps = {jitter['total'] * 1e12:.3f}", flush=True)
+    filter_ps = noise.device_jitter_s(devices, noise.FILTER_RESISTOR) * 1e12
+    print(f"jitter_ring_filter_ps = {filter_ps:.3f}", flush=True)
+
+    # largest devices
+    ranked = sorted(devices.items(), key=lambda item: -item[1])
+    for source in noise.SOURCES[:-1]:
+        top = [f"{name} {j * 1e12:.2f} ps" for (s, name), j in ranked if s == source][:3]
+        log(f"jitter_{source} by device: " + ", ".join(top))
+    for (source, name), j in ranked[:TOP_DEVICES]:
+        log(f"jitter by device: {name} {j * 1e12:.2f} ps ({source})")
+    log(f"jitter by device: {noise.FILTER_RESISTOR} {filter_ps:.2f} ps (the ring's filter "
+        "resistor)")
 
     # cold start through the logic
     times = closure.lock_times_us(params_path, list(NDIVS), Path(folder) / "closure")

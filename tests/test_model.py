@@ -173,3 +173,94 @@ def test_garbled_noise_file_fails(tmp_path):
     path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nValues:\n 0 1.0\n")
     with pytest.raises(BenchError):
         noise.read_ascii_raw(path)
+
+
+def fet_and_resistor_vectors(freqs, white, flicker_at_1hz):
+    """A .noise plot as ngspice names it: one FET and one kit resistor, each with a white
+    generator of density white and a flicker generator of flicker_at_1hz/f (unit^2/Hz)."""
+    fet = "onoise.m.xcpi.xfn2.msky130_fd_pr__nfet_01v8"
+    res = "onoise_r.xcpi.xr1.rend1"
+    white_v = np.sqrt(np.full_like(freqs, white))
+    flicker_v = np.sqrt(flicker_at_1hz / freqs)
+    return {"frequency": freqs, "onoise_spectrum": np.sqrt(2.0) * np.hypot(white_v, flicker_v),
+            fet: np.hypot(white_v, flicker_v), fet + ".id": white_v, fet + ".1overf": flicker_v,
+            res: np.hypot(white_v, flicker_v), res + "_thermal": white_v,
+            res + "_1overf": flicker_v}
+
+
+def test_flicker_part_by_device_from_its_own_generator():
+    freqs = np.logspace(3, 10, 29)
+    vectors = fet_and_resistor_vectors(freqs, 1e-22, 1e-16)
+    whole = noise.device_noise(vectors)
+    flicker = noise.device_noise(vectors, "1overf")
+    assert set(whole) == set(flicker) == {"xcpi.xfn2", "xcpi.xr1"}
+    for device in whole:
+        assert whole[device] == pytest.approx(1e-22 + 1e-16 / freqs)
+        assert flicker[device] == pytest.approx(1e-16 / freqs)
+
+
+def test_switched_source_weighs_white_by_d_and_flicker_by_d_squared():
+    # 1% on-time, flicker corner 1 MHz: D*white + D^2*flicker, not D*(white + flicker)
+    freqs = np.logspace(3, 10, 29)
+    vectors = fet_and_resistor_vectors(freqs, 1e-22, 1e-16)
+    whole = noise.device_noise(vectors)["xcpi.xfn2"]
+    flicker = noise.device_noise(vectors, "1overf")["xcpi.xfn2"]
+    duty = 0.01
+    weighted = noise.switched_density(whole, flicker, duty)
+    assert weighted == pytest.approx(duty * 1e-22 + duty ** 2 * 1e-16 / freqs, rel=1e-9)
+    assert weighted[0] < 0.02 * duty * whole[0]
+    # all white: D; all flicker: D^2
+    assert noise.switched_density(whole, 0.0, duty) == pytest.approx(duty * whole)
+    assert noise.switched_density(whole, whole, duty) == pytest.approx(duty ** 2 * whole)
+
+
+def test_ring_noise_deck_holds_vprop_on_a_quiet_source():
+    text = noise.ring_noise_fixture(7, 0.884, 0.9003)
+    ring = [ln.split() for ln in text.splitlines() if ln.startswith("Xring ")]
+    assert len(ring) == 1
+    assert ring[0][1:3] == ["vint", "vprop_quiet"]
+    assert "Vprop vprop_quiet 0 DC 0.90030" in text.splitlines()
+    elements = [ln.split() for ln in text.splitlines() if not ln.startswith("*")]
+    assert [e[0] for e in elements if "vmid" in e] == ["Xbias"]
+    assert "Vint vint 0 DC 0.88400 AC 1" in text
+    assert "Venr enr 0 {vdd}" in text and "PWL" not in text
+
+
+def test_ring_gain_of_flat_sensitivity_by_hand():
+    # |h| 1 ps/fC and 0.1 mA/V into every stage node: K = f*3*h*g = 240 MHz/V at 800 MHz
+    isf = dict(phase=np.linspace(0.0, 1.0, 20, endpoint=False),
+               h_s_per_c=np.full(20, -1e3))
+    freqs = np.logspace(3, 10, 29)
+    gains = np.full((noise.CYCLE_POINTS, freqs.size), 1e-4)
+    k = noise.ring_gain_hz_per_v(isf, freqs, gains, 800e6)
+    assert k == pytest.approx(240e6, rel=1e-9)
+    assert noise.ring_gain_hz_per_v(isf, freqs, 2 * gains, 800e6) == pytest.approx(2 * k)
+
+
+@pytest.mark.parametrize("k_fit, k_kick", [(100e6, 250e6), (250e6, 100e6), (1e8, float("nan"))])
+def test_ring_gain_ratio_outside_its_range_fails(k_fit, k_kick):
+    with pytest.raises(BenchError):
+        noise.ring_gain_ratio(k_fit, k_kick)
+
+
+def test_ring_gain_ratio_inside_its_range_is_returned():
+    assert noise.ring_gain_ratio(263e6, 303e6) == pytest.approx(263 / 303)
+    assert noise.ring_gain_ratio(303e6, 263e6) == pytest.approx(303 / 263)
+
+
+def test_vint_gain_is_output_over_input_noise_and_needs_both():
+    vectors = {"frequency": np.array([1e3, 1e4]), "onoise_spectrum": np.array([2e-12, 4e-12]),
+               "inoise_spectrum": np.array([1e-8, 1e-8])}
+    assert noise.vint_gain_a_per_v(vectors) == pytest.approx([2e-4, 4e-4])
+    del vectors["inoise_spectrum"]
+    with pytest.raises(BenchError):
+        noise.vint_gain_a_per_v(vectors)
+
+
+def test_device_jitter_by_name_adds_its_sources_and_a_missing_name_fails():
+    devices = {("ctrl", "xring.xrb"): 3e-12, ("bias", "xring.xrb"): 4e-12,
+               ("bias", "xbias.xm1"): 2e-12}
+    assert noise.device_jitter_s(devices, "xring.xrb") == pytest.approx(5e-12)
+    assert noise.device_jitter_s(devices, "xbias.xm1") == pytest.approx(2e-12)
+    with pytest.raises(BenchError):
+        noise.device_jitter_s(devices, "xring.xrfix")

@@ -24,6 +24,9 @@ NOISE_SWEEP = "dec 4 1e3 1e10"
 JITTER_BAND_HZ = (10e3, 25e6)
 SOURCES = ("ring", "ctrl", "pump", "bias", "div_pfd")
 EDGE_NOISE_BAND_HZ = 100e9  # static output node noise integrated to its own pole (kT/C)
+GAIN_FREQ_HZ = 100e3        # the ring's gain from vint, well below the control path's poles
+RING_GAIN_RATIO_RANGE = (0.5, 2.0)
+FILTER_RESISTOR = "xring.xrfix"   # the fixed leg's filter resistor, printed on its own
 
 # reltol 1e-4 gives h within 0.03 ps/fC of reltol 1e-5 at tt, in half the time steps
 _OPTIONS_KICK = ".options method=trap reltol=1e-4 chgtol=1e-16"
@@ -47,19 +50,30 @@ def read_ascii_raw(path):
     return {name: numbers[:, k + 1] for k, name in enumerate(names)}
 
 
-def device_noise(vectors):
+def device_noise(vectors, part=None):
     """Noise power density (unit^2/Hz) by device from a .noise plot, summed over the elements of
-    a kit subcircuit (a resistor's two ends); device names as subcircuit paths (xring.xmnd)."""
+    a kit subcircuit (a resistor's two ends); device names as subcircuit paths (xring.xmnd).
+    With part (1overf, thermal, id, ...), only that generator of each device."""
     out = {}
     for name, density in vectors.items():
         if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
             continue
         parts = re.split(r"[._]", name, maxsplit=1)[1].split(".")
-        if len(parts) < 3 or _SUBPART.search(parts[-1]):
+        found = _SUBPART.search(parts[-1])
+        if found:
+            # a FET's generator is a name of its own (m....nfet_01v8.1overf), a resistor's a
+            # suffix of its element (rend1_1overf)
+            if part is None or found.group(2) != part:
+                continue
+            if found.start() == 0:
+                parts = parts[:-1]
+        elif part is not None:
+            continue
+        if len(parts) < 3:
             continue
         key = ".".join(parts[1:-1])
         out[key] = out.get(key, 0.0) + np.asarray(density) ** 2
-    if not out:
+    if not out and part is None:
         raise BenchError(".noise: no device contributions in the output")
     return out
 
@@ -174,14 +188,36 @@ def kick_shifts(edges, kicks):
 
 # ---------------------------------------------------------------- ring: device noise in its cycle
 
-def ring_noise_run(folder, band, vint_v, ops_v):
-    """.noise of the ring and its bias with the three stage nodes held at each point of the
-    cycle: per device, the noise current into x1 and into x2 (A^2/Hz) at every point."""
-    fixture = ring_fixture(code_sources("b", band, 5), f"Vint vint 0 DC {vint_v:.5f} AC 1\n")
+def ring_noise_fixture(band, vint_v, vmid_v):
+    """Ring and bias for .noise: enabled from the operating point, vint the AC input, and vprop
+    on a quiet source at vmid. The pump run counts the vmid buffer through R_P, so vprop held on
+    the bias's vmid here would count it twice."""
+    fixture = ring_fixture(code_sources("b", band, 5), f"Vint vint 0 DC {vint_v:.5f} AC 1\n",
+                           vprop_node="vprop_quiet")
     enable = "Venr enr 0 PWL(0 0 1n 0 1.05n {vdd})"
     if enable not in fixture:
         raise BenchError("ring fixture: its enable source is not the one the noise deck replaces")
-    fixture = fixture.replace(enable, "Venr enr 0 {vdd}")
+    return (fixture.replace(enable, "Venr enr 0 {vdd}")
+            + "* vprop on a quiet source at this corner's vmid\n"
+            + f"Vprop vprop_quiet 0 DC {vmid_v:.5f}\n")
+
+
+def vint_gain_a_per_v(vectors):
+    """|transfer| from the AC source vint to the noise output, onoise/inoise at each frequency."""
+    try:
+        out, inp = vectors["onoise_spectrum"], vectors["inoise_spectrum"]
+    except KeyError as exc:
+        raise BenchError(".noise: no onoise or inoise spectrum in the output") from exc
+    if not np.all(inp > 0):
+        raise BenchError(".noise: input-referred noise not positive, no gain from vint")
+    return np.abs(out / inp)
+
+
+def ring_noise_run(folder, band, vint_v, vmid_v, ops_v):
+    """.noise of the ring and its bias with the three stage nodes held at each point of the
+    cycle: per device, the noise current into x1 and into x2 (A^2/Hz) at every point, and the
+    gain from vint to the current into x1 (A/V) at every point."""
+    fixture = ring_noise_fixture(band, vint_v, vmid_v)
     held = "".join(f"Vh{k} xring.{n} 0 {ops_v[0][k]:.5f}\n" for k, n in enumerate(STAGE_NODES))
     commands = ""
     for j, op in enumerate(ops_v):
@@ -195,17 +231,42 @@ def ring_noise_run(folder, band, vint_v, ops_v):
             + "Hn1 n1 0 Vh0 1\nHn2 n2 0 Vh1 1\n"
             + ".control\nset num_threads=1\nset filetype=ascii\n" + commands + ".endc\n.end\n")
     run_ngspice(folder, "ring_noise", deck)
-    freqs, into = None, {1: [], 2: []}
+    freqs, into, gains = None, {1: [], 2: []}, []
     for j in range(len(ops_v)):
         for out in (1, 2):
             vectors = read_ascii_raw(Path(folder) / f"ring_noise_{j}_{out}.raw")
             freqs = vectors["frequency"]
             into[out].append(device_noise(vectors))
-    return freqs, into
+            if out == 1:
+                gains.append(vint_gain_a_per_v(vectors))
+    return freqs, into, np.array(gains)
 
 
-def ring_time_noise(isf, freqs, into, f_eval_hz, f_carrier_hz):
-    """Time-error rate noise of the free-running ring (1/Hz) by source at f_eval.
+def log_interp(f_hz, freqs, density):
+    """A density at f, interpolated on log scales."""
+    return np.exp(np.interp(np.log(f_hz), np.log(freqs), np.log(np.asarray(density) + 1e-300)))
+
+
+def cycle_products(h, rows, freqs, f_hz, common):
+    """p = |h|*g at every point of the cycle and every f (CYCLE_POINTS x len(f)), g the square
+    root of a device's density row at that point. For a source that reaches all three stage
+    nodes, p is summed over them, each one third of a cycle later."""
+    g = np.sqrt(np.array([log_interp(f_hz, freqs, row) for row in rows]))
+    p = h[:, None] * g
+    if common:
+        third = CYCLE_POINTS // 3
+        p = sum(np.roll(p, -r * third, axis=0) for r in range(3))
+    return p
+
+
+def impulse_sensitivity(isf):
+    """|h| (s/C) at the CYCLE_POINTS points of the cycle."""
+    phases = np.arange(CYCLE_POINTS) / CYCLE_POINTS
+    return np.abs(np.interp(phases, isf["phase"], isf["h_s_per_c"], period=1.0))
+
+
+def ring_device_rates(isf, freqs, into, f_eval_hz, f_carrier_hz):
+    """Time-error rate noise of the free-running ring (1/Hz) at f_eval by (source, device).
 
     A device's noise current at node x1 is g(x)*n(t); the edge time moves as
     d(tau)/dt = sum over the stage nodes of h(x)*g(x)*n(t), whose low-frequency density is
@@ -213,11 +274,9 @@ def ring_time_noise(isf, freqs, into, f_eval_hz, f_carrier_hz):
     a device reaches. |h| takes a device's noise to speed (or slow) both edges alike, as for the
     control current. A stage's own devices reach one node (three independent copies); the
     control path and the bias reach all three, each one third of a cycle later."""
-    phases = np.arange(CYCLE_POINTS) / CYCLE_POINTS
-    h = np.abs(np.interp(phases, isf["phase"], isf["h_s_per_c"], period=1.0))
-    third = CYCLE_POINTS // 3
+    h = impulse_sensitivity(isf)
     devices = sorted(set().union(*(d.keys() for d in into[1])))
-    totals = {s: np.zeros_like(f_eval_hz) for s in ("ring", "ctrl", "bias")}
+    rates = {}
     for device in devices:
         if not device.startswith(("xring.", "xbias.")):
             continue                                    # the fixture's own loads
@@ -226,24 +285,34 @@ def ring_time_noise(isf, freqs, into, f_eval_hz, f_carrier_hz):
         if not s1.any():
             continue
         common = device.startswith("xbias.") or s2.mean() > 0.05 * s1.mean()
-
-        def density(f):
-            return np.array([np.exp(np.interp(np.log(f), np.log(freqs), np.log(row + 1e-300)))
-                             for row in s1])
-
-        low = np.sqrt(density(f_eval_hz))               # CYCLE_POINTS x len(f_eval)
-        high = np.sqrt(density(np.array([f_carrier_hz])))[:, 0]
-        p_low, p_high = h[:, None] * low, h * high
-        if common:
-            p_low = sum(np.roll(p_low, -r * third, axis=0) for r in range(3))
-            p_high = sum(np.roll(p_high, -r * third) for r in range(3))
-            copies = 1
-        else:
-            copies = 3
+        p_low = cycle_products(h, s1, freqs, f_eval_hz, common)
+        p_high = cycle_products(h, s1, freqs, np.array([f_carrier_hz]), common)[:, 0]
+        copies = 1 if common else 3
         rate = copies * (p_low.mean(axis=0) ** 2 + (np.mean(p_high ** 2) - p_high.mean() ** 2))
         source = "bias" if device.startswith("xbias.") else ("ctrl" if common else "ring")
-        totals[source] += rate
-    return totals
+        rates[(source, device)] = rate
+    return rates
+
+
+def ring_gain_hz_per_v(isf, freqs, gains, f_carrier_hz):
+    """The ring's K_I as the noise estimate sees it: f*mean(p) at GAIN_FREQ_HZ, p = |h|*|dI/dvint|
+    summed over the three stage nodes, from the kicks and the gain of the noise run."""
+    h = impulse_sensitivity(isf)
+    p = cycle_products(h, np.asarray(gains) ** 2, freqs, np.array([GAIN_FREQ_HZ]), True)
+    return float(f_carrier_hz * p.mean())
+
+
+def ring_gain_ratio(k_fit_hz_per_v, k_kick_hz_per_v):
+    """K_I fitted over K_I from the kicks and .noise; fails outside RING_GAIN_RATIO_RANGE,
+    where the impulse sensitivity or the noise run cannot be trusted."""
+    ratio = k_fit_hz_per_v / k_kick_hz_per_v
+    low, high = RING_GAIN_RATIO_RANGE
+    if not (math.isfinite(ratio) and low <= ratio <= high):
+        raise BenchError(f"ring gain: fitted K_I {k_fit_hz_per_v / 1e6:.1f} MHz/V against "
+                         f"{k_kick_hz_per_v / 1e6:.1f} MHz/V from the kicks and .noise, ratio "
+                         f"{ratio:.3f} outside {low}...{high}: the impulse sensitivity or the "
+                         "noise run is wrong")
+    return ratio
 
 
 # ---------------------------------------------------------------- pumps and bias
@@ -251,7 +320,7 @@ def ring_time_noise(isf, freqs, into, f_eval_hz, f_carrier_hz):
 def pump_noise_run(folder, vint_v, icp_i, icp_p):
     """.noise of both pumps and the bias, idle and with up and dn both on (the reset overlap):
     per device, the current into vint held at its lock value (A^2/Hz) and the voltage at vprop
-    (V^2/Hz)."""
+    (V^2/Hz), each as (frequencies, whole density, flicker part)."""
     lines = ("Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpre pre 0 0\n"
              "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
              "XDring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
@@ -277,30 +346,48 @@ def pump_noise_run(folder, vint_v, icp_i, icp_p):
     for node in ("int", "prop"):
         for state in ("idle", "on"):
             vectors = read_ascii_raw(Path(folder) / f"pump_noise_{node}_{state}.raw")
-            out[(node, state)] = (vectors["frequency"], device_noise(vectors))
+            out[(node, state)] = (vectors["frequency"], device_noise(vectors),
+                                  device_noise(vectors, "1overf"))
     return out
 
 
-def pump_frequency_noise(params, band, ndiv, icp_i, icp_p, runs, f_eval_hz):
-    """Frequency noise of the ring (Hz^2/Hz) from the pumps and their bias, by source:
-    S_f = K_I^2*S_i/(w*C_I)^2 + K_P^2*S_vprop, both behind the control-node pole, each state
-    weighted by its share of the period (both on for the reset pulse)."""
+def switched_density(density, flicker, duty):
+    """Low-frequency density of a source that reaches the output for a share duty of each
+    reference period: D*white + D^2*flicker.
+
+    The source times a 0/1 gate of mean D: its white part, wide against f_ref, folds into the
+    band with the gate's mean square D; its flicker, well below f_ref, passes with the gate's
+    mean D, so with D^2 in power. The split is the simulator's own: flicker is each device's
+    1/f generator (1overf), white the rest of its density."""
+    flicker = np.minimum(np.asarray(flicker, dtype=float), density)
+    return duty * (density - flicker) + duty ** 2 * flicker
+
+
+def pump_frequency_noise(params, band, ndiv, runs, f_eval_hz):
+    """Frequency noise of the ring (Hz^2/Hz) from the pumps and their bias by (source, device):
+    S_f = K_I^2*S_i/(w*C_I)^2 + K_P^2*S_vprop, both behind the control-node pole. The idle state
+    is weighted by 1 - D, the on state (both pumps on for the reset pulse, D = t_reset/T_ref)
+    by switched_density. A device that reaches the output in both states (the bias) is counted
+    as two sources; its flicker while on then weighs D^2 instead of D, a share of about D
+    (1% at a 200 ps reset pulse) of its flicker that goes missing."""
     k_int, k_prop = model.loop_gains_hz_per_v(params, band, ndiv)
-    on_share = params.t_reset_s / params.t_ref_s()
+    duty = params.t_reset_s / params.t_ref_s()
     w = 2 * np.pi * f_eval_hz
     pole = 1.0 / (1.0 + (w * params.tau_ctrl_s) ** 2)
-    totals = {"pump": np.zeros_like(f_eval_hz), "bias": np.zeros_like(f_eval_hz)}
+    out = {}
     for node, gain in (("int", k_int ** 2 / (w * params.c_i_f) ** 2), ("prop", k_prop ** 2)):
-        for state, share in (("idle", 1 - on_share), ("on", on_share)):
-            freqs, devices = runs[(node, state)]
+        for state in ("idle", "on"):
+            freqs, devices, flickers = runs[(node, state)]
             for device, power in devices.items():
                 if not device.startswith(("xcpi.", "xcpp.", "xbias.")):
                     continue
-                density = np.exp(np.interp(np.log(f_eval_hz), np.log(freqs),
-                                           np.log(power + 1e-300)))
-                source = "bias" if device.startswith("xbias.") else "pump"
-                totals[source] += share * gain * pole * density
-    return totals
+                if state == "on":
+                    power = switched_density(power, flickers.get(device, 0.0), duty)
+                else:
+                    power = (1 - duty) * power
+                key = ("bias" if device.startswith("xbias.") else "pump", device)
+                out[key] = out.get(key, 0.0) + gain * pole * log_interp(f_eval_hz, freqs, power)
+    return out
 
 
 # ---------------------------------------------------------------- divider and PFD
@@ -308,7 +395,11 @@ def pump_frequency_noise(params, band, ndiv, icp_i, icp_p, runs, f_eval_hz):
 def edge_noise_run(folder, ndiv):
     """Divider and PFD: the slew of the fb, up and dn edges from a short run at N*50 MHz, and the
     noise voltage of those nodes held at each logic state (.noise, integrated to 100 GHz). Returns
-    the rms time jitter of one compare (s), from sum over the three edges of (v_n/slew)^2."""
+    the rms time jitter of one compare (s), from sum over the three edges of (v_n/slew)^2.
+
+    A lower bound: each node's noise is taken at rest in a logic state, while during an edge
+    the gates driving it are in their high-gain middle and the noise of every stage before
+    it adds up along the chain."""
     period = 1.0 / (ndiv * F_REF_HZ)
     t_stop = 2.2 * T_REF_S          # two divider cycles: fb and dn rise at least once
     lines = ("Vdd vdd 0 {vdd}\nVpre pre 0 0\n"
@@ -364,18 +455,31 @@ def edge_noise_run(folder, ndiv):
 # ---------------------------------------------------------------- closed loop
 
 def output_phase_noise(params, band, ndiv, icp_i, icp_p, ring, pumps, jitter_compare_s, f_hz):
-    """Closed-loop output phase noise S_phi (rad^2/Hz, one-sided) by source: the ring, its
-    control path and bias, and the pumps as free-running noise times |1 - H|^2; the divider and
-    PFD as white time noise 2*sigma^2/f_ref times |H|^2. The reference is noiseless."""
+    """Closed-loop output phase noise S_phi (rad^2/Hz, one-sided) by (source, device): the
+    ring, its control path and bias, and the pumps as free-running noise times |1 - H|^2; the
+    divider and PFD as white time noise 2*sigma^2/f_ref times |H|^2, one entry (div_pfd, None).
+    The reference is noiseless."""
     f0 = ndiv * params.f_ref_hz
     high = model.error_transfer(params, band, ndiv, icp_i, icp_p, f_hz) ** 2
     low = model.closed_loop_gain(params, band, ndiv, icp_i, icp_p, f_hz) ** 2
     out = {}
-    for source, rate in ring.items():
-        out[source] = (2 * np.pi * f0) ** 2 * rate / (2 * np.pi * f_hz) ** 2 * high
-    for source, s_f in pumps.items():
-        out[source] = out.get(source, 0.0) + s_f / f_hz ** 2 * high
-    out["div_pfd"] = (2 * np.pi * f0) ** 2 * 2 * jitter_compare_s ** 2 / params.f_ref_hz * low
+    for key, rate in ring.items():
+        out[key] = (2 * np.pi * f0) ** 2 * rate / (2 * np.pi * f_hz) ** 2 * high
+    for key, s_f in pumps.items():
+        out[key] = out.get(key, 0.0) + s_f / f_hz ** 2 * high
+    out[("div_pfd", None)] = ((2 * np.pi * f0) ** 2 * 2 * jitter_compare_s ** 2
+                              / params.f_ref_hz * low)
+    return out
+
+
+def source_phase_noise(s_phi):
+    """S_phi by source, summed over its devices; a source without devices is an error."""
+    out = {}
+    for source in SOURCES:
+        curves = [curve for (name, _), curve in s_phi.items() if name == source]
+        if not curves:
+            raise BenchError(f"noise estimate: no device of source {source} in the runs")
+        out[source] = sum(curves)
     return out
 
 
@@ -384,8 +488,22 @@ def rms_jitter_s(s_phi, f_hz, f0_hz):
     return math.sqrt(np.trapezoid(s_phi, f_hz)) / (2 * np.pi * f0_hz)
 
 
+def device_jitter_s(jitter_by_device, device):
+    """rms jitter (s) of one device by its path (xring.xrfix), over every source it reaches."""
+    found = [j for (_, name), j in jitter_by_device.items() if name == device]
+    if not found:
+        raise BenchError(f"noise estimate: no device {device} in the noise runs")
+    return math.sqrt(sum(j ** 2 for j in found))
+
+
 def jitter_estimate(folder, params, band, ndiv, icp_i, icp_p):
-    """The loop's rms jitter over JITTER_BAND_HZ by source, and its phase-noise curves."""
+    """The loop's rms jitter (s) over JITTER_BAND_HZ by source and by (source, device), the
+    ratio of the fitted K_I to the ring's gain from its kicks and .noise, and the phase-noise
+    curves by source.
+
+    The ring's control path and bias reach it as currents into the stage nodes, turned into
+    time error by h(x); their rates are scaled by (K_I fitted/K_I from h)^2, so that the
+    estimate's gain is the fitted one."""
     ring_netlist_check()
     f0 = ndiv * params.f_ref_hz
     vint = model.lock_vint_v(params, band, f0)
@@ -394,16 +512,35 @@ def jitter_estimate(folder, params, band, ndiv, icp_i, icp_p):
 
     def ring_runs():
         isf = ring_kick_run(folder, band, vint, f_ring)
-        return isf, ring_noise_run(folder, band, vint, isf["ops_v"])
+        return isf, ring_noise_run(folder, band, vint, params.vmid_v, isf["ops_v"])
 
     def other_runs():
         return pump_noise_run(folder, vint, icp_i, icp_p), edge_noise_run(folder, ndiv)
 
     # the ring's runs beside the pumps', divider's and PFD's
-    (isf, (freqs, into)), (pump_runs, compare) = run_parallel([ring_runs, other_runs], workers=2)
-    ring = ring_time_noise(isf, freqs, into, f_hz, 1.0 / isf["period_s"])
-    pumps = pump_frequency_noise(params, band, ndiv, icp_i, icp_p, pump_runs, f_hz)
-    s_phi = output_phase_noise(params, band, ndiv, icp_i, icp_p, ring, pumps, compare, f_hz)
+    (isf, (freqs, into, gains)), (pump_runs, compare) = run_parallel([ring_runs, other_runs],
+                                                                     workers=2)
+
+    # ring gain against the fit
+    f_carrier = 1.0 / isf["period_s"]
+    k_fit = model.loop_gains_hz_per_v(params, band, ndiv, vint)[0]
+    k_kick = ring_gain_hz_per_v(isf, freqs, gains, f_carrier)
+    log(f"ring gain: K_I fitted {k_fit / 1e6:.1f} MHz/V, from the kicks and .noise "
+        f"{k_kick / 1e6:.1f} MHz/V at vint {vint:.3f} V")
+    ratio = ring_gain_ratio(k_fit, k_kick)
+
+    # free-running noise by device
+    ring = ring_device_rates(isf, freqs, into, f_hz, f_carrier)
+    ring = {key: rate * (ratio ** 2 if key[0] in ("ctrl", "bias") else 1.0)
+            for key, rate in ring.items()}
+    pumps = pump_frequency_noise(params, band, ndiv, pump_runs, f_hz)
+
+    # closed loop
+    s_phi_devices = output_phase_noise(params, band, ndiv, icp_i, icp_p, ring, pumps, compare,
+                                       f_hz)
+    s_phi = source_phase_noise(s_phi_devices)
     jitter = {s: rms_jitter_s(s_phi[s], f_hz, f0) for s in SOURCES}
     jitter["total"] = math.sqrt(sum(j ** 2 for j in jitter.values()))
-    return jitter, f_hz, s_phi
+    devices = {key: rms_jitter_s(curve, f_hz, f0) for key, curve in s_phi_devices.items()
+               if key[1] is not None}
+    return jitter, devices, ratio, f_hz, s_phi

@@ -59,24 +59,24 @@ def ring_output_pair(netlist_text):
 
 
 
-def ring_top(folder, source_net):
-    """Band 0 with vint at the top of its window: frequency and the edge times of the
-    output pair's input and of ck_ring.
+def ring_top(folder, middle_net):
+    """Band 0 with vint at the top of its window: frequency and the rise times of the output
+    pair's middle node and of ck_ring (the pair's input is the ring's low-swing node).
 
     The ring starts from its operating point: after an enable its bias filter would hold the
     frequency low for microseconds."""
     deck = ("VIELO ring with bias: fastest band\n" + header_lines(folder, (), core=False)
             + ring_fixture(code_sources("b", 0, 5), f"Vint vint 0 {VINT_HI_V}\n", settled=True)
-            + f".ic v(xring.{source_net})=0\n"
+            + ".ic v(xring.x3)=0\n"
             + f".tran 10p {RING_STOP_S:.6g} 0 10p\n"
-            + control("ring_top.raw", f"v(ck_ring) v(xring.{source_net})"))
+            + control("ring_top.raw", f"v(ck_ring) v(xring.{middle_net})"))
     data, _ = run_deck(folder, "ring_top", deck, RING_STOP_S)
     t = data["time"]
     rises = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "rise")
     f_hz = measure.mean_frequency_hz(rises, RING_SETTLE_S, RING_STOP_S)
-    source_edge = measure.rise_time_s(t, data[f"v(xring.{source_net})"], vdd(), RING_SETTLE_S)
+    middle_edge = measure.rise_time_s(t, data[f"v(xring.{middle_net})"], vdd(), RING_SETTLE_S)
     out_edge = measure.rise_time_s(t, data["v(ck_ring)"], vdd(), RING_SETTLE_S)
-    return f_hz, source_edge, out_edge
+    return f_hz, middle_edge, out_edge
 
 
 def ratio_sources(segments):
@@ -103,7 +103,7 @@ def divider_deck(folder, pair_lines, f_hz, edge_s, segments, t_stop):
         "VIELO divider at 1.2 times the ring's fastest frequency\n"
         + header_lines(folder, (), core=False)
         + "Vdd vdd 0 {vdd}\n"
-        + "\n* test clock: a source with the ring's edge through 500 ohm into the ring's own output pair\n"
+        + "\n* test clock: a source with the edge of the pair's middle node through 500 ohm into the ring's own output pair\n"
         + f"Vck src 0 PULSE(0 {{vdd}} {period / 4:.6g} {rise:.6g} {rise:.6g} "
           f"{period / 2 - rise:.6g} {period:.6g})\n"
         + "Rck src in 500\n"
@@ -144,7 +144,7 @@ def main():
     log(f"ring output pair: {source_net} -> {middle_net} -> ck_ring")
 
     # ring's fastest frequency
-    f_ring, source_edge, ring_edge = ring_top(folder, source_net)
+    f_ring, middle_edge, ring_edge = ring_top(folder, middle_net)
     f_test = MARGIN * f_ring
     log(f"band 0 at vint {VINT_HI_V} V: {f_ring / 1e9:.4f} GHz; test clock {f_test / 1e9:.4f} GHz")
 
@@ -156,7 +156,7 @@ def main():
         extra = SETTLE_PERIODS if i == 0 else 0      # power-up settling of the divider
         t += (SETTLE_PERIODS + COUNT_PERIODS + 1.5 + extra) * ratio * period
     t_stop = t
-    deck = divider_deck(folder, pair_lines, f_test, source_edge, segments, t_stop)
+    deck = divider_deck(folder, pair_lines, f_test, middle_edge, segments, t_stop)
     data, elapsed_s = run_deck(folder, "divider", deck, t_stop)
     log(f"divider run: {t_stop * 1e9:.0f} ns simulated, {elapsed_s / (t_stop * 1e9):.2f} s a ns")
     t = data["time"]

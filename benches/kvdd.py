@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import measure  # noqa: E402
-from vielo.spice import F_REF_HZ, BenchError, log, print_cpu, vdd, workdir  # noqa: E402
+from vielo.spice import F_REF_HZ, BenchError, log, print_cpu, workdir  # noqa: E402
 from vielo.ringsweep import SHORT_START_S, kvdd_fit, preset_band, vint_for_frequency  # noqa: E402
 
 F_TARGET_HZ = 16 * F_REF_HZ
@@ -18,7 +18,6 @@ BAND_COUNT = (SHORT_START_S, 12e-9, 4e-9, 12e-12)
 
 def main():
     folder = workdir()
-    vdd_v = vdd()
 
     # band and vint at 800 MHz, as band search and lock leave them
     band, f_band = preset_band(folder, [], F_TARGET_HZ, BAND_COUNT)
@@ -31,9 +30,8 @@ def main():
     log(f"pumps attached: {pumps['f_hz'] / 1e6:.1f} MHz, {pumps['kvdd_hz_per_v'] / 1e6:+.1f} MHz/V, "
         f"phase {pumps['phase_deg']:.0f} deg, vint moved {pumps['vint_drift_v'] * 1e3:.2f} mV")
 
-    # the stages alone: starving gates held at their mean voltages
-    held = kvdd_fit(folder, [], band, vint_v, "kvdd_held",
-                    held_gates=(pumps["vn_v"], vdd_v - pumps["vp_v"]))
+    # the stages alone: feed gates held at their mean Vsg
+    held = kvdd_fit(folder, [], band, vint_v, "kvdd_held", held_gates=pumps["vsg_v"])
     log(f"gates held: {held['f_hz'] / 1e6:.1f} MHz, {held['kvdd_hz_per_v'] / 1e6:+.1f} MHz/V")
 
     # a false operating point shows as a ring far from the frequency found for this vint

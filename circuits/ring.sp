@@ -1,142 +1,192 @@
-* Current-starved ring oscillator
+* Current-fed ring oscillator
 .subckt ring vint vprop ibias en b0 b1 b2 b3 b4 ck_ring vdd vss
 
-* ---- enable: en=0 cuts every reference path, pulls vn low, vp and g high, and holds x3 low ----
-XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ; logic inverter, minimum
-XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15      ; 2x for the weak PMOS
-Cwenb enb vss 3f          ; wire load (estimate), runs to 5 switches
+* enable
+XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Cwenb enb vss 3f          ; wire (estimate), seven gates
 
-* ---- ibias 10 uA: own diode, RC-filtered gate (cap to vss = this mirror's source rail, DR-7) ----
-XMb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1           ; L=1: matching and flicker of the reference
-XRb ibias nbf vss sky130_fd_pr__res_xhigh_po w=0.35 l=10           ; ~75 kohm
-XCb nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                   ; ~0.85 pF: pole ~2.5 MHz, keeps bias noise out of the ring
-Cwib ibias vss 3f         ; wire load (estimate)
-Cwnbf nbf vss 2f          ; wire load (estimate)
+* ibias reference, 10 uA
+XMb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; L=1: matching of the copies below
+XMboff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: every copy off
+Cwib ibias vss 5f         ; wire (estimate)
 
-* ---- level-shifted PMOS diode (pd, g): the V-to-I drains sit at ~1.3..1.5 V, so vint up to 1.3 V at vdd 1.71 keeps headroom ----
-XMd1 pd g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5              ; input of the 1:1 PMOS mirror, ~150 uA at Vsg ~1.3 V
-XMd2 vn g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5              ; output into the control diode vn; L=0.5 for CLM and flicker
-XMfol vdd pd g vss sky130_fd_pr__nfet_01v8 w=2 l=0.5               ; follower: g = pd - Vgs, lifts pd one Vgs above a plain diode
-XMfs g nbf sfs vss sky130_fd_pr__nfet_01v8 w=2 l=1                 ; follower load 10 uA from ibias
-XMfse sfs en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15            ; enable switch
-XMgoff g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15          ; en=0: mirror off
-XCpd pd vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8                     ; ~140 fF to vdd (source rail): dominant pole of the diode loop, ~300 MHz
-XMkp pd nbf skp vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5            ; 5 x ibias = 50 uA supply-independent fixed part, keeps the diode alive at vint=0.4
-XMkpe skp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=5        ; enable switch
-Cwpd pd vss 4f            ; wire load (estimate), three drains and a MIM
-Cwg g vss 4f              ; wire load (estimate)
-Cwsfs sfs vss 1f          ; wire load (estimate)
-Cwskp skp vss 1f          ; wire load (estimate)
+* fixed leg: 50 uA reference diode, gate filtered below 20 kHz to vdd
+XMr fd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; 10 uA from ibias, which rises 40% from -40 to 125 C
 
-* ---- V-to-I: source-degenerated LVT NMOS, slope ~1/R; LVT only here, so vint conducts from ~0.45 V (window edge 0.40 V) ----
-XMvi pd vint si vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5         ; wide: low Vov, degeneration sets the gain; K_I
-XRvi si ri vss sky130_fd_pr__res_high_po w=0.35 l=9.56          ; 10.5 kohm, linear high-po (the xhigh model has a false high-voltage state): fine span ~26% over 0.4..1.3 V
-XMei ri en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15              ; enable switch, ~0.3 kohm in series
-XMvp pd vprop sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5        ; same device: K_P
-XRvp sp rp vss sky130_fd_pr__res_high_po w=0.35 l=4.38          ; 5.3 kohm, linear high-po: K_P ~2x K_I
-XMep rp en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15              ; enable switch
-Cwsi si vss 2f            ; wire load (estimate)
-Cwri ri vss 1f            ; wire load (estimate)
-Cwsp sp vss 2f            ; wire load (estimate)
-Cwrp rp vss 1f            ; wire load (estimate)
+* Vgs/R current into the same diode, falling with temperature: with XMr a flat reference
+XMc1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; its Vgs across XRct
+XRct ca vss vss sky130_fd_pr__res_generic_nd w=0.5 l=60            ; ~15 kohm of n+ diffusion: its resistance rises with temperature
+XMc2 fd cb ca vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; carries Vgs/R into fd
+XMc4 cb fd vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1.5 ad=0.7 as=0.7 pd=5.38 ps=5.38      ; a tenth of fd into XMc1; ibias starts the loop
+Cwca ca vss 2f            ; wire (estimate)
+Cwcb cb vss 2f            ; wire (estimate)
+XMfd fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; one feed unit: the leg is four of these
+XRfix fd fg vss sky130_fd_pr__res_high_po w=0.35 l=480       ; ~480 kohm: with XCfix a 15 kHz pole, its own noise near 1 ps
+XCfix fg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12         ; ~22 pF to vdd, the feed's source rail
+XMfoff fg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: feed off
+Cwfd fd vss 4f            ; wire (estimate)
+Cwfg fg vss 10f           ; wire (estimate), six feed gates
 
-* ---- vdd-tracking fixed part: kit resistor from vdd straight into the control diode, no filter anywhere on its path (DR-7) ----
-XMef vddf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15           ; enable switch, ~0.1 kohm
-XRf vddf vn vss sky130_fd_pr__res_xhigh_po w=0.35 l=8              ; ~60 kohm, ~12 uA, +17 uA/V: small, this ring already rises with vdd
-Cwvddf vddf vss 2f        ; wire load (estimate)
+* start-up kick: XRfix shorted for ~0.5 us after en, so that fg settles before band search counts
+XMkp kk en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; kk high while en=0
+XMkn kk ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; ~0.5 uA from ibias discharges XCk
+XCk kk vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  ; ~1 pF: kick 0.35...0.75 us over the corners
+XMk1n kb kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMk1p kb kk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMk2n ks kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMk2p ks kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMks fd ks fg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; NMOS: fd sits ~1.2 V below vdd, where a PMOS switch would not open
+Cwkk kk vss 1f            ; wire (estimate)
+Cwkb kb vss 1f            ; wire (estimate)
+Cwks ks vss 2f            ; wire (estimate)
 
-* ---- control diodes: vn for the NMOS starving devices, vp (copied through XMnc) for the PMOS ones ----
-XMnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3               ; ~150 uA, Vov ~0.45 V: light starving, L = 2x min: flicker
-XMnoff vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; en=0: NMOS starving off
-XMnc vp vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3               ; copies I_c into the PMOS diode
-XMpd vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3               ; PMOS diode, L = 2x min like the starving PMOS
-XMpoff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15         ; en=0: PMOS starving off
-Cwvn vn vss 6f            ; wire load (estimate), long net to three stages
-Cwvp vp vss 6f            ; wire load (estimate), long net to three stages
+* cascode gate: one feed unit's Vsg plus 0.2 V below vdd
+XMcr vc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; 10 uA
+XMcd vcd vcd vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1.5 ad=1.39 as=1.39 pd=10.18 ps=10.18   ; a feed unit's current density
+XRc vcd vc vss sky130_fd_pr__res_high_po w=0.35 l=20               ; ~20 kohm x 10 uA: the feeds stay saturated when cold
+XCvc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2              ; ~3.6 pF to vdd: XMcr's noise filtered above 2 MHz
+Cwvc vc vss 10f           ; wire (estimate), four cascode gates
+Cwvcd vcd vss 1f          ; wire (estimate)
 
-* ---- stage 1: x3 -> x1 ----
-XMps1 pa1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3            ; starving PMOS, x4.25 of XMpd: puts the band range inside 0.5...1.0 GHz at all 20 points; L = 2x min: flicker
-XMpi1 x1 x3 pa1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15            ; switch: wide so the starving device sets the current
-XMni1 x1 x3 na1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15             ; switch: wide so the starving device sets the current
-XMns1 na1 vn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.3            ; starving NMOS, x4.25 of XMnd (as the PMOS); L = 2x min: flicker
-Cwpa1 pa1 vss 3f          ; wire load (estimate)
-Cwna1 na1 vss 3f          ; wire load (estimate)
-Cwx1 x1 vss 3f            ; wire load (estimate)
-XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1             ; band unit ~7.8 fF: first step ~8% against ~90 fF at B=0
-XC11 x1 c11 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2             ; 2 units
-XC12 x1 c12 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4             ; 4 units
-XC13 x1 c13 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8             ; 8 units
-XC14 x1 c14 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16            ; 16 units
-XS10 c10 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1      ; switch per unit: R_on*C_u ~20 ps, small off drain
-XS11 c11 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2      ; scaled with the unit count
-XS12 c12 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
-XS13 c13 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
-XS14 c14 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
-Cwc10 c10 vss 0.3f        ; wire load (estimate)
-Cwc11 c11 vss 0.6f        ; wire load (estimate)
-Cwc12 c12 vss 1.2f        ; wire load (estimate)
-Cwc13 c13 vss 2.4f        ; wire load (estimate)
-Cwc14 c14 vss 4.8f        ; wire load (estimate)
-XMo1n1 d1 x1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15          ; dummy of the output inverter: equal load on the three nodes
-XMo1p1 d1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15            ; dummy
-Cwd1 d1 vss 2f            ; wire load (estimate)
+* fixed leg feed, ~200 uA
+XMf fs fg vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=1.5 m=4 ad=3.19 as=6.38 pd=22.29 ps=44.58   ; 132 um2 at gm/I ~6 /V: flicker; drains shared in pairs
+XMfc vrs vc fs vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=4 ad=3.48 as=3.48 pd=24.29 ps=24.29  ; cascode, drains shared in pairs: little junction on vrs
+Cwfs fs vss 6f            ; wire (estimate)
 
-* ---- stage 2: x1 -> x2 ----
-XMps2 pa2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3            ; as stage 1
-XMpi2 x2 x1 pa2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15
-XMni2 x2 x1 na2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
-XMns2 na2 vn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.3
-Cwpa2 pa2 vss 3f          ; wire load (estimate)
-Cwna2 na2 vss 3f          ; wire load (estimate)
-Cwx2 x2 vss 3f            ; wire load (estimate)
-XC20 x2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1             ; as stage 1
+* V-to-I reference vq: vdd/2 divider, always on, filtered to vss far below the ripple
+XRq1 vdd vq vss sky130_fd_pr__res_high_po w=0.35 l=400             ; ~400 kohm: 2 uA
+XRq2 vq vss vss sky130_fd_pr__res_high_po w=0.35 l=400
+XCq vq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5                ; ~9 pF: its kT/C sets vq's share of the jitter, pole ~90 kHz
+Cwvq vq vss 4f            ; wire (estimate)
+
+* tail reference from the filtered fixed leg: 10 uA
+XMtr nt fg vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMtd nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRnt nt ntf vss sky130_fd_pr__res_high_po w=0.35 l=500             ; ~500 kohm
+XCnt ntf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3              ; ~5.5 pF to vss, the tails' source rail: 60 kHz, keeps XMtd's flicker out of the legs
+Cwnt nt vss 3f            ; wire (estimate)
+Cwntf ntf vss 4f          ; wire (estimate), four tail gates
+
+* integral leg: native pair, vint against vq; its Vgs cancels and it conducts down to vint 0.2 V cold
+XMia di vint sia vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMib vdd vq sib vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRdi sia sib vss sky130_fd_pr__res_high_po w=0.7 l=11              ; ~5.5 kohm sets K_I: linear over +-0.45 V
+XMtia sia ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 70 uA a side
+XMtib sib ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdi di di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=3 ad=2.9 as=5.8 pd=20.29 ps=40.58   ; LVT: di high enough for the native's drain
+XMgi di en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
+XMoi oi di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=6 ad=2.9 as=5.8 pd=20.29 ps=40.58   ; x2 mirror
+XMci vrs vc oi vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=4 ad=3.48 as=3.48 pd=24.29 ps=24.29     ; cascode
+Cwsia sia vss 2f          ; wire (estimate)
+Cwsib sib vss 2f          ; wire (estimate)
+Cwdi di vss 4f            ; wire (estimate)
+Cwoi oi vss 3f            ; wire (estimate)
+
+* proportional leg: LVT pair, vprop against vq
+XMpa dp vprop spa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpb vdd vq spb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRdp spa spb vss sky130_fd_pr__res_high_po w=1 l=5.5               ; ~2.4 kohm sets K_P, about twice K_I
+XMtpa spa ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 60 uA a side
+XMtpb spb ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=2 ad=2.9 as=5.8 pd=20.29 ps=40.58   ; the integral mirror's length
+XMgp dp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
+XMop op dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=4 ad=2.9 as=5.8 pd=20.29 ps=40.58   ; x2 mirror
+XMcp vrs vc op vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=3 ad=3.48 as=3.48 pd=24.29 ps=24.29     ; cascode
+Cwspa spa vss 2f          ; wire (estimate)
+Cwspb spb vss 2f          ; wire (estimate)
+Cwdp dp vss 3f            ; wire (estimate)
+Cwop op vss 2f            ; wire (estimate)
+
+* ring supply node
+XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 ; ~1.8 pF: averages the stage currents, pole set by RR-4
+Cwvrs vrs vss 10f         ; wire (estimate)
+
+* stages: LVT inverters between vss and vrs
+XMn1 x1 x3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp1 x1 x3 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp2 x2 x1 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMn3 x3 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp3 x3 x2 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMstop x3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: x3 held low, a clean start
+Cwx1 x1 vss 15f           ; wire budget of the drawing, a ring node
+Cwx2 x2 vss 15f           ; wire budget of the drawing, a ring node
+Cwx3 x3 vss 15f           ; wire budget of the drawing, a ring node
+
+* bands: binary MIM units on each node, NMOS switches at the bottom plates
+XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1
+XC11 x1 c11 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
+XC12 x1 c12 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
+XC13 x1 c13 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
+XC14 x1 c14 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
+XS10 c10 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS11 c11 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS12 c12 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS13 c13 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS14 c14 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwc10 c10 vss 0.3f        ; wire budget, 0.3 fF a unit
+Cwc11 c11 vss 0.6f
+Cwc12 c12 vss 1.2f
+Cwc13 c13 vss 2.4f
+Cwc14 c14 vss 4.8f
+XC20 x2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1
 XC21 x2 c21 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
 XC22 x2 c22 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
 XC23 x2 c23 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
 XC24 x2 c24 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
-XS20 c20 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-XS21 c21 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
-XS22 c22 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
-XS23 c23 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
-XS24 c24 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
-Cwc20 c20 vss 0.3f        ; wire load (estimate)
-Cwc21 c21 vss 0.6f        ; wire load (estimate)
-Cwc22 c22 vss 1.2f        ; wire load (estimate)
-Cwc23 c23 vss 2.4f        ; wire load (estimate)
-Cwc24 c24 vss 4.8f        ; wire load (estimate)
-XMo1n2 d2 x2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15          ; dummy load
-XMo1p2 d2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15            ; dummy load
-Cwd2 d2 vss 2f            ; wire load (estimate)
-
-* ---- stage 3: x2 -> x3 (tap) ----
-XMps3 pa3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=0.3            ; as stage 1
-XMpi3 x3 x2 pa3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15
-XMni3 x3 x2 na3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
-XMns3 na3 vn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.3
-Cwpa3 pa3 vss 3f          ; wire load (estimate)
-Cwna3 na3 vss 3f          ; wire load (estimate)
-Cwx3 x3 vss 3f            ; wire load (estimate)
-XC30 x3 c30 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1             ; as stage 1
+XS20 c20 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS21 c21 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS22 c22 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS23 c23 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS24 c24 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwc20 c20 vss 0.3f
+Cwc21 c21 vss 0.6f
+Cwc22 c22 vss 1.2f
+Cwc23 c23 vss 2.4f
+Cwc24 c24 vss 4.8f
+XC30 x3 c30 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1
 XC31 x3 c31 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
 XC32 x3 c32 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
 XC33 x3 c33 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
 XC34 x3 c34 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
-XS30 c30 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
-XS31 c31 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
-XS32 c32 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
-XS33 c33 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8
-XS34 c34 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
-Cwc30 c30 vss 0.3f        ; wire load (estimate)
-Cwc31 c31 vss 0.6f        ; wire load (estimate)
-Cwc32 c32 vss 1.2f        ; wire load (estimate)
-Cwc33 c33 vss 2.4f        ; wire load (estimate)
-Cwc34 c34 vss 4.8f        ; wire load (estimate)
-XMstop x3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15        ; en=0: ring held with x3 low, starts cleanly on en
+XS30 c30 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS31 c31 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS32 c32 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS33 c33 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS34 c34 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwc30 c30 vss 0.3f
+Cwc31 c31 vss 0.6f
+Cwc32 c32 vss 1.2f
+Cwc33 c33 vss 2.4f
+Cwc34 c34 vss 4.8f
 
-* ---- level-restoring output: two full CMOS inverters, x3 -> o1 -> ck_ring (~30 fF) ----
-XMo1n3 o1 x3 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15          ; trip point set below mid-swing against the slow PMOS: duty ~50%
-XMo1p3 o1 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15            ; with XMo1n3: 49.5% at tt
-Cwo1 o1 vss 2f            ; wire load (estimate)
-XMo2n ck_ring o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15        ; drives ~30 fF in ~40 ps
-XMo2p ck_ring o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15        ; 2x the NMOS
+* level restorer on x3, equal dummies on x1 and x2: AC coupled into a self-biased inverter at vdd
+XCr3 x3 r3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                      ; ~80 fF, 10x the input: little swing lost
+XRr3 o3 r3 vss sky130_fd_pr__res_high_po w=0.35 l=150             ; ~150 kohm: biases r3 at the trip point, 12 ns with XCr3
+XMrn3 o3 r3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp3 o3 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMro3 r3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; en=0: input low, no crowbar current
+XMon ck_ring o3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; drives ~30 fF
+XMop2 ck_ring o3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwr3 r3 vss 2f            ; wire (estimate)
+Cwo3 o3 vss 2f            ; wire (estimate)
+XCr1 x1 r1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                      ; dummy
+XRr1 o1 r1 vss sky130_fd_pr__res_high_po w=0.35 l=150
+XMrn1 o1 r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp1 o1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMro1 r1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdn1 e1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp1 e1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwr1 r1 vss 2f            ; wire (estimate)
+Cwo1 o1 vss 2f            ; wire (estimate)
+XCr2 x2 r2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                      ; dummy
+XRr2 o2 r2 vss sky130_fd_pr__res_high_po w=0.35 l=150
+XMrn2 o2 r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp2 o2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMro2 r2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdn2 e2 o2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp2 e2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwr2 r2 vss 2f            ; wire (estimate)
+Cwo2 o2 vss 2f            ; wire (estimate)
 .ends ring

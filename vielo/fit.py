@@ -22,8 +22,8 @@ TABLE_WARM_S = 20e-9            # from the operating point: within 400 ppm after
 
 # the ring's control inputs (its V-to-I gates) and the bias inputs of the ring and the duty
 # detector, where a bench leaves those blocks out
-CONTROL_LOADS = ("XLi 0 vint 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5\n"
-                 "XLp 0 vprop 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5\n")
+CONTROL_LOADS = ("XLi 0 vint 0 0 sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=8\n"
+                 "XLp 0 vprop 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4\n")
 BIAS_LOADS = ("XLr ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
               "XLd ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n")
 

@@ -329,7 +329,7 @@ def pump_noise_run(folder, vint_v, icp_i, icp_p):
              "Xcpi up upb dn dnb ib_cpi pre vmid c0 c1 c2 c3 vint vhi vlo vdd 0 cp_int\n"
              "Xcpp up upb dn dnb ib_cpp pre vmid p0 p1 p2 p3 vprop vdd 0 cp_prop\n"
              "* the ring's control input on vprop\n"
-             "XMp 0 vprop 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5\n"
+             "XMp 0 vprop 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4\n"
              + code_sources("c", icp_i, 4) + code_sources("p", icp_p, 4)
              + f"Vhold vint 0 {vint_v:.5f}\nHint nint 0 Vhold 1\n")
     level = vdd()

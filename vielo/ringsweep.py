@@ -199,20 +199,23 @@ def vint_for_frequency(folder, behavioural, band, f_target_hz, tag):
     return float(np.interp(f_target_hz, freqs, vints))
 
 
-def held_gates_netlist(folder, behavioural, vn_v, vsg_p_v, name="blocks_held.sp"):
-    """The block netlist with the ring's starving gates held: vn against vss and vp a fixed
-    Vsg below vdd, so that the control current cannot follow the supply."""
+# The ring's feed gates: each feed's Vsg is held in the stages-alone run
+FEED_GATES = ("fg", "vc", "di", "dp")
+
+
+def held_gates_netlist(folder, behavioural, vsg_v, name="blocks_held.sp"):
+    """The block netlist with the ring's feed gates held a fixed Vsg below vdd (vsg_v, one value
+    for each of FEED_GATES), so that the feed current cannot follow the supply."""
     text = block_netlist(folder, behavioural, name).read_text()
     match = re.search(r"^\.subckt\s+ring\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
     if not match:
         raise BenchError("no .subckt ring in the netlist")
     body = match.group(0)
-    for node in ("vn", "vp"):
+    for node in FEED_GATES:
         if not re.search(rf"\s{node}\s", body):
-            raise BenchError(f"the ring has no starving-gate net {node}: gates cannot be held")
-    held = re.sub(r"^(\.ends\b[^\n]*)$",
-                  f"Vholdn vn vss {vn_v:.6f}\nVholdp vdd vp {vsg_p_v:.6f}\n\\1",
-                  body, count=1, flags=re.M | re.I)
+            raise BenchError(f"the ring has no feed gate {node}: gates cannot be held")
+    holds = "".join(f"Vhold{node} vdd {node} {v:.6f}\n" for node, v in zip(FEED_GATES, vsg_v))
+    held = re.sub(r"^(\.ends\b[^\n]*)$", holds + r"\1", body, count=1, flags=re.M | re.I)
     path = Path(folder) / name
     path.write_text(text.replace(body, held))
     return path
@@ -244,18 +247,19 @@ def kvdd_deck(folder, behavioural, band, vint_v, netlist=None):
         + code_sources("b", band, 5)
         + f".ic v(xring.x3)=0 v(vint)={vint_v:.5f}\n"
         + f".tran {KVDD_STEP_S:.4g} {t_stop:.6g} 0 {KVDD_STEP_S:.4g}\n"
-        + control("{raw}", "v(ck_ring) v(vint) v(xring.vn) v(xring.vp)", SWEEP_OPTIONS))
+        + control("{raw}", "v(ck_ring) v(vint) v(vdd) " + " ".join(f"v(xring.{n})" for n in FEED_GATES),
+                  SWEEP_OPTIONS))
     return deck, t_stop
 
 
 def kvdd_fit(folder, behavioural, band, vint_v, name, held_gates=None):
     """Run the 10 MHz supply deck; the ring frequency fitted to the sine, as a dict:
     kvdd_hz_per_v (signed: positive when the ring speeds up with vdd), magnitude_hz_per_v,
-    phase_deg, f_hz, vint_drift_v, and the mean starving-gate voltages vn_v and vp_v.
+    phase_deg, f_hz, vint_drift_v, and the mean Vsg of each feed gate, vsg_v.
 
-    held_gates = (vn_v, vsg_p_v) holds the starving gates (the stages' own K_vdd)."""
+    held_gates = the feed gates' Vsg holds them (the stages' own K_vdd)."""
     netlist = None if held_gates is None else held_gates_netlist(folder, behavioural,
-                                                                 *held_gates, f"blocks_{name}.sp")
+                                                                 held_gates, f"blocks_{name}.sp")
     deck, t_stop = kvdd_deck(folder, behavioural, band, vint_v, netlist)
     data, _ = run_deck(folder, name, deck.replace("{raw}", f"{name}.raw"), t_stop)
     t = data["time"]
@@ -283,8 +287,8 @@ def kvdd_fit(folder, behavioural, band, vint_v, name, held_gates=None):
                 phase_deg=float(np.degrees(np.arctan2(coef[1], coef[0]))),
                 f_hz=float(coef[2]),
                 vint_drift_v=float(np.ptp(data["v(vint)"][sel])),
-                vn_v=float(np.mean(data["v(xring.vn)"][sel])),
-                vp_v=float(np.mean(data["v(xring.vp)"][sel])))
+                vsg_v=[float(np.mean(data["v(vdd)"][sel] - data[f"v(xring.{n})"][sel]))
+                       for n in FEED_GATES])
 
 
 def kvdd_hz_per_v(folder, behavioural, band, vint_v):

@@ -11,16 +11,20 @@ XMb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XMboff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: every copy off
 Cwib ibias vss 5f         ; wire (estimate)
 
-* fixed leg: 50 uA reference diode, gate filtered below 20 kHz to vdd
-XMr fd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; 10 uA from ibias, which rises 40% from -40 to 125 C
+* fixed leg reference: vq across n+ diffusion through a native follower, about 47 uA. ibias, a
+* constant-gm current, rises 2x from ss, -40 C to ff, 125 C; this current moves about 25%.
+XMq dq vq sq vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; native: Vgs ~0.2 V leaves sq ~0.65 V
+XRq3 sq rq vss sky130_fd_pr__res_generic_nd w=0.5 l=60             ; ~14 kohm, its resistance rising with temperature: flat current
+XMqe rq en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; enable
+XMdq dq dq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; LVT: dq high enough for the native's drain
+XMoq nq dq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMnq nq nq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfq fd nq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; into the fixed leg's diode
+Cwsq sq vss 2f            ; wire (estimate)
+Cwdq dq vss 2f            ; wire (estimate)
+Cwnq nq vss 2f            ; wire (estimate)
 
-* Vgs/R current into the same diode, falling with temperature: with XMr a flat reference
-XMc1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; its Vgs across XRct
-XRct ca vss vss sky130_fd_pr__res_generic_nd w=0.5 l=60            ; ~15 kohm of n+ diffusion: its resistance rises with temperature
-XMc2 fd cb ca vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; carries Vgs/R into fd
-XMc4 cb fd vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1.5 ad=0.7 as=0.7 pd=5.38 ps=5.38      ; a tenth of fd into XMc1; ibias starts the loop
-Cwca ca vss 2f            ; wire (estimate)
-Cwcb cb vss 2f            ; wire (estimate)
+* fixed leg diode, gate filtered below 20 kHz to vdd
 XMfd fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; one feed unit: the leg is four of these
 XRfix fd fg vss sky130_fd_pr__res_high_po w=0.35 l=480       ; ~480 kohm: with XCfix a 15 kHz pole, its own noise near 1 ps
 XCfix fg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12         ; ~22 pF to vdd, the feed's source rail
@@ -115,11 +119,11 @@ Cwx2 x2 vss 15f           ; wire budget of the drawing, a ring node
 Cwx3 x3 vss 15f           ; wire budget of the drawing, a ring node
 
 * bands: binary MIM units on each node, NMOS switches at the bottom plates
-XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1
-XC11 x1 c11 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
-XC12 x1 c12 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
-XC13 x1 c13 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
-XC14 x1 c14 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
+XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
+XC11 x1 c11 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
+XC12 x1 c12 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
+XC13 x1 c13 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=8
+XC14 x1 c14 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=16
 XS10 c10 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS11 c11 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS12 c12 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -130,11 +134,11 @@ Cwc11 c11 vss 0.6f
 Cwc12 c12 vss 1.2f
 Cwc13 c13 vss 2.4f
 Cwc14 c14 vss 4.8f
-XC20 x2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1
-XC21 x2 c21 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
-XC22 x2 c22 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
-XC23 x2 c23 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
-XC24 x2 c24 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
+XC20 x2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
+XC21 x2 c21 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
+XC22 x2 c22 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
+XC23 x2 c23 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=8
+XC24 x2 c24 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=16
 XS20 c20 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS21 c21 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS22 c22 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -145,11 +149,11 @@ Cwc21 c21 vss 0.6f
 Cwc22 c22 vss 1.2f
 Cwc23 c23 vss 2.4f
 Cwc24 c24 vss 4.8f
-XC30 x3 c30 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1
-XC31 x3 c31 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
-XC32 x3 c32 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
-XC33 x3 c33 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
-XC34 x3 c34 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
+XC30 x3 c30 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
+XC31 x3 c31 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
+XC32 x3 c32 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
+XC33 x3 c33 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=8
+XC34 x3 c34 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=16
 XS30 c30 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS31 c31 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS32 c32 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -12,96 +12,96 @@
 .subckt cp_prop up upb dn dnb ibias pre vmid c0 c1 c2 c3 vprop vdd vss
 
 *** code logic (static): nk = NOT ck drives the PMOS source switches, ek = NOT nk the NMOS ones
-XIpn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   ; static: minimum size
-XIpp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; 2x for a mid-rail threshold
-XI0n n0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI0p n0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XJ0n e0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XJ0p e0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI1n n1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI1p n1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XJ1n e1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XJ1p e1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI2n n2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI2p n2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XJ2n e2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XJ2p e2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XI3n n3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI3p n3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XJ3n e3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XJ3p e3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIpn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; static: minimum size
+XIpp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; 2x for a mid-rail threshold
+XI0n n0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI0p n0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJ0n e0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJ0p e0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI1n n1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI1p n1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJ1n e1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJ1p e1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI2n n2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2p n2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJ2n e2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJ2p e2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI3n n3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3p n3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJ3n e3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJ3p e3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 *** steering-switch drivers, pre folded in (pre = 1 steers both pumps into vmid):
 *** gup_p = NAND(up,preb) -> up switch to vprop;  gup_m = NOR(upb,pre) -> up switch to vmid
 *** gdn_p = NOR(dnb,pre)  -> dn switch to vprop;  gdn_m = NAND(dn,preb) -> dn switch to vmid
-XGU1 gup_p up xgu vss sky130_fd_pr__nfet_01v8 w=2 l=0.15        ; NAND stack 2x: drives the 8 um switch gate (~15 fF)
-XGU2 xgu preb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XGU3 gup_p up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XGU4 gup_p preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XGD1 gup_m upb ygd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15       ; NOR stack: PMOS 2x for series, 2x for mobility
-XGD2 ygd pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XGD3 gup_m upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XGD4 gup_m pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XHU1 gdn_p dnb yhu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15       ; NOR: strong pull-up so dn turns on with up
-XHU2 yhu pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XHU3 gdn_p dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XHU4 gdn_p pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XHD1 gdn_m dn xhd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15        ; NAND, same as the up one
-XHD2 xhd preb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XHD3 gdn_m dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XHD4 gdn_m preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XGU1 gup_p up xgu vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29        ; NAND stack 2x: drives the 8 um switch gate (~15 fF)
+XGU2 xgu preb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XGU3 gup_p up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGU4 gup_p preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD1 gup_m upb ygd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29       ; NOR stack: PMOS 2x for series, 2x for mobility
+XGD2 ygd pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
+XGD3 gup_m upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGD4 gup_m pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHU1 gdn_p dnb yhu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29       ; NOR: strong pull-up so dn turns on with up
+XHU2 yhu pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
+XHU3 gdn_p dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHU4 gdn_p pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHD1 gdn_m dn xhd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29        ; NAND, same as the up one
+XHD2 xhd preb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XHD3 gdn_m dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHD4 gdn_m preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *** NMOS reference: ibias (10 uA) into a diode of 2 unit cells -> unit = 5 uA
-XNR ibias ibias nrs vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2   ; unit cell x2; L=4: output resistance and flicker; W=8: Vdsat for vprop down to vmid-0.5
-XNRS nrs vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2    ; always-on copy of the code switch: equal source drop
+XNR ibias ibias nrs vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit cell x2; L=4: output resistance and flicker; W=8: Vdsat for vprop down to vmid-0.5
+XNRS nrs vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; always-on copy of the code switch: equal source drop
 
 *** PMOS reference: 2 NMOS units (10 uA) pulled through a diode of 2 PMOS units
-XNP pbias ibias nps vss sky130_fd_pr__nfet_01v8 w=8.08 l=4 m=2   ; dn cell +1%: offsets its low Vds (vdd-Vsg_p ~0.55 V vs ~0.85 V at the dn cells)
-XNPS nps vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-XPR pbias pbias prs vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2    ; PMOS unit x2; L=4: output resistance; W=16: Vdsat for vprop up to vmid+0.5 at 1.71 V
-XPRS prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2    ; always-on copy of the code switch
+XNP pbias ibias nps vss sky130_fd_pr__nfet_01v8 w=8.08 l=4 m=2 ad=2.34 as=2.34 pd=16.74 ps=16.74   ; dn cell +1%: offsets its low Vds (vdd-Vsg_p ~0.55 V vs ~0.85 V at the dn cells)
+XNPS nps vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR pbias pbias prs vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; PMOS unit x2; L=4: output resistance; W=16: Vdsat for vprop up to vmid+0.5 at 1.71 V
+XPRS prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; always-on copy of the code switch
 
 *** dn pump cells into node nsum (1 + c0 + 2 c1 + 4 c2 + 8 c3 units of 5 uA)
-XNC nsum ibias nsb vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1     ; base unit, always on
-XNCS nsb vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1    ; always-on copy of the code switch (~3 mV per unit)
-XN0 nsum ibias ns0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1
-XN0S ns0 e0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
-XN1 nsum ibias ns1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2
-XN1S ns1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2
-XN2 nsum ibias ns2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4
-XN2S ns2 e2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4
-XN3 nsum ibias ns3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8
-XN3S ns3 e3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8
+XNC nsum ibias nsb vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; base unit, always on
+XNCS nsb vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; always-on copy of the code switch (~3 mV per unit)
+XN0 nsum ibias ns0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN0S ns0 e0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 nsum ibias ns1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1S ns1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 nsum ibias ns2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2S ns2 e2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 nsum ibias ns3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN3S ns3 e3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** up pump cells into node psum
-XPC psum pbias psb vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1     ; base unit, always on
-XPCS psb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1    ; always-on copy of the code switch (~8 mV per unit)
-XP0 psum pbias ps0 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1
-XP0S ps0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1
-XP1 psum pbias ps1 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2
-XP1S ps1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2
-XP2 psum pbias ps2 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=4
-XP2S ps2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4
-XP3 psum pbias ps3 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=8
-XP3S ps3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8
+XPC psum pbias psb vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; base unit, always on
+XPCS psb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; always-on copy of the code switch (~8 mV per unit)
+XP0 psum pbias ps0 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP0S ps0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 psum pbias ps1 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP1S ps1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 psum pbias ps2 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP2S ps2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 psum pbias ps3 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP3S ps3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *** steering pairs: minimum L for speed; widths for < 0.1 V drop at 80 uA
-XSUP vprop gup_p psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15     ; up=1: into vprop; W=8 keeps the ss up current at vmid+0.5
-XSUD vmid gup_m psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15       ; up=0: into vmid (same size: same psum level)
-XSDN vprop gdn_p nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15      ; dn=1: out of vprop
-XSDD vmid gdn_m nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15      ; dn=0: out of vmid
+XSUP vprop gup_p psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; up=1: into vprop; W=8 keeps the ss up current at vmid+0.5
+XSUD vmid gup_m psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; up=0: into vmid (same size: same psum level)
+XSDN vprop gdn_p nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      ; dn=1: out of vprop
+XSDD vmid gdn_m nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      ; dn=0: out of vmid
 
 *** pre: transmission gate vprop-vmid (a few kohm beside R_P = 10 k)
-XTN vprop pre vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15    ; ~2 kohm at mid-rail (tie 1.75 k with R_P), ~10 fF on vprop
-XTP vprop preb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15    ; helps at the high end of vmid
+XTN vprop pre vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; ~2 kohm at mid-rail (tie 1.75 k with R_P), ~10 fF on vprop
+XTP vprop preb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; helps at the high end of vmid
 
 *** loop filter: R_P = 10 kohm poly (1.41 um wide for matching/voltage coefficient), C_P = 1 pF MIM
 XRP vprop vmid vss sky130_fd_pr__res_high_po w=1.41 l=42.2    ; 221 ohm head + 325 ohm/sq body = 10.0 k
 XCP vprop vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2          ; (22.35 um)^2 x 2 fF/um^2 = 1.0 pF: f_3 = 16 MHz
 
-*** wire loads until drawn (estimates, include drain junctions that the model leaves out)
-Cw1 psum vss 30f    ; 16 PMOS unit drains (128 um) + steering sources
-Cw2 nsum vss 20f    ; 16 NMOS unit drains (64 um) + steering sources
+*** wire loads until drawn (estimates)
+Cw1 psum vss 15f    ; 16-unit PMOS bank span + steering sources
+Cw2 nsum vss 10f    ; 16-unit NMOS bank span + steering sources
 Cw3 pbias vss 10f   ; gate line across the PMOS array
 Cw4 ibias vss 10f   ; gate line across the NMOS array
 Cw5 vprop vss 5f    ; output node inside the block (to R_P, C_P, TG)

@@ -15,16 +15,16 @@
 * Counter rate (<= 1 GHz); stage 2 discharges faster than stage 3 pulls down, which keeps the
 * known output dip (q held high across an edge) small.
 .subckt divider_ff ck d q vdd vss
-XMp1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15       ; stage 1 pull-up, series with clock: 2x
-XMp2 n1 ck s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15       ; stage 1 clock gate (open while ck low)
-XMn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15    ; stage 1 pull-down, minimum
-XMp3 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15   ; precharge n2 while ck low
-XMn2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       ; evaluate: strong, beats stage 3 (dip)
-XMn3 s2 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15      ; clocked foot
-XMp4 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15    ; output pull-up drives the logic fan-out
-XMn4 q ck s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15     ; output pull-down, clocked
-XMn5 s3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15   ; kept below Mn2/Mn3: small dip
-Cw1 s1 vss 0.5f   ; diffusion between series devices (estimate)
+XMp1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58       ; stage 1 pull-up, series with clock: 2x
+XMp2 n1 ck s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29       ; stage 1 clock gate (open while ck low)
+XMn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; stage 1 pull-down, minimum
+XMp3 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; precharge n2 while ck low
+XMn2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29       ; evaluate: strong, beats stage 3 (dip)
+XMn3 s2 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58      ; clocked foot
+XMp4 q n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1    ; output pull-up drives the logic fan-out
+XMn4 q ck s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13     ; output pull-down, clocked
+XMn5 s3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26   ; kept below Mn2/Mn3: small dip
+Cw1 s1 vss 0.5f   ; between series devices (estimate)
 Cw2 n1 vss 1f     ; stage 1 output, short
 Cw3 n2 vss 1f     ; stage 2 output, short
 Cw4 s2 vss 0.5f
@@ -33,70 +33,70 @@ Cw5 s3 vss 0.5f
 
 * static gates for the counter logic (counter rate); w sets drive, 2:1 p:n for series stacks
 .subckt divider_inv a y vdd vss wn=0.42 wp=0.84
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends divider_inv
 
 .subckt divider_nand2 a b y vdd vss
-XMna y a s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15      ; two in series: 2x
-XMnb s b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMna y a s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13      ; two in series: 2x
+XMnb s b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Cw1 s vss 0.3f
 .ends divider_nand2
 
 .subckt divider_nand3 a b c y vdd vss
-XMna y a s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15     ; three in series: 3x
-XMnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XMnc s2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
-XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMna y a s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.55     ; three in series: 3x
+XMnb s1 b s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.18 pd=1.55 ps=1.55
+XMnc s2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.55 ps=3.1
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Cw1 s1 vss 0.3f
 Cw2 s2 vss 0.3f
 .ends divider_nand3
 
 .subckt divider_nor2 a b y vdd vss
-XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMpa s a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15    ; two pfets in series: 4x
-XMpb y b s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpa s a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.97 ps=3.94    ; two pfets in series: 4x
+XMpb y b s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.97
 Cw1 s vss 0.3f
 .ends divider_nor2
 
 .subckt divider_nor3 a b c y vdd vss
-XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMpa s1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15      ; three pfets in series: off the TC path
-XMpb s2 b s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XMpc y c s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpa s1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58      ; three pfets in series: off the TC path
+XMpb s2 b s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XMpc y c s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
 Cw1 s1 vss 0.3f
 Cw2 s2 vss 0.3f
 .ends divider_nor3
 
 * y = NOT(a.b + c)
 .subckt divider_aoi21 a b c y vdd vss
-XMna y a s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMnb s b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMpa t a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XMpb t b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XMpc y c t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XMna y a s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+XMnb s b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
+XMnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpa t a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMpb t b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMpc y c t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Cw1 s vss 0.3f
 Cw2 t vss 0.3f
 .ends divider_aoi21
 
 * y = NOT(a.b + c.d); with complementary inputs it is the counter's XOR/XNOR
 .subckt divider_aoi22 a b c d y vdd vss
-XMna y a s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMnb s1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMnc y c s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMnd s2 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMpa t a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XMpb t b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XMpc y c t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-XMpd y d t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XMna y a s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+XMnb s1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
+XMnc y c s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+XMnd s2 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
+XMpa t a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMpb t b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMpc y c t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMpd y d t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Cw1 s1 vss 0.3f
 Cw2 s2 vss 0.3f
 Cw3 t vss 0.3f
@@ -105,40 +105,40 @@ Cw3 t vss 0.3f
 .subckt divider ck_ring n0 n1 n2 n3 n4 fb vdd vss
 *
 * --- clock input: two inverters, small first one keeps the load on ck_ring near 3 fF
-XMi1n ckb ck_ring vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15   ; ~3 fF input load
-XMi1p ckb ck_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMi2n ckp ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15          ; drives 8 clocked prescaler gates
-XMi2p ckp ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+XMi1n ckb ck_ring vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; ~3 fF input load
+XMi1p ckb ck_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMi2n ckp ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; drives 8 clocked prescaler gates
+XMi2p ckp ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *
 * --- 2/3 prescaler, state (A, B), full rate.  A+ = NOR(A, B.MC), B+ = A.
 * MC = 0: A toggles (/2).  MC = 1: 10 -> 01 -> 00 -> 10 (/3).  11 -> 01 (leaves the unused state).
 * FF1 with the gate in its first stage: n1 = A + B.MC = NOT(ab.(bb + mcb)); output ab = NOT A.
-XP1a p1s ab vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15      ; /2 loop pull-up: the speed path
-XP1b p1t bb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15      ; B.MC branch, has a whole ck period
-XP1c p1s mcb p1t vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XP1k p1n1 ckp p1s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15      ; clock gate in the pull-up stack
-XN1a p1n1 ab p1u vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN1b p1u bb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN1c p1u mcb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP2k p1n2 ckp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15   ; precharge
-XN2a p1n2 p1n1 p1y vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15   ; evaluate: stronger than stage 3 pull-down
-XN2k p1y ckp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XP3a ab p1n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15       ; output drives FF1 stage 1 and the A inverter
-XN3k ab ckp p1z vss sky130_fd_pr__nfet_01v8 w=1 l=0.15        ; kept weaker than Mn2: small dip on ab
-XN3a p1z p1n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XP1a p1s ab vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58      ; /2 loop pull-up: the speed path
+XP1b p1t bb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.43 pd=1.79 ps=3.58      ; B.MC branch, has a whole ck period
+XP1c p1s mcb p1t vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.22 pd=3.58 ps=1.79
+XP1k p1n1 ckp p1s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; clock gate in the pull-up stack
+XN1a p1n1 ab p1u vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1b p1u bb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1c p1u mcb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2k p1n2 ckp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1   ; precharge
+XN2a p1n2 p1n1 p1y vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.22 pd=3.58 ps=1.79   ; evaluate: stronger than stage 3 pull-down
+XN2k p1y ckp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.43 pd=1.79 ps=3.58
+XP3a ab p1n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; output drives FF1 stage 1 and the A inverter
+XN3k ab ckp p1z vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29        ; kept weaker than Mn2: small dip on ab
+XN3a p1z p1n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58
 * A = NOT ab: skewed low (strong n) so a dip on ab held high is not seen on A
-XMan a ab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XMap a ab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMan a ab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMap a ab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * FF2: B+ = A, output bb = NOT B
-XP4a p2s a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XP4k p2n1 ckp p2s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN4a p2n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XP5k p2n2 ckp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN5a p2n2 p2n1 p2y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN5k p2y ckp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP6a bb p2n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XN6k bb ckp p2z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XN6a p2z p2n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XP4a p2s a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58
+XP4k p2n1 ckp p2s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29
+XN4a p2n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
+XP5k p2n2 ckp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN5a p2n2 p2n1 p2y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.29
+XN5k p2y ckp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.14 as=0.29 pd=1.29 ps=2.58
+XP6a bb p2n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XN6k bb ckp p2z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+XN6a p2z p2n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
 *
 * --- counter clock cc = A (rising edge once a prescaler cycle), buffered for six flip-flops
 Xcb1 a ccb vdd vss divider_inv wn=0.84 wp=1.68

@@ -45,14 +45,14 @@ XRb12 fb7 inm vss sky130_fd_pr__res_high_po w=1 l=30
 XCb2 inm vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13        ; twin of XCa2
 
 * bias: own diode for the 10 uA from BIAS
-XMB  ibias_dd ibias_dd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1   ; vdsat ~0.13 V for tail headroom
-XMT1 tail1 ibias_dd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1      ; preamp tail 20 uA
-XMT2 tail2 ibias_dd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1      ; second-stage tail 20 uA
-XM10 o2 ibias_dd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1         ; third-stage sink 20 uA
+XMB  ibias_dd ibias_dd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; vdsat ~0.13 V for tail headroom
+XMT1 tail1 ibias_dd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; preamp tail 20 uA
+XMT2 tail2 ibias_dd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; second-stage tail 20 uA
+XM10 o2 ibias_dd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; third-stage sink 20 uA
 
 * preamp: both drains swing alike, so the gate-drain charge kicks inp and inm equally
-XM1  p1 inp tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=1       ; 8 um2, four times the first cut: offset 1.8 mV (1 sigma)
-XM2  p2 inm tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=1       ; twin of XM1
+XM1  p1 inp tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; 8 um2, four times the first cut: offset 1.8 mV (1 sigma)
+XM2  p2 inm tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; twin of XM1
 XRL1 vdd pl1 vss sky130_fd_pr__res_high_po w=1 l=30         ; 8 B units = 81 k: gain ~15, p1 near vdd/2
 XRL2 pl1 pl2 vss sky130_fd_pr__res_high_po w=1 l=30
 XRL3 pl2 pl3 vss sky130_fd_pr__res_high_po w=1 l=30
@@ -71,15 +71,15 @@ XRM7 pm6 pm7 vss sky130_fd_pr__res_high_po w=1 l=30
 XRM8 pm7 p2 vss sky130_fd_pr__res_high_po w=1 l=30
 
 * second stage: nmos pair into a pmos mirror
-XM5  o1d p2 tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5     ; offset divided by the preamp gain
-XM6  o1  p1 tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5     ; twin of XM5
-XM7  o1d o1d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5      ; W/L 16: keeps XM6 saturated at sf
-XM8  o1  o1d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5      ; o1 rises when inp > inm
+XM5  o1d p2 tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; offset divided by the preamp gain
+XM6  o1  p1 tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; twin of XM5
+XM7  o1d o1d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; W/L 16: keeps XM6 saturated at sf
+XM8  o1  o1d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; o1 rises when inp > inm
 
 * third stage and output
-XM9  o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5       ; 2x XM8 at 2x current: no systematic offset
-XM11 dd o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       ; dd high when inp > inm
-XM12 dd o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XM9  o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58       ; 2x XM8 at 2x current: no systematic offset
+XM11 dd o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; dd high when inp > inm
+XM12 dd o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads (estimates)
 Cw1 fa4 vss 5f    ; resistor ends and cap plate

@@ -195,23 +195,10 @@ def model_params(params):
     return model.Params(**params)
 
 
-def model_phase_errors_s(params, band, ndiv, vint_v, vprop_v, phase_s, cycles, drift_hz=0.0):
-    """The edge-by-edge model from a set state, with this corner's fit; drift_hz moves the
-    ring's fitted frequency, for a state whose ring runs off the fit."""
-    if drift_hz == 0.0:
-        return model.phase_errors_s(model_params(params), band, ndiv,
-                                    *preset_pump_codes(ndiv, band), vint_v, vprop_v, phase_s,
-                                    cycles)
-    loop = model.LoopModel(model_params(params), ring_drift_hz=drift_hz)
-    loop.set_state(vint_v, vprop_v, phase_s)
-    icp_i, icp_p = preset_pump_codes(ndiv, band)
-    errors = []
-    for k in range(cycles):
-        err = loop.step(True, False, band, ndiv, icp_i, icp_p, DUTY_CODE).phase_error_s
-        if err is None:
-            raise BenchError(f"model: no fb edge within half a period at compare {k}")
-        errors.append(err)
-    return np.array(errors)
+def model_phase_errors_s(params, band, ndiv, vint_v, vprop_v, phase_s, cycles):
+    """The edge-by-edge model from a set state, with this corner's fit."""
+    return model.phase_errors_s(model_params(params), band, ndiv, *preset_pump_codes(ndiv, band),
+                                vint_v, vprop_v, phase_s, cycles)
 
 
 def fit_offset_hz(params, band, ndiv, state, period_s):
@@ -464,11 +451,12 @@ def state_before(run, k):
             float(np.interp(at, t, data["v(xc.vprop)"])))
 
 
-def correction(run, params, band, ndiv, offset_s, drift_hz):
+def correction(run, params, band, ndiv, offset_s):
     """correction_ok and its three parts: the first cycle's net charge into C_I opposes the
     offset, the tenth cycle's phase error is at most half the offset, every cycle lies within
-    20% of the offset of the model run from the same state: the same vint, vprop and phase
-    error, and the ring at the frequency that the warm-up measured (drift_hz off the fit)."""
+    20% of the offset of the model run from the same state (the same vint, vprop and phase
+    error) with this corner's fit alone. The transistor ring's offset from that fit is printed
+    beside it, never handed to the model."""
     vint0, vprop0 = state_before(run, 0)
     vint1, _ = state_before(run, 1)
     charge_c = (vint1 - vint0) * params["c_i_f"]
@@ -476,7 +464,7 @@ def correction(run, params, band, ndiv, offset_s, drift_hz):
     err = run["err"]
     halved = abs(err[COMPARED_CYCLES]) <= abs(offset_s) / 2
     predicted = model_phase_errors_s(params, band, ndiv, vint0, vprop0, err[0],
-                                     COMPARED_CYCLES + 1, drift_hz)
+                                     COMPARED_CYCLES + 1)
     worst = float(np.max(np.abs(err - predicted)))
     follows = worst <= 0.2 * abs(offset_s)
     log("phase error (ps), transistors: " + " ".join(f"{e * 1e12:.1f}" for e in err))
@@ -615,7 +603,7 @@ def loop_bench(folder, behavioural):
         workers=2)
     print_figure("count_errors", count_errors(run2, ndiv), 0)
     drift = fit_offset_hz(params, band, ndiv, state, period)
-    corr = correction(run2, params, band, ndiv, OFFSET_S, drift)
+    corr = correction(run2, params, band, ndiv, OFFSET_S)
     for name, value in corr.items():
         print_figure(name, value, 0 if name == "correction_ok" else 3)
     print_figure("handover_ppm", handover_ppm(period), 1)

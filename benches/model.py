@@ -118,6 +118,12 @@ def main():
     # fits at this corner
     params, params_path = corner_params(folder)
 
+    # control-node pole and the fine reach of the 800 MHz band to the window flags
+    print(f"ctrl_pole_mhz = {1 / (2 * math.pi * params.tau_ctrl_s) / 1e6:.1f}")
+    below, above = fit.fine_reach(folder, params, NDIV_JITTER * F_REF_HZ)
+    print(f"reach_below_pct = {below * 100:.2f}")
+    print(f"reach_above_pct = {above * 100:.2f}", flush=True)
+
     # linearised loop at every N
     rows = loop_figures(params, table)
     print(f"bw_min_mhz = {min(r['bw'] for r in rows) / 1e6:.4f}")

@@ -131,9 +131,8 @@ def main():
     if np.any(np.diff(f_lo) >= 0) or np.any(np.diff(f_hi) >= 0):
         raise BenchError("bands are not monotonic (band 0 must be the fastest)")
 
-    # duty at the states nearest 0.5 and 1.0 GHz
-    flat = [(f_all[state], duty_all[state]) for state in f_all]
-    duties = [min(flat, key=lambda fd: abs(fd[0] - f_target))[1] for f_target in (0.5e9, 1.0e9)]
+    # duty in every band at both ends of the window: band search can pick any band
+    duties = list(duty.ravel())
 
     print(f"f_lo_ghz = {f_lo[-1] / 1e9:.4f}")
     print(f"f_hi_ghz = {f_hi[0] / 1e9:.4f}")

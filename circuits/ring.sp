@@ -54,7 +54,7 @@ Cwvc vc vss 10f           ; wire (estimate), four cascode gates
 Cwvcd vcd vss 1f          ; wire (estimate)
 
 * fixed leg feed, ~200 uA
-XMf fs fg vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=1.5 m=4 ad=3.19 as=6.38 pd=22.29 ps=44.58   ; 132 um2 at gm/I ~6 /V: flicker; drains shared in pairs
+XMf fs fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 m=4 ad=2.9 as=5.8 pd=20.29 ps=40.58     ; 120 um2 at gm/I ~6 /V: flicker; drains shared in pairs
 XMfc vrs vc fs vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=4 ad=3.48 as=3.48 pd=24.29 ps=24.29  ; cascode, drains shared in pairs: little junction on vrs
 Cwfs fs vss 6f            ; wire (estimate)
 
@@ -78,9 +78,9 @@ XMib vdd vq sib vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=8 ad=2.9 as=2.9 pd=
 XRdi sia sib vss sky130_fd_pr__res_high_po w=0.7 l=11              ; ~5.5 kohm sets K_I: linear over +-0.45 V
 XMtia sia ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 70 uA a side
 XMtib sib ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdi di di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=3 ad=2.9 as=5.8 pd=20.29 ps=40.58   ; LVT: di high enough for the native's drain
+XMdi di di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=3 ad=2.03 as=4.06 pd=14.29 ps=28.58   ; LVT: di high enough for the native's drain
 XMgi di en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
-XMoi oi di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=6 ad=2.9 as=5.8 pd=20.29 ps=40.58   ; x2 mirror
+XMoi oi di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=6 ad=2.03 as=4.06 pd=14.29 ps=28.58   ; x2 mirror
 XMci vrs vc oi vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=4 ad=3.48 as=3.48 pd=24.29 ps=24.29     ; cascode
 Cwsia sia vss 2f          ; wire (estimate)
 Cwsib sib vss 2f          ; wire (estimate)
@@ -93,9 +93,9 @@ XMpb vdd vq spb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=
 XRdp spa spb vss sky130_fd_pr__res_high_po w=1 l=5.5               ; ~2.4 kohm sets K_P, about twice K_I
 XMtpa spa ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 60 uA a side
 XMtpb spb ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=2 ad=2.9 as=5.8 pd=20.29 ps=40.58   ; the integral mirror's length
+XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; the integral mirror's length; small, so that dp's pole lies near 500 MHz
 XMgp dp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
-XMop op dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=4 ad=2.9 as=5.8 pd=20.29 ps=40.58   ; x2 mirror
+XMop op dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; x2 mirror
 XMcp vrs vc op vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=3 ad=3.48 as=3.48 pd=24.29 ps=24.29     ; cascode
 Cwspa spa vss 2f          ; wire (estimate)
 Cwspb spb vss 2f          ; wire (estimate)
@@ -103,7 +103,7 @@ Cwdp dp vss 3f            ; wire (estimate)
 Cwop op vss 2f            ; wire (estimate)
 
 * ring supply node
-XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 ; ~1.8 pF: averages the stage currents, pole set by RR-4
+XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16                 ; ~0.5 pF: with the ring's own ~1 mS, vrs's pole lies above 165 MHz
 Cwvrs vrs vss 10f         ; wire (estimate)
 
 * stages: LVT inverters between vss and vrs

@@ -256,6 +256,19 @@ def band_refit(folder, behavioural, table, band, f_target_hz):
     return refit, residual, table_err
 
 
+def fine_reach(folder, params, f_target_hz, behavioural=()):
+    """The band nearest f_target at vmid, run at the window flags and at vmid (vprop at vmid):
+    (1 - f(vlo)/f(vmid), f(vhi)/f(vmid) - 1), the reach that band search can count on."""
+    band = model.nearest_band(np.array(params.band_f0_hz), f_target_hz)
+    vprop = round(params.vmid_v, 4)
+    states = [(band, round(v, 4), vprop) for v in (params.vlo_v, params.vmid_v, params.vhi_v)]
+    freqs, _ = ring_sweep_run(folder, behavioural, states, "fit_reach", t_warm_s=TABLE_WARM_S)
+    low, mid, high = freqs
+    log(f"band {band}: {low / 1e6:.1f} / {mid / 1e6:.1f} / {high / 1e6:.1f} MHz at vint "
+        f"{params.vlo_v:.3f} / {params.vmid_v:.3f} / {params.vhi_v:.3f} V")
+    return 1 - low / mid, high / mid - 1
+
+
 def preset_band(table, f_target_hz):
     """Band search's rule on the fitted table at (vmid, vmid)."""
     f0 = table["band_f0_hz"]

@@ -28,14 +28,15 @@ Cwnq nq vss 2f            ; wire (estimate)
 XMfd fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; one feed unit: the leg is four of these
 XRfix fd fg vss sky130_fd_pr__res_high_po w=0.35 l=480       ; ~480 kohm: with XCfix a 15 kHz pole, its own noise near 1 ps
 XCfix fg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12         ; ~22 pF to vdd, the feed's source rail
-XMfoff fg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: feed off
 Cwfd fd vss 4f            ; wire (estimate)
 Cwfg fg vss 10f           ; wire (estimate), six feed gates
 
-* start-up kick: XRfix shorted for ~0.5 us after en, so that fg settles before band search counts
+* start-up kick: XRfix shorted while en is low and for ~0.5 us after it rises, so that fg has
+* settled before band search counts; fg rests near its diode's voltage, not at vdd, so that it
+* settles within 0.2 us
 XMkp kk en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; kk high while en=0
-XMkn kk ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; ~0.5 uA from ibias discharges XCk
-XCk kk vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  ; ~1 pF: kick 0.35...0.75 us over the corners
+XMkn kk nq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42       ; ~1.2 uA from the flat reference discharges XCk
+XCk kk vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                  ; ~0.8 pF: kick ~0.5...0.75 us
 XMk1n kb kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMk1p kb kk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMk2n ks kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -46,11 +47,15 @@ Cwkb kb vss 1f            ; wire (estimate)
 Cwks ks vss 2f            ; wire (estimate)
 
 * cascode gate: one feed unit's Vsg plus 0.2 V below vdd
-XMcr vc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; 10 uA
+XMcr vcr ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 10 uA
 XMcd vcd vcd vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1.5 ad=1.39 as=1.39 pd=10.18 ps=10.18   ; a feed unit's current density
-XRc vcd vc vss sky130_fd_pr__res_high_po w=0.35 l=20               ; ~20 kohm x 10 uA: the feeds stay saturated when cold
-XCvc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2              ; ~3.6 pF to vdd: XMcr's noise filtered above 2 MHz
+XRc vcd vcr vss sky130_fd_pr__res_high_po w=0.35 l=20              ; ~20 kohm x 10 uA: the feeds stay saturated when cold
+XRvf vcr vc vss sky130_fd_pr__res_high_po w=0.35 l=1000            ; ~1 Mohm: with XCvc a 90 kHz pole keeps ibias's noise off the cascodes
+XMks3 vcr ks vc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; shorted during the kick, as XRfix
+XCvc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                   ; ~1.8 pF to vdd
+XMvcoff vc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: every feed off at its cascode
 Cwvc vc vss 10f           ; wire (estimate), four cascode gates
+Cwvcr vcr vss 2f          ; wire (estimate)
 Cwvcd vcd vss 1f          ; wire (estimate)
 
 * fixed leg feed, ~200 uA
@@ -64,10 +69,11 @@ XRq2 vq vss vss sky130_fd_pr__res_high_po w=0.35 l=400
 XCq vq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5                ; ~9 pF: its kT/C sets vq's share of the jitter, pole ~90 kHz
 Cwvq vq vss 4f            ; wire (estimate)
 
-* tail reference from the filtered fixed leg: 10 uA
-XMtr nt fg vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
-XMtd nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail reference from the filtered fixed leg: 40 uA, so that ntf follows within the kick
+XMtr nt fg vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=1.5 ad=5.57 as=5.57 pd=39.0 ps=39.0
+XMtd nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRnt nt ntf vss sky130_fd_pr__res_high_po w=0.35 l=500             ; ~500 kohm
+XMks2 nt ks ntf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; shorted during the kick, as XRfix
 XCnt ntf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3              ; ~5.5 pF to vss, the tails' source rail: 60 kHz, keeps XMtd's flicker out of the legs
 Cwnt nt vss 3f            ; wire (estimate)
 Cwntf ntf vss 4f          ; wire (estimate), four tail gates
@@ -76,8 +82,8 @@ Cwntf ntf vss 4f          ; wire (estimate), four tail gates
 XMia di vint sia vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMib vdd vq sib vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRdi sia sib vss sky130_fd_pr__res_high_po w=0.7 l=11              ; ~5.5 kohm sets K_I: linear over +-0.45 V
-XMtia sia ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 70 uA a side
-XMtib sib ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtia sia ntf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=7 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 70 uA a side, L=2: area against their own flicker
+XMtib sib ntf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdi di di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=3 ad=2.03 as=4.06 pd=14.29 ps=28.58   ; LVT: di high enough for the native's drain
 XMgi di en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
 XMoi oi di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=6 ad=2.03 as=4.06 pd=14.29 ps=28.58   ; x2 mirror
@@ -91,8 +97,8 @@ Cwoi oi vss 3f            ; wire (estimate)
 XMpa dp vprop spa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMpb vdd vq spb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRdp spa spb vss sky130_fd_pr__res_high_po w=1 l=5.5               ; ~2.4 kohm sets K_P, about twice K_I
-XMtpa spa ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 60 uA a side
-XMtpb spb ntf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtpa spa ntf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 60 uA a side
+XMtpb spb ntf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; the integral mirror's length; small, so that dp's pole lies near 500 MHz
 XMgp dp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
 XMop op dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; x2 mirror
@@ -103,7 +109,7 @@ Cwdp dp vss 3f            ; wire (estimate)
 Cwop op vss 2f            ; wire (estimate)
 
 * ring supply node
-XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16                 ; ~0.5 pF: with the ring's own ~1 mS, vrs's pole lies above 165 MHz
+XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12                 ; ~0.3 pF: with the ring's own ~1 mS and its wells, vrs's pole above 165 MHz
 Cwvrs vrs vss 10f         ; wire (estimate)
 
 * stages: LVT inverters between vss and vrs

@@ -110,13 +110,9 @@ def read_svh(path=SVH):
 
 def main():
     """Rewrite rtl/vielo_pump_table.svh from a fit's params.json (the design's defaults without
-    one). The model bench and the logic both read that file. The table in it comes from the tt
-    fit of the model bench: its ring table, control-node pole and divider delay from
-    build/signoff/vielo.sim.model/spec/model/tt/params.json, with the pump gains of
-    vielo.fit.pump_gains rerun at tt after that fit's proportional gain was corrected. The
-    complete tt fit of build/signoff/model_tt/spec/model/tt moves six entries that band search
-    at tt never selects (N = 11...14 in group 2, N = 17 and 20 in group 1) up by one
-    proportional code."""
+    one). The model bench and the logic both read that file. The committed table comes from the
+    tt fit of the model bench on the current-fed ring: the params.json that
+    `signoff sim signoff/vielo.toml model --corner tt` leaves in its run folder."""
     if len(sys.argv) > 2:
         raise SystemExit("usage: pump_table.py [PARAMS_JSON]")
     params = model.Params.from_json(sys.argv[1]) if len(sys.argv) == 2 else model.Params()

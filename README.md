@@ -3,9 +3,19 @@
 VIELO is a dual-path integer-N ring PLL in SKY130 (1.8 V devices). It takes a 50 MHz reference,
 divides by N = 10…20 and makes the 0.5…1.0 GHz CK/DQS write clock of a DDR PHY, driving 0.5 pF.
 The integral path is a charge pump onto a MIM capacitor, and a separate proportional pump drives
-R_P to a buffered mid-supply on a second starving input of the ring. The ring has three
-current-starved stages and 32 capacitor bands. A constant-gm bias, a TSPC divider, a duty
-detector and a code-trimmed output buffer complete the analog part. Its own logic runs the
+R_P to a buffered mid-supply on a second control input of the ring. The ring is current-fed:
+three inverters of low-threshold NMOS and PMOS run between ground and their own supply node,
+which three cascoded PMOS feeds supply from vdd (a fixed leg with its gate filtered at 15 kHz,
+and an integral and a proportional leg, each a degenerated V-to-I pair against the ring's own
+filtered mid-supply). Its frequency follows the feed current, so the supply reaches it only
+through the feeds' output impedance, and 32 binary MIM bands on the three nodes set its range.
+An AC-coupled, self-biased inverter restores the low swing to full CMOS levels. A constant-gm
+bias, a TSPC divider, a duty detector and a code-trimmed output buffer complete the analog part.
+
+The ring uses low-threshold PMOS because a standard PMOS, with |V_th| near 1.1 V at ss and
+−40 °C, would need about 1.45 V on the ring's supply node for 1 GHz. Under a 1.71 V supply that
+leaves no room for a cascoded feed, and without the cascode the feed current, and with it the
+frequency, would follow the supply. Its own logic runs the
 start-up sequence, band search by frequency count, lock and loss-of-lock detection, duty trim
 and a register block with the pump-code table.
 

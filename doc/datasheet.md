@@ -3,8 +3,12 @@
 VIELO is a dual-path integer-N ring PLL in SKY130 (1.8 V devices). It multiplies a 50 MHz
 reference by an integer N from 10 to 20 and makes the 0.5 to 1.0 GHz CK and DQS write clock of a
 DDR PHY in 50 MHz steps, driving 0.5 pF. An integral charge pump charges a MIM capacitor, and a
-separate proportional pump drives a second starving input of a three-stage current-starved ring
-with 32 capacitor bands. A constant-gm bias, a TSPC divider, a duty detector and a code-trimmed
+separate proportional pump drives a second control input of a three-stage current-fed ring
+with 32 capacitor bands. The ring's three inverters of low-threshold NMOS and PMOS run from their
+own supply node, which cascoded PMOS feeds supply from vdd, so that the ring's frequency follows
+the feed current and hardly the supply. The PMOS are low-threshold because a standard PMOS would
+need about 1.45 V on that node for 1 GHz at ss and −40 °C, which leaves no room for a cascoded
+feed under a 1.71 V supply. A constant-gm bias, a TSPC divider, a duty detector and a code-trimmed
 output buffer complete the analog core. Its own logic runs the start-up sequence, the band
 search, lock and loss-of-lock detection and the duty trim, and holds the registers through which
 you control it.

@@ -13,8 +13,9 @@ from vielo.ringsweep import state_pwl  # noqa: E402
 
 STATES = [(0, VINT_HI_V), (31, VINT_LO_V)]     # fastest band at the top of the window, slowest at the bottom
 
-# The ring gives its first edge about 10 ns after enable and is within 0.2% by 20 ns; the slow
-# band settles within 8 ns of its step. Both counts hold at least five periods at every corner.
+# The ring starts from its operating point (its feeds' filters settled) and is within 0.2% by
+# 20 ns; the slow band settles within 8 ns of its step. Both counts hold at least five periods
+# at every corner.
 SEGMENTS_S = (35e-9, 40e-9)
 SETTLES_S = (20e-9, 10e-9)
 RAMP_S = 1e-9
@@ -32,7 +33,7 @@ def ringcell_deck(folder):
     deck = (
         "VIELO ring alone: span of the bands\n" + header_lines(folder, [], core=False)
         + "Vdd vdd 0 {vdd}\n"
-        "Venr en 0 PWL(0 0 1n 0 1.05n {vdd})\n"
+        "Venr en 0 {vdd}\n"
         "* bias: 10 uA into a PMOS mirror like the bias block's outputs\n"
         "Iref pg 0 10u\n"
         "XMref pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1\n"
@@ -45,6 +46,7 @@ def ringcell_deck(folder):
         "Xring vint vprop ibias en b0 b1 b2 b3 b4 ck_ring vdd 0 ring\n"
         f"Cload ck_ring 0 {LOAD_F}\n"
         + band_lines
+        + ".ic v(xring.x3)=0\n"
         + f".tran 10p {t_stop:.6g} 0 12p\n"
         + control("ringcell.raw", "v(ck_ring)"))
     return deck, t_stop

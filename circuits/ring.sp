@@ -109,7 +109,7 @@ Cwdp dp vss 3f            ; wire (estimate)
 Cwop op vss 2f            ; wire (estimate)
 
 * ring supply node
-XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12                 ; ~0.3 pF: with the ring's own ~1 mS and its wells, vrs's pole above 165 MHz
+XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 ; ~0.2 pF: with the ring's own ~1 mS and its wells, vrs's pole above 165 MHz
 Cwvrs vrs vss 10f         ; wire (estimate)
 
 * stages: LVT inverters between vss and vrs
@@ -120,9 +120,9 @@ XMp2 x2 x1 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32
 XMn3 x3 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMp3 x3 x2 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMstop x3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: x3 held low, a clean start
-Cwx1 x1 vss 15f           ; wire budget of the drawing, a ring node
-Cwx2 x2 vss 15f           ; wire budget of the drawing, a ring node
-Cwx3 x3 vss 15f           ; wire budget of the drawing, a ring node
+Cwx1 x1 vss 15f           ; wire budget of the second drawing, a ring node (the first drawing's extraction: 68...73 fF)
+Cwx2 x2 vss 15f           ; wire budget of the second drawing, a ring node
+Cwx3 x3 vss 15f           ; wire budget of the second drawing, a ring node
 
 * bands: binary MIM units on each node, NMOS switches at the bottom plates
 XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
@@ -135,7 +135,7 @@ XS11 c11 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd
 XS12 c12 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS13 c13 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS14 c14 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cwc10 c10 vss 0.3f        ; wire budget, 0.3 fF a unit
+Cwc10 c10 vss 0.3f        ; wire budget of the second drawing, 0.3 fF a unit (the first drawing's: 1.3...2.0 fF)
 Cwc11 c11 vss 0.6f
 Cwc12 c12 vss 1.2f
 Cwc13 c13 vss 2.4f

@@ -136,11 +136,11 @@ def band_fit(points, vmid_v):
 
 
 def table_window_s(band):
-    """Counting window of a band: two periods of the slowest corner's ring in that band (about
-    0.9 ns at band 0 and 4 ns at band 31 at ss), and at least 2.5 ns. A settled ring's periods
-    scatter by about 0.2 ps at a 12 ps step, so one rising and one falling period give the
-    frequency to about 100 ppm."""
-    return max(2.5e-9, 2.1 * 0.9e-9 * (1 + 0.12 * band))
+    """Counting window of a band: two and a half periods of the slowest corner's ring in that
+    band at its lowest gain point, vmid - 0.25 V (about 1.1 ns at band 0 and 4 ns at band 31 at
+    ss), and at least 2.5 ns. A settled ring's periods scatter by about 0.2 ps at a 12 ps step,
+    so one rising and one falling period give the frequency to about 100 ppm."""
+    return max(2.5e-9, 2.5 * 1.1e-9 * (1 + 0.1 * band))
 
 
 def table_states(bands):

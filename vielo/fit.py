@@ -124,11 +124,15 @@ def ring_sweep_run(folder, behavioural, states, name, seg_s=16e-9, settle_s=6e-9
 
 def band_fit(points, vmid_v):
     """f = f0 * (1 + ki*(vint - vmid) + kp*(vprop - vmid) + kii*(vint - vmid)^2), least squares
-    over the band's (vint, vprop, f) points; returns (f0_hz, ki, kp, kii, worst residual)."""
+    over the band's (vint, vprop, f) points; returns (f0_hz, ki, kp, kii, worst residual).
+
+    The fit carries a (vprop - vmid)^2 term that it does not return: the proportional V-to-I
+    pair bends over the +-0.1 V of the vprop points, and without the term that bend moved f0 by
+    about 0.2%, while in lock vprop stays within a few mV of vmid, where the term is nil."""
     x = np.array([p[0] - vmid_v for p in points])
     y = np.array([p[1] - vmid_v for p in points])
     f = np.array([p[2] for p in points])
-    basis = np.column_stack([np.ones_like(x), x, y, x * x])
+    basis = np.column_stack([np.ones_like(x), x, y, x * x, y * y])
     coef, *_ = np.linalg.lstsq(basis, f, rcond=None)
     residual = float(np.max(np.abs(basis @ coef - f) / f))
     f0 = coef[0]

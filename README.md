@@ -25,8 +25,8 @@ and a register block with the pump-code table.
        fb --->| PFD |-------->| CP_INT |                  v
           ^   +-----+-------->| CP_PROP|--vprop---->+-----------+ ck_ring  +--------+ ck (0.5 pF)
           |          dn,dnb   +--------+            | RING      |--------->| OUTBUF |---------+--> PHY
-          |        +------+ ibias_*, vmid           | 3 starved |   |      +--------+         |
-          |        | BIAS |-------------------------->| stages,   |   |        ^ dcc[5:0]      |
+          |        +------+ ibias_*, vmid           | 3 current-|   |      +--------+         |
+          |        | BIAS |-------------------------->| fed stages|   |        ^ dcc[5:0]      |
           |        +------+                          | band[4:0] |   |   +----------+         |
           |                                          +-----------+   |   | DUTY_DET |<--------+
           |   +-------------+  ndiv[4:0]                             |   +----------+

@@ -11,8 +11,8 @@ XMb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XMboff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: every copy off
 Cwib ibias vss 5f         ; wire (estimate)
 
-* fixed leg reference: vq across n+ diffusion through a native follower, about 47 uA. ibias, a
-* constant-gm current, rises 2x from ss, -40 C to ff, 125 C; this current moves about 25%.
+* fixed leg reference: vq across n+ diffusion through a native follower, 41...55 uA over the
+* corners. ibias, a constant-gm current, rises 2x from ss, -40 C to ff, 125 C.
 XMq dq vq sq vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; native: Vgs ~0.2 V leaves sq ~0.65 V
 XRq3 sq rq vss sky130_fd_pr__res_generic_nd w=0.5 l=60             ; ~14 kohm, its resistance rising with temperature: flat current
 XMqe rq en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; enable
@@ -113,8 +113,8 @@ XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 ; ~0.2 pF: wi
 Cwvrs vrs vss 10f         ; wire (estimate)
 
 * stages: LVT inverters between vss and vrs
-XMn1 x1 x3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp1 x1 x3 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMn1 x1 x3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; wide enough that vrs stays near 1.05 V at ss, -40 C: headroom for the cascoded feeds
+XMp1 x1 x3 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 2x the NMOS at the LVT PMOS's least length: duty near 50%
 XMn2 x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMp2 x2 x1 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMn3 x3 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -125,7 +125,7 @@ Cwx2 x2 vss 15f           ; wire budget of the second drawing, a ring node
 Cwx3 x3 vss 15f           ; wire budget of the second drawing, a ring node
 
 * bands: binary MIM units on each node, NMOS switches at the bottom plates
-XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
+XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1             ; unit ~7.5 fF: first step 8.8% at ss, -40 C, where the MIM corner makes it largest
 XC11 x1 c11 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
 XC12 x1 c12 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
 XC13 x1 c13 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=8

@@ -3,8 +3,9 @@ VIELO design review
 
 This table carries every finding of the reviews of VIELO: the plan's review (DR-1 to DR-10),
 the cases of the second review of the plan (R2-1 to R2-3), the review of the first cut (FC-1 to
-FC-12), the review of the revised plan (AR-1 to AR-5) and findings made later while designing
-(L-1 and on). Each row gives the failing case, its severity, the fix or the reason for none, the
+FC-12), the review of the revised plan (AR-1 to AR-5), the review of the second landing (SL-1 to
+SL-12), the review of the revised ring plan (RR-1 to RR-5) and findings made later while
+designing (L-1 and on). Each row gives the failing case, its severity, the fix or the reason for none, the
 test or run that covers it, and its state.
 
 A run is named by its bench and corner. ``signoff sim signoff/vielo.toml BENCH --corner C``
@@ -63,14 +64,14 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Supply cancellation fitted in DC is lost at 10 MHz.
      - major
      - K_vdd measured with a 10 MHz sine on the whole supply, pumps attached; filter capacitors to the mirror's source rail.
-     - kvdd bench at every corner (project row kvdd, 150 MHz/V): 343 MHz/V at tt, 592 at sf (CI run of commit 65b3f05). See FC-1.
-     - open (vielo:spec:kvdd)
+     - kvdd bench at every corner (project row kvdd, 150 MHz/V): 51.2 (tt), 54.5 (ss), 44.7 (ff), 69.0 (sf), 40.1 (fs) MHz/V on the current-fed ring (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it). See SL-3.
+     - shown
    * - DR-8
      - The ring's range did not cover process, supply, temperature and extraction.
      - major
      - 32 bands, largest step <= 9%, code spread printed, bands re-centred after extraction.
-     - Ring bench at all 20 points (range rows met in the CI run of commit 65b3f05); band step 11.83% at ss cold; the code spread is printed by CI. Extraction comes with the layout.
-     - part shown; open (vielo:spec:band_step, dr8/code_spread, dr8/range_budget, layout/ring)
+     - Ring bench at all 20 points (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it): range_low 0.468 GHz, range_high 1.041 GHz, overlap >= 75.9%, band step <= 8.76% on junction areas and the drawing's wire budget; the code spread is printed by CI. Extraction comes with the second drawing.
+     - part shown; open (dr8/code_spread, dr8/range_budget, layout/ring)
    * - DR-9
      - The checks did not fit CI.
      - major
@@ -104,15 +105,15 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - FC-1
      - The ring's frequency rises with vdd (+255...+606 MHz/V), so the plan's cancellation adds to the error.
      - major
-     - Delete the vdd-tracking resistor, PMOS gates with headroom, long control mirrors, current-limited stages, then a trim of the sign the stages ask for.
-     - kvdd bench prints the stages' own K_vdd with the starving gates held: +86 MHz/V at tt, +240 at sf, so the stages rise with vdd too. Three attempts at the control path, none kept (doc/failures.md).
-     - open (vielo:spec:kvdd, ring/control_path_repair)
+     - The current-fed ring (SL-3) in place of the first cut's starved stages: its frequency follows one cascoded feed current, not the supply.
+     - kvdd bench at every corner: 51.2 (tt), 54.5 (ss), 44.7 (ff), 69.0 (sf), 40.1 (fs) MHz/V (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it). Three attempts on the first-cut stages are in doc/failures.md.
+     - shown
    * - FC-2
      - Flicker of a tiny reference diode sets the ring's jitter.
      - major
-     - Ten times the diode area, bias filter pole <= 250 kHz.
-     - Model bench at every corner: jitter 28.4...36.1 ps, at tt 30.4 ps of it 26.0 ps from the ring's control path (CI run of commit 65b3f05). A 250 kHz filter also delays the ring's start by microseconds (doc/failures.md).
-     - open (vielo:spec:jitter)
+     - The current-fed ring's fixed leg filtered at 15 kHz on 22 pF with 120 um2 of feed; the first cut's diodes are gone (SL-2).
+     - Model bench at every corner: 8.33 (tt), 9.56 (ss), 8.33 (ff), 9.74 (sf), 8.55 (fs) ps, the ring's control path 5.2...6.5 ps (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - shown
    * - FC-3
      - CP_INT loses charge every cycle at sf (zero crossing +78 ps).
      - major
@@ -177,14 +178,14 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The corner lock rows could pass with the ring's control dead.
      - major
      - 200 ps offset; correction only when the pumps oppose it, the error halves and the cycles follow the model; fits with vprop and the step response; hand-over error printed.
-     - Loop bench, run 2 at every corner (lock_count, lock_correction, handover_ppm, fit_offset_ppm). The planted dead V-to-I is not entered: the model bench stops on it (ci/faults_vtoi).
-     - part shown
+     - Loop bench, run 2 at every corner (lock_count, lock_correction against the fit alone, handover_ppm, fit_offset_ppm): correction_ok 1 at tt, ss, ff and fs (model within 26.5...37.5 ps), 0 at sf (48.8 ps); fit_offset_ppm 252...593 (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it). The model-row fault is the ring's filter capacitor on the wrong rail (tests/faults/ring_filter_cap_to_vss.patch), caught by supply_jitter.
+     - part shown (vielo:spec:lock_correction at sf)
    * - AR-2
      - The supply trim had the wrong sign for a current-limited ring.
      - major
-     - Measure the stages' own K_vdd, trim with the sign it asks for.
-     - kvdd bench: the stages' own K_vdd is positive at tt and sf (+85, +243 MHz/V); the premise of about -f/vdd does not hold in this kit.
-     - open (vielo:spec:kvdd)
+     - No trim: the current-fed ring has no term in vdd of its own.
+     - kvdd bench: the stages' own K_vdd with the feed gates held is -25.5 (tt), +29.0 (ss), -21.1 (ff), -40.9 (sf), +17.7 (fs) MHz/V (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - shown
    * - AR-3
      - CI could not fit.
      - major
@@ -201,8 +202,110 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Two length rules for the ring collided; control-node poles near the loop.
      - major
      - One length rule, control-node poles >= 25 f_c, a vprop step response in the fits.
-     - The loop's fit measures the control-node pole from a vprop step (828 ps up, 800 ps down at tt, a pole near 195 MHz) and the model uses it. The ring keeps its first-cut lengths.
-     - part shown
+     - Model bench at every corner: the fitted control-node pole 181 (ss) ... 244 (ff) MHz, least phase margin 58.4 deg (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it); project row ctrl_pole.
+     - shown
+   * - SL-1
+     - No junction areas in seven of the eight blocks: the ring ran 14% fast at ss, -40 C, 1.71 V, which hid a range_high near 0.96 GHz.
+     - major
+     - Junction areas and perimeters on every transistor of every block (W x 0.29 um and 2(W + 0.29) um an end, a diffusion shared by two fingers or a series pair halved between them). With them the PFD's reset pulse reached 306.4 ps at ss; its NAND stack was widened to 0.84 um and its delay resistor lengthened to 1.1 um.
+     - Every block's bench at tt before and after (signoff sim runs of commit 42f9170): reset pulse 221.6 / 276.8 / 173.6 / 262.3 / 207.1 ps at tt / ss / ff / sf / fs, divider 0 count errors, duty unchanged, pump zero crossing -8.2 / 9.0 / 19.4 ps at tt. Every row on junction areas in CI run of commit 6ca0736; ff from a signoff sim run of the commit after it.
+     - shown
+   * - SL-2
+     - The ring's control-path flicker set the jitter: a 2/0.3 um diode at gm/I 3.8 /V gave 19.5 ps, and a 2.5 MHz reference filter let the constant-gm core add 13 ps.
+     - critical
+     - The current-fed ring: its fixed leg from a reference filtered at 15 kHz on 22 pF (144 um2 of feed at gm/I about 6 /V), both V-to-I legs degenerated pairs with their tails and cascode gates filtered at 60 and 90 kHz.
+     - Model bench at every corner, jitter by source and device: 8.33 (tt), 9.56 (ss), 8.33 (ff), 9.74 (sf), 8.55 (fs) ps, the ring's control path 5.2...6.5 ps (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - shown
+   * - SL-3
+     - The first-cut stages were switch-limited under standard PMOS, so their own K_vdd moved -46...+240 MHz/V, a spread that no trim of one sign cancels.
+     - critical
+     - Three LVT inverters on their own supply node vrs, fed from vdd by cascoded PMOS sources whose gates return to vdd; no term in vdd of the ring's own.
+     - kvdd bench at every corner: 51.2 (tt), 54.5 (ss), 44.7 (ff), 69.0 (sf), 40.1 (fs) MHz/V (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - shown
+   * - SL-4
+     - The jitter estimate counted vmid twice, named the constant-gm core as the vmid buffer, took the kick-derived gain 13.5% above the fitted K_I and weighted pump flicker by D.
+     - major
+     - vprop on a quiet source in the ring's noise run, the ring's common sources scaled by the square of the fitted over the kick-derived gain (printed), pump flicker by D squared, the divider and PFD figure called a lower bound, shares printed by device.
+     - Model bench: ring_gain_ratio 0.898...0.939 (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it); 30.38 to 26.10 ps at tt on the first-cut ring (commit 95bc5b9).
+     - shown
+   * - SL-5
+     - The ring's drawing carried a general channel router and 68...73 fF of wire on each ring node against a 3 fF estimate.
+     - major
+     - The schematic carries the second drawing's budget (15 fF a ring node, 0.3 fF a band unit) beside the first drawing's extraction (signoff extract in a scratch copy of commit c9a18a0: 68...73 fF on the ring nodes, 1.3...2.0 fF a unit on the bottom plates, every coupling counted). The second drawing is not made yet.
+     - Ring bench at all 20 points on that budget (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - open (sl5/ring_drawing_budget, layout/ring)
+   * - SL-6
+     - The duty bench reads the detector through an ideal source set to the integrated mean.
+     - major
+     - Not yet: each decision from a transient of buffer and detector together (RR-2).
+     - None yet.
+     - open (sl6/duty_bench_source)
+   * - SL-7
+     - The agreement rows did not test the transistor ring: lock_correction handed the model the transistor ring's offset from its fit.
+     - major
+     - lock_correction judged against the model with this corner's fit alone, the ring's offset from the fit printed beside it. Its cause is not yet found.
+     - Loop bench, run 2 at every corner: correction_ok 1 at tt, ss, ff and fs (model within 26.5...37.5 ps), 0 at sf (48.8 ps); fit_offset_ppm 252...593 (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - part shown (sl7/fit_offset_cause, case/make_sim)
+   * - SL-8
+     - A calibration at the edge of reach never reports failure; band search accepts any count within 7 of the target.
+     - major
+     - Not yet: acceptance from the flag-limited reach less one count, the error state after two losses without ready or a count that never completes.
+     - None yet.
+     - open (sl8/calibration_failure)
+   * - SL-9
+     - The band override leaves the pump codes stale, and a BAND write while locked moves the band with the loop closed.
+     - major
+     - Not yet: codes taken when pre falls, a band override only through a restart with pre held 12 cycles.
+     - None yet.
+     - open (sl9/override_pump_codes)
+   * - SL-10
+     - The pump-code table costs three times the logic's power budget (2.82 mW routed).
+     - minor
+     - Not yet: constant reset values with one writable entry, clock gating.
+     - Flow bench (logic_power).
+     - open (arch/logic_power)
+   * - SL-11
+     - The pump row is measured at integral code 3 only, with the idle legs' channels on the steered node.
+     - minor
+     - Not yet: idle legs' gates to their rails, the row at codes 1 and 3.
+     - None yet.
+     - open (sl11/pump_codes_1_3)
+   * - SL-12
+     - The buffer's required form cannot meet step and range with MOS-strength legs.
+     - major
+     - Not yet: starved leg cells biased from the constant-gm block, thermometer and binary bits.
+     - None yet.
+     - open (block/outbuf_first_stage)
+   * - RR-1
+     - A fixed-leg filter slower than 100 kHz holds the ring tens of percent off for microseconds after en and sends band search to the wrong bands.
+     - major
+     - A start-up kick, timed from the ring's own reference, shorts the fixed leg's, the tails' and the cascodes' filters while en is low and until about 0.5 us after it rises; the filtered gates rest near their diodes' voltages while en is low.
+     - Ring with its bias, band 12 at vmid, 3 us from en (scratch runs of commit e3dfeab): the kick ends 0.77 us after en at ss and 0.46 us at ff, and the frequency lies within 0.8% (ss) and 0.5% (ff) of its 2.9 us value from 0.8 and 0.5 us on, before the first count at 1.16 us. The logic's cold start around the model does not model the kick.
+     - part shown (rr1/cold_start_model)
+   * - RR-2
+     - Reading the detector after 8 tau in every decision does not fit CI.
+     - major
+     - Not yet (SL-6).
+     - None yet.
+     - open (sl6/duty_bench_source)
+   * - RR-3
+     - The fixed-leg filter resistor's own noise was missing from the budget.
+     - major
+     - Pole at 15 kHz on 22 pF; the resistor's share printed as jitter_ring_filter_ps.
+     - Model bench at every corner: 0.35...0.66 ps (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - shown
+   * - RR-4
+     - A vrs pole at 25 f_c costs the phase margin.
+     - major
+     - 0.3 pF on vrs, the proportional mirror's diode small at L = 0.35 um, and a project row on the fitted control-node pole (ctrl_pole, at least 165 MHz).
+     - Model bench at every corner: 181 (ss) ... 244 (ff) MHz (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - shown
+   * - RR-5
+     - The integral leg is dead at the bottom of the window when cold.
+     - major
+     - A native NMOS pair against the ring's own vdd/2 reference: it conducts down to vint 0.2 V at -40 C; the fit prints the reach from vmid to each window flag.
+     - Model bench at every corner: 15.6...18.5% below vmid, 12.4...15.7% above (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - shown
    * - L-1
      - The kit's xhigh-poly model has a false high-voltage operating point.
      - major
@@ -242,9 +345,9 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - L-7
      - The kit's res_xhigh_po body expression overflows while ngspice seeks the ring's operating point at tt, 1.8 V, 27 C (not one of the CI points).
      - minor
-     - None yet: XRf and XRb are to become linear res_high_po with the ring's resizing for its extraction.
-     - make ring-mismatch at tt (doc/crossings.md); doc/failures.md, ring, item 11.
-     - open (ring/xhigh_overflow)
+     - The current-fed ring has no res_xhigh_po.
+     - Ring bench at all 20 points (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
+     - shown
    * - L-8
      - The routed logic draws 2.82 mW at 50 MHz against the architecture's 1 mW for the logic: 542 flip-flops clocked every cycle, most of them the pump-code table.
      - minor

@@ -264,3 +264,16 @@ def test_device_jitter_by_name_adds_its_sources_and_a_missing_name_fails():
     assert noise.device_jitter_s(devices, "xbias.xm1") == pytest.approx(2e-12)
     with pytest.raises(BenchError):
         noise.device_jitter_s(devices, "xring.xrfix")
+
+
+def test_stage_mid_v_is_the_middle_of_the_settled_swing():
+    t = np.linspace(0, 40e-9, 4001)
+    v = 0.5 + 0.5 * np.sin(2 * np.pi * 1e9 * t)
+    v[t < 5e-9] = 1.8                       # the start, before the ring settles, is left out
+    assert abs(noise.stage_mid_v(t, v) - 0.5) < 1e-3
+
+
+def test_stage_mid_v_fails_without_a_settled_part():
+    t = np.linspace(0, 5e-9, 11)
+    with pytest.raises(BenchError):
+        noise.stage_mid_v(t, np.zeros_like(t))

@@ -107,6 +107,15 @@ def kick_times_s(period_s):
                      for m in range(KICKS)])
 
 
+def stage_mid_v(t, v):
+    """Middle of a stage node's swing after the ring has settled: the stages swing between
+    ground and their own supply node, not vdd, so vdd/2 may lie near or above their top."""
+    settled = v[t > KICK_SETTLE_S / 2]
+    if settled.size == 0:
+        raise BenchError("ring kicks: no stage node voltage after the ring has settled")
+    return 0.5 * (float(np.min(settled)) + float(np.max(settled)))
+
+
 def ring_kick_run(folder, band, vint_v, f_hz):
     """The ring with its bias at (band, vint, vprop = vmid), charge kicks into x1: the impulse
     sensitivity h(x) = shift of the later edges / kick charge (s/C) at the phase x of each kick
@@ -131,7 +140,8 @@ def ring_kick_run(folder, band, vint_v, f_hz):
     data, seconds = run_deck(folder, "ring_kicks", deck, t_stop)
     log(f"ring kicks: {seconds / (t_stop * 1e9):.2f} s of ngspice a simulated ns")
     t = data["time"]
-    edges = measure.edge_times(t, data["v(xring.x1)"], vdd() / 2, "rise")
+    edges = measure.edge_times(t, data["v(xring.x1)"], stage_mid_v(t, data["v(xring.x1)"]),
+                               "rise")
     shifts, phases, period_run = kick_shifts(edges, kicks)
     order = np.argsort(phases)
     isf = dict(phase=phases[order], h_s_per_c=shifts[order] / KICK_Q_C, period_s=period_run)

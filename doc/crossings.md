@@ -25,7 +25,27 @@ to `low` or `high`, and runs the named bench with it. signoff does not judge row
 are left out by `--samples 0`. For those runs the table below compares the figures with the
 rows' limits by hand.
 
-## Results
+## The current-fed ring at the crossings
+
+`make crossings CROSSING_BENCHES="ring divider"` ran on the tree of commit `6ca0736` (the
+current-fed ring) on 2026-12-21. Every ring and divider row holds at all four crossings.
+
+| block | bench | crossing | figures | works | run folder |
+|---|---|---|---|---|---|
+| ring, bias | ring | slow and cold | f_lo 0.188 GHz, f_hi 1.041 GHz, overlap 77.9%, step 8.76%, duty 49.4…51.0% | yes | `ring.ss_cold` |
+| ring, bias | ring | fast and hot, 1.71 V | f_lo 0.438 GHz, f_hi 1.517 GHz, overlap 88.3%, step 4.54%, duty 48.6…50.1% | yes | `ring.ff_hot_low` |
+| ring, bias | ring | passives high | f_lo 0.254 GHz, f_hi 1.361 GHz, overlap 78.1%, step 8.56%, duty 49.7…52.2% | yes | `ring.ff_passives_high` |
+| ring, bias | ring | passives low | f_lo 0.363 GHz, f_hi 1.298 GHz, overlap 88.4%, step 4.60%, duty 48.2…49.8% | yes | `ring.ss_passives_low` |
+| divider | divider | slow and cold | ring top 1.048 GHz, test clock 1.258 GHz, count_errors 0 | yes | `divider.ss_cold` |
+| divider | divider | fast and hot, 1.71 V | ring top 1.524 GHz, test clock 1.829 GHz, count_errors 0 | yes | `divider.ff_hot_low` |
+| divider | divider | passives high | ring top 1.371 GHz, test clock 1.645 GHz, count_errors 0 | yes | `divider.ff_passives_high` |
+| divider | divider | passives low | ring top 1.303 GHz, test clock 1.564 GHz, count_errors 0 | yes | `divider.ss_passives_low` |
+
+Slow and cold is one of the ring rows' 20 points in CI as well, with the same figures. The
+pump and duty benches were not run again at the crossings (`case/crossings_ring2` in
+`signoff/pending` lists the rest). The sections below are the crossings of the first-cut ring.
+
+## Results of the first cut
 
 The ring, bias, divider and PFD simulated here are those of commit `184c233`. The duty
 detector, buffer and pumps were working copies not yet committed, and each run folder keeps the netlist

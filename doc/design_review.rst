@@ -178,7 +178,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The corner lock rows could pass with the ring's control dead.
      - major
      - 200 ps offset; correction only when the pumps oppose it, the error halves and the cycles follow the model; fits with vprop and the step response; hand-over error printed.
-     - Loop bench, run 2 at every corner (lock_count, lock_correction against the fit alone, handover_ppm, fit_offset_ppm): correction_ok 1 at tt, ss, ff and fs (model within 26.5...37.5 ps), 0 at sf (48.8 ps); fit_offset_ppm 252...593 (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it). The model-row fault is the ring's filter capacitor on the wrong rail (tests/faults/ring_filter_cap_to_vss.patch), caught by supply_jitter.
+     - Loop bench, run 2 at every corner (lock_count, lock_correction against the fit alone, handover_ppm, fit_offset_ppm): correction_ok 1 at tt, ss, ff and fs (model within 26.5...37.5 ps), 0 at sf (48.8 ps); fit_offset_ppm 252...593 (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it). The model-row fault is the ring's filter capacitor on the wrong rail (tests/faults/ring_filter_cap_to_vss.patch), caught by supply_jitter: 387 ps at ff and 497 ps at sf (signoff sim runs of the patched tree of commit 3c4228b).
      - part shown (vielo:spec:lock_correction at sf)
    * - AR-2
      - The supply trim had the wrong sign for a current-limited ring.

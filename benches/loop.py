@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import fit, measure, model, pump_table  # noqa: E402
 from vielo.ringsweep import preset_band, ring_fixture  # noqa: E402
-from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_CHARGE, OPTIONS_PLAIN,  # noqa: E402
+from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_FAST, OPTIONS_PLAIN,  # noqa: E402
                          OPTIONS_SETTLE, T_REF_S,
                          BenchError, code_sources, control, header_lines, log, print_cpu,
                          run_deck, run_ngspice, run_parallel, vdd, workdir)
@@ -32,6 +32,11 @@ FB_RISE_S = 60e-12
 # transistor loop costs about 15 CPU-s a simulated ns (3600 s a run), ten times the loop's CI
 # budget. Each prints the floor of the same options on behavioural blocks beside its figures.
 TEN_CYCLE_OPTIONS = OPTIONS_PLAIN
+
+# make sim: the fast options (vntol 10 uV), 1.5 CPU-s a simulated ns of the whole loop at tt against
+# 1.7 at the ten-cycle runs' options, within 6 ps of them over run 3's ten cycles (scratch runs of
+# the tt deck of the CI run of 6ca0736); the run prints its floor on behavioural blocks
+LOCK_OPTIONS = OPTIONS_FAST
 
 
 # ---------------------------------------------------------------- shared deck parts
@@ -83,8 +88,8 @@ let k = 0
 while k < {chunks}
   let ta = tend - {lead}
   let tb = tend - {lead} - {window}
-  meas tran va find v(vint) at=$&ta
-  meas tran vb find v(vint) at=$&tb
+  meas tran va find {vint} at=$&ta
+  meas tran vb find {vint} at=$&tb
   let slope = (va - vb) / {window}
   echo "settle: t = " $&tend " vint slope = " $&slope
   if abs(slope) < {limit}
@@ -102,18 +107,18 @@ write {raw} {vectors}
 """
 
 
-def settling_deck(folder, behavioural, params, band, ndiv, t_fb0_s, step_s, cycles, name,
-                  fb_rise_s=FB_RISE_S, options=OPTIONS_SETTLE):
+def settling_deck(folder, behavioural, params, band, ndiv, t_fb0_s, step_s, most, name,
+                  fb_rise_s=FB_RISE_S, options=OPTIONS_SETTLE, fixed=False):
     """PFD, both pumps and bias (transistors unless behavioural), ring and divider as the
     phase integrator circuits/behavioural/ringdiv.sp with this corner's fit.
 
-    The run stops after `cycles` reference cycles, or WINDOW_CYCLES at a time later, when the
-    two-point slope of vint over the last WINDOW_CYCLES cycles is within 0.8 of the limit (the
-    bench then takes the fitted slope), or at four times `cycles`."""
+    The run tests vint's two-point slope over the last WINDOW_CYCLES reference cycles at every
+    cycle from the first one that has a whole window behind it, and stops at the first within
+    0.8 of the limit (the bench then takes the fitted slope), or after `most` cycles; with
+    fixed, it runs `most` cycles."""
     f0 = params["band_f0_hz"][band]
     t_ref0 = t_fb0_s + step_s
-    t_first = t_ref0 + cycles * T_REF_S + 2e-9
-    t_max = t_ref0 + 4 * cycles * T_REF_S + 2e-9
+    t_max = t_ref0 + most * T_REF_S + 2e-9
     ringdiv = (f"Xrd vint vprop fb vdd 0 ringdiv F0={f0:.9g} KI={params['band_ki'][band]:.9g} "
                f"KP={params['band_kp'][band]:.9g} KII={params['band_kii'][band]:.9g} "
                f"VMID={params['vmid_v']:.9g} N={ndiv} FREF={F_REF_HZ:.9g} "
@@ -132,29 +137,37 @@ def settling_deck(folder, behavioural, params, band, ndiv, t_fb0_s, step_s, cycl
             + ringdiv
             + pump_code_sources(ndiv, band)
             + f".tran 5p {t_max:.9g} 0 200p\n"
-            + SETTLE_CONTROL.format(
-                options=options, t_first=f"{t_first:.9g}", chunks=3 * cycles // WINDOW_CYCLES,
-                lead=f"{3e-9:.3g}", window=f"{WINDOW_CYCLES * T_REF_S:.6g}",
-                limit=f"{0.8 * SLOPE_LIMIT_V_PER_S:.6g}", chunk=f"{WINDOW_CYCLES * T_REF_S:.6g}",
-                raw=f"{name}.raw",
-                vectors="v(ref) v(fb) v(vint) v(vprop) v(vmid) v(xrd.lead)"))
+            + settle_control(options, t_ref0, most, "v(vint)", f"{name}.raw",
+                             "v(ref) v(fb) v(vint) v(vprop) v(vmid) v(xrd.lead)",
+                             least=most if fixed else WINDOW_CYCLES + 1))
 
 
-def settling_run(folder, behavioural, params, band, ndiv, cycles, name, fb_rise_s=FB_RISE_S,
-                 options=OPTIONS_SETTLE):
+def settle_control(options, t_ref0_s, most, vint, raw, vectors, least=WINDOW_CYCLES + 1):
+    """The control block of a run from the phase step at t_ref0_s that stops once vint has
+    settled, testing from cycle `least` (by default the first with a whole window behind it),
+    or after `most` cycles."""
+    return SETTLE_CONTROL.format(
+        options=options, t_first=f"{t_ref0_s + least * T_REF_S + 2e-9:.9g}",
+        chunks=most - least, lead=f"{3e-9:.3g}",
+        window=f"{WINDOW_CYCLES * T_REF_S:.6g}", limit=f"{0.8 * SLOPE_LIMIT_V_PER_S:.6g}",
+        chunk=f"{T_REF_S:.6g}", vint=vint, raw=raw, vectors=vectors)
+
+
+def settling_run(folder, behavioural, params, band, ndiv, most, name, fb_rise_s=FB_RISE_S,
+                 options=OPTIONS_SETTLE, fixed=False):
     """Run 1 from pre release: returns waveforms, reference and fb edges, phase errors."""
     t_fb0 = 20e-9
-    deck = settling_deck(folder, behavioural, params, band, ndiv, t_fb0, STEP_S, cycles, name,
-                         fb_rise_s, options)
+    deck = settling_deck(folder, behavioural, params, band, ndiv, t_fb0, STEP_S, most, name,
+                         fb_rise_s, options, fixed)
     raw = Path(folder) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
     _, elapsed = run_ngspice(folder, name, deck)
     data = measure.read_raw(raw)
     t = data["time"]
-    if t[-1] < t_fb0 + STEP_S + cycles * T_REF_S:
-        raise BenchError(f"{name}: run ended at {t[-1] * 1e6:.3f} us, before its "
-                         f"{cycles} cycles")
+    if t[-1] < t_fb0 + STEP_S + (WINDOW_CYCLES + 1) * T_REF_S:
+        raise BenchError(f"{name}: run ended at {t[-1] * 1e6:.3f} us, before its first "
+                         f"{WINDOW_CYCLES + 1} cycles")
     ref = measure.edge_times(t, data["v(ref)"], vdd() / 2, "rise")
     fb = measure.edge_times(t, data["v(fb)"], vdd() / 2, "rise")
     ref = ref[ref < t[-1] - 1e-9]
@@ -228,10 +241,10 @@ def settling_cycles(params, band, ndiv, least=110, most=600):
 
 def settled_run(folder, behavioural, params, band, ndiv, name, fb_rise_s=FB_RISE_S,
                 options=OPTIONS_SETTLE):
-    """Run 1 from the model's length on, until vint has settled."""
-    cycles = settling_cycles(params, band, ndiv)
-    log(f"{name}: at least {cycles} reference cycles")
-    run = settling_run(folder, behavioural, params, band, ndiv, cycles, name, fb_rise_s, options)
+    """Run 1 until vint has settled, at most four times the model's settling length."""
+    most = 4 * settling_cycles(params, band, ndiv)
+    log(f"{name}: at most {most} reference cycles")
+    run = settling_run(folder, behavioural, params, band, ndiv, most, name, fb_rise_s, options)
     figures = settling_figures(run, ndiv)
     if abs(figures["vint_slope_mv_per_us"]) > SLOPE_LIMIT_V_PER_S * 1e-3:
         log(f"{name}: vint slope {figures['vint_slope_mv_per_us']:.3f} mV/us after "
@@ -242,8 +255,8 @@ def settled_run(folder, behavioural, params, band, ndiv, name, fb_rise_s=FB_RISE
 # ---------------------------------------------------------------- runs 2 and 3: whole loop
 
 def core_deck(folder, behavioural, band, ndiv, ic_lines, ref_lines, t_stop_s, name, options,
-              vectors, t_start_s=0.0):
-    """Every block (vielo_core) from the given .ic lines."""
+              vectors, t_start_s=0.0, control_text=None):
+    """Every block (vielo_core) from the given .ic lines; control_text in place of a plain run."""
     return (f"VIELO whole loop, N = {ndiv}, band {band}: {name}\n"
             + header_lines(folder, behavioural)
             + "Vdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpre pre 0 0\n"
@@ -254,7 +267,7 @@ def core_deck(folder, behavioural, band, ndiv, ic_lines, ref_lines, t_stop_s, na
             + f"Cl ck 0 {LOAD_F}\n"
             + ic_lines
             + f".tran 5p {t_stop_s:.9g} {t_start_s:.9g} {1 / (ndiv * F_REF_HZ * 50):.4g}\n"
-            + control(f"{name}.raw", vectors, options=options))
+            + (control_text or control(f"{name}.raw", vectors, options=options)))
 
 
 def state_ic(state, behavioural):
@@ -505,22 +518,32 @@ def floor_ten_cycles(folder, ndiv):
 
 # ---------------------------------------------------------------- make sim: the whole loop
 
-def lock_run(folder, behavioural, band, ndiv, cycles, name):
+def lock_run(folder, behavioural, band, ndiv, most, name):
     """Every block from the preset state (vint and vprop at vmid, the ring open loop in its
     band, as pre leaves it), pre released, the first reference edge STEP_S after the next fb
-    edge."""
+    edge; until vint has settled as in run 1, or after `most` cycles."""
     vmid = dict(vint_v=vdd() / 2, vprop_v=vdd() / 2)
     ic, fb_next, _ = warm_state(folder, behavioural, band, ndiv, vmid, f"{name}_pre")
     t_ref0 = fb_next[0] + STEP_S
-    t_stop = t_ref0 + cycles * T_REF_S + 3e-9
+    t_stop = t_ref0 + most * T_REF_S + 3e-9
+    vectors = "v(ref) v(fb) v(ck) v(xc.vint) v(xc.vprop) v(xc.vmid)"
     deck = core_deck(folder, behavioural, band, ndiv, ic,
                      reference_lines(periodic_edges(t_ref0, t_stop), t_stop), t_stop, name,
-                     OPTIONS_CHARGE, "v(ref) v(fb) v(ck) v(xc.vint) v(xc.vprop) v(xc.vmid)")
-    data, elapsed = run_deck(folder, name, deck, t_stop)
+                     LOCK_OPTIONS, vectors,
+                     control_text=settle_control(LOCK_OPTIONS, t_ref0, most, "v(xc.vint)",
+                                                 f"{name}.raw", vectors))
+    raw = Path(folder) / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    _, elapsed = run_ngspice(folder, name, deck)
+    data = measure.read_raw(raw)
     t = data["time"]
+    if t[-1] < t_ref0 + (WINDOW_CYCLES + 1) * T_REF_S:
+        raise BenchError(f"{name}: run ended at {t[-1] * 1e6:.3f} us, before its first "
+                         f"{WINDOW_CYCLES + 1} cycles")
     level = vdd() / 2
     ref = measure.edge_times(t, data["v(ref)"], level, "rise")
-    ref = ref[ref < t_stop - 2e-9]
+    ref = ref[ref < t[-1] - 2e-9]
     fb = measure.edge_times(t, data["v(fb)"], level, "rise")
     ck = measure.edge_times(t, data["v(ck)"], level, "rise")
     ref_t, err = measure.phase_error_s(ref, fb)
@@ -533,11 +556,11 @@ def lock_bench(folder, behavioural):
     f0 = ndiv * F_REF_HZ
     params, details = fit.loop_params(folder, behavioural, f0, ndiv)
     band = details["band"]
-    cycles = int(1.5 * settling_cycles(params, band, ndiv))
-    log(f"preset band {band}, {cycles} reference cycles")
-    run = lock_run(folder, behavioural, band, ndiv, cycles, "lock")
+    most = 2 * settling_cycles(params, band, ndiv)
+    log(f"preset band {band}, at most {most} reference cycles, options: {LOCK_OPTIONS}")
+    run = lock_run(folder, behavioural, band, ndiv, most, "lock")
     band_floor, _ = preset_band(folder, BLOCKS, f0)
-    floor = lock_run(folder, BLOCKS, band_floor, ndiv, cycles, "lock_floor")
+    floor = lock_run(folder, BLOCKS, band_floor, ndiv, run["ref"].size, "lock_floor")
     np.savetxt(Path(folder) / "phase_error.txt", np.column_stack([run["ref"], run["err"]]),
                header="ref_edge_s phase_error_s (whole loop)")
     ref, ck = run["ref"], run["ck"]
@@ -568,14 +591,14 @@ def loop_bench(folder, behavioural):
     log(f"preset band {band}: {params['band_f0_hz'][band] / 1e6:.2f} MHz at vmid, pump codes "
         f"{preset_pump_codes(ndiv, band)} from {pump_table.SVH.relative_to(ROOT)}")
 
-    # run 1 and its floor
+    # run 1, and its floor over as many cycles: stopped by its own slope, the floor's run would
+    # end while its phase still settles
     beh_pumps = sorted(set(behavioural) | {"pfd", "cp_int", "cp_prop", "bias"})
     fb_rise = details["step"]["t_fb_rise_s"]
-    (run1, fig1), (floor_run, _) = run_parallel(
-        [lambda: settled_run(folder, behavioural, params, band, ndiv, "settle", fb_rise),
-         lambda: settled_run(folder, beh_pumps, params, band, ndiv, "settle_floor", fb_rise)],
-        workers=2)
+    run1, fig1 = settled_run(folder, behavioural, params, band, ndiv, "settle", fb_rise)
     cycles1 = len(run1["ref"])
+    floor_run = settling_run(folder, beh_pumps, params, band, ndiv, cycles1, "settle_floor",
+                             fb_rise, fixed=True)
     floor1 = float(np.ptp(floor_run["err"][-WINDOW_CYCLES:]) * 1e12)
     np.savetxt(Path(folder) / "phase_error.txt", np.column_stack([run1["ref"], run1["err"]]),
                header="ref_edge_s phase_error_s (run 1)")

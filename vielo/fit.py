@@ -3,8 +3,8 @@
 import numpy as np
 
 from vielo import measure, model
-from vielo.ringsweep import (START_S, ring_fixture, segment_lengths_s, state_frequency_hz,
-                              state_pwl)
+from vielo.ringsweep import (START_S, band_search, ring_fixture, segment_lengths_s,
+                              state_frequency_hz, state_pwl)
 from vielo.spice import (F_REF_HZ, LOAD_F, OPTIONS_PLAIN, OPTIONS_SETTLE, VINT_HI_V, VINT_LO_V,
                          BenchError, code_sources, control, header_lines, log, run_deck,
                          run_parallel, vdd)
@@ -18,6 +18,8 @@ DUTY_CODE = 32
 RAMP_S = 1e-9                   # ramp of a state change
 TABLE_GAIN_BANDS = (0, 5, 12, 31)
 TABLE_VINT_STEP_V = 0.25        # the loop's vint stays within 0.25 V of vmid once the band is set
+# K_I/f0 of the loop's preset bands, 0.34...0.41/V over the corners (loop bench, CI run of 6ca0736)
+RING_KI_NOMINAL = 0.38
 TABLE_WARM_S = 20e-9            # from the operating point: within 400 ppm after 15 ns at tt and ff
 
 # the ring's control inputs (its V-to-I gates) and the bias inputs of the ring and the duty
@@ -228,36 +230,52 @@ def ring_table(folder, behavioural=(), sweeps=2):
     return table
 
 
-def band_refit(folder, behavioural, table, band, f_target_hz):
+def band_count(folder, behavioural, band, name):
+    """One count of band search: the loaded ring in one band with vint and vprop at the bias's
+    vmid, from its operating point, counted over the band's table window after TABLE_WARM_S.
+    Returns (frequency, vmid)."""
+    t_count = TABLE_WARM_S + 1e-9
+    t_end = t_count + table_window_s(band)
+    deck = (f"VIELO loaded ring: band {band} counted at vmid\n"
+            + header_lines(folder, behavioural, core=False)
+            + ring_fixture(code_sources("b", band, 5), "Bint vint 0 V = v(vmid)\n",
+                           vprop_node="vmid", load_f="2f", settled=True)
+            + input_load_lines() + ".ic v(xring.x3)=0\n"
+            + f".tran 10p {t_end:.6g} 0 12p\n"
+            + control(f"{name}.raw", "v(ck_ring) v(vmid)", options=OPTIONS_PLAIN))
+    data, _ = run_deck(folder, name, deck, t_end)
+    t = data["time"]
+    times, signs = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "both")
+    vmid = float(np.mean(data["v(vmid)"][t > TABLE_WARM_S]))
+    return state_frequency_hz(times, signs, t_count, t_end), vmid
+
+
+def band_refit(folder, behavioural, band, vmid_v, f_mid_hz, f_target_hz):
     """The loop's band measured on its own and fitted as in ring_table: five vint points within
-    0.1 V of the vint at which the table puts the target (where run 1 settles and runs 2 and 3
-    start), vmid itself when it lies further off (where run 1 starts), and both vprop points at
-    the lock vint. The ring runs at the ten-cycle runs' time step, T/50 of the target: at
-    half that step the same loaded ring runs 0.15% faster, which would show as a hand-over
-    error. Returns a copy of the table with that band's fit replaced, the fit's worst residual
-    and the table's error at vmid."""
-    vmid = table["vmid_v"]
+    0.1 V of the vint at which the band's count and a nominal gain put the target (where run 1
+    settles and runs 2 and 3 start), vmid itself when it lies further off (where run 1 starts),
+    and both vprop points at the lock vint. The ring runs at the ten-cycle runs' time step, T/50
+    of the target: at half that step the same loaded ring runs 0.15% faster, which would show
+    as a hand-over error. Returns the fit (vmid_v, f0_hz, ki, kp, kii), its worst residual and
+    the count's error against it at vmid."""
     vprop_mid = round(vdd() / 2, 3)
-    x_lock = (f_target_hz / table["band_f0_hz"][band] - 1) / table["band_ki"][band]
-    v_lock = float(np.clip(vmid + x_lock, VINT_LO_V + 0.1, VINT_HI_V - 0.1))
+    x_lock = (f_target_hz / f_mid_hz - 1) / RING_KI_NOMINAL
+    v_lock = float(np.clip(vmid_v + x_lock, VINT_LO_V + 0.1, VINT_HI_V - 0.1))
     vints = [round(v_lock + d, 3) for d in (-0.1, -0.05, 0.0, 0.05, 0.1)]
-    if abs(vmid - v_lock) > 0.1:
-        vints.append(round(vmid, 3))
+    if abs(vmid_v - v_lock) > 0.1:
+        vints.append(round(vmid_v, 3))
     states = ([(band, v, vprop_mid) for v in vints]
               + [(band, round(v_lock, 3), round(vprop_mid + d, 3))
                  for d in (-VPROP_STEP_V, VPROP_STEP_V)])
-    freqs, _ = ring_sweep_run(folder, behavioural, states, f"fit_band{band}",
-                              t_warm_s=TABLE_WARM_S, max_step_s=1 / (50 * f_target_hz))
+    freqs, vmid = ring_sweep_run(folder, behavioural, states, f"fit_band{band}",
+                                 t_warm_s=TABLE_WARM_S, max_step_s=1 / (50 * f_target_hz))
     f0, ki, kp, kii, residual = band_fit([(v, d, f) for (_, v, d), f in zip(states, freqs)],
                                          vmid)
-    refit = {k: (list(v) if isinstance(v, list) else v) for k, v in table.items()}
-    table_err = table["band_f0_hz"][band] / f0 - 1
-    for key, value in (("band_f0_hz", f0), ("band_ki", ki), ("band_kp", kp), ("band_kii", kii)):
-        refit[key][band] = value
+    count_err = f_mid_hz / f0 - 1
     log(f"band {band} measured around vint {v_lock:.3f} V: f0 {f0 / 1e6:.3f} MHz, ki "
         f"{ki:.4f}/V, kp {kp:.4f}/V, kii {kii:.4f}/V^2, worst residual {residual * 1e6:.0f} "
-        f"ppm; the table was {table_err * 1e6:+.0f} ppm at vmid")
-    return refit, residual, table_err
+        f"ppm; the count was {count_err * 1e6:+.0f} ppm at vmid")
+    return dict(vmid_v=vmid, f0_hz=f0, ki=ki, kp=kp, kii=kii), residual, count_err
 
 
 def fine_reach(folder, params, f_target_hz, behavioural=()):
@@ -473,23 +491,38 @@ def pump_gains(folder, behavioural=(), code_int=CODE_INT, code_prop=CODE_PROP):
 
 def loop_params(folder, behavioural=(), f_target_hz=NDIV * F_REF_HZ, ndiv=NDIV):
     """Every fit of this corner as vielo.model.Params fields (a dict; the supply sensitivity and
-    the window flags are not measured here and are left out), with the preset band for the
-    target measured on its own (band_refit). Returns (params, details)."""
-    table, pumps = run_parallel([lambda: ring_table(folder, behavioural),
-                                 lambda: pump_gains(folder, behavioural)], workers=2)
-    band = preset_band(table, f_target_hz)
-    (refit, residual, table_err), step = run_parallel(
-        [lambda: band_refit(folder, behavioural, table, band, f_target_hz),
-         lambda: ring_step_divider(folder, behavioural, band, table["vmid_v"], ndiv)],
+    the window flags are not measured here and are left out): the preset band chosen by band
+    search's counts and measured on its own (band_refit), the vprop step and divider, and the
+    pumps. Bands other than the preset one keep the model's design values: the loop and power
+    benches run the model in that band alone. Returns (params, details)."""
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            counts[band] = band_count(folder, behavioural, band,
+                                      f"count{int(f_target_hz / 1e6)}_{band}")
+            log(f"band {band}: {counts[band][0] / 1e6:.2f} MHz at vmid")
+        return counts[band][0]
+
+    (band, f_mid), pumps = run_parallel([lambda: band_search(count, f_target_hz),
+                                         lambda: pump_gains(folder, behavioural)], workers=2)
+    vmid_count = counts[band][1]
+    (fitted, residual, count_err), step = run_parallel(
+        [lambda: band_refit(folder, behavioural, band, vmid_count, f_mid, f_target_hz),
+         lambda: ring_step_divider(folder, behavioural, band, vmid_count, ndiv)],
         workers=2)
     if not step["count_ok"]:
         raise BenchError(f"divider does not divide by {ndiv}: counts {step['counts']}")
-    params = dict(vdd_v=vdd(), f_ref_hz=F_REF_HZ, vmid_v=refit["vmid_v"],
-                  band_f0_hz=refit["band_f0_hz"], band_ki=refit["band_ki"],
-                  band_kp=refit["band_kp"], band_kii=refit["band_kii"],
+    design = model.Params()
+    bands = dict(band_f0_hz=list(design.band_f0_hz), band_ki=list(design.band_ki),
+                 band_kp=list(design.band_kp), band_kii=list(design.band_kii))
+    for key, value in (("band_f0_hz", fitted["f0_hz"]), ("band_ki", fitted["ki"]),
+                       ("band_kp", fitted["kp"]), ("band_kii", fitted["kii"])):
+        bands[key][band] = value
+    params = dict(vdd_v=vdd(), f_ref_hz=F_REF_HZ, vmid_v=fitted["vmid_v"], **bands,
                   tau_ctrl_s=step["tau_ctrl_s"], t_div_s=step["t_div_s"],
                   **{k: pumps[k] for k in ("i_unit_int_a", "i_unit_prop_a", "c_i_f", "r_p_ohm",
                                            "c_p_f", "t_reset_s")})
-    details = dict(band=band, table=refit, step=step, pumps=pumps, band_residual=residual,
-                   table_err=table_err)
+    details = dict(band=band, counts=counts, step=step, pumps=pumps, band_residual=residual,
+                   count_err=count_err)
     return params, details

@@ -143,19 +143,10 @@ def band_at_vmid_hz(folder, behavioural, band, tag, count=None):
     return res[0][0]
 
 
-def preset_band(folder, behavioural, f_target_hz, count=None):
-    """The band whose frequency at (vmid, vmid) is nearest the target, by a binary search over
-    the 32 bands (band 0 fastest) and one more count of the neighbour, as the logic does.
-    count as in band_at_vmid_hz."""
-    seen = {}
-
-    def f_of(b):
-        if b not in seen:
-            seen[b] = band_at_vmid_hz(folder, behavioural, b, f"{int(f_target_hz / 1e6)}",
-                                      count)
-            log(f"band {b}: {seen[b] / 1e6:.1f} MHz at vmid")
-        return seen[b]
-
+def band_search(f_of, f_target_hz):
+    """Band search's rule: the band whose count, f_of(band), is nearest the target, by a binary
+    search over the 32 bands (band 0 fastest) and one more count of the neighbour, as the logic
+    does. Returns (band, its frequency)."""
     lo, hi = 0, 31                      # the fastest band not above the target
     while lo < hi:
         mid = (lo + hi) // 2
@@ -169,6 +160,21 @@ def preset_band(folder, behavioural, f_target_hz, count=None):
         raise BenchError(f"no band within 12% of {f_target_hz / 1e6:.0f} MHz at vmid: "
                          f"band {best} at {f_of(best) / 1e6:.1f} MHz")
     return best, f_of(best)
+
+
+def preset_band(folder, behavioural, f_target_hz, count=None):
+    """The band nearest the target at (vmid, vmid) by band search, each count a run of the ring
+    fixture as in band_at_vmid_hz (count as there)."""
+    seen = {}
+
+    def f_of(b):
+        if b not in seen:
+            seen[b] = band_at_vmid_hz(folder, behavioural, b, f"{int(f_target_hz / 1e6)}",
+                                      count)
+            log(f"band {b}: {seen[b] / 1e6:.1f} MHz at vmid")
+        return seen[b]
+
+    return band_search(f_of, f_target_hz)
 
 
 # ---------------------------------------------------------------- supply sensitivity

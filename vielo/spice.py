@@ -1,5 +1,7 @@
 """Deck writing and ngspice runs"""
 
+import contextlib
+import fcntl
 import os
 import re
 import resource
@@ -133,19 +135,62 @@ def control(raw, vectors, options=OPTIONS_FAST):
 _ERROR_LINE = re.compile(r"\b(error|singular|timestep too small|aborted)\b", re.I)
 
 
+# CI runs more bench commands side by side than it has cores, and some benches run two decks at
+# once. With VIELO_NGSPICE_SLOTS=DIR:COUNT every ngspice run holds a lock on one of COUNT files in
+# DIR while it runs, so that all benches together never run more than COUNT at a time.
+SLOTS_ENV = "VIELO_NGSPICE_SLOTS"
+SLOT_POLL_S = 0.2
+
+
+@contextlib.contextmanager
+def ngspice_slot():
+    """Hold one of the slots that VIELO_NGSPICE_SLOTS names, if it names any."""
+    spec = os.environ.get(SLOTS_ENV)
+    if not spec:
+        yield
+        return
+    folder, _, count = spec.rpartition(":")
+    try:
+        count = int(count)
+    except ValueError:
+        count = 0
+    if not folder or count < 1:
+        raise BenchError(f"{SLOTS_ENV}={spec!r}: want DIR:COUNT")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    held = None
+    while held is None:
+        for k in range(count):
+            handle = open(Path(folder) / f"slot{k}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            held = handle
+            break
+        else:
+            time.sleep(SLOT_POLL_S)
+    try:
+        yield
+    finally:
+        fcntl.flock(held, fcntl.LOCK_UN)
+        held.close()
+
+
 def run_ngspice(folder, name, text):
     """Write and run one deck in batch mode; return (stdout+stderr, seconds). Any failure raises.
 
     No time-out here: a run's length is set by its simulated time, and signoff's `minutes`
-    bounds the bench."""
+    bounds the bench. The seconds count from the run's start, not from a wait for a slot."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
-    start = time.time()
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True)
+    with ngspice_slot():
+        start = time.time()
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True)
+        elapsed = time.time() - start
     out = proc.stdout + proc.stderr
     (Path(folder) / f"{name}.log").write_text(out)
-    elapsed = time.time() - start
     log(f"{name}: ngspice {elapsed:.1f} s, exit {proc.returncode}")
     bad = [ln for ln in out.splitlines() if _ERROR_LINE.search(ln) and "warning" not in ln.lower()]
     if proc.returncode != 0 or bad:

@@ -1,0 +1,53 @@
+"""ngspice run slots"""
+
+import threading
+import time
+
+import pytest
+
+from vielo import spice
+from vielo.spice import BenchError
+
+
+def peak_of(jobs, hold_s=0.2):
+    """Run jobs side by side, each holding a slot for hold_s; the most held at once."""
+    active, peak, guard = [0], [0], threading.Lock()
+
+    def job():
+        with spice.ngspice_slot():
+            with guard:
+                active[0] += 1
+                peak[0] = max(peak[0], active[0])
+            time.sleep(hold_s)
+            with guard:
+                active[0] -= 1
+
+    threads = [threading.Thread(target=job) for _ in range(jobs)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return peak[0]
+
+
+def test_slots_cap_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_ENV, f"{tmp_path}:2")
+    assert peak_of(6) == 2
+
+
+def test_one_slot_serialises(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_ENV, f"{tmp_path}:1")
+    assert peak_of(3, 0.1) == 1
+
+
+def test_no_slots_no_cap(monkeypatch):
+    monkeypatch.delenv(spice.SLOTS_ENV, raising=False)
+    assert peak_of(4) == 4
+
+
+@pytest.mark.parametrize("spec", ["nocount", "/tmp/x:0", "/tmp/x:two", ":3"])
+def test_garbled_slots_fail(monkeypatch, spec):
+    monkeypatch.setenv(spice.SLOTS_ENV, spec)
+    with pytest.raises(BenchError):
+        with spice.ngspice_slot():
+            pass

@@ -253,15 +253,18 @@ def band_count(folder, behavioural, band, name):
 def band_refit(folder, behavioural, band, vmid_v, f_mid_hz, f_target_hz):
     """The loop's band measured on its own and fitted as in ring_table: five vint points within
     0.1 V of the vint at which the band's count and a nominal gain put the target (where run 1
-    settles and runs 2 and 3 start), vmid itself when it lies further off (where run 1 starts),
-    and both vprop points at the lock vint. The ring runs at the ten-cycle runs' time step, T/50
+    settles and runs 2 and 3 start; the sweep starts there), vmid itself when it lies further
+    off (where run 1 starts), and both vprop points at the lock vint. The ring runs at the ten-cycle runs' time step, T/50
     of the target: at half that step the same loaded ring runs 0.15% faster, which would show
     as a hand-over error. Returns the fit (vmid_v, f0_hz, ki, kp, kii), its worst residual and
     the count's error against it at vmid."""
     vprop_mid = round(vdd() / 2, 3)
     x_lock = (f_target_hz / f_mid_hz - 1) / RING_KI_NOMINAL
     v_lock = float(np.clip(vmid_v + x_lock, VINT_LO_V + 0.1, VINT_HI_V - 0.1))
-    vints = [round(v_lock + d, 3) for d in (-0.1, -0.05, 0.0, 0.05, 0.1)]
+    # the lock point first: a step of vint or vprop kicks the ring's slow nodes (vq, the fixed
+    # leg's gate), which keep the kick for microseconds, so only the first state is at its
+    # operating point, and the fit must be exact where the loop settles
+    vints = [round(v_lock + d, 3) for d in (0.0, -0.1, -0.05, 0.05, 0.1)]
     if abs(vmid_v - v_lock) > 0.1:
         vints.append(round(vmid_v, 3))
     states = ([(band, v, vprop_mid) for v in vints]

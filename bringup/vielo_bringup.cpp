@@ -35,6 +35,17 @@ vielo_status switch_off(const vielo_device &device, vielo_status failure) {
   return write_register(device, VIELO_CTRL, 0) == VIELO_OK ? failure : VIELO_BUS_ERROR;
 }
 
+// Keep the causes of the error state, which switching off clears, then switch off.
+vielo_status calibration_failed(vielo_device &device) {
+  uint8_t causes = 0;
+  vielo_status status = read_register(device, VIELO_ERROR, causes);
+  if (status != VIELO_OK) {
+    return status;
+  }
+  device.error = causes;
+  return switch_off(device, VIELO_CALIBRATION_FAILED);
+}
+
 // A write takes effect in the logic one or two cycles after it lands.
 vielo_status write_and_settle(const vielo_device &device, uint8_t address, uint8_t value) {
   vielo_status status = write_register(device, address, value);
@@ -68,7 +79,7 @@ vielo_status read_output(const vielo_device &device, uint8_t address, uint8_t *v
 }
 
 // Poll STATE until band search has handed over to lock wait.
-vielo_status await_search(const vielo_device &device, uint8_t *band) {
+vielo_status await_search(vielo_device &device, uint8_t *band) {
   for (unsigned poll = 0; poll < VIELO_POLL_LIMIT; ++poll) {
     vielo_status status = wait_cycles(device, VIELO_POLL_CYCLES);
     uint8_t state = 0;
@@ -80,7 +91,7 @@ vielo_status await_search(const vielo_device &device, uint8_t *band) {
     }
 
     if (state == VIELO_STATE_ERROR) {
-      return switch_off(device, VIELO_CALIBRATION_FAILED);
+      return calibration_failed(device);
     }
     if (state == VIELO_STATE_LOCK_WAIT || state == VIELO_STATE_TRIM ||
         state == VIELO_STATE_READY) {
@@ -91,7 +102,7 @@ vielo_status await_search(const vielo_device &device, uint8_t *band) {
 }
 
 // Poll STATUS until the loop is locked and trimmed.
-vielo_status await_ready(const vielo_device &device) {
+vielo_status await_ready(vielo_device &device) {
   for (unsigned poll = 0; poll < VIELO_POLL_LIMIT; ++poll) {
     vielo_status status = wait_cycles(device, VIELO_POLL_CYCLES);
     uint8_t bits = 0;
@@ -103,7 +114,7 @@ vielo_status await_ready(const vielo_device &device) {
     }
 
     if (bits & VIELO_STATUS_ERROR) {
-      return switch_off(device, VIELO_CALIBRATION_FAILED);
+      return calibration_failed(device);
     }
     if ((bits & VIELO_STATUS_READY) && (bits & VIELO_STATUS_LOCK)) {
       return VIELO_OK;
@@ -128,6 +139,7 @@ vielo_status vielo_init(vielo_device *device,
   device->write = write;
   device->wait = wait;
   device->user = user;
+  device->error = 0;
   return has_hooks(*device) ? VIELO_OK : VIELO_NULL_HOOK;
 }
 
@@ -139,7 +151,7 @@ vielo_status vielo_bring_up(vielo_device *device, unsigned ratio, uint8_t *band,
   if (!ratio_valid(ratio)) {
     return VIELO_BAD_ARGUMENT;
   }
-  const vielo_device &bus = *device;
+  vielo_device &bus = *device;
 
   // start from off with a clean loss record
   status = write_and_settle(bus, VIELO_CTRL, 0);
@@ -174,7 +186,7 @@ vielo_status vielo_set_divide_ratio(vielo_device *device, unsigned ratio) {
   if (!ratio_valid(ratio)) {
     return VIELO_BAD_ARGUMENT;
   }
-  const vielo_device &bus = *device;
+  vielo_device &bus = *device;
 
   uint8_t control = 0;
   status = read_register(bus, VIELO_CTRL, control);
@@ -198,7 +210,7 @@ vielo_status vielo_band_search(vielo_device *device, uint8_t *band) {
   if (status != VIELO_OK) {
     return status;
   }
-  const vielo_device &bus = *device;
+  vielo_device &bus = *device;
 
   uint8_t control = 0;
   status = read_register(bus, VIELO_CTRL, control);
@@ -223,7 +235,7 @@ vielo_status vielo_duty_trim(vielo_device *device, uint8_t *dcc) {
   if (status != VIELO_OK) {
     return status;
   }
-  const vielo_device &bus = *device;
+  vielo_device &bus = *device;
 
   uint8_t control = 0;
   uint8_t state = 0;
@@ -238,7 +250,7 @@ vielo_status vielo_duty_trim(vielo_device *device, uint8_t *dcc) {
     return VIELO_NOT_LOCKED;
   }
   if (state == VIELO_STATE_ERROR) {
-    return switch_off(bus, VIELO_CALIBRATION_FAILED);
+    return calibration_failed(bus);
   }
   const uint8_t running = static_cast<uint8_t>(control & ~VIELO_CTRL_DCC_OVERRIDE);
 
@@ -284,7 +296,7 @@ vielo_status vielo_read_status(vielo_device *device, uint8_t *status) {
   if (result != VIELO_OK) {
     return result;
   }
-  const vielo_device &bus = *device;
+  vielo_device &bus = *device;
 
   uint8_t bits = 0;
   result = read_register(bus, VIELO_STATUS, bits);
@@ -296,7 +308,8 @@ vielo_status vielo_read_status(vielo_device *device, uint8_t *status) {
   }
 
   if (bits & VIELO_STATUS_ERROR) {
-    return VIELO_CALIBRATION_FAILED;
+    result = read_register(bus, VIELO_ERROR, bus.error);
+    return result == VIELO_OK ? VIELO_CALIBRATION_FAILED : result;
   }
   if (bits & VIELO_STATUS_LOL_SEEN) {
     result = write_register(bus, VIELO_STATUS, VIELO_STATUS_LOL_SEEN);

@@ -17,6 +17,11 @@ extern "C" {
 #define VIELO_COUNT  0x05u
 #define VIELO_STATE  0x06u
 #define VIELO_ICP    0x07u
+#define VIELO_ACCEPT_LO 0x08u
+#define VIELO_ACCEPT_HI 0x09u
+#define VIELO_OVR_INDEX 0x0Au
+#define VIELO_OVR_CODES 0x0Bu
+#define VIELO_ERROR  0x0Cu
 #define VIELO_TABLE  0x10u
 
 /* CTRL fields (restart is a write-only pulse and reads 0) */
@@ -34,6 +39,11 @@ extern "C" {
 #define VIELO_STATUS_VHI      0x20u
 #define VIELO_STATUS_VLO      0x40u
 
+/* ERROR causes, set while the sequencer is in its error state */
+#define VIELO_ERROR_REACH   0x01u /* no band within the accepted counts */
+#define VIELO_ERROR_STOPPED 0x02u /* a count never completed: fb stopped */
+#define VIELO_ERROR_LOST    0x04u /* lock lost twice without ready */
+
 /* STATE values of the sequencer */
 #define VIELO_STATE_OFF       0u
 #define VIELO_STATE_BIAS      1u
@@ -43,10 +53,15 @@ extern "C" {
 #define VIELO_STATE_READY     5u
 #define VIELO_STATE_ERROR     6u
 
-/* pump-code table: entry {icp_i[7:4], icp_p[3:0]} at VIELO_TABLE + 4 * (ratio - 10) + band[4:3] */
+/*
+ * Pump-code table: entry {icp_i[7:4], icp_p[3:0]} of index 4 * (ratio - 10) + band[4:3], read at
+ * VIELO_TABLE + index. The entries are constant; VIELO_OVR_CODES and VIELO_OVR_INDEX (index in
+ * bits 5:0, VIELO_OVR_VALID in bit 7) replace one of them.
+ */
 #define VIELO_RATIO_MIN 10u
 #define VIELO_RATIO_MAX 20u
 #define VIELO_TABLE_ENTRIES 44u
+#define VIELO_OVR_VALID 0x80u
 
 /* polling */
 #define VIELO_POLL_CYCLES  16u
@@ -76,6 +91,7 @@ typedef struct vielo_device {
   int (*write)(void *user, uint8_t address, uint8_t data);
   int (*wait)(void *user, uint32_t reference_cycles);
   void *user;
+  uint8_t error; /* ERROR as read at the last VIELO_CALIBRATION_FAILED, 0 before any */
 } vielo_device;
 
 /*
@@ -88,15 +104,18 @@ typedef struct vielo_device {
  * takes more than VIELO_POLL_LIMIT polls returns VIELO_TIMEOUT.
  *
  * The calls that wait (bring-up, ratio, band search and duty trim) switch the IP off by writing
- * 0 to CTRL before they return VIELO_CALIBRATION_FAILED, which means that the logic found no
- * band that reaches N * 50 MHz, or VIELO_TIMEOUT. The IP is then in its off state: the ring and
- * bias are disabled, pre holds the loop open, lock and ready are low, STATE reads off and the
- * error bit is cleared. NDIV keeps the ratio that failed, and the band and duty registers and
- * the pump-code table are left as they were. If that last write fails too, the call returns
- * VIELO_BUS_ERROR instead.
+ * 0 to CTRL before they return VIELO_CALIBRATION_FAILED or VIELO_TIMEOUT. Calibration failed
+ * means that the logic stopped in its error state: no band within the accepted counts, a count
+ * that never completed, or lock lost twice without ready; the device's error field keeps the
+ * causes that ERROR gave. A time-out means that the logic reached neither ready nor its error
+ * state within the poll limit. The IP is then in its off state: the ring and bias are disabled,
+ * pre holds the loop open, lock and ready are low, STATE reads off and the error bit is
+ * cleared. NDIV keeps the ratio that failed, and the band and duty registers and the override
+ * entry are left as they were. If that last write fails too, the call returns VIELO_BUS_ERROR
+ * instead.
  */
 
-/* Fill a device from its hooks. */
+/* Fill a device from its hooks, with no error recorded. */
 vielo_status vielo_init(vielo_device *device,
                         int (*read)(void *user, uint8_t address, uint8_t *data),
                         int (*write)(void *user, uint8_t address, uint8_t data),
@@ -134,9 +153,9 @@ vielo_status vielo_duty_trim(vielo_device *device, uint8_t *dcc);
 
 /*
  * Read STATUS (the raw byte goes to status). Returns VIELO_CALIBRATION_FAILED when the error bit
- * is set, VIELO_LOST_LOCK when a loss of lock was recorded (the record is cleared, so each loss
- * is reported once), VIELO_NOT_LOCKED while the IP is off, searching or acquiring, and VIELO_OK
- * when it is locked.
+ * is set (ERROR goes to the device's error field), VIELO_LOST_LOCK when a loss of lock was
+ * recorded (the record is cleared, so each loss is reported once), VIELO_NOT_LOCKED while the IP
+ * is off, searching or acquiring, and VIELO_OK when it is locked.
  */
 vielo_status vielo_read_status(vielo_device *device, uint8_t *status);
 

@@ -7,17 +7,19 @@ module band_search #(
   parameter int unsigned SettleCycles = 8,
   parameter int unsigned CountCycles  = 64,
   parameter int unsigned Target       = 64,
-  parameter int unsigned Reach        = 7,
-  parameter int unsigned AckTimeout   = 16
+  parameter int unsigned AckTimeout   = 32
 ) (
   input  logic                  clk_i,
   input  logic                  rst_ni,
   input  logic                  fb_i,
   input  logic                  start_i,
   input  logic                  abort_i,
+  input  logic [CountWidth-1:0] accept_lo_i,
+  input  logic [CountWidth-1:0] accept_hi_i,
   output logic [BandWidth-1:0]  band_o,
   output logic                  done_o,
   output logic                  error_o,
+  output logic                  stopped_o,
   output logic [CountWidth-1:0] count_o
 );
 
@@ -41,6 +43,7 @@ module band_search #(
   logic                  gate_fb;
   logic                  gate_fb_q;
   logic [CountWidth-1:0] fb_count_q;
+  logic                  fb_gated;
   logic                  ack;
 
   sync2 #(.Width(1)) u_sync_req (
@@ -50,7 +53,14 @@ module band_search #(
     .q_o    (gate_fb)
   );
 
-  always_ff @(posedge fb_i or negedge rst_ni) begin
+  clock_gate u_gate_fb (
+    .clk_i  (fb_i),
+    .rst_ni (rst_ni),
+    .en_i   (gate_fb || gate_fb_q),
+    .clk_o  (fb_gated)
+  );
+
+  always_ff @(posedge fb_gated or negedge rst_ni) begin
     if (!rst_ni) begin
       gate_fb_q  <= 1'b0;
       fb_count_q <= '0;
@@ -86,34 +96,30 @@ module band_search #(
   logic                  seen_q, seen_d;
   logic [CountWidth-1:0] count_q, count_d;
   logic                  error_q, error_d;
+  logic                  stopped_q, stopped_d;
   logic                  done_q, done_d;
 
   logic                  measured;
-  logic [CountWidth-1:0] measured_count;
   logic                  is_fast;
   logic [CountWidth-1:0] distance_fast;
   logic [CountWidth-1:0] distance_slow;
+  logic [CountWidth-1:0] chosen_count;
+  logic                  clk_gated;
 
   function automatic logic [CountWidth-1:0] distance(input logic [CountWidth-1:0] count);
     distance = (count >= TargetCount) ? count - TargetCount : TargetCount - count;
   endfunction
 
-  always_comb begin
-    measured       = 1'b0;
-    measured_count = '0;
-    if (state_q == StDrain) begin
-      if (seen_q && !ack) begin
-        measured       = 1'b1;
-        measured_count = fb_count_q;
-      end else if (timer_q == TimerWidth'(AckTimeout)) begin
-        // the ring stopped or never ran: count it as no edges
-        measured       = 1'b1;
-        measured_count = '0;
-      end
-    end
-  end
+  // the block is clocked only while it searches
+  clock_gate u_gate_ref (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .en_i   (start_i || state_q != StIdle || done_q),
+    .clk_o  (clk_gated)
+  );
 
-  assign is_fast       = measured_count >= TargetCount;
+  assign measured      = state_q == StDrain && seen_q && !ack;
+  assign is_fast       = fb_count_q >= TargetCount;
   assign distance_fast = distance(count_fast_q);
   assign distance_slow = distance(count_slow_q);
 
@@ -131,8 +137,10 @@ module band_search #(
     seen_d       = seen_q;
     count_d      = count_q;
     error_d      = error_q;
+    stopped_d    = stopped_q;
     done_d       = 1'b0;
     req_d        = 1'b0;
+    chosen_count = count_fast_q;
 
     case (state_q)
       StIdle: ;
@@ -144,7 +152,12 @@ module band_search #(
           timer_d = '0;
           seen_d  = 1'b0;
           req_d   = 1'b1;
-        end else if (timer_q < TimerWidth'(SettleCycles - 1)) begin
+        end else if (timer_q == TimerWidth'(SettleCycles - 1 + AckTimeout)) begin
+          state_d   = StIdle;
+          done_d    = 1'b1;
+          error_d   = 1'b1;
+          stopped_d = 1'b1;
+        end else begin
           timer_d = timer_q + 1'b1;
         end
       end
@@ -164,26 +177,30 @@ module band_search #(
         end
       end
 
-      // wait until the fb domain has stopped counting, then take the count
+      // Take the count once the fb domain has stopped counting. fb that stops, or never ran,
+      // leaves the acknowledge stuck, and the search ends in error AckTimeout cycles after the
+      // gate: a count that fb stops ends CountCycles + AckTimeout + 2 = 98 reference cycles
+      // later at most. The hand-over takes three fb periods and three reference cycles, so
+      // AckTimeout = 32 serves any fb above 6 MHz (the slowest band at N = 20 gives 20 MHz).
       StDrain: begin
         if (ack) begin
           seen_d = 1'b1;
         end
         timer_d = timer_q + 1'b1;
         if (measured) begin
-          count_d = measured_count;
+          count_d = fb_count_q;
           timer_d = '0;
           if (neighbour_q) begin
-            count_fast_d = measured_count;
+            count_fast_d = fb_count_q;
             fast_valid_d = 1'b1;
             state_d      = StChoose;
           end else begin
             if (is_fast) begin
               result_d     = band_q;
-              count_fast_d = measured_count;
+              count_fast_d = fb_count_q;
               fast_valid_d = 1'b1;
             end else begin
-              count_slow_d = measured_count;
+              count_slow_d = fb_count_q;
               slow_valid_d = 1'b1;
             end
 
@@ -202,18 +219,25 @@ module band_search #(
               state_d = StSettle;
             end
           end
+        end else if (timer_q == TimerWidth'(AckTimeout - 1)) begin
+          state_d   = StIdle;
+          done_d    = 1'b1;
+          error_d   = 1'b1;
+          stopped_d = 1'b1;
         end
       end
 
       // keep the band whose count is nearer the target
       StChoose: begin
         if (slow_valid_q && result_q != BandLast && distance_slow < distance_fast) begin
-          band_d  = result_q + 1'b1;
-          error_d = distance_slow > CountWidth'(Reach);
+          band_d       = result_q + 1'b1;
+          chosen_count = count_slow_q;
         end else begin
-          band_d  = result_q;
-          error_d = distance_fast > CountWidth'(Reach);
+          band_d       = result_q;
+          chosen_count = count_fast_q;
         end
+        // a band is kept only when vint can pull it to the target inside the flags
+        error_d = chosen_count < accept_lo_i || chosen_count > accept_hi_i;
         done_d  = 1'b1;
         state_d = StIdle;
       end
@@ -231,6 +255,7 @@ module band_search #(
       slow_valid_d = 1'b0;
       neighbour_d  = 1'b0;
       error_d      = 1'b0;
+      stopped_d    = 1'b0;
       req_d        = 1'b0;
     end else if (abort_i) begin
       state_d = StIdle;
@@ -238,7 +263,7 @@ module band_search #(
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_gated or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q      <= StIdle;
       timer_q      <= '0;
@@ -253,6 +278,7 @@ module band_search #(
       seen_q       <= 1'b0;
       count_q      <= '0;
       error_q      <= 1'b0;
+      stopped_q    <= 1'b0;
       done_q       <= 1'b0;
       req_q        <= 1'b0;
     end else begin
@@ -269,14 +295,16 @@ module band_search #(
       seen_q       <= seen_d;
       count_q      <= count_d;
       error_q      <= error_d;
+      stopped_q    <= stopped_d;
       done_q       <= done_d;
       req_q        <= req_d;
     end
   end
 
-  assign band_o  = band_q;
-  assign done_o  = done_q;
-  assign error_o = error_q;
-  assign count_o = count_q;
+  assign band_o    = band_q;
+  assign done_o    = done_q;
+  assign error_o   = error_q;
+  assign stopped_o = stopped_q;
+  assign count_o   = count_q;
 
 endmodule

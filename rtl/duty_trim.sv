@@ -33,6 +33,15 @@ module duty_trim #(
   logic                  done_q, done_d;
   logic                  settled;
   logic [CodeWidth-1:0]  result_next;
+  logic                  clk_gated;
+
+  // the block is clocked only while it trims
+  clock_gate u_gate (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .en_i   (start_i || state_q != StIdle || done_q),
+    .clk_o  (clk_gated)
+  );
 
   assign settled     = timer_q == TimerWidth'(WaitCycles - 1);
   assign result_next = dd_i ? result_q : dcc_q;
@@ -97,7 +106,7 @@ module duty_trim #(
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_gated or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q  <= StIdle;
       timer_q  <= '0;

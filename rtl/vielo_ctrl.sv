@@ -70,6 +70,8 @@ module vielo_ctrl #(
   logic [NdivWidth-1:0]  ndiv_reg;
   logic [BandWidth-1:0]  band_reg;
   logic [CodeWidth-1:0]  dcc_reg;
+  logic [CountWidth-1:0] accept_lo;
+  logic [CountWidth-1:0] accept_hi;
   logic [7:0]            table_code;
   logic [CountWidth-1:0] search_count;
   logic [2:0]            state;
@@ -80,6 +82,7 @@ module vielo_ctrl #(
   logic                  search_abort;
   logic                  search_done;
   logic                  search_error;
+  logic                  search_stopped;
   logic [BandWidth-1:0]  search_band;
   logic                  trim_start;
   logic                  trim_abort;
@@ -89,46 +92,56 @@ module vielo_ctrl #(
   logic                  detector_lol;
   logic                  detector_flag;
   logic                  seq_error;
+  logic [2:0]            seq_cause;
+  logic                  close;
+  logic                  preset;
 
   seq u_seq (
-    .clk_i           (clk_ref),
-    .rst_ni          (rst_n),
-    .enable_i        (enable),
-    .band_override_i (band_override),
-    .dcc_override_i  (dcc_override),
-    .restart_i       (restart),
-    .search_done_i   (search_done),
-    .search_error_i  (search_error),
-    .lock_i          (detector_lock),
-    .lol_i           (detector_lol),
-    .flag_i          (detector_flag),
-    .trim_done_i     (trim_done),
-    .en_o            (en),
-    .pre_o           (pre),
-    .search_start_o  (search_start),
-    .search_abort_o  (search_abort),
-    .trim_start_o    (trim_start),
-    .trim_abort_o    (trim_abort),
-    .lock_o          (lock),
-    .ready_o         (ready),
-    .lol_o           (lol),
-    .error_o         (seq_error),
-    .state_o         (state)
+    .clk_i            (clk_ref),
+    .rst_ni           (rst_n),
+    .enable_i         (enable),
+    .band_override_i  (band_override),
+    .dcc_override_i   (dcc_override),
+    .restart_i        (restart),
+    .search_done_i    (search_done),
+    .search_error_i   (search_error),
+    .search_stopped_i (search_stopped),
+    .lock_i           (detector_lock),
+    .lol_i            (detector_lol),
+    .flag_i           (detector_flag),
+    .trim_done_i      (trim_done),
+    .en_o             (en),
+    .pre_o            (pre),
+    .close_o          (close),
+    .preset_o         (preset),
+    .search_start_o   (search_start),
+    .search_abort_o   (search_abort),
+    .trim_start_o     (trim_start),
+    .trim_abort_o     (trim_abort),
+    .lock_o           (lock),
+    .ready_o          (ready),
+    .lol_o            (lol),
+    .error_o          (seq_error),
+    .cause_o          (seq_cause),
+    .state_o          (state)
   );
 
   band_search #(
     .BandWidth  (BandWidth),
     .CountWidth (CountWidth)
   ) u_band_search (
-    .clk_i   (clk_ref),
-    .rst_ni  (rst_n),
-    .fb_i    (fb),
-    .start_i (search_start),
-    .abort_i (search_abort),
-    .band_o  (search_band),
-    .done_o  (search_done),
-    .error_o (search_error),
-    .count_o (search_count)
+    .clk_i       (clk_ref),
+    .rst_ni      (rst_n),
+    .fb_i        (fb),
+    .start_i     (search_start),
+    .abort_i     (search_abort),
+    .accept_lo_i (accept_lo),
+    .accept_hi_i (accept_hi),
+    .band_o      (search_band),
+    .done_o      (search_done),
+    .error_o     (search_error),
+    .stopped_o   (search_stopped),
+    .count_o     (search_count)
   );
 
   lock_det u_lock_det (
@@ -156,23 +169,39 @@ module vielo_ctrl #(
     .done_o  (trim_done)
   );
 
-  // applied codes: the divide ratio and pump codes change only while pre holds the loop open
+  // Applied codes, clocked only while pre holds the loop open. The band and the divide ratio
+  // follow their sources, and the pump codes are taken from the table as pre falls, for the
+  // ratio and band that the closed loop will run at.
+  logic [BandWidth-1:0] band_source;
+  logic [BandWidth-1:0] band_q;
   logic [NdivWidth-1:0] ndiv_q;
   logic [PumpWidth-1:0] icp_i_q;
   logic [PumpWidth-1:0] icp_p_q;
 
-  assign band      = band_override ? band_reg : search_band;
-  assign dcc       = dcc_override ? dcc_reg : trim_dcc;
-  assign lol_event = detector_lol || detector_flag;
+  logic                 clk_applied;
 
-  always_ff @(posedge clk_ref or negedge rst_n) begin
+  assign band_source = preset ? band_reg : search_band;
+  assign band        = pre ? band_source : band_q;
+  assign dcc         = dcc_override ? dcc_reg : trim_dcc;
+  assign lol_event   = detector_lol || detector_flag;
+
+  clock_gate u_gate_applied (
+    .clk_i  (clk_ref),
+    .rst_ni (rst_n),
+    .en_i   (pre),
+    .clk_o  (clk_applied)
+  );
+
+  always_ff @(posedge clk_applied or negedge rst_n) begin
     if (!rst_n) begin
+      band_q  <= BandWidth'(1) << (BandWidth - 1);
       ndiv_q  <= NdivWidth'(16);
       icp_i_q <= '0;
       icp_p_q <= '0;
     end else begin
-      if (pre) begin
-        ndiv_q  <= ndiv_reg;
+      band_q <= band_source;
+      ndiv_q <= ndiv_reg;
+      if (close) begin
         icp_i_q <= table_code[7:4];
         icp_p_q <= table_code[3:0];
       end
@@ -205,14 +234,17 @@ module vielo_ctrl #(
     .ndiv_o          (ndiv_reg),
     .band_o          (band_reg),
     .dcc_o           (dcc_reg),
-    .table_ndiv_i    (ndiv_q),
-    .table_group_i   (band[BandWidth-1:BandWidth-2]),
+    .accept_lo_o     (accept_lo),
+    .accept_hi_o     (accept_hi),
+    .table_ndiv_i    (ndiv_reg),
+    .table_group_i   (band_source[BandWidth-1:BandWidth-2]),
     .table_code_o    (table_code),
     .lock_i          (lock),
     .ready_i         (ready),
     .lol_i           (lol),
     .lol_event_i     (lol_event && !pre),
     .error_i         (seq_error),
+    .cause_i         (seq_cause),
     .vhi_i           (vhi_sync),
     .vlo_i           (vlo_sync),
     .state_i         (state),

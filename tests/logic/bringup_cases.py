@@ -8,8 +8,8 @@ from pathlib import Path
 import cocotb
 from cocotb.task import bridge, resume
 
-from loop_harness import (CTRL, CTRL_ENABLE, NDIV, STATE, STATE_OFF, Loop, LogicCaseError,
-                          nearest_band, params_from_env)
+from loop_harness import (CTRL, CTRL_ENABLE, ERROR_LOST, ERROR_REACH, ERROR_STOPPED, NDIV, STATE,
+                          STATE_OFF, Loop, LogicCaseError, nearest_band, params_from_env)
 
 ROOT = Path(__file__).resolve().parents[2]
 COUNT_TARGET = 64
@@ -24,7 +24,7 @@ WAIT_HOOK = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32)
 
 class Device(ctypes.Structure):
     _fields_ = [("read", READ_HOOK), ("write", WRITE_HOOK), ("wait", WAIT_HOOK),
-                ("user", ctypes.c_void_p)]
+                ("user", ctypes.c_void_p), ("error", ctypes.c_uint8)]
 
 
 DEVICE = ctypes.POINTER(Device)
@@ -297,6 +297,8 @@ async def bring_up_out_of_reach(dut):
                   f"{ndiv * params.f_ref_hz / 1e6:.0f} MHz: {status} after "
                   f"{len(loop.records)} periods")
     check(status == "calibration failed", f"vielo_bring_up: {status}, not calibration failed")
+    check(board.device.error & (ERROR_REACH | ERROR_STOPPED),
+          f"error causes 0x{board.device.error:02x} name no failed search")
     check(any(r.en for r in loop.records), "the IP was never enabled")
     check(band.value == 0xff and dcc.value == 0xff, "codes returned although calibration failed")
 
@@ -361,3 +363,53 @@ async def bad_arguments(dut):
     await expect("bus error", "vielo_bring_up", device, 12, None, None)
     board.fail_reads = False
     dut._log.info("a failing read hook: bus error")
+
+
+async def failed_bring_up(dut, loop, ndiv, causes, band_expected):
+    """vielo_bring_up on a loop that cannot be calibrated: "calibration failed" with the given
+    error causes, no lasting lock, and the IP left off. The band is returned (band_expected) once
+    a search has accepted one, 0xff otherwise; the duty code only on success."""
+    board = Board(loop)
+    band, dcc = unset_byte(), unset_byte()
+    mark = len(loop.records)
+    status = await board.call("vielo_bring_up", ctypes.byref(board.device), ndiv,
+                              ctypes.byref(band), ctypes.byref(dcc))
+    run = loop.records[mark:]
+    longest = run_lock = 0
+    for record in run:
+        run_lock = run_lock + 1 if record.lock else 0
+        longest = max(longest, run_lock)
+    dut._log.info(f"N = {ndiv}: {status} after {len(run)} periods, error causes "
+                  f"0x{board.device.error:02x}, longest lock {longest} periods")
+    check(status == "calibration failed", f"vielo_bring_up: {status}, not calibration failed")
+    check(board.device.error == causes, f"error causes 0x{board.device.error:02x}, not 0x{causes:02x}")
+    check(dcc.value == 0xff, "duty code returned although calibration failed")
+    check(band.value == band_expected, f"band {band.value} returned, not {band_expected}")
+    check(not any(r.ready for r in run) and longest <= COUNT_TARGET, "a lasting lock")
+    await loop.cycles(20)
+    last = loop.records[-1]
+    check(not last.en and last.pre and await loop.read(STATE) == STATE_OFF, "the IP is not left off")
+
+
+@cocotb.test()
+async def bring_up_edge_of_reach(dut):
+    """A band 11.5% fast at N = 10 with no slower band, which the reset window accepts and the
+    loop cannot hold: the library reports calibration failed with the cause lock lost twice,
+    not a time-out (SL-8)."""
+    params = params_from_env()
+    ndiv = 10
+    drift_hz = 1.115 * ndiv * params.f_ref_hz - params.band_f0_hz[-1]
+    loop = Loop(dut, params, ring_drift_hz=drift_hz)
+    await loop.power_up()
+    await failed_bring_up(dut, loop, ndiv, ERROR_LOST, len(params.band_f0_hz) - 1)
+
+
+@cocotb.test()
+async def bring_up_fb_stopped(dut):
+    """fb never runs: the first count never completes, and the library reports calibration
+    failed with the cause count stopped, not a time-out."""
+    params = params_from_env()
+    loop = Loop(dut, params)
+    await loop.power_up()
+    loop.drop_fb_periods = 10 ** 9
+    await failed_bring_up(dut, loop, 16, ERROR_STOPPED, 0xff)

@@ -1,17 +1,29 @@
 """Cases of the control logic around the loop model"""
 
+import math
+
 import cocotb
 
-from loop_harness import (BAND, COUNT, CTRL, CTRL_BAND_OVERRIDE, CTRL_DCC_OVERRIDE,
-                          CTRL_ENABLE, CTRL_RESTART, DCC, ICP, NDIV, STATE, STATE_ERROR, STATUS,
-                          STATUS_ERROR, STATUS_LOL_SEEN, TABLE, Loop, LogicCaseError,
-                          nearest_band, params_from_env)
-from vielo import pump_table
+from loop_harness import (ACCEPT_HI, ACCEPT_LO, BAND, COUNT, CTRL, CTRL_BAND_OVERRIDE,
+                          CTRL_DCC_OVERRIDE, CTRL_ENABLE, CTRL_RESTART, DCC, ERROR, ERROR_LOST,
+                          ERROR_REACH, ERROR_STOPPED, ICP, NDIV, OVR_CODES, OVR_INDEX, OVR_VALID,
+                          STATE, STATE_ERROR, STATE_READY, STATUS, STATUS_ERROR, STATUS_LOL_SEEN,
+                          TABLE, Loop, LogicCaseError, nearest_band, params_from_env,
+                          sequencer_state)
+from vielo import model, pump_table
 
 NDIVS = range(10, 21)
 COUNT_TARGET = 64
 SEARCH_PERIODS = 700
 READY_PERIODS = 2000
+LOCK_CYCLES = 64
+PRESET_CYCLES = 12
+# fine reach of the 800 MHz band (model bench at tt, CI run of commit 6ca0736), from which the
+# logic's reset window of accepted counts is derived
+RESET_REACH_BELOW = 0.171
+RESET_REACH_ABOVE = 0.145
+# a count that fb stops ends in the error state within CountCycles + AckTimeout + 2 cycles
+STOPPED_COUNT_PERIODS = 64 + 32 + 2
 
 
 def check(condition, message):
@@ -25,6 +37,40 @@ async def start(loop, ndiv):
     await loop.write(NDIV, ndiv)
     await loop.write(CTRL, CTRL_ENABLE)
     await loop.until(lambda r: r.ready, READY_PERIODS, f"ready at N = {ndiv}")
+
+
+def accept_window(reach_below, reach_above, target=COUNT_TARGET):
+    """(least, greatest) count that band search accepts for a fine reach below and above vmid:
+    the counts from which vint can pull the band to the target inside the flags, less one."""
+    return (math.ceil(target / (1 + reach_above)) + 1,
+            math.floor(target / (1 - reach_below)) - 1)
+
+
+def fine_reach(params, band, drift_hz):
+    """The model's (below, above) reach of a band from vmid to the vint flags."""
+    vmid = params.vmid_v
+    f_mid = float(model.ring_frequency_hz(params, band, vmid, vmid, drift_hz))
+    f_lo = float(model.ring_frequency_hz(params, band, params.vlo_v, vmid, drift_hz))
+    f_hi = float(model.ring_frequency_hz(params, band, params.vhi_v, vmid, drift_hz))
+    return 1 - f_lo / f_mid, f_hi / f_mid - 1
+
+
+def longest_run(flags):
+    """Longest run of consecutive true flags."""
+    longest = run = 0
+    for flag in flags:
+        run = run + 1 if flag else 0
+        longest = max(longest, run)
+    return longest
+
+
+async def until_state(loop, state, limit, what):
+    """Run until the sequencer is in state; the number of periods that took."""
+    for count in range(1, limit + 1):
+        await loop.cycles(1)
+        if sequencer_state(loop.dut) == state:
+            return count
+    raise LogicCaseError(f"{what}: not within {limit} reference periods")
 
 
 def band_error_pct(params, band, ndiv, drift_hz=0.0):
@@ -75,8 +121,10 @@ async def calibration_out_of_reach(dut):
     check(all(r.pre for r in loop.records), "the loop was closed although calibration failed")
     status = await loop.read(STATUS)
     state = await loop.read(STATE)
+    cause = await loop.read(ERROR)
     dut._log.info(f"band 0 at {params.band_f0_hz[0] + drift_hz:.3e} Hz against "
-                  f"{ndiv * params.f_ref_hz:.3e} Hz: status 0x{status:02x}, state {state}")
+                  f"{ndiv * params.f_ref_hz:.3e} Hz: status 0x{status:02x}, state {state}, "
+                  f"error cause 0x{cause:02x}")
     check(status & STATUS_ERROR, "calibration error not reported in status")
     check(state == STATE_ERROR, f"sequencer in state {state}, not error")
 
@@ -242,8 +290,8 @@ async def band_and_dcc_override(dut):
 
 @cocotb.test()
 async def pump_table_registers(dut):
-    """Pump-code table: reset values from the table file, a write, the read-back, and the
-    applied codes, which change only while pre holds the loop open."""
+    """Pump-code table: constant reset values from the table file, the override entry and its
+    read-back, and the applied codes, which change only as pre falls (SL-9, SL-10)."""
     params = params_from_env()
     table = pump_table.read_svh()
     loop = Loop(dut, params)
@@ -259,13 +307,21 @@ async def pump_table_registers(dut):
 
     await start(loop, 16)
     last = loop.records[-1]
-    addr = TABLE + 4 * (16 - 10) + (last.band >> 3)
+    index = 4 * (16 - 10) + (last.band >> 3)
     check((last.icp_i, last.icp_p) == table[(16, last.band >> 3)],
           "applied pump codes are not the table's")
     applied = (last.icp_i, last.icp_p)
-    await loop.write(addr, 0x5A)
+
+    # the table reads only; the override entry replaces one entry
+    await loop.write(TABLE + index, 0x33)
+    check(await loop.read(TABLE + index) == applied[0] << 4 | applied[1],
+          "a write to the table changed an entry")
+    await loop.write(OVR_CODES, 0x5A)
+    await loop.write(OVR_INDEX, OVR_VALID | index)
     await loop.cycles(2)
-    check(await loop.read(addr) == 0x5A, "table entry does not read back what was written")
+    check(await loop.read(TABLE + index) == 0x5A, "the override entry does not read in the table")
+    check(await loop.read(OVR_INDEX) == OVR_VALID | index, "OVR_INDEX does not read back")
+    check(await loop.read(OVR_CODES) == 0x5A, "OVR_CODES does not read back")
     last = loop.records[-1]
     check((last.icp_i, last.icp_p) == applied, "pump codes changed while the loop was closed")
     check(await loop.read(ICP) == applied[0] << 4 | applied[1],
@@ -273,10 +329,214 @@ async def pump_table_registers(dut):
     await loop.write(CTRL, CTRL_ENABLE | CTRL_RESTART)
     await loop.until(lambda r: r.ready, READY_PERIODS, "ready after the restart")
     last = loop.records[-1]
-    check((last.icp_i, last.icp_p) == (5, 10), "written table entry not applied at the restart")
-    check(await loop.read(ICP) == 0x5A, "ICP register does not show the written entry")
+    check(last.band >> 3 == index % 4, "the restart landed in another band group")
+    check((last.icp_i, last.icp_p) == (5, 10), "override entry not applied at the restart")
+    check(await loop.read(ICP) == 0x5A, "ICP register does not show the override entry")
+
+    # cleared valid: the constant entry again
+    await loop.write(OVR_INDEX, index)
+    check(await loop.read(TABLE + index) == applied[0] << 4 | applied[1],
+          "the entry does not return to its reset value when the override is cleared")
     await loop.write(BAND, 7)
     check(await loop.read(BAND) == last.band, "BAND reads the override value, not the applied band")
     await loop.write(NDIV, 31)
     check(await loop.read(NDIV) == 20, "NDIV not clamped to 20")
-    dut._log.info("table write, read-back and applied codes as expected")
+    dut._log.info("table read-only, override entry written, read back, applied at the restart "
+                  "and cleared")
+
+
+@cocotb.test()
+async def band_edge_of_reach(dut):
+    """A band 11.5% fast at N = 10 with no slower band. With the reset window the band is
+    accepted, the loop cannot hold it inside the flags, and the second loss ends in the error
+    state; with the window set from this ring's reach it is refused at once. Neither leaves a
+    lasting lock (SL-8)."""
+    params = params_from_env()
+    ndiv = 10
+    target_hz = ndiv * params.f_ref_hz
+    slowest = len(params.band_f0_hz) - 1
+    drift_hz = 1.115 * target_hz - params.band_f0_hz[slowest]
+    below, above = fine_reach(params, slowest, drift_hz)
+    count = COUNT_TARGET * 1.115
+    dut._log.info(f"band {slowest} at {(params.band_f0_hz[slowest] + drift_hz) / 1e6:.1f} MHz "
+                  f"against {target_hz / 1e6:.0f} MHz (count {count:.1f}), reach -{100 * below:.1f}% "
+                  f"+{100 * above:.1f}%")
+
+    cases = [("reset window", None, ERROR_LOST),
+             ("window from this reach", accept_window(below, above), ERROR_REACH)]
+    for name, window, cause_expected in cases:
+        loop = Loop(dut, params, ring_drift_hz=drift_hz)
+        await loop.power_up()
+        reset_window = (await loop.read(ACCEPT_LO), await loop.read(ACCEPT_HI))
+        check(reset_window == accept_window(RESET_REACH_BELOW, RESET_REACH_ABOVE),
+              f"reset window {reset_window}, not the one of the tt reach")
+        if window is not None:
+            await loop.write(ACCEPT_LO, window[0])
+            await loop.write(ACCEPT_HI, window[1])
+        else:
+            window = reset_window
+        await loop.write(NDIV, ndiv)
+        await loop.write(CTRL, CTRL_ENABLE)
+        mark = len(loop.records)
+        periods = await until_state(loop, STATE_ERROR, 4 * READY_PERIODS, f"error state ({name})")
+        await loop.cycles(200)
+        run = loop.records[mark:]
+        status, cause = await loop.read(STATUS), await loop.read(ERROR)
+        closed = sum(1 for k in range(1, len(run)) if run[k - 1].pre and not run[k].pre)
+        dut._log.info(f"{name} {window}: error state after {periods} periods, loop closed "
+                      f"{closed} times, longest lock {longest_run(r.lock for r in run)} periods, "
+                      f"status 0x{status:02x}, error cause 0x{cause:02x}")
+        check(not any(r.ready for r in run), f"{name}: ready rose")
+        check(longest_run(r.lock for r in run) <= LOCK_CYCLES, f"{name}: a lasting lock")
+        check(all(r.pre for r in run[-200:]), f"{name}: the loop is closed in the error state")
+        check(sequencer_state(dut) == STATE_ERROR, f"{name}: the error state did not hold")
+        check(status & STATUS_ERROR, f"{name}: calibration error not reported in status")
+        check(cause == cause_expected, f"{name}: error cause 0x{cause:02x}, not 0x{cause_expected:02x}")
+        if cause_expected == ERROR_REACH:
+            check(closed == 0, f"{name}: the loop was closed on a band out of reach")
+        else:
+            check(closed == 2, f"{name}: the loop was closed {closed} times, not twice")
+        await loop.write(CTRL, 0)
+
+
+@cocotb.test()
+async def fb_stopped_during_count(dut):
+    """fb stops in the middle of a count: the error state within CountCycles + AckTimeout + 2
+    periods, with the loop open; fb back and a restart search and lock again."""
+    params = params_from_env()
+    ndiv = 16
+    loop = Loop(dut, params)
+    await loop.power_up()
+    await loop.write(NDIV, ndiv)
+    await loop.write(CTRL, CTRL_ENABLE)
+
+    # stop fb twenty periods into the first count window
+    gate = 2
+    for _ in range(SEARCH_PERIODS):
+        await loop.cycles(1)
+        if int(dut.u_band_search.state_q.value) == gate and int(dut.u_band_search.timer_q.value) >= 20:
+            break
+    check(int(dut.u_band_search.state_q.value) == gate, "band search never counted")
+    loop.drop_fb_periods = 10 ** 9
+    mark = len(loop.records)
+    periods = await until_state(loop, STATE_ERROR, 4 * STOPPED_COUNT_PERIODS, "error state")
+    run = loop.records[mark:]
+    status, cause = await loop.read(STATUS), await loop.read(ERROR)
+    dut._log.info(f"fb stopped during a count: error state after {periods} periods "
+                  f"(bound {STOPPED_COUNT_PERIODS}), status 0x{status:02x}, cause 0x{cause:02x}")
+    check(periods <= STOPPED_COUNT_PERIODS, f"error state after {periods} periods")
+    check(all(r.pre and not r.lock for r in run), "the loop closed while fb was stopped")
+    check(status & STATUS_ERROR and cause == ERROR_STOPPED, "error not reported as a stopped count")
+
+    loop.drop_fb_periods = 0
+    await loop.cycles(10)
+    check(sequencer_state(dut) == STATE_ERROR, "the error state did not hold")
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_RESTART)
+    await loop.until(lambda r: r.ready, READY_PERIODS, "ready after fb returned and a restart")
+    last = loop.records[-1]
+    best = nearest_band(params, ndiv)
+    dut._log.info(f"fb back, restart: ready in band {last.band} (nearest {best})")
+    check(last.lock and last.band == best, "not locked in the nearest band after the restart")
+    check(await loop.read(ERROR) == 0, "error cause not cleared by the restart")
+
+
+def pre_runs(records):
+    """(start, length) of each run of pre high."""
+    runs, start = [], None
+    for k, record in enumerate(records):
+        if record.pre and start is None:
+            start = k
+        elif not record.pre and start is not None:
+            runs.append((start, k - start))
+            start = None
+    if start is not None:
+        runs.append((start, len(records) - start))
+    return runs
+
+
+@cocotb.test()
+async def ratio_change_under_override(dut):
+    """A ratio change under the band override: the restart holds pre for at least 12 periods,
+    and the pump codes taken as pre falls are those of the new ratio and band, not of the old
+    ratio (SL-9)."""
+    params = params_from_env()
+    table = pump_table.read_svh()
+    loop = Loop(dut, params)
+    await loop.power_up()
+    old_band, new_band = nearest_band(params, 16), nearest_band(params, 12)
+    await loop.write(NDIV, 16)
+    await loop.write(BAND, old_band)
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_BAND_OVERRIDE)
+    await loop.until(lambda r: r.ready, READY_PERIODS, "ready at N = 16 under the override")
+    check(loop.records[-1].band == old_band, "override band not applied")
+
+    mark = len(loop.records)
+    await loop.write(BAND, new_band)
+    await loop.cycles(20)
+    check(all(r.band == old_band and not r.pre for r in loop.records[mark:]),
+          "a BAND write moved the band of the locked loop")
+    await loop.write(NDIV, 12)
+    await loop.until(lambda r: r.ready, READY_PERIODS, "ready at N = 12 under the override")
+    await loop.cycles(100)
+    run = loop.records[mark:]
+    runs = pre_runs(run)
+    check(len(runs) == 1, f"pre rose {len(runs)} times")
+    first, length = runs[0]
+    closed = run[first + length]
+    new_codes = table[(12, new_band >> 3)]
+    stale_codes = table[(16, new_band >> 3)]
+    dut._log.info(f"N = 16 -> 12 under the override: pre held {length} periods, band "
+                  f"{old_band} -> {closed.band}, codes {closed.icp_i},{closed.icp_p} "
+                  f"(table for N = 12 {new_codes}, for N = 16 {stale_codes})")
+    check(length >= PRESET_CYCLES, f"pre held {length} periods, not {PRESET_CYCLES}")
+    check(closed.ndiv == 12 and closed.band == new_band, "ratio or band not applied as pre fell")
+    check((closed.icp_i, closed.icp_p) == new_codes, "pump codes are not those of the new ratio")
+    changes = [k for k in range(1, len(run))
+               if (run[k].icp_i, run[k].icp_p, run[k].band, run[k].ndiv)
+               != (run[k - 1].icp_i, run[k - 1].icp_p, run[k - 1].band, run[k - 1].ndiv)]
+    check(all(run[k].pre or k == first + length for k in changes),
+          "codes, band or ratio changed with the loop closed")
+    last = loop.records[-1]
+    check(last.lock and last.ndiv == 12, "not locked at N = 12")
+
+
+@cocotb.test()
+async def band_write_while_locked(dut):
+    """A BAND write and the band override set while locked leave the band, the codes and the
+    lock alone; the override band applies at the next restart, with pre held for at least 12
+    periods (SL-9)."""
+    params = params_from_env()
+    table = pump_table.read_svh()
+    loop = Loop(dut, params)
+    await start(loop, 16)
+    before = loop.records[-1]
+    other = before.band + 1
+
+    mark = len(loop.records)
+    await loop.write(BAND, other)
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_BAND_OVERRIDE)
+    await loop.cycles(300)
+    run = loop.records[mark:]
+    dut._log.info(f"BAND {other} written and the override set while locked in band "
+                  f"{before.band}: bands seen {sorted(set(r.band for r in run))}, pre "
+                  f"{'rose' if any(r.pre for r in run) else 'stayed low'}")
+    check(all(r.band == before.band and not r.pre and r.lock for r in run),
+          "the band moved or the loop opened")
+    check(all((r.icp_i, r.icp_p) == (before.icp_i, before.icp_p) for r in run), "pump codes moved")
+    check(await loop.read(BAND) == before.band, "BAND does not read the applied band")
+
+    mark = len(loop.records)
+    await loop.write(CTRL, CTRL_ENABLE | CTRL_BAND_OVERRIDE | CTRL_RESTART)
+    await loop.until(lambda r: r.ready, READY_PERIODS, "ready in the override band")
+    run = loop.records[mark:]
+    runs = pre_runs(run)
+    check(len(runs) == 1, f"pre rose {len(runs)} times")
+    first, length = runs[0]
+    moved = [k for k in range(1, len(run)) if run[k].band != run[k - 1].band]
+    last = loop.records[-1]
+    dut._log.info(f"restart under the override: pre held {length} periods, band "
+                  f"{before.band} -> {last.band}, codes {last.icp_i},{last.icp_p}")
+    check(length >= PRESET_CYCLES, f"pre held {length} periods, not {PRESET_CYCLES}")
+    check(all(run[k].pre for k in moved), "the band moved with the loop closed")
+    check(last.band == other and last.lock, "not locked in the override band")
+    check((last.icp_i, last.icp_p) == table[(16, other >> 3)], "pump codes not the table's")

@@ -23,6 +23,11 @@ DCC = 0x04
 COUNT = 0x05
 STATE = 0x06
 ICP = 0x07
+ACCEPT_LO = 0x08
+ACCEPT_HI = 0x09
+OVR_INDEX = 0x0A
+OVR_CODES = 0x0B
+ERROR = 0x0C
 TABLE = 0x10
 
 CTRL_ENABLE = 0x01
@@ -34,6 +39,10 @@ STATUS_READY = 0x02
 STATUS_LOL = 0x04
 STATUS_ERROR = 0x08
 STATUS_LOL_SEEN = 0x10
+OVR_VALID = 0x80
+ERROR_REACH = 0x01
+ERROR_STOPPED = 0x02
+ERROR_LOST = 0x04
 
 STATE_OFF, STATE_BIAS, STATE_SEARCH, STATE_LOCK_WAIT, STATE_TRIM, STATE_READY, STATE_ERROR = range(7)
 
@@ -223,6 +232,11 @@ class Loop:
             if predicate(self.records[-1]):
                 return self.records[-1]
         raise LogicCaseError(f"{what}: not within {limit} reference periods")
+
+
+def sequencer_state(dut):
+    """The sequencer's state, as STATE reads it."""
+    return int(dut.u_seq.state_q.value)
 
 
 def nearest_band(params, ndiv, drift_hz=0.0):

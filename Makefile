@@ -96,9 +96,10 @@ layout:
 	test -s build/layout/ring.gds
 	"$${PYTHON_EXE:-python3}" layout/png.py build/layout/ring.gds $(LAYOUT_PNG)
 
-# the logic through the stock OpenROAD flow into build/flow (the flow bench runs it afresh)
+# the logic through the stock OpenROAD flow into build/flow, with a stamp of its sources; the
+# flow bench measures that build while the stamp matches, and waits on build/flow.lock
 flow:
-	flow/run.sh
+	$(PYTHON) benches/flow.py --build
 
 ci:
 	bash .ci/run

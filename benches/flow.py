@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Logic flow bench"""
 
+import argparse
+import fcntl
+import hashlib
 import json
 import os
 import re
@@ -8,18 +11,35 @@ import shutil
 import subprocess
 import sys
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import spice  # noqa: E402
 
+# The bench measures the build that `make flow` left in build/flow while its stamp, written once
+# that build completed, matches the sources; otherwise it builds first. This lets CI build the
+# flow in the background. Both hold build/flow.lock.
 FLOW_RUN = ROOT / "flow" / "run.sh"
 FLOW_BUILD = ROOT / "build" / "flow"
+FLOW_STAMP = ROOT / "build" / "flow.stamp"
+FLOW_LOCK = ROOT / "build" / "flow.lock"
 SDC = ROOT / "flow" / "constraint.sdc"
 TOP = "vielo_ctrl"
 F_CLOCK_HZ = spice.F_REF_HZ
 THREADS = 2
+
+# the build's inputs besides every file under rtl/ and flow/
+STAMP_SOURCES = ("rtl", "flow")
+FLOW_SETTINGS = {
+    "flow_home": os.environ.get("FLOW_HOME", ""),
+    "pdk_root": os.environ.get("PDK_ROOT", ""),
+    "top": TOP,
+    "build": "build/flow",
+    "command": "flow/run.sh",
+}
+RESULT_FILES = ("6_final.odb", "6_final.gds", "6_final.spef", "6_final.v")
 
 
 def pdk_path(*parts):
@@ -66,18 +86,119 @@ def flow_variables(work_dir, names):
     return values
 
 
-# ---------------------------------------------------------------- place and route
+# ---------------------------------------------------------------- build, stamp and lock
 
-def routed_design(work_dir):
-    """Run the flow from an empty build/flow; the folder of its results."""
+def sources_hash():
+    """sha256 over every file under rtl/ and flow/ (path and contents) and FLOW_SETTINGS."""
+    digest = hashlib.sha256()
+    for folder in STAMP_SOURCES:
+        for path in sorted(p for p in (ROOT / folder).rglob("*") if p.is_file()):
+            digest.update(str(path.relative_to(ROOT)).encode() + b"\0")
+            digest.update(path.read_bytes() + b"\0")
+    digest.update(json.dumps(FLOW_SETTINGS, sort_keys=True).encode())
+    return digest.hexdigest()
+
+
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+@contextmanager
+def flow_lock():
+    """Hold build/flow.lock: one build or measure of build/flow at a time, the others wait."""
+    FLOW_LOCK.parent.mkdir(parents=True, exist_ok=True)
+    with open(FLOW_LOCK, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            spice.log(f"waiting for {FLOW_LOCK.relative_to(ROOT)} (a build of the flow is running)")
+            start_s = time.monotonic()
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            spice.log(f"lock taken after {time.monotonic() - start_s:.0f} s")
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def flow_report_paths(work_dir):
+    """The flow's final report, the router's antenna report and the logs of both stages."""
+    folders = flow_variables(work_dir, ["REPORTS_DIR", "LOG_DIR"])
+    reports, logs = Path(folders["REPORTS_DIR"][0]), Path(folders["LOG_DIR"][0])
+    return {"final": reports / "6_finish.rpt", "antennas": reports / "drt_antennas.log",
+            "route_log": logs / "5_2_route.log", "final_log": logs / "6_report.log"}
+
+
+def stamped_files(work_dir):
+    """{key: path} of every file that the bench reads from the build."""
+    results = Path(flow_variables(work_dir, ["RESULTS_DIR"])["RESULTS_DIR"][0])
+    files = {name: results / name for name in RESULT_FILES}
+    files.update(flow_report_paths(work_dir))
+    return files
+
+
+def stamp_valid(work_dir):
+    """The stamp of a completed build of the present sources, or None. A stamp of other
+    sources, or of files that changed after it was written, is not valid."""
+    if not FLOW_STAMP.is_file():
+        spice.log("the flow has no stamp")
+        return None
+    try:
+        stamp = json.loads(FLOW_STAMP.read_text())
+        if stamp["sources"] != sources_hash():
+            spice.log("the flow's stamp is of other sources")
+            return None
+        files = stamped_files(work_dir)
+        if sorted(stamp["files"]) != sorted(files):
+            spice.log("the flow's stamp names other files")
+            return None
+        for key, path in files.items():
+            if stamp["files"][key] != [str(path), file_hash(path) if path.is_file() else None]:
+                spice.log(f"{path.name} is not the file that the stamp names")
+                return None
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        spice.log(f"the flow's stamp cannot be read: {exc}")
+        return None
+    return stamp
+
+
+def build_flow(work_dir):
+    """Run the flow from an empty build/flow and write its stamp once it has completed. The
+    caller holds the lock."""
+    FLOW_STAMP.unlink(missing_ok=True)
     if FLOW_BUILD.exists():
         shutil.rmtree(FLOW_BUILD)
+    sources = sources_hash()
+    start_s = time.monotonic()
+    cpu_start_s = spice.cpu_seconds()
     run_tool([str(FLOW_RUN)], work_dir, "flow", progress=r"^Running \S+, stage ")
-    results = Path(flow_variables(work_dir, ["RESULTS_DIR"])["RESULTS_DIR"][0])
-    for name in ("6_final.odb", "6_final.gds", "6_final.spef", "6_final.v"):
-        if not (results / name).is_file():
-            raise spice.BenchError(f"the flow wrote no {name}")
-    return results
+    wall_s, cpu_s = time.monotonic() - start_s, spice.cpu_seconds() - cpu_start_s
+    files = stamped_files(work_dir)
+    for path in files.values():
+        if not path.is_file():
+            raise spice.BenchError(f"the flow wrote no {path}")
+    if sources_hash() != sources:
+        raise spice.BenchError("rtl/ or flow/ changed while the flow ran")
+    stamp = {"sources": sources, "wall_s": round(wall_s, 1), "cpu_s": round(cpu_s, 1),
+             "files": {key: [str(path), file_hash(path)] for key, path in files.items()}}
+    partial = FLOW_STAMP.with_suffix(".partial")
+    partial.write_text(json.dumps(stamp, indent=1) + "\n")
+    partial.replace(FLOW_STAMP)
+    spice.log(f"flow built in {wall_s:.0f} s ({cpu_s:.0f} CPU-s), stamp {FLOW_STAMP.relative_to(ROOT)}")
+    return stamp
+
+
+def routed_design(work_dir):
+    """The build that `make flow` left when its stamp matches the sources, else a build made
+    here; the caller holds the lock. Returns ({key: path} of the files to read, stamp)."""
+    stamp = stamp_valid(work_dir)
+    if stamp is not None:
+        spice.log(f"measuring the build in {FLOW_BUILD.relative_to(ROOT)}: its stamp matches "
+                  f"rtl/, flow/ and the flow settings (built in {stamp['wall_s']:.0f} s)")
+    else:
+        spice.log("place and route (flow/run.sh, stock flow in $FLOW_HOME)")
+        stamp = build_flow(work_dir)
+    return {key: Path(path) for key, (path, _) in stamp["files"].items()}, stamp
 
 
 def openroad(work_dir, name, script):
@@ -231,33 +352,92 @@ def lvs_mismatches(report_path):
     return count
 
 
+# ---------------------------------------------------------------- routing checks
+
+def single_count(text, pattern, what):
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise spice.BenchError(f"{len(found)} counts of {what}, not one")
+    return int(found[0])
+
+
+def check_violators(final_report, final_log, corners):
+    """Slew, capacitance and fanout violators in the flow's final report, which times the
+    routed design with its extracted RC at every corner of the flow."""
+    for path in (final_report, final_log):
+        if not path.is_file():
+            raise spice.BenchError(f"the flow left no {path}")
+    loaded = set(re.findall(r"^read_liberty -corner (\S+) ", final_log.read_text(), re.M))
+    if loaded != set(corners):
+        raise spice.BenchError(f"the final report was made at corners {sorted(loaded)}, "
+                               f"not {sorted(corners)}")
+    text = final_report.read_text()
+    if not re.search(r"report_check_types -max_slew -max_cap -max_fanout -violators", text):
+        raise spice.BenchError(f"{final_report.name} holds no check of slew, capacitance and fanout")
+    return {"slew": single_count(text, r"^max slew violation count (\d+)$", "slew violators"),
+            "cap": single_count(text, r"^max cap violation count (\d+)$", "capacitance violators"),
+            "fanout": single_count(text, r"^max fanout violation count (\d+)$", "fanout violators")}
+
+
+def antenna_violations(route_log, report):
+    """Nets that break the antenna rules in the router's own check after detailed routing: its
+    last count in the route log, which the report file it wrote must bear out."""
+    for path in (route_log, report):
+        if not path.is_file():
+            raise spice.BenchError(f"the router left no {path}")
+    text = route_log.read_text()
+    nets = re.findall(r"^\[INFO ANT-0002\] Found (\d+) net violations", text, re.M)
+    pins = re.findall(r"^\[INFO ANT-0001\] Found (\d+) pin violations", text, re.M)
+    if not nets or not pins:
+        raise spice.BenchError(f"{route_log.name} holds no antenna count of the router")
+    net_count, pin_count = int(nets[-1]), int(pins[-1])
+    listed = report.read_text().strip()
+    if (net_count == 0) != (not listed) or (net_count == 0) != (pin_count == 0):
+        raise spice.BenchError(f"{report.name} does not bear out {net_count} net and {pin_count} "
+                               f"pin violations")
+    return net_count, pin_count
+
+
 # ---------------------------------------------------------------- power
 
 def power_mw(work_dir, results, liberty_files):
-    """Power of the routed logic at the typical corner, both clocks at the reference frequency."""
+    """Power of the routed logic at the typical corner, both clocks at the reference frequency
+    and every input but rst_n at an activity of 0.1; also the same with rst_n at 0.1 too (the
+    stock setting), for the log. Returns (power, stock power) in mW."""
     period_ns = 1e9 / F_CLOCK_HZ
-    # in lock fb runs at the reference frequency, not at the constraint's fastest
+    # In lock fb runs at the reference frequency, not at the constraint's fastest. A running
+    # logic is out of reset: at the stock activity rst_n would be low half the time, which
+    # holds every clock gate open.
     script = design_lines(results, liberty_files) + f"""
 create_clock -name fb -period {period_ns:.3f} [get_ports fb]
 set_propagated_clock [get_clocks fb]
 set_power_activity -input -activity 0.1
+puts "power with rst_n toggling"
+report_power -digits 6
+set_power_activity -input_ports rst_n -activity 0 -duty 1
+puts "power out of reset"
 report_power -digits 6
 """
     text = openroad(work_dir, "power", script)
-    totals = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$", text, re.M)
-    if len(totals) != 1:
-        raise spice.BenchError("no single total in the power report")
-    try:
-        return float(totals[0]) * 1e3
-    except ValueError as exc:
-        raise spice.BenchError(f"power total is {totals[0]}") from exc
+    totals = []
+    for heading in ("power with rst_n toggling", "power out of reset"):
+        part = text.split(heading + "\n", 1)
+        found = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$",
+                           part[1].split("power out of reset\n")[0] if len(part) == 2 else "", re.M)
+        if len(found) != 1:
+            raise spice.BenchError(f"no single total in the power report ({heading})")
+        try:
+            totals.append(float(found[0]) * 1e3)
+        except ValueError as exc:
+            raise spice.BenchError(f"power total is {found[0]}") from exc
+    stock, running = totals
+    return running, stock
 
 
-def main():
-    work_dir = Path(spice.workdir())
-
-    spice.log("place and route (flow/run.sh, stock flow in $FLOW_HOME)")
-    results = routed_design(work_dir)
+def measure(work_dir):
+    """Every figure of the routed logic, under the lock."""
+    files, stamp = routed_design(work_dir)
+    results = files["6_final.odb"].parent
     variables = flow_variables(work_dir, ["CORNERS", "LIB_FILES"])
     corners = variables["CORNERS"]
     corner_libs = flow_variables(work_dir, [f"{c.upper()}_LIB_FILES" for c in corners])
@@ -269,6 +449,13 @@ def main():
         setups.append(setup_ns)
         holds.append(hold_ns)
 
+    spice.log("slew, capacitance and fanout violators (final report) and antenna violations "
+              "(router)")
+    violators = check_violators(files["final"], files["final_log"], corners)
+    antennas, antenna_pins = antenna_violations(files["route_log"], files["antennas"])
+    spice.log(f"violators: slew {violators['slew']}, capacitance {violators['cap']}, fanout "
+              f"{violators['fanout']}; antenna: {antennas} nets, {antenna_pins} pins")
+
     spice.log("DRC of 6_final.gds (Magic, full rules)")
     drc = drc_errors(work_dir, results)
     spice.log(f"DRC errors: {drc}")
@@ -278,13 +465,51 @@ def main():
     spice.log(f"LVS mismatches: {lvs}")
 
     spice.log("power at the typical corner")
-    power = power_mw(work_dir, results, variables["LIB_FILES"])
+    power, power_stock = power_mw(work_dir, results, variables["LIB_FILES"])
+    spice.log(f"power {power:.3f} mW out of reset; {power_stock:.3f} mW with rst_n at the "
+              f"stock input activity")
+
+    # the files read must still be those of the stamp
+    for key, (path, digest) in stamp["files"].items():
+        if not Path(path).is_file() or file_hash(path) != digest:
+            raise spice.BenchError(f"{Path(path).name} changed while it was measured")
 
     print(f"setup_slack_ns = {min(setups):.3f}")
     print(f"hold_slack_ns = {min(holds):.3f}")
+    print(f"slew_violators = {violators['slew']}")
+    print(f"cap_violators = {violators['cap']}")
+    print(f"fanout_violators = {violators['fanout']}")
+    print(f"antenna_violations = {antennas}")
     print(f"drc_errors = {drc}")
     print(f"lvs_errors = {lvs}")
     print(f"power_mw = {power:.3f}")
+    print(f"flow_wall_s = {stamp['wall_s']:.0f}")
+
+
+def build_only(work_dir):
+    """make flow: build unless the stamp already matches the sources."""
+    if stamp_valid(work_dir) is not None:
+        spice.log("the flow's build matches its stamp: nothing to do")
+        return
+    build_flow(work_dir)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the logic's flow: build (--build) or measure")
+    parser.add_argument("--build", action="store_true",
+                        help="build into build/flow and write the stamp, as make flow does")
+    args = parser.parse_args()
+
+    if args.build:
+        work_dir = FLOW_BUILD.parent / "flow_make"
+        work_dir.mkdir(parents=True, exist_ok=True)
+        with flow_lock():
+            build_only(work_dir)
+        return
+
+    work_dir = Path(spice.workdir())
+    with flow_lock():
+        measure(work_dir)
     spice.print_cpu()
 
 

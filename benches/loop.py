@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import fit, measure, model, pump_table  # noqa: E402
 from vielo.ringsweep import preset_band, ring_fixture  # noqa: E402
-from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_FAST, OPTIONS_PLAIN,  # noqa: E402
+from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_CHARGE, OPTIONS_FAST, OPTIONS_PLAIN,  # noqa: E402
                          OPTIONS_SETTLE, T_REF_S,
                          BenchError, code_sources, control, header_lines, log, print_cpu,
                          run_deck, run_ngspice, run_parallel, vdd, workdir)

@@ -518,10 +518,11 @@ def floor_ten_cycles(folder, ndiv):
 
 # ---------------------------------------------------------------- make sim: the whole loop
 
-def lock_run(folder, behavioural, band, ndiv, most, name):
+def lock_run(folder, behavioural, band, ndiv, most, name, fixed=False):
     """Every block from the preset state (vint and vprop at vmid, the ring open loop in its
     band, as pre leaves it), pre released, the first reference edge STEP_S after the next fb
-    edge; until vint has settled as in run 1, or after `most` cycles."""
+    edge; until vint has settled as in run 1, or after `most` cycles (with fixed, `most`
+    cycles)."""
     vmid = dict(vint_v=vdd() / 2, vprop_v=vdd() / 2)
     ic, fb_next, _ = warm_state(folder, behavioural, band, ndiv, vmid, f"{name}_pre")
     t_ref0 = fb_next[0] + STEP_S
@@ -531,7 +532,8 @@ def lock_run(folder, behavioural, band, ndiv, most, name):
                      reference_lines(periodic_edges(t_ref0, t_stop), t_stop), t_stop, name,
                      LOCK_OPTIONS, vectors,
                      control_text=settle_control(LOCK_OPTIONS, t_ref0, most, "v(xc.vint)",
-                                                 f"{name}.raw", vectors))
+                                                 f"{name}.raw", vectors,
+                                                 least=most if fixed else WINDOW_CYCLES + 1))
     raw = Path(folder) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
@@ -560,7 +562,7 @@ def lock_bench(folder, behavioural):
     log(f"preset band {band}, at most {most} reference cycles, options: {LOCK_OPTIONS}")
     run = lock_run(folder, behavioural, band, ndiv, most, "lock")
     band_floor, _ = preset_band(folder, BLOCKS, f0)
-    floor = lock_run(folder, BLOCKS, band_floor, ndiv, run["ref"].size, "lock_floor")
+    floor = lock_run(folder, BLOCKS, band_floor, ndiv, run["ref"].size, "lock_floor", fixed=True)
     np.savetxt(Path(folder) / "phase_error.txt", np.column_stack([run["ref"], run["err"]]),
                header="ref_edge_s phase_error_s (whole loop)")
     ref, ck = run["ref"], run["ck"]

@@ -305,6 +305,28 @@ def duty_pct(times, signs, t_from=None, t_to=None):
     return float(100.0 * high / (rise[-1] - rise[0]))
 
 
+def window_integral(t, v, t_from, t_to):
+    """Trapezoidal integral of v from t_from to t_to, the ends interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 3:
+        raise MeasurementError("window_integral: waveform too short or mismatched")
+    _finite("window_integral", t, v)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasurementError(f"window_integral: window {t_from:.4g}...{t_to:.4g} s outside "
+                               f"the waveform's {t[0]:.4g}...{t[-1]:.4g} s")
+    inside = (t > t_from) & (t < t_to)
+    tt = np.concatenate(([t_from], t[inside], [t_to]))
+    vv = np.concatenate(([np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]))
+    return float(np.trapezoid(vv, tt))
+
+
+def mean_duty_pct(t, v, supply, t_from, t_to):
+    """Mean of v over the mean of the supply from t_from to t_to, in %: the duty that an RC
+    filter reads from a clock whose high level is the supply."""
+    return 100.0 * window_integral(t, v, t_from, t_to) / window_integral(t, supply, t_from, t_to)
+
+
 def rise_time_s(t, v, vdd_v, t_from):
     """Mean 20...80% rise time of the rising edges after t_from."""
     low = edge_times(t, v, 0.2 * vdd_v, "rise")

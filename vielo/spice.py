@@ -81,6 +81,73 @@ def header_lines(folder, behavioural=(), core=True):
     return lines
 
 
+def junctions(w_um):
+    """ad as pd ps of a transistor of width w_um with one end diffusion each side."""
+    area = w_um * 0.29
+    perimeter = 2 * (w_um + 0.29)
+    return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+
+
+ELEMENT_NODES = {"m": 4, "r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "e": 4, "g": 4}
+GLOBAL_NODES = {"0", "gnd"}
+
+
+def subckts(text):
+    """{name: (ports, element lines)} of every .subckt in a netlist, names lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            current = found.setdefault(words[1], (ports, []))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current[1].append(words)
+    return found
+
+
+def instance_nodes(text, subckt, instance):
+    """Internal nodes of one instance of subckt as ngspice names them (instance.node, and
+    instance.xsub.node inside a nested subckt that the same netlist defines); ports and
+    ground are left out. An element that the parser does not know raises."""
+    table = subckts(text)
+    if subckt not in table:
+        raise BenchError(f"subckt {subckt} not in the netlist")
+
+    def walk(name, prefix, seen):
+        ports, elements = table[name]
+        nodes = []
+        for words in elements:
+            kind = words[0][0]
+            if kind == "x":
+                plain = [w for w in words if "=" not in w]
+                child, connected = plain[-1], plain[1:-1]
+                if child in table:
+                    nodes += walk(child, f"{prefix}.{words[0]}", seen)
+            elif kind in ELEMENT_NODES:
+                connected = words[1:1 + ELEMENT_NODES[kind]]
+            else:
+                raise BenchError(f"subckt {name}: element {words[0]} not understood")
+            for node in connected:
+                full = f"{prefix}.{node}"
+                if node not in ports and node not in GLOBAL_NODES and full not in seen:
+                    seen.add(full)
+                    nodes.append(full)
+        return nodes
+
+    return walk(subckt, instance.lower(), set())
+
+
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 

@@ -267,7 +267,7 @@ end
 * compare of the bracketing codes, as the logic alternates them: dd high means their mean
 * duty is above 50%, so the lower code is the nearer. The logic holds the lower code in the
 * last reference cycle before its read; the read starts in that code's state.
-if const.code < {2 ** CODE_BITS - 1}
+if const.lower < {2 ** CODE_BITS - 1}
   let preset = (const.duty_lower + const.duty_upper) / 2 * const.vdd_star
   alterparam ic_filter = $&preset
   alterparam code = $&const.lower

@@ -126,6 +126,18 @@ def test_search_record_is_read_and_follows_the_logic():
     duty.check_search(search, compare, final)
 
 
+def test_search_record_that_ends_below_the_top_code():
+    duty = bench()
+    top = [(32, 0.31, 0.0), (48, 0.41, 0.0), (56, 0.45, 0.0), (60, 0.487, 0.0), (62, 0.499, 0.0),
+           (63, 0.504, 1.8)]
+    search, compare, final = duty.steps_of(record(top, (62, 63, 0.499, 0.504, 1.8), 62), VDD_V,
+                                           READ_S)
+    duty.check_search(search, compare, final)
+    search, _, _ = duty.steps_of(record([(c, d, 0.0) for c, d, _ in top], None, 63), VDD_V,
+                                 READ_S)
+    duty.check_search(search, None, 63)
+
+
 def test_search_record_with_a_swapped_decision_fails():
     duty = bench()
     swapped = [(c, d, 1.8 - dd) if c == 24 else (c, d, dd) for c, d, dd in SEARCH]

@@ -237,9 +237,9 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - SL-6
      - The duty bench reads the detector through an ideal source set to the integrated mean.
      - major
-     - Not yet: each decision from a transient of buffer and detector together (RR-2).
-     - None yet.
-     - open (sl6/duty_bench_source)
+     - Each decision is dd from the comparator at the end of a transient of buffer and detector on the rippled supply, started with the detector's filter at the code's mean and buffer, bias and driver at the state that a short run of the code reached (alterparam and reset), read after three periods of ck; no source between buffer and detector.
+     - Duty row at all five corners with 10 samples, 0.5 and 1 GHz, 46 and 54%: 49.447...50.566% (signoff sim runs of commit c817e4c).
+     - shown
    * - SL-7
      - The agreement rows did not test the transistor ring: lock_correction handed the model the transistor ring's offset from its fit.
      - major
@@ -249,21 +249,21 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - SL-8
      - A calibration at the edge of reach never reports failure; band search accepts any count within 7 of the target.
      - major
-     - Not yet: acceptance from the flag-limited reach less one count, the error state after two losses without ready or a count that never completes.
-     - None yet.
-     - open (sl8/calibration_failure)
+     - Band search keeps a band only within ACCEPT_LO...ACCEPT_HI, the reach to the window flags less one count (reset 57...76 from the tt reach of 17.1% and 14.5%). The error state follows a second loss or lock time-out without ready, or a count not completed within 32 cycles; ERROR gives the cause, and the bring-up library returns calibration failure with it.
+     - Logic bench (signoff sim run of commit 091c1fb): a band 11.5% fast at N = 10 ends in the error state after two closings, the longest lock 12 periods; with the model's own reach as window it is refused at once; fb stopped during a count gives the error after 77 periods (bound 98); the library's edge-of-reach and fb-stopped cases.
+     - shown
    * - SL-9
      - The band override leaves the pump codes stale, and a BAND write while locked moves the band with the loop closed.
      - major
-     - Not yet: codes taken when pre falls, a band override only through a restart with pre held 12 cycles.
-     - None yet.
-     - open (sl9/override_pump_codes)
+     - The applied band is loaded only while pre is high, the pump codes are taken as pre falls for the ratio and band about to apply, and an override preset holds pre for 12 cycles.
+     - Logic bench (signoff sim run of commit 091c1fb): a ratio change under the override holds pre 12 periods and applies (2, 8) for N = 12 where the stale entry gave (4, 11); a BAND write while locked leaves band, codes and lock unchanged for 300 periods, and the restart moves the band with pre held 12 periods.
+     - shown
    * - SL-10
      - The pump-code table costs three times the logic's power budget (2.82 mW routed).
      - minor
-     - Not yet: constant reset values with one writable entry, clock gating.
-     - Flow bench (logic_power).
-     - open (arch/logic_power)
+     - A constant table with one writable override entry, six dlclkp_1 clock gates, and a clock tree of clkbuf_4 and clkbuf_8.
+     - Flow bench (signoff sim run of commit 091c1fb): 0.739 mW with 231 flip-flops (0.973 mW with reset held at the flow's stock input activity).
+     - shown
    * - SL-11
      - The pump row is measured at integral code 3 only, with the idle legs' channels on the steered node.
      - minor
@@ -273,8 +273,8 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - SL-12
      - The buffer's required form cannot meet step and range with MOS-strength legs.
      - major
-     - Not yet: starved leg cells biased from the constant-gm block, thermometer and binary bits.
-     - None yet.
+     - Attempt 5 (starved leg cells, scratch, not kept): the off halves' starving devices stay on and their nodes float near the rail, so every edge shares 40...180 fF of charge with them; switching the starving gates too removes the sharing (17...27% span at ff, 0.5 GHz) but the top codes no longer settle at ss, 1 GHz, and the form needs about 270 transistors against 62. The capacitor-bank buffer stays.
+     - doc/failures.md, output buffer, item 7.
      - open (block/outbuf_first_stage)
    * - RR-1
      - A fixed-leg filter slower than 100 kHz holds the ring tens of percent off for microseconds after en and sends band search to the wrong bands.
@@ -285,9 +285,9 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - RR-2
      - Reading the detector after 8 tau in every decision does not fit CI.
      - major
-     - Not yet (SL-6).
-     - None yet.
-     - open (sl6/duty_bench_source)
+     - As SL-6: each read starts from the code's settled state and runs three periods.
+     - The 220 runs of the duty row print cpu_s: 30.9 CPU-s a run on average, against about 36 in the CI run of commit 6ca0736 (signoff sim runs of commit c817e4c).
+     - shown
    * - RR-3
      - The fixed-leg filter resistor's own noise was missing from the budget.
      - major
@@ -351,6 +351,12 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - L-8
      - The routed logic draws 2.82 mW at 50 MHz against the architecture's 1 mW for the logic: 542 flip-flops clocked every cycle, most of them the pump-code table.
      - minor
-     - None yet: clock gating of the table. The total-power goal (18 mW) is met.
-     - Flow bench (logic_power).
-     - open (arch/logic_power)
+     - As SL-10.
+     - As SL-10.
+     - shown
+   * - L-9
+     - At T/50 (40 ps) the duty runs at 0.5 GHz were numerically noisy: +-4 ps on high times and +-0.15% on one-period means, which also made the ff sweep fall at codes 10 to 11 (review case R2-2).
+     - minor
+     - A largest step of 20 ps in the duty benches.
+     - Rows duty_rise_ss 0.67% and duty_rise_ff 0.188% (least steps, both rising; signoff sim runs of commit c817e4c).
+     - shown

@@ -1,47 +1,19 @@
 * Integral charge pump
-*
-* Unit 5 uA NMOS sinks and PMOS sources, one always-on unit plus binary legs 1/2/4/8 enabled by
-* code switches in their sources. Each half's summed drain (np, nn) is steered by identical
-* transmission gates either to vint or to the dummy node vdum, which a balance loop holds at vint.
-* pre = 1 opens every leg's source switch and ties vint to vmid.
+
 .subckt cp_int up upb dn dnb ibias pre vmid c0 c1 c2 c3 vint vhi vlo vdd vss
 
-*** Control logic (static): pre complement, code enables en_k = c_k & !pre, and their complements
+*** code and pre logic (static)
+* A leg's source switch follows pre alone: an unselected leg is off at its gate.
 XIpre_p  preb pre  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; small inverter: static control
 XIpre_n  preb pre  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* bit k: ckb = !c_k; en_k = NOR(ckb, pre); enb_k = !en_k   (en to NMOS leg switches, enb to PMOS)
-XIc0_p   c0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; input inverter, min size
+XIc0_p   c0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26     ; code complements, min size
 XIc0_n   c0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc0_pa  x0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26   ; NOR2 series PMOS
-XNc0_pb  en0 pre x0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
-XNc0_na  en0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc0_nb  en0 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIe0_p   enb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIe0_n   enb0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIc1_p   c1b c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIc1_n   c1b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc1_pa  x1 c1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
-XNc1_pb  en1 pre x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
-XNc1_na  en1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc1_nb  en1 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIe1_p   enb1 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIe1_n   enb1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIc2_p   c2b c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIc2_n   c2b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc2_pa  x2 c2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
-XNc2_pb  en2 pre x2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
-XNc2_na  en2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc2_nb  en2 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIe2_p   enb2 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIe2_n   enb2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIc3_p   c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIc3_n   c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc3_pa  x3 c3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
-XNc3_pb  en3 pre x3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
-XNc3_na  en3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNc3_nb  en3 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIe3_p   enb3 en3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIe3_n   enb3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *** Bias: ibias (10 uA) into own diode = 2 NMOS units; NMOS unit W/L = 4/4 (5 uA, Vov ~0.15 V:
 *** saturated at vint = 0.4 V less switch drops; L = 4 for output resistance: I_dn varies ~4 %
@@ -58,30 +30,52 @@ XSPB   spb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd
 XCbn   ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10              ; 0.2 pF: vbn against switch kicks
 XCbp   vdd vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10                ; 0.2 pF, returned to vdd
 
-*** NMOS sink legs (drains joined at nn). Unit: W/L = 4/4 as the diode; source switch W = 1/unit
-*** (Ron ~ 0.5 kohm x 5 uA = 2.5 mV, matched by XSNB).
+*** NMOS sink legs (drains joined at nn)
+* Unit 5 uA, W/L = 4/4 as the diode; one always-on unit plus binary legs 1/2/4/8. An unselected
+* leg's gate is held at vss: with its gate on the line, its channel stayed on behind the open
+* source switch and put up to 0.37 pF of code-dependent capacitance on nn, which shares charge
+* with vint at every pulse. Source switches (W = 1 a unit, 2.5 mV at 5 uA, matched by XSNB)
+* open on pre alone.
 XMN0   nn ibias sn0 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; always-on unit (the "+1")
 XSN0   sn0 preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; off while pre
-XMN1   nn ibias sn1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; c0: 1 unit
-XSN1   sn1 en0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2   nn ibias sn2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; c1: 2 units
-XSN2   sn2 en1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN3   nn ibias sn3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; c2: 4 units
-XSN3   sn3 en2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN4   nn ibias sn4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; c3: 8 units
-XSN4   sn4 en3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1   nn gn1 sn1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; c0: 1 unit
+XSN1   sn1 preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGN1   gn1 c0 ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; gate to the line: ~0.7 kohm, its noise under the leg's own
+XHN1   gn1 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42       ; unselected: gate at vss
+XMN2   nn gn2 sn2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; c1: 2 units
+XSN2   sn2 preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGN2   gn2 c1 ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN2   gn2 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN3   nn gn3 sn3 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; c2: 4 units
+XSN3   sn3 preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGN3   gn3 c2 ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN3   gn3 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN4   nn gn4 sn4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; c3: 8 units
+XSN4   sn4 preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGN4   gn4 c3 ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN4   gn4 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-*** PMOS source legs (drains joined at np). Unit W/L = 8/2 as the PMOS diode; source switch W = 2/unit.
+*** PMOS source legs (drains joined at np)
+* Unit W/L = 8/2 as the PMOS diode, source switch W = 2 a unit; an unselected leg's gate is held
+* at vdd. An NMOS passes vbp (0.5...0.8 V), where a PMOS pass would sit near its threshold.
 XMP0   np vbp sp0 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; always-on unit
 XSP0   sp0 pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; off while pre
-XMP1   np vbp sp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; c0
-XSP1   sp1 enb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2   np vbp sp2 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; c1
-XSP2   sp2 enb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3   np vbp sp3 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; c2
-XSP3   sp3 enb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4   np vbp sp4 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; c3
-XSP4   sp4 enb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1   np gp1 sp1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; c0
+XSP1   sp1 pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGP1   gp1 c0 vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; gate to the line
+XHP1   gp1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42         ; unselected: gate at vdd
+XMP2   np gp2 sp2 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; c1
+XSP2   sp2 pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGP2   gp2 c1 vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP2   gp2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP3   np gp3 sp3 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; c2
+XSP3   sp3 pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGP3   gp3 c2 vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP3   gp3 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP4   np gp4 sp4 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; c3
+XSP4   sp4 pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGP4   gp4 c3 vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP4   gp4 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *** Steering transmission gates, one size on both halves: equal loads on up, upb, dn and dnb,
 *** and equal switching on both halves
@@ -139,23 +133,14 @@ XCI6   vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XTM_n  vint pre  vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTM_p  vint preb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-*** Window flags. Ladder of 15 equal xhigh_po units (~38 kohm each, 3 uA): taps at 11/15 vdd
-*** (0.733 vdd = 1.254 V at 1.71 V) and 4/15 vdd (0.267 vdd = 0.456 V); equal units keep the ratio.
-XR1  vdd r1   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR2  r1  r2   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR3  r2  r3   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR4  r3  vrh  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR5  vrh r5   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR6  r5  r6   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR7  r6  r7   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR8  r7  r8   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR9  r8  r9   vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR10 r9  r10  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR11 r10 vrl  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR12 vrl r12  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR13 r12 r13  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR14 r13 r14  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
-XR15 r14 vss  vss sky130_fd_pr__res_xhigh_po w=0.69 l=12
+*** Window flags
+* Ladder of 15 equal xhigh_po units of 0.69 x 12 um (~38 kohm each, 3 uA) drawn as three series
+* runs of 4, 7 and 4 units, so that each run is one kit instance: taps at 11/15 vdd (1.254 V at
+* 1.71 V) and 4/15 vdd (0.456 V). Every kit poly resistor evaluates its voltage coefficients at
+* each Newton iteration; as fifteen instances the ladder took a quarter of the pump bench's CPU.
+XR1  vdd vrh  vss sky130_fd_pr__res_xhigh_po w=0.69 l=48     ; 4 units
+XR2  vrh vrl  vss sky130_fd_pr__res_xhigh_po w=0.69 l=84     ; 7 units
+XR3  vrl vss  vss sky130_fd_pr__res_xhigh_po w=0.69 l=48     ; 4 units
 * vhi: N-input two-stage comparator (input CM ~1.3 V), 1.25 uA per stage
 XHt   ht  ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; 1/4 unit: 1.25 uA tail
 XH1   ha  vint  ht  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; vint on the diode side (non-inv.)
@@ -215,21 +200,17 @@ Cw30 lt  vss 1f
 Cw31 la  vss 1f
 Cw32 lo  vss 1f
 Cw33 ls  vss 1f
-Cw34 preb vss 3f    ; runs to all PMOS-side legs and the preset TG
-Cw35 en0 vss 2f
-Cw36 en1 vss 2f
-Cw37 en2 vss 2f
-Cw38 en3 vss 2f
-Cw39 enb0 vss 2f
-Cw40 enb1 vss 2f
-Cw41 enb2 vss 2f
-Cw42 enb3 vss 2f
+Cw34 preb vss 6f    ; runs to every NMOS source switch and the preset TG
 Cw43 c0b vss 1f
 Cw44 c1b vss 1f
 Cw45 c2b vss 1f
 Cw46 c3b vss 1f
-Cw47 x0 vss 0.5f
-Cw48 x1 vss 0.5f
-Cw49 x2 vss 0.5f
-Cw50 x3 vss 0.5f
+Cw55 gn1 vss 1f     ; leg gates, local
+Cw56 gn2 vss 1f
+Cw57 gn3 vss 1f
+Cw58 gn4 vss 2f
+Cw59 gp1 vss 1f
+Cw60 gp2 vss 1f
+Cw61 gp3 vss 1f
+Cw62 gp4 vss 2f
 .ends cp_int

@@ -1,35 +1,18 @@
 * Proportional charge pump
-*
-* Topology: binary-weighted current cells (1 always + 1,2,4,8 by code) switched at their
-* sources by the static code; the summed currents run continuously and are steered by
-* differential switch pairs either into vprop or into vmid. vmid is where vprop rests at
-* lock, so the cell drains barely move when a pulse starts or ends (no charge sharing),
-* and vmid sees almost no net current (up current flows in, dn current flows out).
-* pre = 1 steers both pumps into vmid in the switch drivers (the cells keep running, so the
-* large bias lines are not disturbed and release is immediate) and closes a transmission gate
-* vprop-vmid. The code switches sit in the cell sources; a code change kicks the bias lines
-* (0.33 us to 1 % at tt), so codes are changed while pre = 1.
+
 .subckt cp_prop up upb dn dnb ibias pre vmid c0 c1 c2 c3 vprop vdd vss
 
-*** code logic (static): nk = NOT ck drives the PMOS source switches, ek = NOT nk the NMOS ones
+*** code logic (static): ck passes a cell's gate to its line, nk = NOT ck holds it at its rail
 XIpn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; static: minimum size
 XIpp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; 2x for a mid-rail threshold
 XI0n n0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI0p n0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XJ0n e0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJ0p e0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI1n n1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI1p n1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XJ1n e1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJ1p e1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI2n n2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2p n2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XJ2n e2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJ2p e2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI3n n3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI3p n3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XJ3n e3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJ3p e3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 *** steering-switch drivers, pre folded in (pre = 1 steers both pumps into vmid):
 *** gup_p = NAND(up,preb) -> up switch to vprop;  gup_m = NOR(upb,pre) -> up switch to vmid
@@ -52,40 +35,45 @@ XHD3 gdn_m dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XHD4 gdn_m preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *** NMOS reference: ibias (10 uA) into a diode of 2 unit cells -> unit = 5 uA
-XNR ibias ibias nrs vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit cell x2; L=4: output resistance and flicker; W=8: Vdsat for vprop down to vmid-0.5
-XNRS nrs vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; always-on copy of the code switch: equal source drop
+XNR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; unit cell x2; L=4: output resistance and flicker; W=8: Vdsat for vprop down to vmid-0.5
 
 *** PMOS reference: 2 NMOS units (10 uA) pulled through a diode of 2 PMOS units
-XNP pbias ibias nps vss sky130_fd_pr__nfet_01v8 w=8.08 l=4 m=2 ad=2.34 as=2.34 pd=16.74 ps=16.74   ; dn cell +1%: offsets its low Vds (vdd-Vsg_p ~0.55 V vs ~0.85 V at the dn cells)
-XNPS nps vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPR pbias pbias prs vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; PMOS unit x2; L=4: output resistance; W=16: Vdsat for vprop up to vmid+0.5 at 1.71 V
-XPRS prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; always-on copy of the code switch
+XNP pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8.08 l=4 m=2 ad=2.34 as=2.34 pd=16.74 ps=16.74   ; dn cell +1%: offsets its low Vds (vdd-Vsg_p ~0.55 V vs ~0.85 V at the dn cells)
+XPR pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; PMOS unit x2; L=4: output resistance; W=16: Vdsat for vprop up to vmid+0.5 at 1.71 V
 
-*** dn pump cells into node nsum (1 + c0 + 2 c1 + 4 c2 + 8 c3 units of 5 uA)
-XNC nsum ibias nsb vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; base unit, always on
-XNCS nsb vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; always-on copy of the code switch (~3 mV per unit)
-XN0 nsum ibias ns0 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN0S ns0 e0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN1 nsum ibias ns1 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN1S ns1 e1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN2 nsum ibias ns2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN2S ns2 e2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN3 nsum ibias ns3 vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN3S ns3 e3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*** cells (1 + c0 + 2 c1 + 4 c2 + 8 c3 units of 5 uA), running always; pre steers them into vmid
+* An unselected cell's gate is held at its rail, so that its channel is off and adds no
+* code-dependent charge to nsum and psum. A selected gate charges from its line when the code
+* changes, which happens while pre holds the loop open.
+XNC nsum ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; dn base unit, always on
+XN0 nsum gn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGN0 gn0 c0 ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; gate to the line: ~0.7 kohm, its noise under the cell's own
+XHN0 gn0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; unselected: gate at vss
+XN1 nsum gn1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGN1 gn1 c1 ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN1 gn1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2 nsum gn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGN2 gn2 c2 ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN2 gn2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN3 nsum gn3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGN3 gn3 c3 ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN3 gn3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC psum pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; up base unit, always on
+XP0 psum gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XGP0 gp0 c0 pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; NMOS pass: pbias sits near a PMOS pass's threshold
+XHP0 gp0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; unselected: gate at vdd
+XP1 psum gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XGP1 gp1 c1 pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP1 gp1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2 psum gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XGP2 gp2 c2 pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP2 gp2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP3 psum gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XGP3 gp3 c3 pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP3 gp3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-*** up pump cells into node psum
-XPC psum pbias psb vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; base unit, always on
-XPCS psb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; always-on copy of the code switch (~8 mV per unit)
-XP0 psum pbias ps0 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP0S ps0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1 psum pbias ps1 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP1S ps1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 psum pbias ps2 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP2S ps2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3 psum pbias ps3 vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XP3S ps3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-*** steering pairs: minimum L for speed; widths for < 0.1 V drop at 80 uA
+*** steering pairs into vprop or vmid, vprop's lock level: the cell drains barely move
+* minimum L for speed; widths for < 0.1 V drop at 80 uA
 XSUP vprop gup_p psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; up=1: into vprop; W=8 keeps the ss up current at vmid+0.5
 XSUD vmid gup_m psum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; up=0: into vmid (same size: same psum level)
 XSDN vprop gdn_p nsum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58      ; dn=1: out of vprop
@@ -110,23 +98,6 @@ Cw7 n0 vss 2f
 Cw8 n1 vss 2f
 Cw9 n2 vss 3f
 Cw10 n3 vss 4f
-Cw11 e0 vss 2f
-Cw12 e1 vss 2f
-Cw13 e2 vss 3f
-Cw14 e3 vss 4f
-Cw15 nrs vss 1f
-Cw16 nps vss 1f
-Cw17 prs vss 1f
-Cw18 psb vss 1f
-Cw19 nsb vss 1f
-Cw20 ps0 vss 1f
-Cw21 ps1 vss 2f
-Cw22 ps2 vss 3f
-Cw23 ps3 vss 5f
-Cw24 ns0 vss 1f
-Cw25 ns1 vss 2f
-Cw26 ns2 vss 3f
-Cw27 ns3 vss 5f
 Cw28 gup_p vss 3f    ; driver to switch gate, short
 Cw29 gup_m vss 3f
 Cw30 gdn_p vss 3f
@@ -135,4 +106,12 @@ Cw32 xgu vss 1f
 Cw33 ygd vss 1f
 Cw34 yhu vss 1f
 Cw35 xhd vss 1f
+Cw36 gn0 vss 1f    ; cell gates, local
+Cw37 gn1 vss 1f
+Cw38 gn2 vss 1f
+Cw39 gn3 vss 2f
+Cw40 gp0 vss 1f
+Cw41 gp1 vss 1f
+Cw42 gp2 vss 1f
+Cw43 gp3 vss 2f
 .ends cp_prop

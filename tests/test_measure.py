@@ -162,6 +162,23 @@ def test_duty_of_a_waveform_that_starts_high():
     assert measure.duty_pct(times, -signs) == pytest.approx(53.0, abs=0.02)
 
 
+def duty_step_edges(first, second, change_s, period_s=1e-9, count=60, start_s=2e-9):
+    """Edges of a clock whose duty is `first` up to change_s and `second` after it."""
+    rises = start_s + np.arange(count) * period_s
+    falls = rises + np.where(rises < change_s, first, second) * period_s
+    times = np.ravel(np.column_stack([rises, falls]))
+    return times, np.tile([1, -1], count)
+
+
+def test_duty_window_ends_at_its_end_time():
+    # 47% up to 32 ns, 53% after: each window must see its own duty alone
+    times, signs = duty_step_edges(0.47, 0.53, 32e-9)
+    assert measure.duty_pct(times, signs, 2e-9, 31.9e-9) == pytest.approx(47.0, abs=0.01)
+    assert measure.duty_pct(times, signs, 10e-9, 31.9e-9) == pytest.approx(47.0, abs=0.01)
+    assert measure.duty_pct(times, signs, 32e-9, 61.9e-9) == pytest.approx(53.0, abs=0.01)
+    assert measure.duty_pct(times, signs) == pytest.approx(50.0, abs=0.2)
+
+
 def test_duty_catches_a_swapped_edge():
     times, signs = load_edges("duty_swapped.txt")
     with pytest.raises(MeasurementError, match="same direction"):
@@ -244,6 +261,31 @@ def test_phase_wander_either_way(direction):
     ramp = direction * np.linspace(0, 30e-12, 60)
     assert measure.phase_wander_ps(ref, ref + ramp, 20) == pytest.approx(
         30 * 19 / 59, rel=1e-6)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_phase_wander_reads_the_last_window(direction):
+    # 30 ps of ramp over the first 40 cycles, then flat with a 2 ps square wiggle: only the
+    # last 20 cycles are measured
+    ref = clean_edges(60, F_REF_HZ, start_s=20e-9)
+    err = np.r_[np.linspace(0, 30e-12, 40), np.full(20, 30e-12)]
+    err[40:] += np.tile([1e-12, -1e-12], 10)
+    fb = ref + direction * err
+    assert measure.phase_wander_ps(ref, fb, 20) == pytest.approx(2.0, abs=1e-6)
+    assert measure.phase_wander_ps(ref, fb, 30) == pytest.approx(30 / 39 * 9 + 1, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_to_the_cycle(sign):
+    # 300 ps off for 37 cycles, one excursion at cycle 50, then within +-1 ps: the phase error
+    # stays in the 20 ps band from cycle 51 on, so it settles at that reference edge
+    ref = 100e-9 + np.arange(200) * 20e-9
+    err = sign * np.where(np.arange(200) < 37, 300e-12, 1e-12 * (-1.0) ** np.arange(200))
+    t = measure.settling_time_s(ref, ref + err, 0.0, 20e-12)
+    assert t == pytest.approx(ref[37], abs=1e-15)
+    err[50] = sign * 25e-12
+    t = measure.settling_time_s(ref, ref + err, 100e-9, 20e-12)
+    assert t == pytest.approx(ref[51] - 100e-9, abs=1e-15)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -134,10 +134,10 @@ XTM_n  vint pre  vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XTM_p  vint preb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *** Window flags
-* Ladder of 15 equal xhigh_po units of 0.69 x 12 um (~38 kohm each, 3 uA) drawn as three series
-* runs of 4, 7 and 4 units, so that each run is one kit instance: taps at 11/15 vdd (1.254 V at
-* 1.71 V) and 4/15 vdd (0.456 V). Every kit poly resistor evaluates its voltage coefficients at
-* each Newton iteration; as fifteen instances the ladder took a quarter of the pump bench's CPU.
+* Ladder of 15 equal xhigh_po units of 0.69 x 12 um (~38 kohm each, 3 uA) in three runs of 4, 7
+* and 4 units, one kit instance a run: taps at 11/15 vdd (1.254 V at 1.71 V) and 4/15 vdd
+* (0.456 V). A kit poly resistor evaluates its voltage coefficients at every Newton iteration:
+* as fifteen instances the ladder took a quarter of the pump bench's CPU (scratch runs, tt).
 XR1  vdd vrh  vss sky130_fd_pr__res_xhigh_po w=0.69 l=48     ; 4 units
 XR2  vrh vrl  vss sky130_fd_pr__res_xhigh_po w=0.69 l=84     ; 7 units
 XR3  vrl vss  vss sky130_fd_pr__res_xhigh_po w=0.69 l=48     ; 4 units

@@ -267,9 +267,9 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - SL-11
      - The pump row is measured at integral code 3 only, with the idle legs' channels on the steered node.
      - minor
-     - Not yet: idle legs' gates to their rails, the row at codes 1 and 3.
-     - None yet.
-     - open (sl11/pump_codes_1_3)
+     - CP_INT's binary legs are passed to their bias line when selected and held at their rails otherwise, with the source switches on pre alone; CP_PROP's cells are selected at their gates and its source switches are gone. The pump bench sweeps integral codes 1 and 3.
+     - Pump bench at every corner (signoff sim runs of the tree of commit 680ed0d): code 3 worst +32.3 ps (before, +59.8), code 1 worst +69.6 ps; pump_gain_code1 met (0.0087 fC/ps least).
+     - shown (the row stays open: vielo:spec:pump_zero_cross)
    * - SL-12
      - The buffer's required form cannot meet step and range with MOS-strength legs.
      - major
@@ -359,4 +359,28 @@ shown. Every open item is also a row of ``signoff/pending``.
      - minor
      - A largest step of 20 ps in the duty benches.
      - Rows duty_rise_ss 0.67% and duty_rise_ff 0.188% (least steps, both rising; signoff sim runs of commit c817e4c).
+     - shown
+   * - L-10
+     - Three wrong measurements passed every test: duty_pct ignoring its end time, phase_wander_ps taking the first window, settling_time_s two cycles late.
+     - minor
+     - A duty step at a known time, a phase ramp flat only in its last window, a settling case exact to the reference edge.
+     - make test (tests/test_measure.py): each slip, applied to a scratch copy of vielo/measure.py, fails the new cases and passes the earlier ones.
+     - shown
+   * - L-11
+     - The pump bench's 800 ns start left the balance loop ringing at vint 0.40 V (+-0.035 fC a cycle, 0.8 us period), which moved the code-1 crossing at tt by 4 ps.
+     - minor
+     - Every sweep starts from the saved state of one warm-up run.
+     - Scratch runs at tt, 60 cycles at a fixed phase from each start.
+     - shown
+   * - L-12
+     - Since SL-11 a pump-code change kicks CP_PROP's bias lines harder: 12% of its current 80 ns after pre falls, 92% after 280 ns (73% and 99% before; code 9 to 15, scratch runs at tt).
+     - minor
+     - None yet: pre held about 0.5 us after a code change.
+     - None yet.
+     - open (cp_prop/code_change_kick)
+   * - L-13
+     - The band fit carried its sweep's history: each vint or vprop step kicks the ring's slow nodes (vq, the fixed leg's gate), which keep it for microseconds, so the fit ran 252...593 ppm off the ring at its lock point and lock_correction missed at sf (SL-7).
+     - major
+     - The band refit starts its sweep at the lock point, the one state at its own operating point.
+     - Loop bench at sf (signoff sim run of commit 688c255): correction_ok 1, model within 19.2 ps (48.8 before, limit 40), ring 128 ppm off its fit (593 before).
      - shown

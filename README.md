@@ -106,9 +106,32 @@ The fit's reach from vmid to the window flags is 15.6 … 18.5% below and 12.4 �
 
 ![phase noise by source at tt](doc/plots/phase_noise.png) ![ring tuning curves at tt](doc/plots/ring_tuning.png)
 
+## The whole loop
+
+`make sim` runs every block as transistors at tt, N = 16 (800 MHz), from the preset codes with
+vint and vprop at mid-supply and the first reference edge 2 ns late, until vint's slope over 20
+reference cycles is within 0.2 mV/µs. It then runs the same deck on behavioural blocks over as
+many cycles and prints that run's phase wander as its numerical floor. It uses ngspice's fast
+options (trap, vntol 10 µV, no device bypass), about 1.5 CPU-s a simulated ns; the
+charge-accurate options would cost about ten times as much. Its run on the tree of commit
+`9e2efea`, before the pumps' SL-11 repair, settled in 212 reference cycles (4.2 µs) and took
+5455 CPU-s on one core.
+
+| figure | value |
+|---|---|
+| frequency error, last 20 cycles | 1.96 ppm |
+| phase wander, last 20 cycles | 4.81 ps pp |
+| numerical floor (behavioural blocks, same options and length) | 11.5 ps pp |
+| spur, last 20 cycles | −62.8 dBc |
+| model against transistors, first 100 cycles | 2.71% of the 2 ns step |
+
+The floor is larger than the wander, so the wander lies within what these options resolve.
+
+![lock from a 2 ns phase step at tt](doc/plots/lock_transient.png)
+
 ## Commands
 
-    make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step (about 14 CPU-hours, not yet run)
+    make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step until lock (about 1.5 CPU-hours)
     make test    # the measurement, model and closure tests (pytest)
 
 `make layout` builds the drawn ring's GDS from `layout/ring.tcl` (Magic) and its picture,

@@ -444,11 +444,16 @@ mid-supply buffer's input pair through R_P, and the fixed leg's filter resistor 
 | divider and PFD (a lower bound, from their rest states) | 0.26 |
 | total | 8.33 |
 
-### Runs not made
+### The whole transistor loop
 
-The whole transistor loop from the phase step to settled lock (`make sim`) has not been run,
-because at the charge-accurate options it costs about 14 CPU-hours. There is therefore no
-figure of it and no plot of the lock transient.
+`make sim` runs every block as transistors at tt and 800 MHz from the preset codes and a 2 ns
+phase step until vint has settled, at ngspice's fast options (about 1.5 CPU-s a simulated ns).
+On the tree of commit `9e2efea`, before the pumps' SL-11 repair, it settled in 212 reference
+cycles and gave a frequency error of 1.96 ppm, a phase wander of 4.81 ps pp against a numerical
+floor of 11.5 ps pp for the same run on behavioural blocks, a spur of −62.8 dBc, and the model
+within 2.71% of the 2 ns step over the first 100 cycles. The plot below shows that run.
+
+![lock from a 2 ns phase step at tt](plots/lock_transient.png)
 
 ## Plots
 

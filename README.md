@@ -41,68 +41,72 @@ and a register block with the pump-code table.
 
 ## Results
 
-The figures below come from `.ci/run` of commit `6ca0736` in a clean clone with an empty HOME,
+The figures below come from `.ci/run` of commit `1df15f3` in a clean clone with an empty HOME,
 run on 2026-12-21 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`). It
-took 5219 s and 541 core-minutes. Its verdict lines were
-`SIGNOFF FAIL vielo (not signed off): 2 passed; failed: spec, faults; ...` and
-`SIGNOFF OPEN ring (not signed off): 1 passed; open: spec; ...`. That run failed on three
-things, each mended in the commit after it and named in the table: the model bench stopped at
-ff (its impulse-sensitivity run read the ring's low-swing node at vdd/2), the planted ring fault's
-patch no longer applied to the ring it was written for, and lock_correction at sf stood in no
-pending row. The model figures at ff come from `signoff sim signoff/vielo.toml model --corner ff`
-on the tree of that later commit. Every figure is from the schematic with junction areas on
-every transistor and the second drawing's wire budget on the ring: the current-fed ring is not
-drawn yet. Rows in **bold** are unmet and stand in `signoff/pending`.
+took @TOTAL@ s, of it 5002 s in the spec check, while `make sim` ran on one more core beside it.
+Its verdict lines were
+@VERDICTS@
+Every figure is from the schematic with junction areas on every transistor and the second
+drawing's wire budget on the ring: the current-fed ring is not drawn yet. Rows in **bold** are
+unmet and stand in `signoff/pending`.
 
 | row (limit) | figure | where | state |
 |---|---|---|---|
-| lock_freq_typical (≤ 100 ppm) | 2.34 ppm | tt, run 1 | met |
-| lock_phase_typical (≤ 20 ps) | 0.89 ps | tt, run 1 | met |
-| lock_freq (≤ 100 ppm) | tt 2.34, ss 1.48, ff 2.28, sf 1.99, fs 1.71 ppm | run 1 | met |
-| lock_phase (≤ 20 ps) | tt 0.89, ss 0.56, ff 0.83, sf 0.74, fs 0.64 ps | run 1 | met |
-| step_agreement (≤ 20%) | tt 3.4, ss 4.1, ff 1.6, sf 3.6, fs 2.1% | run 1 against the model | met |
+| lock_freq_typical (≤ 100 ppm) | 3.59 ppm | tt, run 1 | met |
+| lock_phase_typical (≤ 20 ps) | 1.35 ps | tt, run 1 | met |
+| lock_freq (≤ 100 ppm) | tt 3.59, ss 2.89, ff 4.42, sf 3.92, fs 3.23 ppm | run 1 | met |
+| lock_phase (≤ 20 ps) | tt 1.35, ss 1.09, ff 1.63, sf 1.48, fs 1.20 ps | run 1 | met |
+| step_agreement (≤ 20%) | tt 2.8, ss 4.0, ff 1.3, sf 2.7, fs 1.7% | run 1 against the model | met |
 | lock_count (0) | 0 at every corner | run 2 | met |
-| lock_correction (1) | 1 at tt, ss, ff, fs (model within 26.5 … 37.5 ps of run 2); **0 at sf, model 48.8 ps off** (limit 40 ps) | run 2 against the fit alone | **unmet at sf** |
-| spur (≤ −32 dBc) | tt −49.8, ss −48.0, ff −47.2, sf −49.9, fs −49.4 dBc | run 3 | met |
+| lock_correction (1) | 1 at every corner, the model within 14.1 … 20.9 ps of run 2 (limit 40 ps) | run 2 against the fit alone | met |
+| spur (≤ −32 dBc) | tt −54.4, ss −48.9, ff −56.6, sf −60.1, fs −51.7 dBc | run 3 | met |
 | range_low (≤ 0.5 GHz) | 0.468 GHz worst (ff, 125 °C, 1.89 V) | 20 points | met |
 | range_high (≥ 1.0 GHz) | 1.041 GHz worst (ss, −40 °C, 1.71 V) | 20 points | met |
 | band_overlap (≥ 10%) | 75.9% least (ss, −40 °C, 1.89 V) | 20 points | met |
-| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 1.85 MHz least (sf), 2.85 MHz greatest (ff) | model, N = 10 … 20 | met |
-| lock_time (≤ 20 µs) | 12.4 µs worst (sf; ff 10.2 µs) | model with the logic in cocotb | met |
-| supply_jitter (≤ 100 ps) | tt 12.1, ss 13.1, ff 10.5, sf 16.2, fs 9.6 ps | model | met |
-| jitter (≤ 14 ps) | tt 8.33, ss 9.56, ff 8.33, sf 9.74, fs 8.55 ps (an estimate; noiseless reference) | model | met |
-| duty (48 … 52%) | 49.53 … 50.47% in all 200 runs | duty bench, 10 samples at every corner | met |
+| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 1.85 MHz least (sf), 2.86 MHz greatest (ff) | model, N = 10 … 20 | met |
+| lock_time (≤ 20 µs) | 12.3 µs worst (sf) | model with the logic in cocotb | met |
+| supply_jitter (≤ 100 ps) | tt 12.2, ss 13.2, ff 10.5, sf 16.1, fs 9.7 ps | model | met |
+| jitter (≤ 14 ps) | tt 8.30, ss 9.53, ff 8.30, sf 9.67, fs 8.54 ps (an estimate; noiseless reference) | model | met |
+| duty (48 … 52%) | 49.45 … 50.57% in all 200 runs | duty bench, 10 samples at every corner | met |
 | power (≤ 18 mW, 1.0 GHz) | 7.84 mW | tt | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | Icarus, cocotb | met |
-| flow_setup, flow_hold (≥ 0 ns) | setup 0.902 ns, hold 0.131 ns | flow bench | met |
+| flow_setup, flow_hold (≥ 0 ns) | setup 0.656 ns, hold 0.109 ns | flow bench | met |
 | flow_drc, flow_lvs (0) | 0 DRC errors (Magic), 0 LVS mismatches (Magic, Netgen) | flow bench | met |
-| logic_power, total power (≤ 18 mW) | 2.86 mW, 10.69 mW in all | flow bench, goal | met (logic over the plan's 1 mW) |
-| own: kvdd (≤ 150 MHz/V) | tt 51.2, ss 54.5, ff 44.7, sf 69.0, fs 40.1 MHz/V | kvdd bench | met |
+| logic_power, total power (≤ 18 mW) | 0.739 mW, 8.58 mW in all | flow bench, goal | met |
+| own: flow_slew, flow_cap, flow_fanout, flow_antenna (0) | 0 each | flow bench | met |
+| own: kvdd (≤ 150 MHz/V) | tt 51.4, ss 54.7, ff 44.8, sf 68.7, fs 40.3 MHz/V | kvdd bench | met |
 | own: band_step (≤ 9%) | 8.76% at ss, −40 °C, 1.71 V | ring bench | met |
 | own: ctrl_pole (≥ 165 MHz) | 181 MHz least (ss), 244 MHz greatest (ff) | model bench | met |
-| own: pump_zero_cross (±10 ps) | −46.9 … +59.8 ps, worst at ss and vint 1.30 V | pump bench | **unmet** |
-| own: pump_gain, pump_reset_pulse | slope ≥ 0.0175 fC/ps; reset pulse 173.6 … 276.8 ps | pump, pfd benches | met |
-| own: divider_count (0) | 0 at every corner (test clock 1.37 … 1.95 GHz) | divider bench | met |
+| own: pump_zero_cross (±10 ps) | **−24.9 … +69.6 ps** over codes 1 and 3, worst at sf, code 1, 0.40 V | pump bench | **unmet** |
+| own: pump_gain, pump_gain_code1 | code 3 ≥ 0.0191 fC/ps, code 1 ≥ 0.0087 fC/ps | pump bench | met |
+| own: pump_reset_pulse, pre_pulse | 173.4 … 276.9 ps; 0 ps | pfd bench | met |
+| own: divider_count (0) | 0 at every corner | divider bench | met |
 | own: ring_duty_min/max (46 … 54%) | 47.96 … 52.25% over every band | ring bench | met |
-| own: duty_avg_vs_cross (±0.2%) | −0.166 … +0.089% | duty bench | met |
-| own: vprop_at_lock (±50 mV) | −0.77 … +0.01 mV | run 1 | met |
-| own: pre_pulse (≤ 20 ps) | 0 ps at every corner | pfd bench | met |
+| own: duty_avg_vs_cross (±0.2%) | −0.128 … +0.066% | duty bench | met |
+| own: duty_step (≤ 0.8%) | **2.876%** at ss, 1 GHz, codes 62 to 63 | duty_range bench | **unmet** |
+| own: duty_range_lo, duty_range_hi (≤ 44%, ≥ 56%) | 43.35%, 57.40% at ff, 0.5 GHz | duty_range bench | met |
+| own: duty_rise_ss, duty_rise_ff (≥ 0.01%) | 0.67%, 0.188% | duty_range bench | met |
+| own: vprop_at_lock (±50 mV) | −0.72 … +0.02 mV | run 1 | met |
 
 Run 1 is the settling run (transistor PFD, pumps and bias, the ring and divider as a fitted phase
-integrator), with Gear integration at reltol 1e-4 and chgtol 1e-16; its numerical floor
-`floor1_ps` is 0.66 … 2.19 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
+integrator), with Gear integration at reltol 1e-4 and chgtol 1e-16. It stops at the first cycle
+at which vint's slope over the last 20 cycles is within the limit, after 127 (ff) to 229 (ss)
+cycles. Its numerical floor `floor1_ps`, the same run on behavioural PFD and pumps over as many
+cycles, is 1.13 … 9.04 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
 from snapshots of the running ring, PFD and pumps at run 1's end state, at ngspice's default
 tolerances, because the charge-accurate ones cost about 15 CPU-s a simulated ns. Their floor
 `floor2_ps`, the same runs on behavioural blocks, printed 0.0 ps at every corner. The model for
-the correction check starts from the same state with this corner's fit alone; the transistor
-ring ran 252 … 593 ppm off that fit at the hand-over (`fit_offset_ppm`).
+the correction check starts from the same state with this corner's fit alone, and the loop's
+band is fitted in a sweep that starts at its lock point. The transistor ring ran 71 … 144 ppm
+off that fit at the hand-over (`fit_offset_ppm`; 252 … 593 ppm before the sweep started there).
 
 The jitter and the phase noise by source are estimates from .noise and the ring's impulse
 sensitivity. The ring's control path gives 5.2 … 6.5 ps of it and the bias (the mid-supply
-buffer through R_P) 5.5 … 6.8 ps; the ring's stages give 1.0 … 1.2 ps and the fixed leg's
-filter resistor 0.35 … 0.66 ps. The plot below comes from the model run at tt of the CI run of
-commit `6ca0736`, and the ring's tuning curves from `make plots` on the tree of the same commit.
-The fit's reach from vmid to the window flags is 15.6 … 18.5% below and 12.4 … 15.7% above.
+buffer through R_P) 5.4 … 6.8 ps; the ring's stages give 0.9 … 1.2 ps and the fixed leg's
+filter resistor 0.34 … 0.65 ps. The plots below come from the model run at tt of the CI run of
+commit `6ca0736` and from `make plots` on the tree of the same commit; the pumps changed after
+it (SL-11), and the same figures at tt moved by less than 0.03 ps. The fit's reach from vmid to
+the window flags is 15.6 … 18.5% below and 12.4 … 15.7% above.
 
 ![phase noise by source at tt](doc/plots/phase_noise.png) ![ring tuning curves at tt](doc/plots/ring_tuning.png)
 

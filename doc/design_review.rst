@@ -243,9 +243,9 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - SL-7
      - The agreement rows did not test the transistor ring: lock_correction handed the model the transistor ring's offset from its fit.
      - major
-     - lock_correction judged against the model with this corner's fit alone, the ring's offset from the fit printed beside it. Its cause is not yet found.
-     - Loop bench, run 2 at every corner: correction_ok 1 at tt, ss, ff and fs (model within 26.5...37.5 ps), 0 at sf (48.8 ps); fit_offset_ppm 252...593 (CI run of commit 6ca0736; ff from a signoff sim run of the commit after it).
-     - part shown (sl7/fit_offset_cause, case/make_sim)
+     - lock_correction judged against the model with this corner's fit alone, the ring's offset from the fit printed beside it. Its main cause was the fit sweep's history (L-13): the band refit now starts at the lock point. make sim recorded.
+     - Loop bench, run 2 at every corner: correction_ok 1, the model within 14.1...20.9 ps, the ring 71...144 ppm off its fit (CI run of commit 1df15f3; 252...593 ppm and 48.8 ps at sf before); make sim at tt on the tree of commit 9e2efea: 1.96 ppm, 4.81 ps wander (floor 11.5 ps), model within 2.71% of the step.
+     - shown (sl7/fit_offset_cause: the ring's creep after its start remains)
    * - SL-8
      - A calibration at the edge of reach never reports failure; band search accepts any count within 7 of the target.
      - major

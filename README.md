@@ -43,9 +43,13 @@ and a register block with the pump-code table.
 
 The figures below come from `.ci/run` of commit `1df15f3` in a clean clone with an empty HOME,
 run on 2026-12-21 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`). It
-took @TOTAL@ s, of it 5002 s in the spec check, while `make sim` ran on one more core beside it.
-Its verdict lines were
-@VERDICTS@
+took 7433 s, of it 5002 s in the spec check and 2413 s in the planted faults, while `make sim`
+ran on one more core beside it. Its verdict lines were
+`SIGNOFF OPEN vielo (not signed off): 3 passed; open: spec; ...` and
+`SIGNOFF OPEN ring (not signed off): 1 passed; open: spec; ...`. The faults took that long
+because signoff shares its `-j 8` among them, so the ring fault reran the model bench at its
+five corners one at a time; the commits after it run vielo's sign-off at `-j 16`, which has not
+yet been timed in a whole CI run.
 Every figure is from the schematic with junction areas on every transistor and the second
 drawing's wire budget on the ring: the current-fed ring is not drawn yet. Rows in **bold** are
 unmet and stand in `signoff/pending`.

@@ -162,7 +162,7 @@ def settling_run(folder, behavioural, params, band, ndiv, most, name, fb_rise_s=
     raw = Path(folder) / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    _, elapsed = run_ngspice(folder, name, deck)
+    _, elapsed = run_ngspice(folder, name, deck, long_run=True)
     data = measure.read_raw(raw)
     t = data["time"]
     if t[-1] < t_fb0 + STEP_S + (WINDOW_CYCLES + 1) * T_REF_S:

@@ -51,3 +51,51 @@ def test_garbled_slots_fail(monkeypatch, spec):
     with pytest.raises(BenchError):
         with spice.ngspice_slot():
             pass
+
+
+def test_served_in_turn(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_ENV, f"{tmp_path}:1")
+    order, guard = [], threading.Lock()
+
+    def job(k):
+        with spice.ngspice_slot():
+            with guard:
+                order.append(k)
+            time.sleep(0.3 if k == 0 else 0.05)
+
+    threads = []
+    for k in range(5):
+        threads.append(threading.Thread(target=job, args=(k,)))
+        threads[-1].start()
+        time.sleep(0.1)
+    for thread in threads:
+        thread.join()
+    assert order == list(range(5))
+
+
+def test_long_runs_leave_short_slots(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_ENV, f"{tmp_path}:4")
+    active, peak, guard = [0], [0], threading.Lock()
+
+    def job():
+        with spice.ngspice_slot(long_run=True):
+            with guard:
+                active[0] += 1
+                peak[0] = max(peak[0], active[0])
+            time.sleep(0.2)
+            with guard:
+                active[0] -= 1
+
+    threads = [threading.Thread(target=job) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert peak[0] == int(4 * spice.LONG_SHARE)
+
+
+def test_dead_ticket_skipped(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_ENV, f"{tmp_path}:1")
+    (tmp_path / "queue").write_text("0 999999999\n")
+    (tmp_path / "ticket").write_text("1")
+    assert peak_of(2, 0.05) == 1

@@ -204,18 +204,20 @@ _ERROR_LINE = re.compile(r"\b(error|singular|timestep too small|aborted)\b", re.
 
 # CI runs more bench commands side by side than it has cores, and some benches run two decks at
 # once. With VIELO_NGSPICE_SLOTS=DIR:COUNT every ngspice run holds a lock on one of COUNT files in
-# DIR while it runs, so that all benches together never run more than COUNT at a time.
+# DIR while it runs, so that all benches together never run more than COUNT at a time. Waiting
+# runs are served first come, first served (a ticket queue in DIR), so that no bench's wait
+# grows without bound; a long run (the loop's settling run, about 25 minutes) also holds one of
+# 5/8 of COUNT long-run slots: on 8 cores the five corners' settling runs run at once and three
+# cores stay with the short runs.
 SLOTS_ENV = "VIELO_NGSPICE_SLOTS"
 SLOT_POLL_S = 0.2
+LONG_SHARE = 5 / 8
 
 
-@contextlib.contextmanager
-def ngspice_slot():
-    """Hold one of the slots that VIELO_NGSPICE_SLOTS names, if it names any."""
+def _slot_spec():
     spec = os.environ.get(SLOTS_ENV)
     if not spec:
-        yield
-        return
+        return None, 0
     folder, _, count = spec.rpartition(":")
     try:
         count = int(count)
@@ -224,34 +226,110 @@ def ngspice_slot():
     if not folder or count < 1:
         raise BenchError(f"{SLOTS_ENV}={spec!r}: want DIR:COUNT")
     Path(folder).mkdir(parents=True, exist_ok=True)
-    held = None
-    while held is None:
-        for k in range(count):
-            handle = open(Path(folder) / f"slot{k}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            held = handle
-            break
-        else:
-            time.sleep(SLOT_POLL_S)
+    return Path(folder), count
+
+
+def _try_lock(path):
+    handle = open(path, "a")
     try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def _any_free(folder, stem, count):
+    for k in range(count):
+        handle = _try_lock(folder / f"{stem}{k}")
+        if handle is not None:
+            return handle
+    return None
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+@contextlib.contextmanager
+def _queue_lock(folder):
+    with open(folder / "queue.lock", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def _queue_read(folder):
+    path = folder / "queue"
+    if not path.exists():
+        return []
+    return [tuple(int(x) for x in ln.split()) for ln in path.read_text().split("\n") if ln.strip()]
+
+
+def _queue_write(folder, entries):
+    (folder / "queue").write_text("".join(f"{t} {pid}\n" for t, pid in entries))
+
+
+def _take_slot(folder, count):
+    """Wait in the ticket queue; the oldest living ticket takes the next free slot."""
+    with _queue_lock(folder):
+        counter = folder / "ticket"
+        ticket = int(counter.read_text()) if counter.exists() else 0
+        counter.write_text(str(ticket + 1))
+        _queue_write(folder, _queue_read(folder) + [(ticket, os.getpid())])
+    while True:
+        with _queue_lock(folder):
+            entries = [e for e in _queue_read(folder) if _alive(e[1])]
+            if entries and entries[0][0] == ticket:
+                held = _any_free(folder, "slot", count)
+                if held is not None:
+                    _queue_write(folder, entries[1:])
+                    return held
+            _queue_write(folder, entries)
+        time.sleep(SLOT_POLL_S)
+
+
+@contextlib.contextmanager
+def ngspice_slot(long_run=False):
+    """Hold one of the slots that VIELO_NGSPICE_SLOTS names, if it names any; a long run holds
+    one of the long-run slots first."""
+    folder, count = _slot_spec()
+    if folder is None:
+        yield
+        return
+    handles = []
+    try:
+        if long_run:
+            held = None
+            while held is None:
+                held = _any_free(folder, "long", max(1, int(count * LONG_SHARE)))
+                if held is None:
+                    time.sleep(SLOT_POLL_S)
+            handles.append(held)
+        handles.append(_take_slot(folder, count))
         yield
     finally:
-        fcntl.flock(held, fcntl.LOCK_UN)
-        held.close()
+        for handle in reversed(handles):
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
 
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, long_run=False):
     """Write and run one deck in batch mode; return (stdout+stderr, seconds). Any failure raises.
 
     No time-out here: a run's length is set by its simulated time, and signoff's `minutes`
     bounds the bench. The seconds count from the run's start, not from a wait for a slot."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
-    with ngspice_slot():
+    with ngspice_slot(long_run):
         start = time.time()
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                               text=True)

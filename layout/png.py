@@ -25,13 +25,44 @@ LAYERS = [
 ]
 
 
+# the blocks of layout/ring.tcl, outlined and named in the picture: name, box in um
+BLOCKS = [
+    ("bands and switches", (-3.5, -8.5, 84.5, 16.2)),
+    ("stages", (-1.0, 19.5, 78.0, 29.0)),
+    ("restorer and dummies", (-1.0, 29.5, 80.0, 67.5)),
+    ("vrs MIM", (85.5, 2.0, 98.5, 14.0)),
+    ("feed, references, V-to-I legs", (103.0, 0.5, 318.5, 14.5)),
+    ("channel", (103.0, 15.0, 318.5, 44.0)),
+    ("mirrors, cascodes, resistors, small filters", (103.0, 44.5, 361.0, 101.5)),
+    ("filter capacitors", (103.0, 102.0, 345.0, 199.0)),
+    ("guard ring", (100.2, -0.6, 363.8, 202.6)),
+]
+LABEL_LAYER = (1000, 0)
+
+
+def outline_blocks(layout):
+    """Add each block's outline and name on a layer of the picture alone."""
+    top = layout.top_cell()
+    layer = layout.layer(*LABEL_LAYER)
+    for name, (x1, y1, x2, y2) in BLOCKS:
+        box = db.DBox(x1, y1, x2, y2)
+        top.shapes(layer).insert(db.DPath([db.DPoint(x1, y1), db.DPoint(x2, y1), db.DPoint(x2, y2),
+                                           db.DPoint(x1, y2), db.DPoint(x1, y1)], 0.6))
+        anchor = box.p1 + db.DVector(1.0, 1.0) if name != "guard ring" else db.DPoint(x2 - 40.0, y2 + 1.5)
+        top.shapes(layer).insert(db.DText(name, db.DTrans(anchor)))
+
+
 def layout_png(gds, out):
     """Draw the top cell of gds into out, about WIDTH_PX wide."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view.set_config("text-visible", "true")
+    view.set_config("text-color", "#000000")
+    view.set_config("default-text-size", "4")
+    view.set_config("text-font", "1")
     view.load_layout(str(gds), True)
+    outline_blocks(view.cellview(0).layout())
     view.max_hier()
     view.clear_layers()
     for (layer, datatype), name, colour, stipple in LAYERS:
@@ -42,6 +73,13 @@ def layout_png(gds, out):
         node.frame_color = colour
         node.dither_pattern = stipple
         view.insert_layer(view.end_layers(), node)
+    node = lay.LayerPropertiesNode()
+    node.source = f"{LABEL_LAYER[0]}/{LABEL_LAYER[1]}@1"
+    node.name = "blocks"
+    node.fill_color = 0x000000
+    node.frame_color = 0x000000
+    node.dither_pattern = 1
+    view.insert_layer(view.end_layers(), node)
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().dbbox()
     height_px = max(200, round(WIDTH_PX * box.height() / box.width()))

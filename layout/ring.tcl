@@ -262,10 +262,14 @@ proc mim {name w l nx ny x y} {
     put $name $x $y
 }
 
-# A band unit, 1.75 um square, centred on its bottom plate at (x, y): its top plate's
-# metal4 contact lies 0.73 um left of the centre, its capm from x - 1.605 to x + 0.145.
+# A band unit, uw square, centred on its bottom plate at (x, y): the generator's metal3
+# plate reaches uw/2 + 0.93 um to either side and uw/2 + 0.2 um up and down, its capm runs
+# from x - uw/2 - 0.73 to x + uw/2 - 0.73, the top plate's metal4 contact is centred 0.73 um
+# left of x, and the bottom plate's metal4 strip lies from uw/2 + 0.43 to uw/2 + 0.91 right.
+set uw 1.75
 proc unit {name x y} {
-    generate $name sky130_fd_pr__cap_mim_m3_1 w 1.75 l 1.75 wmin 1.75 lmin 1.75 nx 1 ny 1
+    global uw
+    generate $name sky130_fd_pr__cap_mim_m3_1 w $uw l $uw wmin $uw lmin $uw nx 1 ny 1
     put $name $x $y
 }
 
@@ -345,11 +349,19 @@ set RHP sky130_fd_pr__res_high_po_0p35
 # one inverter's drains to the next one's gates; x3 returns above the inverters.
 set P 30.0
 
-# band block: six columns of units 4 um apart, rows 2.59 um apart; one bit's bottom plates
-# are one metal3 plate, and a capacitor stays 1.34 um from another bit's plate (capm.11),
-# so columns of different bits stand 4.81 um apart and rows 3.29 um
-set ux {0 4 8 12 16.81 21.62}
-set uy {0 2.59 5.18 7.77 11.06 13.65}
+# band block: six columns of units, 0.61 um from one unit's bottom-plate strip to the next
+# capacitor, rows 0.84 um apart (capm.2a); one bit's bottom plates are one metal3 plate, and
+# a capacitor stays 1.34 um from another bit's plate (capm.11), which sets the wider pitch
+# between columns and rows of different bits
+set px [expr {$uw + 2.25}]
+set pxg [expr {$uw + 3.06}]
+set py [expr {$uw + 0.84}]
+set pyg [expr {$uw + 1.54}]
+set ux [list 0 $px [expr {2 * $px}] [expr {3 * $px}] [expr {3 * $px + $pxg}] [expr {3 * $px + 2 * $pxg}]]
+set uy [list 0 $py [expr {2 * $py}] [expr {3 * $py}] [expr {3 * $py + $pyg}] [expr {4 * $py + $pyg}]]
+set hx [expr {$uw / 2.0 + 0.93}]
+set hy [expr {$uw / 2.0 + 0.2}]
+set uvx [expr {$uw / 2.0 + 0.025}]
 # bit: its units as column and row
 set groups {
     4 {{0 0} {1 0} {2 0} {3 0} {0 1} {1 1} {2 1} {3 1} {0 2} {1 2} {2 2} {3 2} {0 3} {1 3} {2 3} {3 3}}
@@ -358,14 +370,16 @@ set groups {
     1 {{5 0} {5 1}}
     0 {{5 4}}
 }
-# band switches, one under each bit: bit, fingers, centre, via to the bottom plate
-set switches {
-    4 16 {8.0 -1.53} {8.9 0}
-    3 8 {0.77 9.53} {0.9 11.06}
-    2 4 {16.81 -1.53} {17.71 0}
-    1 2 {21.92 -1.53} {22.52 0}
-    0 1 {20.58 9.53} {22.52 11.06}
-}
+# band switches, one under each bit: bit, fingers, centre, via to the bottom plate (on the
+# plate beside a capacitor of the unit column named). Bit 3's and bit 0's gates pass beside
+# the block and between columns 4 and 5.
+set yr4 [lindex $uy 4]
+set switches [list \
+    4 16 [list 5.6 -1.53] [list [expr {[lindex $ux 2] + $uvx}] 0] \
+    3 8 [list 0.775 [expr {$yr4 - 1.53}]] [list [expr {[lindex $ux 0] + $uvx}] $yr4] \
+    2 4 [list [lindex $ux 4] -1.53] [list [expr {[lindex $ux 4] + $uvx}] 0] \
+    1 2 [list [expr {[lindex $ux 5] + 0.4}] -1.53] [list [expr {[lindex $ux 5] + $uvx}] 0] \
+    0 1 [list [expr {([lindex $ux 4] + [lindex $ux 5]) / 2.0 + 1.375}] [expr {$yr4 - 1.53}]] [list [expr {[lindex $ux 5] + $uvx}] $yr4]]
 # band lines, b0 lowest
 set yb_line {-7.0 -6.1 -5.2 -4.3 -3.4}
 set yvss_b -7.9
@@ -374,7 +388,7 @@ set ys 23.0
 set yq 26.35
 set yg 25.3
 set yvrs 19.0
-set ytop 15.3
+set ytop [expr {[lindex $uy 5] + $uw / 2.0 + 0.14 + 0.45}]
 
 foreach i {1 2 3} {
     set X [expr {($i - 1) * $P}]
@@ -393,15 +407,15 @@ foreach i {1 2 3} {
             lappend cy $y
             incr n
         }
-        rect metal3 [expr {[tcl::mathfunc::min {*}$cx] - 1.805}] [expr {[tcl::mathfunc::min {*}$cy] - 1.075}] \
-            [expr {[tcl::mathfunc::max {*}$cx] + 1.805}] [expr {[tcl::mathfunc::max {*}$cy] + 1.075}]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$cx] - $hx}] [expr {[tcl::mathfunc::min {*}$cy] - $hy}] \
+            [expr {[tcl::mathfunc::max {*}$cx] + $hx}] [expr {[tcl::mathfunc::max {*}$cy] + $hy}]
     }
     # top plates: a metal4 spine down each column to the block's top bar
     foreach c {0 1 2 3 4 5} {
         set x [expr {$X + [lindex $ux $c] - 0.73}]
-        vw metal4 $x 0 $ytop 0.5
+        vw metal4 $x 0 $ytop 0.3
     }
-    hw metal4 $ytop [expr {$X - 0.73}] [expr {$X + [lindex $ux 5] - 0.73}] 0.6
+    hw metal4 $ytop [expr {$X - 0.73}] [expr {$X + [lindex $ux 5] - 0.73}] 0.3
 
     # switches under their units: drain bar to a via stack onto the bottom plate, gate down
     # to its band line
@@ -429,24 +443,24 @@ foreach i {1 2 3} {
     via1 $bx $yvss_s
     mos XMp$i $PLVT 4 0.35 4 [expr {$X + 9}] $ys 1 1 tie 1
     lassign [p XMn$i.g] nx ny
-    lassign [p XMp$i.g] px py
+    lassign [p XMp$i.g] ppx ppy
     stack $nx $ny 2 3
-    stack $px $py 2 3
-    hw metal3 $yg [expr {$X - 0.5}] $px 0.5
+    stack $ppx $ppy 2 3
+    hw metal3 $yg [expr {$X - 0.5}] $ppx 0.3
     lassign [p XMn$i.d] lo hi
     rect metal2 [expr {$lo - 0.13}] [expr {$yq - 0.2}] [expr {$X + 12.5}] [expr {$yq + 0.2}]
     # the node: a via stack at Q, down on metal4 to the band block, on metal3 to the next gates
     stack [expr {$X + 12.5}] $yq 2 4
-    vw metal4 [expr {$X + 12.5}] $yq $ytop 0.5
+    vw metal4 [expr {$X + 12.5}] $yq $ytop 0.3
     lassign [p XMp$i.b] bx by
     vw metal2 $bx $by $yvrs 0.26
 }
 # node links: x1 and x2 to the next inverter's gates, x3 back above the inverters
 foreach i {1 2} {
     set X [expr {($i - 1) * $P}]
-    path metal3 0.5 [expr {$X + 12.5}] $yq [expr {$X + 12.5}] $yg [expr {$X + $P - 0.5}] $yg
+    path metal3 0.3 [expr {$X + 12.5}] $yq [expr {$X + 12.5}] $yg [expr {$X + $P - 0.5}] $yg
 }
-path metal3 0.5 [expr {2 * $P + 12.5}] $yq [expr {2 * $P + 12.5}] 28.3 -0.5 28.3 -0.5 $yg
+path metal3 0.3 [expr {2 * $P + 12.5}] $yq [expr {2 * $P + 12.5}] 28.3 -0.5 28.3 -0.5 $yg
 # band lines and the vrs line across the three columns
 foreach y $yb_line {
     hw metal3 $y -2.5 [expr {2 * $P + 24}] 0.5

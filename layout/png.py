@@ -30,7 +30,7 @@ BLOCKS = [
     ("bands and switches", (-3.5, -8.5, 84.5, 16.2)),
     ("stages", (-1.0, 19.5, 78.0, 29.0)),
     ("restorer and dummies", (-1.0, 29.5, 80.0, 67.5)),
-    ("vrs MIM", (85.5, 2.0, 98.5, 14.0)),
+    ("vrs", (85.5, 2.0, 98.5, 14.0)),
     ("feed, references, V-to-I legs", (103.0, 0.5, 318.5, 14.5)),
     ("channel", (103.0, 15.0, 318.5, 44.0)),
     ("mirrors, cascodes, resistors, small filters", (103.0, 44.5, 361.0, 101.5)),
@@ -48,8 +48,10 @@ def outline_blocks(layout):
         box = db.DBox(x1, y1, x2, y2)
         top.shapes(layer).insert(db.DPath([db.DPoint(x1, y1), db.DPoint(x2, y1), db.DPoint(x2, y2),
                                            db.DPoint(x1, y2), db.DPoint(x1, y1)], 0.6))
-        anchor = box.p1 + db.DVector(1.0, 1.0) if name != "guard ring" else db.DPoint(x2 - 40.0, y2 + 1.5)
-        top.shapes(layer).insert(db.DText(name, db.DTrans(anchor)))
+        anchor = db.DPoint(x1 + 1.0, y2 - 1.0) if name != "guard ring" else db.DPoint(x2 - 40.0, y2 + 6.0)
+        text = db.DText(name, db.DTrans(anchor))
+        text.valign = db.VAlign.VAlignTop
+        top.shapes(layer).insert(text)
 
 
 def layout_png(gds, out):
@@ -60,7 +62,7 @@ def layout_png(gds, out):
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
     view.set_config("default-text-size", "4")
-    view.set_config("text-font", "1")
+    view.set_config("text-font", "0")
     view.load_layout(str(gds), True)
     outline_blocks(view.cellview(0).layout())
     view.max_hier()

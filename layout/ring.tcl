@@ -488,7 +488,6 @@ set yenb 60.2
 set yvdd_s 61.1
 foreach i {1 2 3} {
     set X [expr {($i - 1) * $P}]
-    set out [expr {$i == 3 ? "ck_ring" : "e$i"}]
     generate XCr$i sky130_fd_pr__cap_mim_m3_1 w 4 l 4 nx 1 ny 1
     put XCr$i [expr {$X + 13}] 32.5
     vw metal4 [expr {$X + 12.5}] $yq 31.0 0.5
@@ -641,8 +640,6 @@ set gx1 100.5
 set gy1 -0.3
 set gx2 [expr {max($end_a, $end_b + 2.0) + 1.5}]
 set gy2 [expr {$cap_top + 1.5}]
-foreach {x1 y1 x2 y2} [list $gx1 $gy1 $gx2 $gy1 $gx1 $gy2 $gx2 $gy2] {
-}
 proc ring_side {x1 y1 x2 y2} {
     # one side of the ring, along x or y, from its centre line
     if {$y1 == $y2} {
@@ -667,7 +664,6 @@ via1 $gx1 [y vss]
 
 # ---------------------------------------------------------------- control nets
 
-set g [list]
 set vss_pins {}
 foreach name {XMen1 XMboff XMb XMcr XMk1n XMk2n XMkn XMqe XMnq XMfq XMtd XMtia XMtib XMtpa XMtpb} {
     lappend vss_pins [p $name.b]

@@ -88,12 +88,14 @@ bringup:
 	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -Werror \
 	  -o $(BRINGUP_BUILD)/libvielo_bringup.so bringup/vielo_bringup.cpp
 
-# the ring's layout from its Magic script (build/layout/ring.gds) and its picture for the docs
+# the ring's layout from its Magic script (build/layout/ring.gds), the circuit that LVS compares
+# with it (circuits/ring.sp without its wire-load estimates Cw) and its picture for the docs
 LAYOUT_PNG ?= doc/plots/ring_layout.png
 layout:
-	rm -f build/layout/ring.gds
+	rm -f build/layout/ring.gds build/layout/ring.sp
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl < /dev/null
 	test -s build/layout/ring.gds
+	grep -v '^Cw' circuits/ring.sp > build/layout/ring.sp
 	"$${PYTHON_EXE:-python3}" layout/png.py build/layout/ring.gds $(LAYOUT_PNG)
 
 # the logic through the stock OpenROAD flow into build/flow, with a stamp of its sources; the

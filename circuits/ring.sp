@@ -1,4 +1,6 @@
 * Current-fed ring oscillator
+* Cw...: the drawing's wire budget, for the loop's benches until they take its extraction;
+* make layout leaves them out of the circuit that LVS compares
 .subckt ring vint vprop ibias en b0 b1 b2 b3 b4 ck_ring vdd vss
 
 * enable

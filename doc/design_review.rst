@@ -232,7 +232,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The ring's drawing carried a general channel router and 68...73 fF of wire on each ring node against a 3 fF estimate.
      - major
      - Second drawing (layout/ring.tcl): kit generators placed by hand, three stages in a row with point-to-point nodes, each band switch under its bit's bottom plate through a via stack, feed and control inside a closed substrate guard ring; none of the first drawing's routing procedures. Its extraction gives 42.2, 42.2 and 48.5 fF on x1, x2, x3 and 1.33...1.79 fF a unit on the bottom plates, of which the kit's MIM unit alone accounts for about 16 fF a node and 1.1 fF a unit, so the budget cannot be met with that unit; its fastest band at vint 1.30 V falls to 0.910 GHz at ss, -40 C, 1.71 V.
-     - signoff run of signoff/ring.toml (DRC, LVS, extraction, ring_span on the extraction at 20 points, the planted layout fault; CI run of the commit that reports it); signoff extract of the drawing of commit 0bb212f for the wire; ringcell band 0 at 20 points on the drawing of commit e500829.
+     - signoff run of signoff/ring.toml in the CI run of commit 07bdf13 (SIGNOFF PASS: DRC, LVS, extraction, ring_span on the extraction at 20 points, least 3.32 at ff, 125 C, 1.89 V, and the planted narrow-NMOS fault caught by LVS); signoff extract of the drawing of commit 0bb212f for the wire; ringcell band 0 at 20 points on the drawing of commit e500829.
      - open (sl5/ring_drawing_budget; layout/ring_in_loop: range_high on the extraction, the loop on the extracted ring)
    * - SL-6
      - The duty bench reads the detector through an ideal source set to the integrated mean.

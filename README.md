@@ -41,17 +41,19 @@ and a register block with the pump-code table.
 
 ## Results
 
-The figures below come from `.ci/run` of commit `1df15f3` in a clean clone with an empty HOME,
-run on 2026-12-21 (`signoff run signoff/vielo.toml`, runs in `build/signoff/vielo/spec/`). It
-took 7433 s, of it 5002 s in the spec check and 2413 s in the planted faults, while `make sim`
-ran on one more core beside it. Its verdict lines were
+The figures below come from `.ci/run` of commit `07bdf13` in a clean clone with an empty HOME,
+run on 2026-12-21 and 22 (`signoff run signoff/vielo.toml -j 16` and `signoff run
+signoff/ring.toml -j 2`, runs in `build/signoff/`). It took 4876 s, of it 4093 s in vielo's spec
+check and 762 s in its planted faults, and 450 core-minutes (loop 154, duty 105, model 51, pump
+48, ring 43). Its verdict lines were
 `SIGNOFF OPEN vielo (not signed off): 3 passed; open: spec; ...` and
-`SIGNOFF OPEN ring (not signed off): 1 passed; open: spec; ...`. The faults took that long
-because signoff shares its `-j 8` among them, so the ring fault reran the model bench at its
-five corners one at a time; the commits after it run vielo's sign-off at `-j 16`, which has not
-yet been timed in a whole CI run.
-Every figure is from the schematic with junction areas on every transistor and the second
-drawing's wire budget on the ring: the current-fed ring is not drawn yet. Rows in **bold** are
+`SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. Every row of `vielo` has the
+figure of the CI run of commit `1df15f3`, which had the same circuits.
+The ring is drawn (`layout/ring.tcl`) and its own configuration signs it off: DRC, LVS, its
+extraction and `ring_span` on the extraction at all 20 points (least 3.32 at ff, 125 °C,
+1.89 V). The loop's benches still simulate the ring's schematic with its wire budget, which the
+drawing misses (42 to 48 fF a ring node against 15 fF): every figure below is from the schematic
+with junction areas on every transistor and that budget on the ring. Rows in **bold** are
 unmet and stand in `signoff/pending`.
 
 | row (limit) | figure | where | state |

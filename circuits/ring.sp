@@ -1,7 +1,8 @@
 * Current-fed ring oscillator
-* Cw...: the drawing's wire budget, for the loop's benches until they take its extraction;
-* make layout leaves them out of the circuit that LVS compares
 .subckt ring vint vprop ibias en b0 b1 b2 b3 b4 ck_ring vdd vss
+
+* Cw: the drawing's wire budget, for the loop's benches until they take its extraction
+* (make layout leaves them out of the circuit that LVS compares)
 
 * enable
 XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

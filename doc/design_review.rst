@@ -384,3 +384,21 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The band refit starts its sweep at the lock point, the one state at its own operating point.
      - Loop bench at sf (signoff sim run of commit 688c255): correction_ok 1, model within 19.2 ps (48.8 before, limit 40), ring 128 ppm off its fit (593 before).
      - shown
+   * - L-14
+     - CI at -j 16 failed on time-outs (CI run of commit 8215200, 5300 s): runs waiting for an ngspice slot polled for it and the first to poll took it, so while the settling and model runs held most slots a duty run waited 10.8 minutes against its 10 and was stopped (clean-clone run of the same commit here).
+     - major
+     - Slots served in turn from a ticket queue, the settling runs on at most five of eight slots, every bench's minutes at least twice its longest run at -j 8.
+     - CI run of commit 07bdf13: 4876 s, no time-out, no duty run over 5.2 minutes; make test (tests/test_spice.py: served in turn, the long-run cap, a dead ticket skipped).
+     - shown
+   * - L-15
+     - On the drawing's extraction the fastest band at vint 1.30 V falls to 0.9096 GHz at ss, -40 C, 1.71 V (0.9728 at sf, -40 C, 1.71 V; 0.9798 at ss, 125 C, 1.71 V), under range_high's 1.0 GHz; vielo's ring bench on the extraction gives 0.8665 GHz there.
+     - major
+     - None yet drawn: smaller band units bought 0.022 GHz and cost ring_span; the feed legs' output devices 1.3 times wider, in a copy of the extracted netlist, give range_high 1.0498 GHz and range_low 0.4891 GHz at the worst points.
+     - Ringcell at 20 points in the CI run of commit 07bdf13; vielo's ring bench run by hand on edited copies of the extracted netlist (scratch runs; doc/failures.md, ring layout, second drawing, items 11 and 12).
+     - open (layout/ring_in_loop)
+   * - L-16
+     - The model bench stops on the extracted ring: its noise run names the schematic's filter resistor xring.xrfix, which the extraction splits into segments; and the extracted ring costs 2.7 times the schematic's CPU a simulated ns, as every parallel device and resistor segment is its own instance.
+     - major
+     - None yet: the filter resistor to be found by its nets, and parallel devices merged in the simulated netlist (70 against 145 CPU-s for the same deck, scratch run).
+     - Model bench at tt on the extraction (scratch run); ring_fast deck at tt, -40 C, 1.71 V: 54 CPU-s on the schematic, 145 on the extraction, 131 with resistor segments merged, 70 with parallel devices merged too (scratch runs).
+     - open (layout/ring_in_loop)

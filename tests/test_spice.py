@@ -99,3 +99,19 @@ def test_dead_ticket_skipped(tmp_path, monkeypatch):
     (tmp_path / "queue").write_text("0 999999999\n")
     (tmp_path / "ticket").write_text("1")
     assert peak_of(2, 0.05) == 1
+
+
+def test_failed_wait_leaves_queue(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_ENV, f"{tmp_path}:1")
+
+    def stop(_):
+        raise KeyboardInterrupt
+
+    with spice.ngspice_slot():
+        with monkeypatch.context() as patched:
+            patched.setattr(spice.time, "sleep", stop)
+            with pytest.raises(KeyboardInterrupt):
+                with spice.ngspice_slot():
+                    pass
+    assert (tmp_path / "queue").read_text() == ""
+    assert peak_of(2, 0.05) == 1

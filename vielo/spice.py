@@ -285,16 +285,23 @@ def _take_slot(folder, count):
         ticket = int(counter.read_text()) if counter.exists() else 0
         counter.write_text(str(ticket + 1))
         _queue_write(folder, _queue_read(folder) + [(ticket, os.getpid())])
-    while True:
+    try:
+        while True:
+            with _queue_lock(folder):
+                entries = [e for e in _queue_read(folder) if _alive(e[1])]
+                if entries and entries[0][0] == ticket:
+                    held = _any_free(folder, "slot", count)
+                    if held is not None:
+                        _queue_write(folder, entries[1:])
+                        return held
+                _queue_write(folder, entries)
+            time.sleep(SLOT_POLL_S)
+    except BaseException:
+        # a wait that ends in an error leaves the queue, or its live pid would hold every
+        # ticket behind it
         with _queue_lock(folder):
-            entries = [e for e in _queue_read(folder) if _alive(e[1])]
-            if entries and entries[0][0] == ticket:
-                held = _any_free(folder, "slot", count)
-                if held is not None:
-                    _queue_write(folder, entries[1:])
-                    return held
-            _queue_write(folder, entries)
-        time.sleep(SLOT_POLL_S)
+            _queue_write(folder, [e for e in _queue_read(folder) if e[0] != ticket])
+        raise
 
 
 @contextlib.contextmanager

@@ -52,7 +52,8 @@ figure of the CI run of commit `1df15f3`, which had the same circuits.
 The ring is drawn (`layout/ring.tcl`) and its own configuration signs it off: DRC, LVS, its
 extraction and `ring_span` on the extraction at all 20 points (least 3.32 at ff, 125 °C,
 1.89 V). The loop's benches still simulate the ring's schematic with its wire budget, which the
-drawing misses (42 to 48 fF a ring node against 15 fF): every figure below is from the schematic
+drawing misses (42 to 48 fF a ring node against 15 fF; signoff extract of the drawing of
+commit 0bb212f): every figure below is from the schematic
 with junction areas on every transistor and that budget on the ring. Rows in **bold** are
 unmet and stand in `signoff/pending`.
 

@@ -474,8 +474,9 @@ CI run of commit `6ca0736`. The reference is taken as noiseless.
 
 The picture below is the ring's second drawing (`layout/ring.tcl`, `make layout`): the stages
 with their bands at the left, the feed and control path inside its guard ring at the right. Its
-extraction carries 42 to 48 fF of wire on each ring node, against the 15 fF that the loop's
-benches still simulate, and its fastest band falls to 0.91 GHz at ss, −40 °C, 1.71 V
-(`signoff/pending`, `layout/ring_in_loop`).
+extraction carries 42 to 48 fF of wire on each ring node (signoff extract of the drawing of
+commit `0bb212f`), against the 15 fF that the loop's benches still simulate, and its fastest band
+falls to 0.91 GHz at ss, −40 °C, 1.71 V (ringcell, CI run of commit `07bdf13`;
+`signoff/pending`, `layout/ring_in_loop`).
 
 ![ring layout](plots/ring_layout.png)

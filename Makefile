@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CFG := signoff/vielo.toml
 RUNS := build/signoff
 
-.PHONY: sim test behavioural plots crossings duty model pump-mismatch ring-mismatch bringup layout flow ci
+.PHONY: sim test behavioural plots crossings duty model pump-mismatch ring-mismatch bringup layout extracted flow ci
 
 # the whole transistor loop at tt, 800 MHz: lock figures and the lock-transient plot
 sim:
@@ -88,15 +88,19 @@ bringup:
 	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -Werror \
 	  -o $(BRINGUP_BUILD)/libvielo_bringup.so bringup/vielo_bringup.cpp
 
-# the ring's layout from its Magic script (build/layout/ring.gds), the circuit that LVS compares
-# with it (circuits/ring.sp without its wire-load estimates Cw) and its picture for the docs
+# the ring's layout from its Magic script (build/layout/ring.gds) and its picture for the docs
 LAYOUT_PNG ?= doc/plots/ring_layout.png
 layout:
-	rm -f build/layout/ring.gds build/layout/ring.sp
+	rm -f build/layout/ring.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl < /dev/null
 	test -s build/layout/ring.gds
-	grep -v '^Cw' circuits/ring.sp > build/layout/ring.sp
 	"$${PYTHON_EXE:-python3}" layout/png.py build/layout/ring.gds $(LAYOUT_PNG)
+
+# the drawn ring's netlist that the loop's benches simulate: Magic's extraction with its
+# parallel fingers and band units merged into one instance each
+extracted:
+	$(SIGNOFF) extract signoff/ring.toml ring
+	$(PYTHON) layout/merge.py build/extracted/ring.spice build/layout/ring.merged.spice
 
 # the logic through the stock OpenROAD flow into build/flow, with a stamp of its sources; the
 # flow bench measures that build while the stamp matches, and waits on build/flow.lock

@@ -1,18 +1,13 @@
 * Current-fed ring oscillator
 .subckt ring vint vprop ibias en b0 b1 b2 b3 b4 ck_ring vdd vss
 
-* Cw: the drawing's wire budget, for the loop's benches until they take its extraction
-* (make layout leaves them out of the circuit that LVS compares)
-
 * enable
 XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Cwenb enb vss 3f          ; wire (estimate), seven gates
 
 * ibias reference, 10 uA
 XMb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; L=1: matching of the copies below
 XMboff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: every copy off
-Cwib ibias vss 5f         ; wire (estimate)
 
 * fixed leg reference: vq across n+ diffusion through a native follower, 41...55 uA over the
 * corners. ibias, a constant-gm current, rises 2x from ss, -40 C to ff, 125 C.
@@ -23,16 +18,11 @@ XMdq dq dq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 XMoq nq dq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMnq nq nq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMfq fd nq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; into the fixed leg's diode
-Cwsq sq vss 2f            ; wire (estimate)
-Cwdq dq vss 2f            ; wire (estimate)
-Cwnq nq vss 2f            ; wire (estimate)
 
 * fixed leg diode, gate filtered below 20 kHz to vdd
 XMfd fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; one feed unit: the leg is four of these
 XRfix fd fg vss sky130_fd_pr__res_high_po w=0.35 l=480       ; ~480 kohm: with XCfix a 15 kHz pole, its own noise near 1 ps
 XCfix fg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12         ; ~22 pF to vdd, the feed's source rail
-Cwfd fd vss 4f            ; wire (estimate)
-Cwfg fg vss 10f           ; wire (estimate), six feed gates
 
 * start-up kick: XRfix shorted while en is low and for ~0.5 us after it rises, so that fg has
 * settled before band search counts; fg rests near its diode's voltage, not at vdd, so that it
@@ -45,9 +35,6 @@ XMk1p kb kk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMk2n ks kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMk2p ks kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMks fd ks fg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; NMOS: fd sits ~1.2 V below vdd, where a PMOS switch would not open
-Cwkk kk vss 1f            ; wire (estimate)
-Cwkb kb vss 1f            ; wire (estimate)
-Cwks ks vss 2f            ; wire (estimate)
 
 * cascode gate: one feed unit's Vsg plus 0.2 V below vdd
 XMcr vcr ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 10 uA
@@ -57,20 +44,15 @@ XRvf vcr vc vss sky130_fd_pr__res_high_po w=0.35 l=1000            ; ~1 Mohm: wi
 XMks3 vcr ks vc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; shorted during the kick, as XRfix
 XCvc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                   ; ~1.8 pF to vdd
 XMvcoff vc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: every feed off at its cascode
-Cwvc vc vss 10f           ; wire (estimate), four cascode gates
-Cwvcr vcr vss 2f          ; wire (estimate)
-Cwvcd vcd vss 1f          ; wire (estimate)
 
 * fixed leg feed, ~200 uA
 XMf fs fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 m=4 ad=2.9 as=5.8 pd=20.29 ps=40.58     ; 120 um2 at gm/I ~6 /V: flicker; drains shared in pairs
 XMfc vrs vc fs vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=4 ad=3.48 as=3.48 pd=24.29 ps=24.29  ; cascode, drains shared in pairs: little junction on vrs
-Cwfs fs vss 6f            ; wire (estimate)
 
 * V-to-I reference vq: vdd/2 divider, always on, filtered to vss far below the ripple
 XRq1 vdd vq vss sky130_fd_pr__res_high_po w=0.35 l=400             ; ~400 kohm: 2 uA
 XRq2 vq vss vss sky130_fd_pr__res_high_po w=0.35 l=400
 XCq vq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5                ; ~9 pF: its kT/C sets vq's share of the jitter, pole ~90 kHz
-Cwvq vq vss 4f            ; wire (estimate)
 
 * tail reference from the filtered fixed leg: 40 uA, so that ntf follows within the kick
 XMtr nt fg vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=1.5 ad=5.57 as=5.57 pd=39.0 ps=39.0
@@ -78,8 +60,6 @@ XMtd nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 p
 XRnt nt ntf vss sky130_fd_pr__res_high_po w=0.35 l=500             ; ~500 kohm
 XMks2 nt ks ntf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; shorted during the kick, as XRfix
 XCnt ntf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3              ; ~5.5 pF to vss, the tails' source rail: 60 kHz, keeps XMtd's flicker out of the legs
-Cwnt nt vss 3f            ; wire (estimate)
-Cwntf ntf vss 4f          ; wire (estimate), four tail gates
 
 * integral leg: native pair, vint against vq; its Vgs cancels and it conducts down to vint 0.2 V cold
 XMia di vint sia vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -91,10 +71,6 @@ XMdi di di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=3 ad=2.03 as=4.06 p
 XMgi di en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
 XMoi oi di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=6 ad=2.03 as=4.06 pd=14.29 ps=28.58   ; x2 mirror
 XMci vrs vc oi vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=4 ad=3.48 as=3.48 pd=24.29 ps=24.29     ; cascode
-Cwsia sia vss 2f          ; wire (estimate)
-Cwsib sib vss 2f          ; wire (estimate)
-Cwdi di vss 4f            ; wire (estimate)
-Cwoi oi vss 3f            ; wire (estimate)
 
 * proportional leg: LVT pair, vprop against vq
 XMpa dp vprop spa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -106,14 +82,9 @@ XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.5
 XMgp dp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
 XMop op dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; x2 mirror
 XMcp vrs vc op vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=3 ad=3.48 as=3.48 pd=24.29 ps=24.29     ; cascode
-Cwspa spa vss 2f          ; wire (estimate)
-Cwspb spb vss 2f          ; wire (estimate)
-Cwdp dp vss 3f            ; wire (estimate)
-Cwop op vss 2f            ; wire (estimate)
 
 * ring supply node
 XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 ; ~0.2 pF: with the ring's own ~1 mS and its wells, vrs's pole above 165 MHz
-Cwvrs vrs vss 10f         ; wire (estimate)
 
 * stages: LVT inverters between vss and vrs
 XMn1 x1 x3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; wide enough that vrs stays near 1.05 V at ss, -40 C: headroom for the cascoded feeds
@@ -123,9 +94,6 @@ XMp2 x2 x1 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32
 XMn3 x3 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMp3 x3 x2 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMstop x3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: x3 held low, a clean start
-Cwx1 x1 vss 15f           ; wire budget of the second drawing, a ring node (the first drawing's extraction: 68...73 fF)
-Cwx2 x2 vss 15f           ; wire budget of the second drawing, a ring node
-Cwx3 x3 vss 15f           ; wire budget of the second drawing, a ring node
 
 * bands: binary MIM units on each node, NMOS switches at the bottom plates
 XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1             ; unit ~7.5 fF: first step 8.8% at ss, -40 C, where the MIM corner makes it largest
@@ -138,11 +106,6 @@ XS11 c11 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd
 XS12 c12 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS13 c13 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS14 c14 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cwc10 c10 vss 0.3f        ; wire budget of the second drawing, 0.3 fF a unit (the first drawing's: 1.3...2.0 fF)
-Cwc11 c11 vss 0.6f
-Cwc12 c12 vss 1.2f
-Cwc13 c13 vss 2.4f
-Cwc14 c14 vss 4.8f
 XC20 x2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
 XC21 x2 c21 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
 XC22 x2 c22 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
@@ -153,11 +116,6 @@ XS21 c21 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd
 XS22 c22 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS23 c23 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS24 c24 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cwc20 c20 vss 0.3f
-Cwc21 c21 vss 0.6f
-Cwc22 c22 vss 1.2f
-Cwc23 c23 vss 2.4f
-Cwc24 c24 vss 4.8f
 XC30 x3 c30 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
 XC31 x3 c31 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
 XC32 x3 c32 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
@@ -168,11 +126,6 @@ XS31 c31 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd
 XS32 c32 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS33 c33 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS34 c34 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cwc30 c30 vss 0.3f
-Cwc31 c31 vss 0.6f
-Cwc32 c32 vss 1.2f
-Cwc33 c33 vss 2.4f
-Cwc34 c34 vss 4.8f
 
 * level restorer on x3, equal dummies on x1 and x2: AC coupled into a self-biased inverter at vdd
 XCr3 x3 r3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                      ; ~80 fF, 10x the input: little swing lost
@@ -182,8 +135,6 @@ XMrp3 o3 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMro3 r3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; en=0: input low, no crowbar current
 XMon ck_ring o3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; drives ~30 fF
 XMop2 ck_ring o3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cwr3 r3 vss 2f            ; wire (estimate)
-Cwo3 o3 vss 2f            ; wire (estimate)
 XCr1 x1 r1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                      ; dummy
 XRr1 o1 r1 vss sky130_fd_pr__res_high_po w=0.35 l=150
 XMrn1 o1 r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -191,8 +142,6 @@ XMrp1 o1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMro1 r1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdn1 e1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdp1 e1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cwr1 r1 vss 2f            ; wire (estimate)
-Cwo1 o1 vss 2f            ; wire (estimate)
 XCr2 x2 r2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4                      ; dummy
 XRr2 o2 r2 vss sky130_fd_pr__res_high_po w=0.35 l=150
 XMrn2 o2 r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -200,6 +149,4 @@ XMrp2 o2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMro2 r2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMdn2 e2 o2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdp2 e2 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cwr2 r2 vss 2f            ; wire (estimate)
-Cwo2 o2 vss 2f            ; wire (estimate)
 .ends ring

@@ -155,7 +155,8 @@ def main():
     log("jitter: divider and PFD from their rest states, a lower bound")
     print(f"jitter_div_pfd_lower_bound_ps = {jitter['div_pfd'] * 1e12:.3f}")
     print(f"jitter_ps = {jitter['total'] * 1e12:.3f}", flush=True)
-    filter_ps = noise.device_jitter_s(devices, noise.FILTER_RESISTOR) * 1e12
+    filter_paths = noise.ring_resistor_paths(noise.FILTER_NETS)
+    filter_ps = noise.device_jitter_s(devices, filter_paths) * 1e12
     print(f"jitter_ring_filter_ps = {filter_ps:.3f}", flush=True)
 
     # largest devices
@@ -165,8 +166,8 @@ def main():
         log(f"jitter_{source} by device: " + ", ".join(top))
     for (source, name), j in ranked[:TOP_DEVICES]:
         log(f"jitter by device: {name} {j * 1e12:.2f} ps ({source})")
-    log(f"jitter by device: {noise.FILTER_RESISTOR} {filter_ps:.2f} ps (the ring's filter "
-        "resistor)")
+    log(f"jitter by device: the ring's filter resistor {filter_ps:.2f} ps "
+        f"({len(filter_paths)} segments: {' '.join(filter_paths)})")
 
     # cold start through the logic
     times = closure.lock_times_us(params_path, list(NDIVS), Path(folder) / "closure")

@@ -259,11 +259,31 @@ def test_vint_gain_is_output_over_input_noise_and_needs_both():
 
 def test_device_jitter_by_name_adds_its_sources_and_a_missing_name_fails():
     devices = {("ctrl", "xring.xrb"): 3e-12, ("bias", "xring.xrb"): 4e-12,
-               ("bias", "xbias.xm1"): 2e-12}
-    assert noise.device_jitter_s(devices, "xring.xrb") == pytest.approx(5e-12)
-    assert noise.device_jitter_s(devices, "xbias.xm1") == pytest.approx(2e-12)
+               ("bias", "xbias.xm1"): 2e-12, ("ctrl", "xring.x7"): 12e-12}
+    assert noise.device_jitter_s(devices, ["xring.xrb"]) == pytest.approx(5e-12)
+    assert noise.device_jitter_s(devices, ["xbias.xm1"]) == pytest.approx(2e-12)
+    assert noise.device_jitter_s(devices, ["xring.xrb", "xring.x7"]) == pytest.approx(13e-12)
     with pytest.raises(BenchError):
-        noise.device_jitter_s(devices, "xring.xrfix")
+        noise.device_jitter_s(devices, ["xring.xrfix"])
+
+
+RING_SEGMENTS = """.subckt ring vint vprop fd vdd vss
+X1 fd n1 vss sky130_fd_pr__res_high_po_0p35 l=50
+X2 n2 n1 vss sky130_fd_pr__res_high_po_0p35 l=50
+X3 n2 fg vss sky130_fd_pr__res_high_po_0p35 l=48
+X4 vq vss vss sky130_fd_pr__res_high_po_0p35 l=50
+X5 fg fg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends ring
+"""
+
+
+def test_filter_resistor_is_found_by_its_nets_in_segments(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RING_SEGMENTS)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert noise.ring_resistor_paths(("fd", "fg")) == ["xring.x1", "xring.x2", "xring.x3"]
+    with pytest.raises(BenchError):
+        noise.ring_resistor_paths(("fd", "vq"))
 
 
 def test_stage_mid_v_is_the_middle_of_the_settled_swing():

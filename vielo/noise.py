@@ -26,7 +26,7 @@ SOURCES = ("ring", "ctrl", "pump", "bias", "div_pfd")
 EDGE_NOISE_BAND_HZ = 100e9  # static output node noise integrated to its own pole (kT/C)
 GAIN_FREQ_HZ = 100e3        # the ring's gain from vint, well below the control path's poles
 RING_GAIN_RATIO_RANGE = (0.5, 2.0)
-FILTER_RESISTOR = "xring.xrfix"   # the fixed leg's filter resistor, printed on its own
+FILTER_NETS = ("fd", "fg")  # the fixed leg's filter resistor, printed on its own
 
 # reltol 1e-4 gives h within 0.03 ps/fC of reltol 1e-5 at tt, in half the time steps
 _OPTIONS_KICK = ".options method=trap reltol=1e-4 chgtol=1e-16"
@@ -498,11 +498,40 @@ def rms_jitter_s(s_phi, f_hz, f0_hz):
     return math.sqrt(np.trapezoid(s_phi, f_hz)) / (2 * np.pi * f0_hz)
 
 
-def device_jitter_s(jitter_by_device, device):
-    """rms jitter (s) of one device by its path (xring.xrfix), over every source it reaches."""
-    found = [j for (_, name), j in jitter_by_device.items() if name == device]
+def ring_resistor_paths(ends):
+    """Paths (xring.x12) of the ring's resistors that join the nets ends through resistors alone:
+    one device in the schematic, its segments in an extraction."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise BenchError("SIGNOFF_NETLIST is not set or missing: run through signoff")
+    body = re.search(r"^\.subckt\s+ring\s.*?^\.ends", Path(path).read_text(), re.S | re.M | re.I)
+    if not body:
+        raise BenchError("no ring subcircuit in the netlist")
+    resistors = []
+    for line in body.group(0).splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if len(words) >= 4 and words[0][:1] in "Xx" and "__res_" in words[-1]:
+            resistors.append((words[0].lower(), words[1].lower(), words[2].lower()))
+    reached, found = {ends[0]}, set()
+    grown = True
+    while grown:
+        grown = False
+        for name, a, b in resistors:
+            if name not in found and (a in reached or b in reached):
+                found.add(name)
+                reached |= {a, b}
+                grown = True
+    if ends[1] not in reached:
+        raise BenchError(f"no resistor path between {ends[0]} and {ends[1]} in the ring")
+    return sorted(f"xring.{name}" for name in found)
+
+
+def device_jitter_s(jitter_by_device, devices):
+    """rms jitter (s) of devices by their paths (xring.xrfix), over every source they reach;
+    their noises are independent."""
+    found = [j for (_, name), j in jitter_by_device.items() if name in devices]
     if not found:
-        raise BenchError(f"noise estimate: no device {device} in the noise runs")
+        raise BenchError(f"noise estimate: none of {' '.join(devices)} in the noise runs")
     return math.sqrt(sum(j ** 2 for j in found))
 
 

@@ -259,7 +259,8 @@ def test_vint_gain_is_output_over_input_noise_and_needs_both():
 
 def test_device_jitter_by_name_adds_its_sources_and_a_missing_name_fails():
     devices = {("ctrl", "xring.xrb"): 3e-12, ("bias", "xring.xrb"): 4e-12,
-               ("bias", "xbias.xm1"): 2e-12, ("ctrl", "xring.x7"): 12e-12}
+               ("bias", "xbias.xm1"): 2e-12, ("ctrl", "xring.x7.x0"): 12e-12,
+               ("ctrl", "xring.x70"): 1e-12}
     assert noise.device_jitter_s(devices, ["xring.xrb"]) == pytest.approx(5e-12)
     assert noise.device_jitter_s(devices, ["xbias.xm1"]) == pytest.approx(2e-12)
     assert noise.device_jitter_s(devices, ["xring.xrb", "xring.x7"]) == pytest.approx(13e-12)

@@ -527,9 +527,10 @@ def ring_resistor_paths(ends):
 
 
 def device_jitter_s(jitter_by_device, devices):
-    """rms jitter (s) of devices by their paths (xring.xrfix), over every source they reach;
-    their noises are independent."""
-    found = [j for (_, name), j in jitter_by_device.items() if name in devices]
+    """rms jitter (s) of devices by their paths (xring.xrfix), over every source they reach and
+    every element inside them (a kit resistor's own x0); their noises are independent."""
+    found = [j for (_, name), j in jitter_by_device.items()
+             if any(name == d or name.startswith(d + ".") for d in devices)]
     if not found:
         raise BenchError(f"noise estimate: none of {' '.join(devices)} in the noise runs")
     return math.sqrt(sum(j ** 2 for j in found))

@@ -20,7 +20,7 @@ XMnq nq nq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMfq fd nq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; into the fixed leg's diode
 
 * fixed leg diode, gate filtered below 20 kHz to vdd
-XMfd fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; one feed unit: the leg is four of these
+XMfd fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; one feed unit: the leg is 4.25 of these
 XRfix fd fg vss sky130_fd_pr__res_high_po w=0.35 l=480       ; ~480 kohm: with XCfix a 15 kHz pole, its own noise near 1 ps
 XCfix fg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12         ; ~22 pF to vdd, the feed's source rail
 
@@ -45,9 +45,9 @@ XMks3 vcr ks vc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XCvc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                   ; ~1.8 pF to vdd
 XMvcoff vc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: every feed off at its cascode
 
-* fixed leg feed, ~200 uA
-XMf fs fg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 m=4 ad=2.9 as=5.8 pd=20.29 ps=40.58     ; 120 um2 at gm/I ~6 /V: flicker; drains shared in pairs
-XMfc vrs vc fs vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=4 ad=3.48 as=3.48 pd=24.29 ps=24.29  ; cascode, drains shared in pairs: little junction on vrs
+* fixed leg feed, ~255 uA
+XMf fs fg vdd vdd sky130_fd_pr__pfet_01v8 w=25.5 l=1.5 m=4 ad=3.70 as=7.40 pd=25.79 ps=51.58     ; 1.275x for the extracted ring's range; 153 um2 at gm/I ~6 /V: flicker; drains shared in pairs
+XMfc vrs vc fs vdd sky130_fd_pr__pfet_01v8 w=30.6 l=0.5 m=4 ad=4.44 as=4.44 pd=30.89 ps=30.89  ; 1.275x with XMf: its Vsg stays; drains shared in pairs: little junction on vrs
 
 * V-to-I reference vq: vdd/2 divider, always on, filtered to vss far below the ripple
 XRq1 vdd vq vss sky130_fd_pr__res_high_po w=0.35 l=400             ; ~400 kohm: 2 uA
@@ -69,8 +69,8 @@ XMtia sia ntf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=7 ad=1.16 as=1.16 pd=8.5
 XMtib sib ntf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdi di di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=3 ad=2.03 as=4.06 pd=14.29 ps=28.58   ; LVT: di high enough for the native's drain
 XMgi di en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
-XMoi oi di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=6 ad=2.03 as=4.06 pd=14.29 ps=28.58   ; x2 mirror
-XMci vrs vc oi vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=4 ad=3.48 as=3.48 pd=24.29 ps=24.29     ; cascode
+XMoi oi di vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.85 l=0.35 m=6 ad=2.59 as=5.18 pd=18.14 ps=36.28   ; x2.55 mirror: 1.275x for the extracted ring's range
+XMci vrs vc oi vdd sky130_fd_pr__pfet_01v8 w=30.6 l=0.5 m=4 ad=4.44 as=4.44 pd=30.89 ps=30.89     ; cascode, 1.275x with XMoi
 
 * proportional leg: LVT pair, vprop against vq
 XMpa dp vprop spa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -80,8 +80,8 @@ XMtpa spa ntf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.5
 XMtpb spb ntf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdp dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; the integral mirror's length; small, so that dp's pole lies near 500 MHz
 XMgp dp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     ; en=0: off
-XMop op dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; x2 mirror
-XMcp vrs vc op vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 m=3 ad=3.48 as=3.48 pd=24.29 ps=24.29     ; cascode
+XMop op dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=0.35 m=2 ad=3.70 as=3.70 pd=26.08 ps=26.08   ; x2.55 mirror: 1.275x for the extracted ring's range
+XMcp vrs vc op vdd sky130_fd_pr__pfet_01v8 w=30.6 l=0.5 m=3 ad=4.44 as=4.44 pd=30.89 ps=30.89     ; cascode, 1.275x with XMop
 
 * ring supply node
 XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 ; ~0.2 pF: with the ring's own ~1 mS and its wells, vrs's pole above 165 MHz

@@ -572,18 +572,18 @@ mos XMfd $PFET 24 1.5 1 + b:$row_b -1 -1 tie 1
 res XRfix $RHP 0.35 48 10 + b:$row_b -1
 mos XMtr $PFET 19.2 1.5 1 + b:$row_b -1 -1 tie 1
 res XRnt $RHP 0.35 50 10 + b:$row_b -1
-mos XMf $PFET 20 1.5 4 + b:$row_b -1 -1 tie 1
-mos XMfc $PFET 24 0.5 4 + b:$row_b -1 -1 1 1
+mos XMf $PFET 25.5 1.5 4 + b:$row_b -1 -1 tie 1
+mos XMfc $PFET 30.6 0.5 4 + b:$row_b -1 -1 1 1
 mos XMdq $PLVT 8 1 1 + b:$row_b -1 -1 tie 1
 mos XMoq $PLVT 8 1 1 + b:$row_b -1 -1 tie 1
 mos XMgi $PFET 0.42 0.15 1 + b:$row_b -1 -1 tie 1
 mos XMdi $PLVT 14 0.35 3 + b:$row_b -1 -1 tie 1
-mos XMoi $PLVT 14 0.35 6 + b:$row_b -1 -1 tie 1
-mos XMci $PFET 24 0.5 4 + b:$row_b -1 -1 1 1
+mos XMoi $PLVT 17.85 0.35 6 + b:$row_b -1 -1 tie 1
+mos XMci $PFET 30.6 0.5 4 + b:$row_b -1 -1 1 1
 mos XMgp $PFET 0.42 0.15 1 + b:$row_b -1 -1 tie 1
 mos XMdp $PLVT 10 0.35 1 + b:$row_b -1 -1 tie 1
-mos XMop $PLVT 10 0.35 2 + b:$row_b -1 -1 tie 1
-mos XMcp $PFET 24 0.5 3 + b:$row_b -1 -1 1 1
+mos XMop $PLVT 12.75 0.35 2 + b:$row_b -1 -1 tie 1
+mos XMcp $PFET 30.6 0.5 3 + b:$row_b -1 -1 1 1
 res XRdi sky130_fd_pr__res_high_po_0p69 0.7 11 1 + b:$row_b -1
 res XRdp sky130_fd_pr__res_high_po_1p41 1 5.5 1 + b:$row_b -1
 res XRq1 $RHP 0.35 50 8 + b:$row_b -1

@@ -62,11 +62,27 @@ def pump_codes(params, ndiv, group):
     return best[1], best[2]
 
 
+def reachable(params, ndiv, group):
+    """The group's nearest band locks at N*f_ref with vint inside the flags' window."""
+    band = group_band(params, ndiv, group)
+    vint = model.lock_vint_v(params, band, ndiv * params.f_ref_hz)
+    return params.vlo_v <= vint <= params.vhi_v
+
+
 def table(params):
     """{(ndiv, group): (icp_i, icp_p)} for every divide ratio N = 10...20 and band group
     band[4:3]: the codes that hold the loop bandwidth near F_C_TARGET_HZ (I*K/N constant) with
-    the zero at or below F_Z_MAX_HZ."""
-    return {(n, g): pump_codes(params, n, g) for n in NDIVS for g in range(GROUPS)}
+    the zero at or below F_Z_MAX_HZ. A group that cannot reach N*f_ref inside the vint window
+    takes the codes of the nearest group that can, since its fit there is an extrapolation."""
+    entries = {}
+    for n in NDIVS:
+        groups = [g for g in range(GROUPS) if reachable(params, n, g)]
+        if not groups:
+            raise ValueError(f"no band group reaches N = {n} inside the vint window")
+        for g in range(GROUPS):
+            nearest = min(groups, key=lambda r: abs(r - g))
+            entries[(n, g)] = pump_codes(params, n, nearest)
+    return entries
 
 
 def svh_text(entries):

@@ -3,11 +3,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CFG := signoff/vielo.toml
 RUNS := build/signoff
+# the drawn ring's merged extraction, which every bench with the ring simulates
+EXTRACTED := build/layout/ring.merged.spice
 
 .PHONY: sim test behavioural plots crossings duty model pump-mismatch ring-mismatch bringup layout extracted flow ci
 
 # the whole transistor loop at tt, 800 MHz: lock figures and the lock-transient plot
-sim:
+sim: $(EXTRACTED)
 	$(SIGNOFF) sim $(CFG) lock --corner tt
 	$(PYTHON) benches/plots.py lock $(RUNS)/vielo.sim.lock/spec/lock/tt doc/plots/lock_transient.png
 
@@ -20,7 +22,7 @@ behavioural:
 	$(SIGNOFF) sim $(CFG) behavioural --corner tt
 
 # ring tuning curves at tt for the datasheet
-plots:
+plots: $(EXTRACTED)
 	$(SIGNOFF) sim $(CFG) tuning --corner tt
 	$(PYTHON) benches/plots.py tuning $(RUNS)/vielo.sim.tuning/spec/tuning/tt doc/plots/ring_tuning.png
 
@@ -29,7 +31,7 @@ plots:
 # doc/crossings.md. The duty bench runs without mismatch at its row's four conditions.
 CROSSING_BENCHES ?= ring divider pump duty
 CROSSINGS := $(RUNS)/crossings
-crossings:
+crossings: $(EXTRACTED)
 	@failed=""; \
 	for bench in $(CROSSING_BENCHES); do \
 	  case $$bench in \
@@ -53,14 +55,14 @@ crossings:
 
 # the duty row's runs on their own: five corners, 10 mismatch samples, 0.5 and 1 GHz, 46 and 54%
 CORNERS := tt ss ff sf fs
-duty:
+duty: $(EXTRACTED)
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CFG) duty --corner $$corner --samples 10 --at fck=5e8,1e9 --at din=0.46,0.54 \
 	    --out $(RUNS)/duty.$$corner || exit 1; \
 	done
 
 # the model bench alone at every corner: fits, bandwidth, supply jitter, noise estimate, lock time
-model:
+model: $(EXTRACTED)
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CFG) model --corner $$corner --out $(RUNS)/model.$$corner || exit 1; \
 	done
@@ -72,7 +74,7 @@ pump-mismatch:
 # the ring's duty at ck_ring with 5 mismatch samples, each corner at its own supply and
 # temperature (review case R2-3); results in doc/crossings.md
 RING_MISMATCH := tt:1.8:27 ss:1.71:125 ff:1.89:-40 sf:1.71:-40 fs:1.89:125
-ring-mismatch:
+ring-mismatch: $(EXTRACTED)
 	@failed=""; \
 	for point in $(RING_MISMATCH); do \
 	  set -- $$(echo $$point | tr : ' '); \
@@ -101,6 +103,9 @@ layout:
 extracted:
 	$(SIGNOFF) extract signoff/ring.toml ring
 	$(PYTHON) layout/merge.py build/extracted/ring.spice build/layout/ring.merged.spice
+
+$(EXTRACTED): layout/ring.tcl layout/merge.py circuits/ring.sp
+	$(MAKE) layout extracted LAYOUT_PNG=build/layout/ring_layout.png
 
 # the logic through the stock OpenROAD flow into build/flow, with a stamp of its sources; the
 # flow bench measures that build while the stamp matches, and waits on build/flow.lock

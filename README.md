@@ -145,7 +145,10 @@ The floor is larger than the wander, so the wander lies within what these option
     make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step until lock (about 1.5 CPU-hours)
     make test    # the measurement, model and closure tests (pytest)
 
-`make layout` builds the drawn ring's GDS from `layout/ring.tcl` (Magic) and its picture,
+`make layout` builds the drawn ring's GDS from `layout/ring.tcl` (Magic) and its picture, and
+`make extracted` the netlist that every bench with the ring simulates: Magic's extraction of
+that GDS with its parallel fingers and band units merged (`layout/merge.py`). The simulation
+targets build both first.
 `make bringup` the C++ bring-up library (`bringup/`), which the logic bench builds and drives
 through its register hooks. `make model` and `make duty` run the model and duty benches at
 every corner on their own,
@@ -174,7 +177,7 @@ code: deck writing and runs (`spice.py`), ring sweeps (`ringsweep.py`), fits (`f
 edge-by-edge loop model (`model.py`), its noise estimate (`noise.py`), the pump-code table
 (`pump_table.py`), the logic's closure around the model (`closure.py`) and the measurements
 (`measure.py`). `rtl/` holds the logic, `bringup/` its C++ bring-up library, `layout/` the
-ring's Magic script, `tests/` the pytest and cocotb tests with their inputs in `tests/cases/`
+ring's Magic script and the merge of its extraction, `tests/` the pytest and cocotb tests with their inputs in `tests/cases/`
 and the planted faults in `tests/faults/`, and `doc/` the datasheet (`datasheet.md`, whose
 table `doc/datasheet_table.py` writes from a sign-off run), the review table
 (`design_review.rst`), the design failures, the crossings and the plots.

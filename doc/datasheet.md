@@ -13,13 +13,12 @@ output buffer complete the analog core. Its own logic runs the start-up sequence
 search, lock and loss-of-lock detection and the duty trim, and holds the registers through which
 you control it.
 
-VIELO is not signed off. Every figure in this datasheet comes from the schematic, with junction
-areas on every transistor and wire-load estimates (on the ring, the wire budget of its drawing),
-or from the loop model fitted to benches of that schematic. The ring is drawn, and its drawing
-passes DRC and LVS in the ring's own configuration, which judges the ring's span on its
-extraction; the loop's benches still simulate the ring's schematic with its wire budget, which
-the drawing misses, until the bands are re-centred on the extraction. The rows that are unmet are
-named as such below, and each of them stands in `signoff/pending` with its reason.
+VIELO is not signed off. The ring is drawn, and every bench that contains it simulates its
+extraction: Magic's netlist of the drawing, with its parallel fingers and band units merged,
+which signoff matches with the ring's schematic before each run. Every other block comes from
+its schematic, with junction areas on every transistor and wire-load estimates, and the model's
+figures come from the loop model fitted to benches of those netlists. The rows that are unmet
+are named as such below, and each of them stands in `signoff/pending` with its reason.
 
 ## Using VIELO
 
@@ -170,17 +169,17 @@ is that of its row's first entry plus 0, 1, 2 or 3 for the four band groups.
 
 | N | output (MHz) | first address | bands 0 … 7 | bands 8 … 15 | bands 16 … 23 | bands 24 … 31 |
 |---|---|---|---|---|---|---|
-| 10 | 500 | 0x10 | 0x15 (1, 5) | 0x16 (1, 6) | 0x28 (2, 8) | 0x39 (3, 9) |
-| 11 | 550 | 0x14 | 0x15 (1, 5) | 0x27 (2, 7) | 0x28 (2, 8) | 0x3A (3, 10) |
-| 12 | 600 | 0x18 | 0x16 (1, 6) | 0x28 (2, 8) | 0x28 (2, 8) | 0x4A (4, 10) |
-| 13 | 650 | 0x1C | 0x16 (1, 6) | 0x28 (2, 8) | 0x39 (3, 9) | 0x5B (5, 11) |
-| 14 | 700 | 0x20 | 0x27 (2, 7) | 0x28 (2, 8) | 0x3A (3, 10) | 0x6C (6, 12) |
-| 15 | 750 | 0x24 | 0x27 (2, 7) | 0x28 (2, 8) | 0x4A (4, 10) | 0x7D (7, 13) |
-| 16 | 800 | 0x28 | 0x28 (2, 8) | 0x28 (2, 8) | 0x4B (4, 11) | 0x9E (9, 14) |
-| 17 | 850 | 0x2C | 0x28 (2, 8) | 0x39 (3, 9) | 0x5C (5, 12) | 0xEF (14, 15) |
-| 18 | 900 | 0x30 | 0x28 (2, 8) | 0x39 (3, 9) | 0x6D (6, 13) | 0xFF (15, 15) |
-| 19 | 950 | 0x34 | 0x28 (2, 8) | 0x3A (3, 10) | 0x8E (8, 14) | 0xBF (11, 15) |
-| 20 | 1000 | 0x38 | 0x28 (2, 8) | 0x4B (4, 11) | 0x9E (9, 14) | 0xDF (13, 15) |
+| 10 | 500 | 0x10 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 11 | 550 | 0x14 | 0x17 (1, 7) | 0x17 (1, 7) | 0x28 (2, 8) | 0x39 (3, 9) |
+| 12 | 600 | 0x18 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 13 | 650 | 0x1C | 0x28 (2, 8) | 0x28 (2, 8) | 0x39 (3, 9) | 0x39 (3, 9) |
+| 14 | 700 | 0x20 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 15 | 750 | 0x24 | 0x17 (1, 7) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 16 | 800 | 0x28 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 17 | 850 | 0x2C | 0x28 (2, 8) | 0x39 (3, 9) | 0x39 (3, 9) | 0x39 (3, 9) |
+| 18 | 900 | 0x30 | 0x28 (2, 8) | 0x39 (3, 9) | 0x39 (3, 9) | 0x39 (3, 9) |
+| 19 | 950 | 0x34 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 20 | 1000 | 0x38 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
 
 A pump code c gives (c + 1) units of current. In the model bench of the CI run of commit
 `65b3f05` at tt, the integral pump gives 18.56 µA at code 3, and the proportional pump gives
@@ -474,9 +473,7 @@ CI run of commit `6ca0736`. The reference is taken as noiseless.
 
 The picture below is the ring's second drawing (`layout/ring.tcl`, `make layout`): the stages
 with their bands at the left, the feed and control path inside its guard ring at the right. Its
-extraction carries 42 to 48 fF of wire on each ring node (signoff extract of the drawing of
-commit `0bb212f`), against the 15 fF that the loop's benches still simulate, and its fastest band
-falls to 0.91 GHz at ss, −40 °C, 1.71 V (ringcell, CI run of commit `07bdf13`;
-`signoff/pending`, `layout/ring_in_loop`).
+extraction carries 42 to 48 fF of wire on each ring node, so the bands were re-centred on the
+extraction by making the feed's output devices 1.275 times as wide.
 
 ![ring layout](plots/ring_layout.png)

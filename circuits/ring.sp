@@ -84,7 +84,7 @@ XMop op dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.75 l=0.35 m=2 ad=3.70 as=3.7
 XMcp vrs vc op vdd sky130_fd_pr__pfet_01v8 w=30.6 l=0.5 m=3 ad=4.44 as=4.44 pd=30.89 ps=30.89     ; cascode, 1.275x with XMop
 
 * ring supply node
-XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 ; ~0.2 pF: with the ring's own ~1 mS and its wells, vrs's pole above 165 MHz
+XCvrs vrs vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5                   ; ~55 fF beside the drawing's ~125 fF of wire on vrs: the control pole stays above 165 MHz at ss
 
 * stages: LVT inverters between vss and vrs
 XMn1 x1 x3 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; wide enough that vrs stays near 1.05 V at ss, -40 C: headroom for the cascoded feeds

@@ -669,7 +669,7 @@ foreach name {XMen1 XMboff XMb XMcr XMk1n XMk2n XMkn XMqe XMnq XMfq XMtd XMtia X
     lappend vss_pins [p $name.b]
 }
 trunk metal3 [y vss] {*}$vss_pins [list 96.8 [y vss]] [list $gx1 [y vss]] [p XRq2.b] [drop XCq.bottom] [drop XCq2.bottom] [drop XCnt.bottom] \
-    [list [expr {$cxk + 10.67}] [expr {$cyk - 10.0}] m4] [list 97.67 8.0 m4]
+    [list [expr {$cxk + 10.67}] [expr {$cyk - 10.0}] m4] [list 95.17 8.0 m4]
 trunk metal3 [y en] [list 96.8 [y en]] [p XMen1.g] [p XMqe.g] [p XMen2.g] [p XMkp.g] [p XMvcoff.g] [p XMgi.g] [p XMgp.g]
 trunk metal3 [y enb] [list 94.0 [y enb]] [d XMen1] [p XMboff.g] [d XMen2]
 trunk metal3 [y ibias] [list 96.8 [y ibias]] [d XMboff] [d XMb l] [p XMb.g] [p XMcr.g]
@@ -714,7 +714,7 @@ trunk metal3 [y vdd] {*}$vdd_pins
 path metal2 0.4 90 $yvrs 95.5 $yvrs
 via2 95.5 $yvrs
 vw metal3 95.5 $yvrs [y vrs] 0.5
-mim XCvrs 10 10 1 1 92.0 8.0
+mim XCvrs 5 5 1 1 92.0 8.0
 stack 91.27 $yvrs 2 4
 vw metal4 91.27 $yvrs 8.0 0.5
 # enb and vdd up to the restorers' trunks on metal4

@@ -100,8 +100,8 @@ shown. Every open item is also a row of ``signoff/pending``.
      - No bench checked the ring's own duty.
      - minor
      - Ring duty at ck_ring at 0.5 and 1.0 GHz, project rows ring_duty_min and ring_duty_max (46...54%).
-     - Ring bench at all 20 points; make ring-mismatch, 5 samples at each corner at its own supply and temperature: 48.72...53.23% (doc/crossings.md). The extracted ring comes later.
-     - part shown (case/ring_duty_mismatch)
+     - Ring bench at all 20 points on the drawn ring's extraction (CI run of commit 816c663); make ring-mismatch on that extraction, 5 samples at each corner at its own supply and temperature: 46.70...50.51% (runs of the tree of commit 816c663, doc/crossings.md).
+     - shown
    * - FC-1
      - The ring's frequency rises with vdd (+255...+606 MHz/V), so the plan's cancellation adds to the error.
      - major

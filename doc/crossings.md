@@ -100,18 +100,23 @@ pump run 824…1024 s. The pump bench runs two ngspice processes side by side.
 
 `make ring-mismatch` runs the ring bench with five mismatch samples at each corner, at that
 corner's own supply and temperature (review case R2-3), and leaves the runs in
-`build/signoff/ring.mismatch.CORNER/`. Its runs of 2026-12-21 on the tree of commit `bdc194b`
-gave these figures over the five samples:
+`build/signoff/ring.mismatch.CORNER/`. Its runs of 2026-12-22 on the tree of commit `816c663`,
+the current-fed ring's drawing simulated from its merged extraction, gave these figures over the
+five samples:
 
-| corner | supply, temperature | ck_ring duty, least … greatest | largest band step | result |
-|---|---|---|---|---|
-| tt | 1.8 V, 27 °C | 50.65 … 52.05% | 8.79 … 9.18% | the run without mismatch failed (below) |
-| ss | 1.71 V, 125 °C | 51.11 … 53.06% | 8.62 … 9.26% | band step over 9% in some samples |
-| ff | 1.89 V, −40 °C | 50.53 … 52.05% | 7.77 … 8.08% | met |
-| sf | 1.71 V, −40 °C | 48.72 … 50.72% | 9.86 … 10.21% | band step over 9% (as without mismatch) |
-| fs | 1.89 V, 125 °C | 51.44 … 53.23% | 6.90 … 7.30% | met |
+| corner | supply, temperature | ck_ring duty, least … greatest | largest band step | fastest band, least | slowest band, greatest |
+|---|---|---|---|---|---|
+| tt | 1.8 V, 27 °C | 46.96 … 49.68% | 6.56 … 6.81% | 1.2921 GHz | 0.3371 GHz |
+| ss | 1.71 V, 125 °C | 46.70 … 48.78% | 6.91 … 7.20% | 1.1225 GHz | 0.2698 GHz |
+| ff | 1.89 V, −40 °C | 47.49 … 50.51% | 6.11 … 6.34% | 1.4987 GHz | 0.4369 GHz |
+| sf | 1.71 V, −40 °C | 46.78 … 49.64% | 7.03 … 7.28% | 1.0749 GHz | 0.2716 GHz |
+| fs | 1.89 V, 125 °C | 47.03 … 48.77% | 6.00 … 6.25% | 1.3296 GHz | 0.3858 GHz |
 
-The ring's duty stays within the rows' 46 … 54% in every sample. The band step misses its 9%
-at sf without mismatch too (`vielo:spec:band_step` in `signoff/pending`). At tt the run without
-mismatch stopped on an overflow in the kit's `res_xhigh_po` model while ngspice sought an
-operating point (`doc/failures.md`, ring, item 11); its five mismatch samples ran.
+Every sample meets the ring duty rows (46 … 54%), the band step row (at most 9%) and both range
+rows at its point. The mismatch is overstated for devices drawn as several fingers: the merged
+netlist gives such a device one instance with `m`, and the kit scales its mismatch by the
+device's own `mult` parameter, which `m` leaves at 1, so the fingers share one draw instead of
+averaging theirs. The figures are therefore pessimistic.
+
+The runs of 2026-12-21 on the first-cut ring (tree of commit `bdc194b`) gave 48.72 … 53.23%
+duty and band steps up to 10.21% at sf.

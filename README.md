@@ -125,24 +125,31 @@ reference cycles is within 0.2 mV/µs. It then runs the same deck on behavioural
 many cycles and prints that run's phase wander as its numerical floor. It uses ngspice's fast
 options (trap, vntol 10 µV, no device bypass), about 1.5 CPU-s a simulated ns; the
 charge-accurate options would cost about ten times as much. Its run on the tree of commit
-`9e2efea`, before the pumps' SL-11 repair, settled in 212 reference cycles (4.2 µs) and took
-5455 CPU-s on one core.
+`816c663`, with the drawn ring's merged extraction, settled in 99 reference cycles (2.0 µs)
+and took 2947 CPU-s on one core (2532 s of it in the whole-loop run).
 
 | figure | value |
 |---|---|
-| frequency error, last 20 cycles | 1.96 ppm |
-| phase wander, last 20 cycles | 4.81 ps pp |
-| numerical floor (behavioural blocks, same options and length) | 11.5 ps pp |
-| spur, last 20 cycles | −62.8 dBc |
-| model against transistors, first 100 cycles | 2.71% of the 2 ns step |
+| frequency error, last 20 cycles | 29.4 ppm |
+| phase wander, last 20 cycles | 11.3 ps pp |
+| spur, last 20 cycles | −59.6 dBc |
+| model against transistors, first 100 cycles | 2.25% of the 2 ns step |
+| floor run (behavioural blocks, same options and length) | 48.3 ps pp, not settled |
 
-The floor is larger than the wander, so the wander lies within what these options resolve.
+The run stops at the first cycle at which vint's slope meets the criterion, while the phase
+error is still decaying (33.6 ps pp over the 20 cycles before the last 20), so its frequency
+error and wander are those of a loop in its last stage of settling. The floor run does not
+bound the wander here: it runs the behavioural blocks in the band of their own search for the
+same 99 cycles, and its phase error was still near 60 ps and falling at its end, so it measures
+that loop's settling rather than the options' floor (`doc/failures.md`, benches, item 40). The
+earlier run on the tree of commit `9e2efea`, with the ring's schematic, settled in 212 cycles
+with a wander of 4.81 ps pp against a floor of 11.5 ps pp.
 
 ![lock from a 2 ns phase step at tt](doc/plots/lock_transient.png)
 
 ## Commands
 
-    make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step until lock (about 1.5 CPU-hours)
+    make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step until lock (about 50 CPU-minutes)
     make test    # the measurement, model and closure tests (pytest)
 
 `make layout` builds the drawn ring's GDS from `layout/ring.tcl` (Magic) and its picture, and

@@ -450,11 +450,11 @@ mid-supply buffer's input pair through R_P, and the fixed leg's filter resistor 
 ### The whole transistor loop
 
 `make sim` runs every block as transistors at tt and 800 MHz from the preset codes and a 2 ns
-phase step until vint has settled, at ngspice's fast options (about 1.5 CPU-s a simulated ns).
-On the tree of commit `9e2efea`, before the pumps' SL-11 repair, it settled in 212 reference
-cycles and gave a frequency error of 1.96 ppm, a phase wander of 4.81 ps pp against a numerical
-floor of 11.5 ps pp for the same run on behavioural blocks, a spur of −62.8 dBc, and the model
-within 2.71% of the 2 ns step over the first 100 cycles. The plot below shows that run.
+phase step until vint has settled, at ngspice's fast options (about 1.5 CPU-s a simulated ns),
+with the drawn ring's extraction. On the tree of commit `816c663` it settled in 99 reference
+cycles and gave a frequency error of 29.4 ppm, a phase wander of 11.3 ps pp while the phase was
+still settling, a spur of −59.6 dBc, and the model within 2.25% of the 2 ns step over the first
+100 cycles. The plot below shows that run.
 
 ![lock from a 2 ns phase step at tt](plots/lock_transient.png)
 

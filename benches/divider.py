@@ -74,7 +74,8 @@ def ring_top(folder, middle_net):
     t = data["time"]
     rises = measure.edge_times(t, data["v(ck_ring)"], vdd() / 2, "rise")
     f_hz = measure.mean_frequency_hz(rises, RING_SETTLE_S, RING_STOP_S)
-    middle_edge = measure.rise_time_s(t, data[f"v(xring.{middle_net})"], vdd(), RING_SETTLE_S)
+    # the middle node swings short of vdd at some corners (0.05...1.21 V at sf, -40 C, 1.71 V)
+    middle_edge = measure.swing_rise_time_s(t, data[f"v(xring.{middle_net})"], RING_SETTLE_S)
     out_edge = measure.rise_time_s(t, data["v(ck_ring)"], vdd(), RING_SETTLE_S)
     return f_hz, middle_edge, out_edge
 

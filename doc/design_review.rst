@@ -393,12 +393,24 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - L-15
      - On the drawing's extraction the fastest band at vint 1.30 V falls to 0.9096 GHz at ss, -40 C, 1.71 V (0.9728 at sf, -40 C, 1.71 V; 0.9798 at ss, 125 C, 1.71 V), under range_high's 1.0 GHz; vielo's ring bench on the extraction gives 0.8665 GHz there.
      - major
-     - None yet drawn: smaller band units bought 0.022 GHz and cost ring_span; the feed legs' output devices 1.3 times wider, in a copy of the extracted netlist, give range_high 1.0498 GHz and range_low 0.4891 GHz at the worst points.
-     - Ringcell at 20 points in the CI run of commit 07bdf13; vielo's ring bench run by hand on edited copies of the extracted netlist (scratch runs; doc/failures.md, ring layout, second drawing, items 11 and 12).
-     - open (layout/ring_in_loop)
+     - The feed legs' output devices and cascodes 1.275 times wider, drawn (finger counts kept), with the pump-code table refitted on the extraction at tt (unreachable groups take the nearest reachable group's codes).
+     - Ring bench at all 20 points on the merged extraction in the CI run of commit 816c663: range_high 1.0346 GHz least (ss, -40 C, 1.71 V), range_low 0.4827 GHz greatest (ff, 125 C, 1.89 V), band step at most 7.59%; ringcell on Magic's own extraction in signoff/ring.toml, ring_span least 3.27.
+     - shown
    * - L-16
      - The model bench stops on the extracted ring: its noise run names the schematic's filter resistor xring.xrfix, which the extraction splits into segments; and the extracted ring costs 2.7 times the schematic's CPU a simulated ns, as every parallel device and resistor segment is its own instance.
      - major
-     - None yet: the filter resistor to be found by its nets, and parallel devices merged in the simulated netlist (70 against 145 CPU-s for the same deck, scratch run).
-     - Model bench at tt on the extraction (scratch run); ring_fast deck at tt, -40 C, 1.71 V: 54 CPU-s on the schematic, 145 on the extraction, 131 with resistor segments merged, 70 with parallel devices merged too (scratch runs).
-     - open (layout/ring_in_loop)
+     - The filter resistor is found as the resistor-only path between fd and fg in the simulated netlist; make extracted merges Magic's parallel fingers and band units into one instance with m (layout/merge.py, 449 instances into 199), and signoff matches that netlist with the schematic before each run.
+     - Model bench at all five corners on the merged extraction in the CI run of commit 816c663; ringcell at ss, -40 C, 1.71 V gave 0.9096 and 0.1762 GHz on Magic's and on the merged netlist alike, at 0.547 and 0.146 CPU-s a simulated ns (signoff sim runs of commit ccfeac3).
+     - shown
+   * - L-17
+     - On the extraction the control pole at ss falls to 150.6 MHz against the row's 165 (model bench, CI run of commit 378f7b4, stopped before its end): the drawing puts about 125 fF of wire on vrs beside XCvrs's 0.2 pF.
+     - major
+     - XCvrs 5 um square (about 55 fF), drawn, so that vrs carries about the planned 0.2 pF with its wire; the same fitted step rerun by hand gave 150.7, 164.9, 169.0, 172.7 and 182.1 MHz for XCvrs 10, 7, 6, 5 and 0 um square.
+     - Model bench in the CI run of commit 816c663: ctrl_pole 173.7 MHz least (ss).
+     - shown
+   * - L-18
+     - The pump-code table could not be refitted on the re-centred ring: entries for band groups that cannot reach a ratio inside the vint window were fitted at an extrapolated vint, where K_I came out negative (math domain error).
+     - minor
+     - Such entries take the codes of the nearest group that can reach the ratio; the table now holds integral codes 1 to 3 and proportional codes 7 to 9.
+     - Model bench in the CI run of commit 816c663: bandwidth 2.00 ... 2.75 MHz over N and corners, phase margin at least 58.4 degrees; logic bench met.
+     - shown

@@ -383,3 +383,14 @@ def test_rise_time_of_a_known_ramp():
     assert measure.rise_time_s(t, ramped, 1.8, 1e-9) == pytest.approx(60e-12, rel=0.02)
     with pytest.raises(MeasurementError):
         measure.rise_time_s(t, ramped, 1.8, 8e-9)
+
+
+def test_swing_rise_time_reads_a_node_short_of_the_rails():
+    t = np.linspace(0, 10e-9, 20001)
+    square = 0.05 + 1.15 * (np.sin(2 * np.pi * 1e9 * t) > 0)
+    width = int(round(100e-12 / (t[1] - t[0])))
+    ramped = np.convolve(square, np.ones(width) / width, "same")
+    with pytest.raises(MeasurementError):
+        measure.rise_time_s(t, ramped, 1.8, 1e-9)
+    inner = slice(0, -width)                   # the convolution's last samples fall to zero
+    assert measure.swing_rise_time_s(t[inner], ramped[inner], 1e-9) == pytest.approx(60e-12, rel=0.02)

@@ -327,12 +327,21 @@ def mean_duty_pct(t, v, supply, t_from, t_to):
     return 100.0 * window_integral(t, v, t_from, t_to) / window_integral(t, supply, t_from, t_to)
 
 
-def rise_time_s(t, v, vdd_v, t_from):
-    """Mean 20...80% rise time of the rising edges after t_from."""
-    low = edge_times(t, v, 0.2 * vdd_v, "rise")
-    high = edge_times(t, v, 0.8 * vdd_v, "rise")
+def rise_time_s(t, v, vdd_v, t_from, floor_v=0.0):
+    """Mean 20...80% rise time, between floor_v and vdd_v, of the rising edges after t_from."""
+    low = edge_times(t, v, floor_v + 0.2 * (vdd_v - floor_v), "rise")
+    high = edge_times(t, v, floor_v + 0.8 * (vdd_v - floor_v), "rise")
     low = low[low > t_from]
     pairs = [h - lo for lo in low for h in high[np.searchsorted(high, lo):][:1]]
     if len(pairs) < 3:
         raise MeasurementError(f"rise_time_s: {len(pairs)} rising edges after {t_from:.4g} s, need 3")
     return float(np.mean(pairs))
+
+
+def swing_rise_time_s(t, v, t_from):
+    """Mean 20...80% rise time of the rising edges after t_from, on the node's own swing after
+    t_from (an inner node that does not reach the rails)."""
+    after = np.asarray(v)[np.asarray(t) > t_from]
+    if after.size == 0 or np.ptp(after) <= 0:
+        raise MeasurementError(f"swing_rise_time_s: no swing after {t_from:.4g} s")
+    return rise_time_s(t, v, float(np.max(after)), t_from, float(np.min(after)))

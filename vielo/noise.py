@@ -88,17 +88,22 @@ def noise_commands(output, source, name, run, sweep=NOISE_SWEEP):
 
 # ---------------------------------------------------------------- ring: impulse sensitivity
 
-def ring_netlist_check():
-    """The noise decks probe the ring's stage nodes by name: fail if it has none."""
+def ring_body():
+    """The ring's subcircuit as the benches simulate it (schematic or extraction)."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path or not Path(path).is_file():
         raise BenchError("SIGNOFF_NETLIST is not set or missing: run through signoff")
-    text = Path(path).read_text()
-    body = re.search(r"^\.subckt\s+ring\s.*?^\.ends", text, re.S | re.M | re.I)
+    body = re.search(r"^\.subckt\s+ring\s.*?^\.ends", Path(path).read_text(), re.S | re.M | re.I)
     if not body:
         raise BenchError("no ring subcircuit in the netlist")
+    return body.group(0)
+
+
+def ring_netlist_check():
+    """The noise decks probe the ring's stage nodes by name: fail if it has none."""
+    body = ring_body()
     for node in STAGE_NODES:
-        if not re.search(rf"\s{node}\s", body.group(0)):
+        if not re.search(rf"\s{node}\s", body):
             raise BenchError(f"the ring has no stage node {node}: the noise bench probes x1...x3")
 
 
@@ -501,14 +506,8 @@ def rms_jitter_s(s_phi, f_hz, f0_hz):
 def ring_resistor_paths(ends):
     """Paths (xring.x12) of the ring's resistors that join the nets ends through resistors alone:
     one device in the schematic, its segments in an extraction."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path or not Path(path).is_file():
-        raise BenchError("SIGNOFF_NETLIST is not set or missing: run through signoff")
-    body = re.search(r"^\.subckt\s+ring\s.*?^\.ends", Path(path).read_text(), re.S | re.M | re.I)
-    if not body:
-        raise BenchError("no ring subcircuit in the netlist")
     resistors = []
-    for line in body.group(0).splitlines():
+    for line in ring_body().splitlines():
         words = [w for w in line.split() if "=" not in w]
         if len(words) >= 4 and words[0][:1] in "Xx" and "__res_" in words[-1]:
             resistors.append((words[0].lower(), words[1].lower(), words[2].lower()))

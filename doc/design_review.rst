@@ -414,3 +414,9 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Such entries take the codes of the nearest group that can reach the ratio; the table now holds integral codes 1 to 3 and proportional codes 7 to 9.
      - Model bench in the CI run of commit 816c663: bandwidth 2.00 ... 2.75 MHz over N and corners, phase margin at least 58.4 degrees; logic bench met.
      - shown
+   * - L-19
+     - The divider bench stops at sf on the extracted ring: it reads the ring's output pair's middle node against vdd, and that node swings only 0.05...1.21 V there (CI run of commit 816c663).
+     - minor
+     - The middle node's rise time is taken on its own settled swing.
+     - Divider bench at sf (signoff sim run of commit 5378f36): divider_count 0; the whole CI has not yet been run on this fix.
+     - part shown

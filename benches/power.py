@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
-from vielo import fit, measure  # noqa: E402
+from vielo import fit, measure, spice  # noqa: E402
 from vielo.spice import (F_REF_HZ, OPTIONS_PLAIN, T_REF_S, BenchError, log, print_cpu,  # noqa: E402
                          workdir)
 
@@ -58,6 +58,7 @@ def power_bench(folder):
 
 
 def main():
+    spice.ahead = True
     try:
         power_bench(workdir())
     except (BenchError, measure.MeasurementError) as exc:

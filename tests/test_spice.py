@@ -115,3 +115,26 @@ def test_failed_wait_leaves_queue(tmp_path, monkeypatch):
                     pass
     assert (tmp_path / "queue").read_text() == ""
     assert peak_of(2, 0.05) == 1
+
+
+def test_ahead_goes_first(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SLOTS_ENV, f"{tmp_path}:1")
+    order, guard = [], threading.Lock()
+
+    def job(name):
+        with spice.ngspice_slot():
+            with guard:
+                order.append(name)
+            time.sleep(0.05)
+
+    threads = []
+    with spice.ngspice_slot():
+        for name in ("first", "second", "third", "ahead"):
+            monkeypatch.setattr(spice, "ahead", name == "ahead")
+            threads.append(threading.Thread(target=job, args=(name,)))
+            threads[-1].start()
+            time.sleep(0.1)
+        monkeypatch.setattr(spice, "ahead", False)
+    for thread in threads:
+        thread.join()
+    assert order == ["ahead", "first", "second", "third"]

@@ -209,9 +209,14 @@ _ERROR_LINE = re.compile(r"\b(error|singular|timestep too small|aborted)\b", re.
 # grows without bound; a long run (the loop's settling run, about 25 minutes) also holds one of
 # 5/8 of COUNT long-run slots: on 8 cores the five corners' settling runs run at once and three
 # cores stay with the short runs.
+# A bench whose rows signoff starts last (power, after the duty row's 200 runs) has a chain of
+# runs, each waiting behind the queue; with ahead set, its tickets go before every ordinary one,
+# so the chain no longer ends CI's spec check on its own.
 SLOTS_ENV = "VIELO_NGSPICE_SLOTS"
 SLOT_POLL_S = 0.2
 LONG_SHARE = 5 / 8
+AHEAD = 1 << 40
+ahead = False
 
 
 def _slot_spec():
@@ -279,20 +284,23 @@ def _queue_write(folder, entries):
 
 
 def _take_slot(folder, count):
-    """Wait in the ticket queue; the oldest living ticket takes the next free slot."""
+    """Wait in the ticket queue; the lowest living ticket takes the next free slot (a bench
+    that runs ahead draws its tickets below every ordinary one)."""
     with _queue_lock(folder):
         counter = folder / "ticket"
         ticket = int(counter.read_text()) if counter.exists() else 0
         counter.write_text(str(ticket + 1))
+        if ahead:
+            ticket -= AHEAD
         _queue_write(folder, _queue_read(folder) + [(ticket, os.getpid())])
     try:
         while True:
             with _queue_lock(folder):
                 entries = [e for e in _queue_read(folder) if _alive(e[1])]
-                if entries and entries[0][0] == ticket:
+                if entries and min(e[0] for e in entries) == ticket:
                     held = _any_free(folder, "slot", count)
                     if held is not None:
-                        _queue_write(folder, entries[1:])
+                        _queue_write(folder, [e for e in entries if e[0] != ticket])
                         return held
                 _queue_write(folder, entries)
             time.sleep(SLOT_POLL_S)

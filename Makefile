@@ -6,7 +6,7 @@ RUNS := build/signoff
 # the drawn ring's merged extraction, which every bench with the ring simulates
 EXTRACTED := build/layout/ring.merged.spice
 
-.PHONY: sim test behavioural plots crossings duty model pump-mismatch ring-mismatch bringup layout extracted flow ci
+.PHONY: sim test behavioural plots crossings startup duty model pump-mismatch ring-mismatch bringup layout extracted flow ci
 
 # the whole transistor loop at tt, 800 MHz: lock figures and the lock-transient plot
 sim: $(EXTRACTED)
@@ -52,6 +52,12 @@ crossings: $(EXTRACTED)
 	    --out $(CROSSINGS)/$$bench.ss_passives_low || failed="$$failed $$bench.ss_passives_low"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings that failed:$$failed"; exit 1; fi
+
+# the ring with its bias from a cold enable at every corner: its frequency against time after en,
+# into the case file from which the model's cold start takes it (RR-1)
+startup: $(EXTRACTED)
+	$(SIGNOFF) sim $(CFG) startup --corner tt,ss,ff,sf,fs -j 5 --out $(RUNS)/startup
+	$(PYTHON) benches/startup_cases.py $(RUNS)/startup tests/cases/ring_startup.json
 
 # the duty row's runs on their own: five corners, 10 mismatch samples, 0.5 and 1 GHz, 46 and 54%
 CORNERS := tt ss ff sf fs

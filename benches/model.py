@@ -2,6 +2,7 @@
 """Loop model bench"""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ from vielo.spice import (F_REF_HZ, BenchError, header_lines, log, print_cpu,  # 
 from pump import flag_thresholds_v  # noqa: E402
 
 NDIVS = range(10, 21)
+START_CASES = ROOT / "tests" / "cases" / "ring_startup.json"
 NDIV_JITTER = 16
 RIPPLE_PP_V = 10e-3
 RIPPLE_SETTLE_CYCLES = 200      # locked model before the ripple starts
@@ -169,8 +171,12 @@ def main():
     log(f"jitter by device: the ring's filter resistor {filter_ps:.2f} ps "
         f"({len(filter_paths)} segments: {' '.join(filter_paths)})")
 
-    # cold start through the logic
-    times = closure.lock_times_us(params_path, list(NDIVS), Path(folder) / "closure")
+    # cold start through the logic, the ring following its start-up after en
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    log(f"ring start-up at {corner} from {START_CASES.relative_to(ROOT)}")
+    model.start_profile_of(START_CASES, corner)
+    times = closure.lock_times_us(params_path, list(NDIVS), Path(folder) / "closure",
+                                  start_profile=(START_CASES, corner))
     for ndiv, t_us in times.items():
         log(f"lock time N = {ndiv}: {t_us:.2f} us")
     print(f"lock_time_us = {max(times.values()):.3f}")

@@ -280,8 +280,8 @@ shown. Every open item is also a row of ``signoff/pending``.
      - A fixed-leg filter slower than 100 kHz holds the ring tens of percent off for microseconds after en and sends band search to the wrong bands.
      - major
      - A start-up kick, timed from the ring's own reference, shorts the fixed leg's, the tails' and the cascodes' filters while en is low and until about 0.5 us after it rises; the filtered gates rest near their diodes' voltages while en is low.
-     - Ring with its bias, band 12 at vmid, 3 us from en (scratch runs of commit e3dfeab): the kick ends 0.77 us after en at ss and 0.46 us at ff, and the frequency lies within 0.8% (ss) and 0.5% (ff) of its 2.9 us value from 0.8 and 0.5 us on, before the first count at 1.16 us. The logic's cold start around the model does not model the kick.
-     - part shown (rr1/cold_start_model)
+     - make startup (benches/startup.py, the ring with its bias from a cold enable, band 12, 3.2 us, the drawn ring's merged extraction; signoff sim runs of commit 4966220): the ring runs within 1% of its settled frequency from 0.65 (tt), 0.83 (ss), 0.45 (ff), 0.63 (sf) and 0.59 us (fs) after en, and lies -0.31...+0.21% off it at the first count (1.16 us). The profiles go into tests/cases/ring_startup.json, which the model bench's cold start through the logic follows at its corner: lock time 10.62 us at tt and 12.58 us at ss (12.20 us without it; signoff sim runs of the same tree).
+     - shown
    * - RR-2
      - Reading the detector after 8 tau in every decision does not fit CI.
      - major

@@ -298,3 +298,32 @@ def test_stage_mid_v_fails_without_a_settled_part():
     t = np.linspace(0, 5e-9, 11)
     with pytest.raises(BenchError):
         noise.stage_mid_v(t, np.zeros_like(t))
+
+
+def test_start_profile_slows_the_ring_after_en_and_then_lets_go():
+    params = flat_params()
+    profile = (np.array([0.0, 1e-6, 1.001e-6]), np.array([-0.25, -0.25, 0.0]))
+    slow = model.LoopModel(params, start_profile=profile)
+    plain = model.LoopModel(params)
+    for loop in (slow, plain):
+        loop.reset()
+        loop.step(False, True, 5, 16, 3, 9, 32)
+    # pre held, so both rings run open loop at vmid: 800 MHz, 25% slow for the first us
+    slow_out = [slow.step(True, True, 5, 16, 3, 9, 32).f_out_hz for _ in range(100)]
+    plain_out = [plain.step(True, True, 5, 16, 3, 9, 32).f_out_hz for _ in range(100)]
+    assert np.mean(slow_out[2:48]) == pytest.approx(0.75 * np.mean(plain_out[2:48]), rel=1e-3)
+    assert np.mean(slow_out[55:]) == pytest.approx(np.mean(plain_out[55:]), rel=1e-3)
+
+
+def test_start_profile_file_needs_its_corner(tmp_path):
+    path = tmp_path / "startup.json"
+    path.write_text(json.dumps({"corners": {"tt": {"t_after_en_s": [0, 1e-6],
+                                                   "error": [-0.1, 0.0]}}}))
+    after, error = model.start_profile_of(path, "tt")
+    assert list(error) == [-0.1, 0.0]
+    with pytest.raises(model.ModelError):
+        model.start_profile_of(path, "nocorner")
+    path.write_text(json.dumps({"corners": {"tt": {"t_after_en_s": [1e-6, 0],
+                                                   "error": [-0.1, 0.0]}}}))
+    with pytest.raises(model.ModelError):
+        model.start_profile_of(path, "tt")

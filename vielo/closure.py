@@ -128,10 +128,11 @@ def lock_time_s(lock_flags, phase_errors_s, t_ref_s, window_s=PHASE_WINDOW_S):
     return max(lock_index, phase_index) * t_ref_s
 
 
-def lock_times_us(params_json_path, ndivs, work_dir):
+def lock_times_us(params_json_path, ndivs, work_dir, start_profile=None):
     """Cold-start lock time of each divide ratio: the logic from power-up and enable, 40 us
     against the model; the later of the last rise of lock and the phase error entering
-    +-100 ps for good. Any N that does not lock raises."""
+    +-100 ps for good. Any N that does not lock raises. start_profile: (case file, corner) of
+    the ring's start-up after en, which the model then follows."""
     ndivs = [int(n) for n in ndivs]
     if not Path(params_json_path).is_file():
         raise ClosureError(f"no parameter file {params_json_path}")
@@ -141,9 +142,11 @@ def lock_times_us(params_json_path, ndivs, work_dir):
     if results_path.exists():
         results_path.unlink()
     log(f"lock time at N = {ndivs} with {params_json_path}")
-    passed = run_cases(runner, "lock_time", params_json_path, work_dir,
-                       env={"VIELO_NDIVS": ",".join(str(n) for n in ndivs),
-                            "VIELO_RESULTS": str(results_path)})
+    env = {"VIELO_NDIVS": ",".join(str(n) for n in ndivs), "VIELO_RESULTS": str(results_path)}
+    if start_profile is not None:
+        path, corner = start_profile
+        env["VIELO_START_PROFILE"] = f"{Path(path).resolve()}:{corner}"
+    passed = run_cases(runner, "lock_time", params_json_path, work_dir, env=env)
     if not results_path.is_file():
         raise ClosureError("lock time run wrote no results")
     times = {int(n): t for n, t in json.loads(results_path.read_text()).items()}

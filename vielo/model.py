@@ -157,6 +157,19 @@ def proportional_node_v(params, vprop0_v, vring0_v, i_prop_a, t_s):
                           params.r_p_ohm * params.c_p_f, params.tau_ctrl_s, t_s)
 
 
+def start_profile_of(path, corner):
+    """(t after en, f/f_settled - 1) of the ring at this corner from a start-up case file."""
+    try:
+        entry = json.loads(Path(path).read_text())["corners"][corner]
+        after = np.asarray(entry["t_after_en_s"], dtype=float)
+        error = np.asarray(entry["error"], dtype=float)
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise ModelError(f"{path}: no start-up profile at {corner} ({exc})") from exc
+    if after.size < 2 or after.size != error.size or np.any(np.diff(after) <= 0):
+        raise ModelError(f"{path}: start-up profile at {corner} is not a rising time series")
+    return after, error
+
+
 def ring_frequency_hz(params, band, vint_ring_v, vprop_ring_v, drift_hz=0.0, ripple_v=0.0):
     """f = f0_b*(1 + ki_b*(vint - vmid) + kii_b*(vint - vmid)^2 + kp_b*(vprop - vmid))
     + drift + kvdd*(f/800 MHz)*v_ripple, with vint and vprop as the ring sees them"""
@@ -207,10 +220,12 @@ class LoopModel:
     """The loop from one reference edge to the next: PFD with its reset delay and pre, both
     pumps, the ring through its control-node pole, the divider and the supply term."""
 
-    def __init__(self, params, ring_drift_hz=0.0, din=0.5):
+    def __init__(self, params, ring_drift_hz=0.0, din=0.5, start_profile=None):
         self.params = params.check()
         self.ring_drift_hz = ring_drift_hz
         self.din = din
+        # ring frequency after en relative to its settled value: (t after en, f/f_settled - 1)
+        self.start_profile = start_profile
         self.ripple_v = 0.0          # peak of the 10 MHz supply sine (supply_jitter)
         self.trace = None            # a list to collect (t_s, ring cycles) arrays, or None
         self.reset()
@@ -229,6 +244,7 @@ class LoopModel:
         self.last_fb_s = -math.inf       # the latest fb edge, for the nearest-edge compare
         self.ring_cycles = 0.0
         self._target_fb_s = None
+        self.t_en_s = None               # when en rose, for the start-up profile
 
     def set_state(self, vint_v, vprop_v, phase_s):
         """Loop at rest at (vint, vprop) with the control node settled and the pumps idle; the
@@ -250,6 +266,10 @@ class LoopModel:
             raise ModelError(f"step: band {band}, ndiv {ndiv} or dcc {dcc} out of range")
         if self._target_fb_s is not None:
             self._place_divider(band, ndiv, icp_i, icp_p)
+        if en and self.t_en_s is None:
+            self.t_en_s = t0
+        elif not en:
+            self.t_en_s = None
         if self.cycles_to_count is None:
             # power-up divider phase: arbitrary, the same in every run
             self.cycles_to_count = 0.63 + ndiv // 2
@@ -342,6 +362,7 @@ class LoopModel:
         if en:
             ripple = self.ripple_v * np.sin(2 * np.pi * F_RIPPLE_HZ * (self.t_s + t))
             f = ring_frequency_hz(p, band, vint_ring, vprop_ring, self.ring_drift_hz, ripple)
+            f = f * (1 + self._start_error(self.t_s + t))
             cycles = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
         else:
             cycles = np.zeros_like(t)
@@ -375,6 +396,14 @@ class LoopModel:
         self.ring_cycles += float(cycles[-1])
         self.cycles_to_count -= float(cycles[-1])
         self.t_s = t_end
+
+    def _start_error(self, t_s):
+        """The ring's start-up error at these times: the profile at the time after en, zero
+        past its end or without one."""
+        if self.start_profile is None or self.t_en_s is None:
+            return 0.0
+        after, error = self.start_profile
+        return np.interp(np.asarray(t_s) - self.t_en_s, after, error, left=error[0], right=0.0)
 
     def _set_nodes(self, vint, vint_ring, vprop, vprop_ring):
         vdd = self.params.vdd_v

@@ -7,6 +7,7 @@ import cocotb
 
 from loop_harness import CTRL, CTRL_ENABLE, NDIV, Loop, LogicCaseError, params_from_env
 from vielo.closure import ClosureError, lock_time_s
+from vielo.model import start_profile_of
 
 RUN_S = 40e-6
 
@@ -14,13 +15,20 @@ RUN_S = 40e-6
 @cocotb.test()
 async def lock_time(dut):
     """From power-up and enable, 40 us at each N: the later of the last rise of lock and the
-    phase error entering +-100 ps for good."""
+    phase error entering +-100 ps for good; the ring follows its start-up profile where one
+    is named."""
     params = params_from_env()
     ndivs = [int(n) for n in os.environ["VIELO_NDIVS"].split(",")]
+    profile = None
+    if os.environ.get("VIELO_START_PROFILE"):
+        path, _, corner = os.environ["VIELO_START_PROFILE"].rpartition(":")
+        profile = start_profile_of(path, corner)
+        dut._log.info(f"ring start-up from {path} at {corner}: {profile[1][0] * 100:+.1f}% "
+                      f"{profile[0][0] * 1e6:.2f} us after en")
     results = {}
     failures = []
     for ndiv in ndivs:
-        loop = Loop(dut, params)
+        loop = Loop(dut, params, start_profile=profile)
         await loop.power_up()
         await loop.write(NDIV, ndiv)
         await loop.write(CTRL, CTRL_ENABLE)

@@ -88,12 +88,13 @@ class Loop:
     filter (tau about 30 ns) between the model's duty and the compare, because the trim's
     bracketing compare alternates codes every period and reads their filtered mean."""
 
-    def __init__(self, dut, params, ring_drift_hz=0.0, din=0.5):
+    def __init__(self, dut, params, ring_drift_hz=0.0, din=0.5, start_profile=None):
         if round(params.t_ref_s() * 1e12) != T_REF_PS:
             raise LogicCaseError(f"reference period {params.t_ref_s()} s, the bench drives {T_REF_PS} ps")
         self.dut = dut
         self.params = params
-        self.model = LoopModel(params, ring_drift_hz=ring_drift_hz, din=din)
+        self.model = LoopModel(params, ring_drift_hz=ring_drift_hz, din=din,
+                               start_profile=start_profile)
         self.din = din
         self.records = []
         self.pending = []

@@ -160,7 +160,9 @@ targets build both first.
 through its register hooks. `make model` and `make duty` run the model and duty benches at
 every corner on their own,
 `make pump-mismatch` the pump's mismatch samples at tt, `make crossings` the block benches at the crossings of the specification's
-ranges (doc/crossings.md), `make behavioural` the reference loop of behavioural blocks, and
+ranges (doc/crossings.md), `make startup` the ring's start-up after a cold enable at every corner
+into `tests/cases/ring_startup.json`, which the model bench's cold start follows (rerun it when
+the ring or the bias changes), `make behavioural` the reference loop of behavioural blocks, and
 `make plots` the ring's tuning curves. CI is `.ci/run`. It installs what it uses, runs
 `make test`, then `signoff run` on `signoff/vielo.toml` and `signoff/ring.toml`, and prints the
 CPU time of each bench, `signoff/pending` and the time of each stage.

@@ -25,25 +25,49 @@ to `low` or `high`, and runs the named bench with it. signoff does not judge row
 are left out by `--samples 0`. For those runs the table below compares the figures with the
 rows' limits by hand.
 
-## The current-fed ring at the crossings
+## The drawn ring at the crossings
 
-`make crossings CROSSING_BENCHES="ring divider"` ran on the tree of commit `6ca0736` (the
-current-fed ring) on 2026-12-21. Every ring and divider row holds at all four crossings.
+`make crossings` ran all four benches on 2026-12-22 on the tree of commit `4966220`, with the
+ring simulated from its merged extraction, one make for each bench side by side. Every ring,
+divider and duty row holds at all four crossings. The integral pump misses its zero-crossing
+row at each crossing where it ran, as it does at the five corners.
 
 | block | bench | crossing | figures | works | run folder |
 |---|---|---|---|---|---|
-| ring, bias | ring | slow and cold | f_lo 0.188 GHz, f_hi 1.041 GHz, overlap 77.9%, step 8.76%, duty 49.4…51.0% | yes | `ring.ss_cold` |
-| ring, bias | ring | fast and hot, 1.71 V | f_lo 0.438 GHz, f_hi 1.517 GHz, overlap 88.3%, step 4.54%, duty 48.6…50.1% | yes | `ring.ff_hot_low` |
-| ring, bias | ring | passives high | f_lo 0.254 GHz, f_hi 1.361 GHz, overlap 78.1%, step 8.56%, duty 49.7…52.2% | yes | `ring.ff_passives_high` |
-| ring, bias | ring | passives low | f_lo 0.363 GHz, f_hi 1.298 GHz, overlap 88.4%, step 4.60%, duty 48.2…49.8% | yes | `ring.ss_passives_low` |
-| divider | divider | slow and cold | ring top 1.048 GHz, test clock 1.258 GHz, count_errors 0 | yes | `divider.ss_cold` |
-| divider | divider | fast and hot, 1.71 V | ring top 1.524 GHz, test clock 1.829 GHz, count_errors 0 | yes | `divider.ff_hot_low` |
-| divider | divider | passives high | ring top 1.371 GHz, test clock 1.645 GHz, count_errors 0 | yes | `divider.ff_passives_high` |
-| divider | divider | passives low | ring top 1.303 GHz, test clock 1.564 GHz, count_errors 0 | yes | `divider.ss_passives_low` |
+| ring, bias | ring | slow and cold | f_lo 0.207 GHz, f_hi 1.035 GHz, overlap 81.5%, step 7.57%, duty 46.81…49.17% | yes | `ring.ss_cold` |
+| ring, bias | ring | fast and hot, 1.71 V | f_lo 0.452 GHz, f_hi 1.507 GHz, overlap 85.5%, step 5.78%, duty 48.14…49.24% | yes | `ring.ff_hot_low` |
+| ring, bias | ring | passives high | f_lo 0.273 GHz, f_hi 1.311 GHz, overlap 82.0%, step 7.35%, duty 48.64…51.25%, vmid 0.945 V | yes | `ring.ff_passives_high` |
+| ring, bias | ring | passives low | f_lo 0.383 GHz, f_hi 1.302 GHz, overlap 85.3%, step 5.88%, duty 46.97…48.49% | yes | `ring.ss_passives_low` |
+| divider | divider | slow and cold | ring top 1.045 GHz, test clock 1.254 GHz, count_errors 0 | yes | `divider.ss_cold` |
+| divider | divider | fast and hot, 1.71 V | ring top 1.517 GHz, test clock 1.820 GHz, count_errors 0 | yes | `divider.ff_hot_low` |
+| divider | divider | passives high | ring top 1.325 GHz, test clock 1.590 GHz, count_errors 0 | yes | `divider.ff_passives_high` |
+| divider | divider | passives low | ring top 1.308 GHz, test clock 1.570 GHz, count_errors 0 | yes | `divider.ss_passives_low` |
+| duty detector, buffer, bias | duty | slow and cold | duty 50.03…50.17%, average less crossing duty −0.139…−0.053% | yes | `duty.ss_cold` |
+| duty detector, buffer, bias | duty | fast and hot, 1.71 V | duty 49.77…49.98%, average less crossing duty +0.029…+0.057% | yes | `duty.ff_hot_low` |
+| duty detector, buffer, bias | duty | passives high | duty 49.91…50.03%, average less crossing duty −0.111…−0.035% | yes | `duty.ff_passives_high` |
+| duty detector, buffer, bias | duty | passives low | duty 49.65…50.06%, average less crossing duty −0.025…0.000% | yes | `duty.ss_passives_low` |
+| PFD, pumps, bias | pump | slow and cold | **zero crossing 12.4…42.9 ps**, gain 0.0156 fC/ps (code 3), 0.0076 fC/ps (code 1) | pump yes, zero crossing no | `pump.ss_cold` |
+| PFD, pumps, bias | pump | fast and hot, 1.71 V | **zero crossing −6.2…61.8 ps**, gain 0.0323 and 0.0162 fC/ps | pump yes, zero crossing no | `pump.ff_hot_low` |
+| PFD, pumps, bias | pump | passives high | **zero crossing 14.0…68.5 ps**, gain 0.0148 and 0.0074 fC/ps, vhi 1.388 V, **vlo 0.511 V** | pump yes, zero crossing no | `pump.ff_passives_high` |
+| PFD, pumps, bias | pump | passives low | **stopped by the bench's own check**: vmid moved 1.08 mV from the warm-up's snapshot in the first sweep (its bound is 1 mV) | no figures | `pump.ss_passives_low` |
 
-Slow and cold is one of the ring rows' 20 points in CI as well, with the same figures. The
-pump and duty benches were not run again at the crossings (`case/crossings_ring2` in
-`signoff/pending` lists the rest). The sections below are the crossings of the first-cut ring.
+Slow and cold is one of the ring rows' 20 points in CI as well, with the same range figures.
+Its least ring duty, 46.81%, lies 0.81% inside the project's row. With passives high on fast
+transistors, the bias's vmid sits at 0.945 V, 90 mV above its value at the other crossings,
+and the ring still holds every row there.
+
+The pump's zero-crossing row (±10 ps) is missed by up to 68.5 ps, which is the miss that
+`signoff/pending` lists for the five corners (`vielo:spec:pump_zero_cross`). The gains hold
+their rows at every crossing. With passives low on slow transistors the bench stopped at its
+first sweep, because vmid moved 1.08 mV from the snapshot that the warm-up took after 800 ns.
+A scratch warm-up of 3 µs on the same header shows vmid still creeping there, 0.34 mV from
+0.8 to 3 µs. The check stays as it is, and this crossing stays a listed miss
+(`case/crossings_pump_passives_low` in `signoff/pending`). vlo trips at 0.511 V with passives
+high, as in the first cut, which FC-8's ground-referenced threshold would remove
+(`fc8/vlo_ground_referenced`).
+
+Each ring run took 47…65 CPU-s, each divider run 69…72 CPU-s, each duty run 12…16 CPU-s and
+each pump run 156…186 CPU-s.
 
 ## Results of the first cut
 

@@ -147,9 +147,9 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - FC-8
      - vlo follows vdd.
      - minor
-     - A ground-referenced vlo threshold.
-     - Pump bench prints vhi and vlo on transistors: 1.321 and 0.487 V at tt; 0.511 V at ff with passives high (doc/crossings.md).
-     - part shown
+     - None now. The current-fed ring's integral pair compares vint with vq, which follows vmid = vdd/2, so the window's lower edge moves with vdd as the ladder's vlo does, and a ground-referenced threshold would miss it. A PTAT threshold drifted 80...155 mV over temperature (doc/failures.md, integral pump, item 14).
+     - Pump bench: vlo 0.456...0.511 V over the corners and crossings (doc/crossings.md). Frequency against vint in band 8 at tt and at ss, 125 C, at 1.71 and 1.89 V (scratch sweeps of the tree of commit 36422ac): the leg loses its gain between 0.25 and 0.45 V at 1.71 V, about 0.05 V higher at 1.89 V, and the ladder's vlo moves 0.048 V.
+     - shown (reason for no fix)
    * - FC-9
      - No run showed the divider at the ring's top frequency at any corner.
      - minor

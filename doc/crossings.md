@@ -63,8 +63,8 @@ first sweep, because vmid moved 1.08 mV from the snapshot that the warm-up took 
 A scratch warm-up of 3 µs on the same header shows vmid still creeping there, 0.34 mV from
 0.8 to 3 µs. The check stays as it is, and this crossing stays a listed miss
 (`case/crossings_pump_passives_low` in `signoff/pending`). vlo trips at 0.511 V with passives
-high, as in the first cut, which FC-8's ground-referenced threshold would remove
-(`fc8/vlo_ground_referenced`).
+high, as in the first cut. At 1.89 V the integral leg's lower edge lies about 0.05 V higher
+as well, because the leg is referenced to vdd/2 (doc/failures.md, integral pump, item 14).
 
 Each ring run took 47…65 CPU-s, each divider run 69…72 CPU-s, each duty run 12…16 CPU-s and
 each pump run 156…186 CPU-s.

@@ -76,8 +76,8 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The checks did not fit CI.
      - major
      - Short faults, matched detector filter, T/200 only in measuring windows, stage times printed.
-     - .ci/run prints each stage's time and each bench's CPU time. Every bench is in CI again, and CI still runs past 60 min (4527 s and 508 core-minutes in the CI run of commit 65b3f05).
-     - open (dr9/ci_time)
+     - .ci/run prints each stage's time and each bench's CPU time. The CI run of commit 6061540 (clean clone, empty HOME, 8 cores) took 1787 s and 199 core-minutes, every core busy to the end of the spec check. The landing CI of commit d82ec60 took 4668 s on a machine about 3.5 times slower per CPU-second (doc/failures.md, benches, item 42).
+     - part shown: met on 8 cores here, not on the landing machine (dr9/ci_time)
    * - DR-10
      - A divide-ratio change could load a mixed modulus.
      - minor
@@ -130,8 +130,8 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The whole-loop run did not fit CI at five corners.
      - major
      - The specification's two runs: a settling run with a fitted phase integrator, then ten cycles on transistors.
-     - Loop bench at every corner (CI run of commit 65b3f05): every lock row met at all five corners.
-     - part shown (CI over 60 min: dr9/ci_time)
+     - Loop bench at every corner (CI run of commit 6061540, the ring's extraction): every lock row met at all five corners, 61 core-minutes and 13.7 minutes its largest run, inside a CI of 1787 s.
+     - part shown (the landing machine's CI over 60 min: dr9/ci_time)
    * - FC-6
      - The detector reads the average, the row reads the crossings.
      - major
@@ -190,7 +190,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - CI could not fit.
      - major
      - The settling run's ring and divider give only feedback edges; the whole transistor run is make sim; per-bench CPU printed.
-     - Loop bench run 1 (about 0.5 CPU-s a simulated ns by Gear integration); .ci/run prints CPU by bench. CI still runs over 60 min.
+     - Loop bench run 1 (about 0.1 CPU-s a simulated ns by Gear integration, 2.1 s a reference cycle, in the CI run of commit 6061540); .ci/run prints CPU by bench. CI of commit 6061540: 1787 s on 8 cores; the landing machine's CI of commit d82ec60: 4668 s.
      - part shown (dr9/ci_time)
    * - AR-4
      - The whole transistor run had no accuracy floor.

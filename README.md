@@ -41,79 +41,84 @@ and a register block with the pump-code table.
 
 ## Results
 
-The figures below come from `.ci/run` of commit `07bdf13` in a clean clone with an empty HOME,
-run on 2026-12-21 and 22 (`signoff run signoff/vielo.toml -j 16` and `signoff run
-signoff/ring.toml -j 2`, runs in `build/signoff/`). It took 4876 s, of it 4093 s in vielo's spec
-check and 762 s in its planted faults, and 450 core-minutes (loop 154, duty 105, model 51, pump
-48, ring 43). Its verdict lines were
-`SIGNOFF OPEN vielo (not signed off): 3 passed; open: spec; ...` and
-`SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. Every row of `vielo` has the
-figure of the CI run of commit `1df15f3`, which had the same circuits.
-The ring is drawn (`layout/ring.tcl`) and its own configuration signs it off: DRC, LVS, its
-extraction and `ring_span` on the extraction at all 20 points (least 3.32 at ff, 125 °C,
-1.89 V). The loop's benches still simulate the ring's schematic with its wire budget, which the
-drawing misses (42 to 48 fF a ring node against 15 fF; signoff extract of the drawing of
-commit 0bb212f): every figure below is from the schematic
-with junction areas on every transistor and that budget on the ring. Rows in **bold** are
-unmet and stand in `signoff/pending`.
+The figures below come from `.ci/run` of commit `6061540` in a clean clone with an empty HOME,
+run on 2026-12-22 on 8 cores (`signoff run signoff/vielo.toml -j 16` and `signoff run
+signoff/ring.toml -j 2`, runs in `build/signoff/`). It took 1787 s, of it 1594 s in vielo's
+spec check and 176 s in its planted faults, and 194 core-minutes in vielo (loop 61, duty 51,
+ring 24, model 22, pump 17) and 5 in the ring's configuration. Its verdict lines were
+`SIGNOFF OPEN vielo (not signed off): 3 passed; open: spec; not applicable: logic, liberty,
+arcs, reference, rebuilt` and `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt,
+goals`. The ring is drawn (`layout/ring.tcl`), and every bench that contains it simulates its
+extraction, with the parallel fingers and band units merged (`make extracted`). Every other
+block is simulated from its schematic, with junction areas on every transistor. The ring's own
+configuration signs off its DRC, LVS, extraction and `ring_span` at all 20 points (least 3.27
+at ff, 125 °C, 1.89 V). Rows in **bold** are unmet and stand in `signoff/pending`.
 
 | row (limit) | figure | where | state |
 |---|---|---|---|
-| lock_freq_typical (≤ 100 ppm) | 3.59 ppm | tt, run 1 | met |
-| lock_phase_typical (≤ 20 ps) | 1.35 ps | tt, run 1 | met |
-| lock_freq (≤ 100 ppm) | tt 3.59, ss 2.89, ff 4.42, sf 3.92, fs 3.23 ppm | run 1 | met |
-| lock_phase (≤ 20 ps) | tt 1.35, ss 1.09, ff 1.63, sf 1.48, fs 1.20 ps | run 1 | met |
-| step_agreement (≤ 20%) | tt 2.8, ss 4.0, ff 1.3, sf 2.7, fs 1.7% | run 1 against the model | met |
+| lock_freq_typical (≤ 100 ppm) | 3.49 ppm | tt, run 1 | met |
+| lock_phase_typical (≤ 20 ps) | 1.31 ps | tt, run 1 | met |
+| lock_freq (≤ 100 ppm) | tt 3.49, ss 2.94, ff 4.61, sf 3.56, fs 3.15 ppm | run 1 | met |
+| lock_phase (≤ 20 ps) | tt 1.31, ss 1.11, ff 1.71, sf 1.35, fs 1.17 ps | run 1 | met |
+| step_agreement (≤ 20%) | tt 0.88, ss 1.67, ff 0.87, sf 1.90, fs 1.57% | run 1 against the model | met |
 | lock_count (0) | 0 at every corner | run 2 | met |
-| lock_correction (1) | 1 at every corner, the model within 14.1 … 20.9 ps of run 2 (limit 40 ps) | run 2 against the fit alone | met |
-| spur (≤ −32 dBc) | tt −54.4, ss −48.9, ff −56.6, sf −60.1, fs −51.7 dBc | run 3 | met |
-| range_low (≤ 0.5 GHz) | 0.468 GHz worst (ff, 125 °C, 1.89 V) | 20 points | met |
-| range_high (≥ 1.0 GHz) | 1.041 GHz worst (ss, −40 °C, 1.71 V) | 20 points | met |
-| band_overlap (≥ 10%) | 75.9% least (ss, −40 °C, 1.89 V) | 20 points | met |
-| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 1.85 MHz least (sf), 2.86 MHz greatest (ff) | model, N = 10 … 20 | met |
-| lock_time (≤ 20 µs) | 12.3 µs worst (sf) | model with the logic in cocotb | met |
-| supply_jitter (≤ 100 ps) | tt 12.2, ss 13.2, ff 10.5, sf 16.1, fs 9.7 ps | model | met |
-| jitter (≤ 14 ps) | tt 8.30, ss 9.53, ff 8.30, sf 9.67, fs 8.54 ps (an estimate; noiseless reference) | model | met |
+| lock_correction (1) | 1 at every corner, the model within 11.3 … 23.8 ps of run 2 (limit 40 ps) | run 2 against the fit alone | met |
+| spur (≤ −32 dBc) | tt −53.6, ss −51.6, ff −57.2, sf −55.8, fs −52.9 dBc | run 3 | met |
+| range_low (≤ 0.5 GHz) | 0.4827 GHz worst (ff, 125 °C, 1.89 V) | 20 points | met |
+| range_high (≥ 1.0 GHz) | 1.0346 GHz worst (ss, −40 °C, 1.71 V) | 20 points | met |
+| band_overlap (≥ 10%) | 79.6% least (sf, −40 °C, 1.89 V) | 20 points | met |
+| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 2.00 MHz least (sf), 2.75 MHz greatest (ss) | model, N = 10 … 20 | met |
+| lock_time (≤ 20 µs) | 12.58 µs worst (ss) | model with the logic in cocotb, the ring's start-up included | met |
+| supply_jitter (≤ 100 ps) | tt 16.2, ss 18.3, ff 15.1, sf 23.7, fs 12.3 ps | model | met |
+| jitter (≤ 14 ps) | tt 7.87, ss 9.61, ff 7.98, sf 9.21, fs 8.36 ps (an estimate; noiseless reference) | model | met |
 | duty (48 … 52%) | 49.45 … 50.57% in all 200 runs | duty bench, 10 samples at every corner | met |
-| power (≤ 18 mW, 1.0 GHz) | 7.84 mW | tt | met |
+| power (≤ 18 mW, 1.0 GHz) | 8.12 mW | tt | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | Icarus, cocotb | met |
-| flow_setup, flow_hold (≥ 0 ns) | setup 0.656 ns, hold 0.109 ns | flow bench | met |
+| flow_setup, flow_hold (≥ 0 ns) | setup 0.672 ns, hold 0.112 ns | flow bench | met |
 | flow_drc, flow_lvs (0) | 0 DRC errors (Magic), 0 LVS mismatches (Magic, Netgen) | flow bench | met |
-| logic_power, total power (≤ 18 mW) | 0.739 mW, 8.58 mW in all | flow bench, goal | met |
+| logic_power, total power (≤ 18 mW) | 0.697 mW, 8.82 mW in all | flow bench, goal | met |
 | own: flow_slew, flow_cap, flow_fanout, flow_antenna (0) | 0 each | flow bench | met |
-| own: kvdd (≤ 150 MHz/V) | tt 51.4, ss 54.7, ff 44.8, sf 68.7, fs 40.3 MHz/V | kvdd bench | met |
-| own: band_step (≤ 9%) | 8.76% at ss, −40 °C, 1.71 V | ring bench | met |
-| own: ctrl_pole (≥ 165 MHz) | 181 MHz least (ss), 244 MHz greatest (ff) | model bench | met |
+| own: kvdd (≤ 150 MHz/V) | tt 68.0, ss 76.1, ff 64.2, sf 100.7, fs 52.5 MHz/V | kvdd bench | met |
+| own: band_step (≤ 9%) | 7.59% at ss, −40 °C, 1.89 V | ring bench | met |
+| own: ctrl_pole (≥ 165 MHz) | 173.7 MHz least (ss), 223.5 MHz greatest | model bench | met |
+| own: supply_jitter_typical (≤ 100 ps) | 16.2 ps | model bench at tt | met |
 | own: pump_zero_cross (±10 ps) | **−24.9 … +69.6 ps** over codes 1 and 3, worst at sf, code 1, 0.40 V | pump bench | **unmet** |
-| own: pump_gain, pump_gain_code1 | code 3 ≥ 0.0191 fC/ps, code 1 ≥ 0.0087 fC/ps | pump bench | met |
+| own: pump_gain, pump_gain_code1 | code 3 ≥ 0.0174 fC/ps, code 1 ≥ 0.0087 fC/ps | pump bench | met |
 | own: pump_reset_pulse, pre_pulse | 173.4 … 276.9 ps; 0 ps | pfd bench | met |
 | own: divider_count (0) | 0 at every corner | divider bench | met |
-| own: ring_duty_min/max (46 … 54%) | 47.96 … 52.25% over every band | ring bench | met |
+| own: ring_duty_min/max (46 … 54%) | 46.47 … 50.58% over every band | ring bench | met |
 | own: duty_avg_vs_cross (±0.2%) | −0.128 … +0.066% | duty bench | met |
 | own: duty_step (≤ 0.8%) | **2.876%** at ss, 1 GHz, codes 62 to 63 | duty_range bench | **unmet** |
 | own: duty_range_lo, duty_range_hi (≤ 44%, ≥ 56%) | 43.35%, 57.40% at ff, 0.5 GHz | duty_range bench | met |
 | own: duty_rise_ss, duty_rise_ff (≥ 0.01%) | 0.67%, 0.188% | duty_range bench | met |
-| own: vprop_at_lock (±50 mV) | −0.72 … +0.02 mV | run 1 | met |
+| own: vprop_at_lock (±50 mV) | −0.59 … +0.07 mV | run 1 | met |
+
+The landing CI of commit `d82ec60`, whose benches differ from these only in a planted fault's
+row and the power bench's place in the ngspice queue, ran 4668 s on the landing machine, over
+the plan's 60 minutes (`dr9/ci_time` in `signoff/pending`). The machine of these figures ran the
+same ring deck at 0.148 CPU-s a simulated ns, where the machine of the earlier sessions took
+0.547.
 
 Run 1 is the settling run (transistor PFD, pumps and bias, the ring and divider as a fitted phase
 integrator), with Gear integration at reltol 1e-4 and chgtol 1e-16. It stops at the first cycle
-at which vint's slope over the last 20 cycles is within the limit, after 127 (ff) to 229 (ss)
+at which vint's slope over the last 20 cycles is within the limit, after 118 (ff) to 187 (sf)
 cycles. Its numerical floor `floor1_ps`, the same run on behavioural PFD and pumps over as many
-cycles, is 1.13 … 9.04 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
+cycles, is 0.66 … 5.58 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
 from snapshots of the running ring, PFD and pumps at run 1's end state, at ngspice's default
 tolerances, because the charge-accurate ones cost about 15 CPU-s a simulated ns. Their floor
 `floor2_ps`, the same runs on behavioural blocks, printed 0.0 ps at every corner. The model for
 the correction check starts from the same state with this corner's fit alone, and the loop's
-band is fitted in a sweep that starts at its lock point. The transistor ring ran 71 … 144 ppm
-off that fit at the hand-over (`fit_offset_ppm`; 252 … 593 ppm before the sweep started there).
+band is fitted in a sweep that starts at its lock point. The transistor ring ran 72 … 146 ppm
+off that fit at the hand-over (`fit_offset_ppm`).
 
 The jitter and the phase noise by source are estimates from .noise and the ring's impulse
-sensitivity. The ring's control path gives 5.2 … 6.5 ps of it and the bias (the mid-supply
-buffer through R_P) 5.4 … 6.8 ps; the ring's stages give 0.9 … 1.2 ps and the fixed leg's
-filter resistor 0.34 … 0.65 ps. The plots below come from the model run at tt of the CI run of
-commit `6ca0736` and from `make plots` on the tree of the same commit; the pumps changed after
-it (SL-11), and the same figures at tt moved by less than 0.03 ps. The fit's reach from vmid to
-the window flags is 15.6 … 18.5% below and 12.4 … 15.7% above.
+sensitivity. The ring's control path gives 4.9 … 6.2 ps of it and the bias (the mid-supply
+buffer through R_P) 5.2 … 6.9 ps; the ring's stages give 0.8 … 1.1 ps and the fixed leg's
+filter resistor 0.32 … 0.60 ps. The cold start in the model follows the ring's start-up after
+en at its corner (`make startup`, `tests/cases/ring_startup.json`). The phase-noise plot below
+comes from the model run at tt of the CI run of commit `816c663`, which had the same circuits,
+and the tuning plot from `make plots` on the tree of commit `6ca0736`, before the drawing. The
+fit's reach from vmid to the window flags is 15.3 … 18.1% below and 12.1 … 15.3% above.
 
 ![phase noise by source at tt](doc/plots/phase_noise.png) ![ring tuning curves at tt](doc/plots/ring_tuning.png)
 

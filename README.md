@@ -116,8 +116,8 @@ sensitivity. The ring's control path gives 4.9 … 6.2 ps of it and the bias (th
 buffer through R_P) 5.2 … 6.9 ps; the ring's stages give 0.8 … 1.1 ps and the fixed leg's
 filter resistor 0.32 … 0.60 ps. The cold start in the model follows the ring's start-up after
 en at its corner (`make startup`, `tests/cases/ring_startup.json`). The phase-noise plot below
-comes from the model run at tt of the CI run of commit `816c663`, which had the same circuits,
-and the tuning plot from `make plots` on the tree of commit `6ca0736`, before the drawing. The
+comes from the model run at tt of the same CI run, and the tuning plot from `make plots` on the
+drawn ring's extraction (tree of commit `42c2d99`). The
 fit's reach from vmid to the window flags is 15.3 … 18.1% below and 12.1 … 15.3% above.
 
 ![phase noise by source at tt](doc/plots/phase_noise.png) ![ring tuning curves at tt](doc/plots/ring_tuning.png)
@@ -181,6 +181,14 @@ The project needs the tool `signoff`, the machine's tested sign-off command (`si
 are in the locked `signoff/vielo.limits.toml` and `signoff/ring.limits.toml`, unchanged copies
 of the specification's lock. cocotb 2.1.0 is installed from PyPI by `.ci/run`, and Icarus
 Verilog runs the logic.
+
+`signoff run signoff/vielo.toml --release` holds the release bars, where nothing may be open.
+It ran on the tree of commit `d82ec60` on 2026-12-22 and ended
+`SIGNOFF FAIL vielo (not signed off): 3 passed; failed: spec; not applicable: logic, liberty,
+arcs, reference, rebuilt`. Its spec check failed on the two open rows, `duty_step` (2.876%) and
+`pump_zero_cross` (69.62 ps), and every other row and all five planted faults passed. A row
+with three recorded attempts can stand at a release only once the specification's owner marks
+it `out_of_reach` in the locked limits, and neither is marked.
 
 ## Layout of the repository
 

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import fit, measure, model, pump_table  # noqa: E402
-from vielo.ringsweep import preset_band, ring_fixture  # noqa: E402
+from vielo.ringsweep import ring_fixture  # noqa: E402
 from vielo.spice import (BLOCKS, F_REF_HZ, LOAD_F, OPTIONS_CHARGE, OPTIONS_FAST, OPTIONS_PLAIN,  # noqa: E402
                          OPTIONS_SETTLE, T_REF_S,
                          BenchError, code_sources, control, header_lines, log, print_cpu,
@@ -518,14 +518,15 @@ def floor_ten_cycles(folder, ndiv):
 
 # ---------------------------------------------------------------- make sim: the whole loop
 
-def lock_run(folder, behavioural, band, ndiv, most, name, fixed=False):
+def lock_run(folder, behavioural, band, ndiv, most, name, fixed=False, state=None,
+             step_s=STEP_S):
     """Every block from the preset state (vint and vprop at vmid, the ring open loop in its
-    band, as pre leaves it), pre released, the first reference edge STEP_S after the next fb
-    edge; until vint has settled as in run 1, or after `most` cycles (with fixed, `most`
-    cycles)."""
-    vmid = dict(vint_v=vdd() / 2, vprop_v=vdd() / 2)
-    ic, fb_next, _ = warm_state(folder, behavioural, band, ndiv, vmid, f"{name}_pre")
-    t_ref0 = fb_next[0] + STEP_S
+    band, as pre leaves it), or from the given state, pre released, the first reference edge
+    step_s after the next fb edge; until vint has settled as in run 1, or after `most` cycles
+    (with fixed, `most` cycles)."""
+    start = state or dict(vint_v=vdd() / 2, vprop_v=vdd() / 2)
+    ic, fb_next, _ = warm_state(folder, behavioural, band, ndiv, start, f"{name}_pre")
+    t_ref0 = fb_next[0] + step_s
     t_stop = t_ref0 + most * T_REF_S + 3e-9
     vectors = "v(ref) v(fb) v(ck) v(xc.vint) v(xc.vprop) v(xc.vmid)"
     deck = core_deck(folder, behavioural, band, ndiv, ic,
@@ -561,8 +562,11 @@ def lock_bench(folder, behavioural):
     most = 2 * settling_cycles(params, band, ndiv)
     log(f"preset band {band}, at most {most} reference cycles, options: {LOCK_OPTIONS}")
     run = lock_run(folder, behavioural, band, ndiv, most, "lock")
-    band_floor, _ = preset_band(folder, BLOCKS, f0)
-    floor = lock_run(folder, BLOCKS, band_floor, ndiv, run["ref"].size, "lock_floor", fixed=True)
+    # the floor: behavioural blocks started in lock, whose phase error would stay constant, over
+    # as many cycles with the same options
+    band_floor, state_floor = behavioural_lock_state(ndiv)
+    floor = lock_run(folder, BLOCKS, band_floor, ndiv, run["ref"].size, "lock_floor", fixed=True,
+                     state=state_floor, step_s=0.0)
     np.savetxt(Path(folder) / "phase_error.txt", np.column_stack([run["ref"], run["err"]]),
                header="ref_edge_s phase_error_s (whole loop)")
     ref, ck = run["ref"], run["ck"]

@@ -196,8 +196,8 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The whole transistor run had no accuracy floor.
      - minor
      - Floors printed beside every lock figure.
-     - Loop bench prints floor1_ps and floor2_ps; make sim was not run (case/make_sim).
-     - part shown
+     - Loop bench prints floor1_ps (0.66...5.58 ps) and floor2_ps (0.0 ps) at every corner (CI run of commit 6061540). make sim prints floor_ps from behavioural blocks started in lock over as many cycles: 0.0 ps pp beside a wander of 11.3 ps pp (tree of commit 1f150ad; doc/failures.md, benches, item 40).
+     - shown
    * - AR-5
      - Two length rules for the ring collided; control-node poles near the loop.
      - major

@@ -126,12 +126,12 @@ fit's reach from vmid to the window flags is 15.3 … 18.1% below and 12.1 … 1
 
 `make sim` runs every block as transistors at tt, N = 16 (800 MHz), from the preset codes with
 vint and vprop at mid-supply and the first reference edge 2 ns late, until vint's slope over 20
-reference cycles is within 0.2 mV/µs. It then runs the same deck on behavioural blocks over as
-many cycles and prints that run's phase wander as its numerical floor. It uses ngspice's fast
-options (trap, vntol 10 µV, no device bypass), about 1.5 CPU-s a simulated ns; the
-charge-accurate options would cost about ten times as much. Its run on the tree of commit
-`816c663`, with the drawn ring's merged extraction, settled in 99 reference cycles (2.0 µs)
-and took 2947 CPU-s on one core (2532 s of it in the whole-loop run).
+reference cycles is within 0.2 mV/µs. It then runs the same deck on behavioural blocks, started
+in lock, over as many cycles and prints that run's phase wander as its numerical floor. It uses
+ngspice's fast options (trap, vntol 10 µV, no device bypass); the charge-accurate options would
+cost about ten times as much. Its run on the tree of commit `1f150ad`, with the drawn ring's
+merged extraction, settled in 99 reference cycles (2.0 µs) and took 1171 CPU-s on one core
+(1034 s of it in the whole-loop run) on the machine of 2026-12-22.
 
 | figure | value |
 |---|---|
@@ -139,22 +139,19 @@ and took 2947 CPU-s on one core (2532 s of it in the whole-loop run).
 | phase wander, last 20 cycles | 11.3 ps pp |
 | spur, last 20 cycles | −59.6 dBc |
 | model against transistors, first 100 cycles | 2.25% of the 2 ns step |
-| floor run (behavioural blocks, same options and length) | 48.3 ps pp, not settled |
+| floor run (behavioural blocks in lock, same options and length) | 0.0 ps pp |
 
 The run stops at the first cycle at which vint's slope meets the criterion, while the phase
 error is still decaying (33.6 ps pp over the 20 cycles before the last 20), so its frequency
-error and wander are those of a loop in its last stage of settling. The floor run does not
-bound the wander here: it runs the behavioural blocks in the band of their own search for the
-same 99 cycles, and its phase error was still near 60 ps and falling at its end, so it measures
-that loop's settling rather than the options' floor (`doc/failures.md`, benches, item 40). The
-earlier run on the tree of commit `9e2efea`, with the ring's schematic, settled in 212 cycles
-with a wander of 4.81 ps pp against a floor of 11.5 ps pp.
+error and wander are those of a loop in its last stage of settling, not the options' floor.
+The earlier run on the tree of commit `9e2efea`, with the ring's schematic, settled in 212
+cycles with a wander of 4.81 ps pp.
 
 ![lock from a 2 ns phase step at tt](doc/plots/lock_transient.png)
 
 ## Commands
 
-    make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step until lock (about 50 CPU-minutes)
+    make sim     # the whole transistor loop at tt, 800 MHz, from the 2 ns phase step until lock (20 to 50 CPU-minutes, by machine)
     make test    # the measurement, model and closure tests (pytest)
 
 `make layout` builds the drawn ring's GDS from `layout/ring.tcl` (Magic) and its picture, and

@@ -457,11 +457,12 @@ gives 0.43 ps of the ring's control path.
 ### The whole transistor loop
 
 `make sim` runs every block as transistors at tt and 800 MHz from the preset codes and a 2 ns
-phase step until vint has settled, at ngspice's fast options (about 1.5 CPU-s a simulated ns),
-with the drawn ring's extraction. On the tree of commit `816c663` it settled in 99 reference
-cycles and gave a frequency error of 29.4 ppm, a phase wander of 11.3 ps pp while the phase was
-still settling, a spur of −59.6 dBc, and the model within 2.25% of the 2 ns step over the first
-100 cycles. The plot below shows that run.
+phase step until vint has settled, at ngspice's fast options, with the drawn ring's extraction.
+On the tree of commit `1f150ad` it settled in 99 reference cycles and gave a frequency error of
+29.4 ppm, a phase wander of 11.3 ps pp while the phase was still settling, a spur of −59.6 dBc,
+and the model within 2.25% of the 2 ns step over the first 100 cycles. Its floor run, the same
+options on behavioural blocks started in lock, printed 0.0 ps pp. The plot below shows that
+run.
 
 ![lock from a 2 ns phase step at tt](plots/lock_transient.png)
 

@@ -52,7 +52,9 @@ goals`. The ring is drawn (`layout/ring.tcl`), and every bench that contains it 
 extraction, with the parallel fingers and band units merged (`make extracted`). Every other
 block is simulated from its schematic, with junction areas on every transistor. The ring's own
 configuration signs off its DRC, LVS, extraction and `ring_span` at all 20 points (least 3.27
-at ff, 125 °C, 1.89 V). Rows in **bold** are unmet and stand in `signoff/pending`.
+at ff, 125 °C, 1.89 V). The CI run of commit `206dab2`, the same benches with make sim's floor
+repaired, gave the same figures in 1774 s with the same verdict lines. Rows in **bold** are
+unmet and stand in `signoff/pending`.
 
 | row (limit) | figure | where | state |
 |---|---|---|---|
@@ -94,7 +96,8 @@ at ff, 125 °C, 1.89 V). Rows in **bold** are unmet and stand in `signoff/pendin
 | own: vprop_at_lock (±50 mV) | −0.59 … +0.07 mV | run 1 | met |
 
 The landing CI of commit `d82ec60`, whose benches differ from these only in a planted fault's
-row and the power bench's place in the ngspice queue, ran 4668 s on the landing machine, over
+row, the power bench's place in the ngspice queue and the model's ring start-up, ran 4668 s on
+the landing machine, over
 the plan's 60 minutes (`dr9/ci_time` in `signoff/pending`). The machine of these figures ran the
 same ring deck at 0.148 CPU-s a simulated ns, where the machine of the earlier sessions took
 0.547.

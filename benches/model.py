@@ -174,6 +174,7 @@ def main():
     # cold start through the logic, the ring following its start-up after en
     corner = os.environ.get("SIGNOFF_CORNER", "")
     log(f"ring start-up at {corner} from {START_CASES.relative_to(ROOT)}")
+    # a corner missing from the case file stops the bench here, not inside cocotb
     model.start_profile_of(START_CASES, corner)
     times = closure.lock_times_us(params_path, list(NDIVS), Path(folder) / "closure",
                                   start_profile=(START_CASES, corner))

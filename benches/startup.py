@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import measure  # noqa: E402
+from vielo.ringsweep import ring_fixture  # noqa: E402
 from vielo.spice import (BenchError, code_sources, control, header_lines, log,  # noqa: E402
                          print_cpu, run_deck, vdd, workdir)
 
@@ -18,7 +19,6 @@ T_STOP_S = 3.2e-6
 WINDOW_S = 20e-9
 FINAL_S = 200e-9        # the last 200 ns give the settled frequency
 FIRST_COUNT_S = 1.16e-6     # the logic's first band count after en (bias wait, then a count)
-LOAD_F = "30f"          # the output buffer's and the divider's inputs with their wire
 
 
 def startup_deck(folder):
@@ -26,16 +26,8 @@ def startup_deck(folder):
     bias's vmid, band BAND."""
     return (
         "VIELO ring start-up after enable\n" + header_lines(folder, [], core=False)
-        + "Vdd vdd 0 {vdd}\n"
-        + f"Ven en 0 PWL(0 0 {T_EN_S:.6g} 0 {T_EN_S + 50e-12:.6g} {{vdd}})\n"
-        + "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
-        + "XD1 ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-        + "XD2 ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-        + "XD3 ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-        + "Eint vint 0 vmid 0 1\n"
-        + "Xring vint vmid ib_ring en b0 b1 b2 b3 b4 ck_ring vdd 0 ring\n"
-        + f"Cload ck_ring 0 {LOAD_F}\n"
-        + code_sources("b", BAND, 5)
+        + ring_fixture(code_sources("b", BAND, 5), "Eint vint 0 vmid 0 1\n",
+                       cold_enable_s=T_EN_S)
         + f".tran 10p {T_STOP_S:.6g} 0 25p\n"
         + control("startup.raw", "v(ck_ring) v(en) v(vmid)"))
 

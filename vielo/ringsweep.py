@@ -8,7 +8,7 @@ import numpy as np
 
 from vielo import measure
 from vielo.spice import (OPTIONS_PLAIN, VINT_HI_V, VINT_LO_V, BenchError, block_netlist,
-                         code_sources, control, header_lines, log, run_deck, vdd)
+                         code_sources, control, header_lines, junctions, log, run_deck, vdd)
 
 
 # Plain tolerances: with device bypass the operating point put vmid 40...170 mV high at cold
@@ -22,22 +22,29 @@ COUNT_START_S = 60e-9   # the same before a single count, as band search waits b
 SHORT_START_S = 20e-9   # enough where 0.1% serves: the first periods from the operating point are that close
 
 
-def ring_fixture(band_lines, vint_line, vprop_node="vmid", load_f="30f", settled=False):
+def ring_fixture(band_lines, vint_line, vprop_node="vmid", load_f="30f", settled=False,
+                 cold_enable_s=None):
     """Ring and bias; band bits and vint from the given sources, vprop at vprop_node.
 
     The ring is enabled at 1 ns, or with settled, from the operating point on (the deck then
     needs .ic v(xring.x3)=0 to start it): the bias filter's pole sits below 250 kHz, so after an
-    enable the ring's frequency creeps for microseconds."""
-    enable = "Venr enr 0 {vdd}\n" if settled else "Venr enr 0 PWL(0 0 1n 0 1.05n {vdd})\n"
+    enable the ring's frequency creeps for microseconds. With cold_enable_s, bias and ring are
+    enabled together at that time, as the logic does at power-up."""
+    if cold_enable_s is not None:
+        step = f"PWL(0 0 {cold_enable_s:.6g} 0 {cold_enable_s + 50e-12:.6g} {{vdd}})"
+        enable = f"Ven en 0 {step}\nVenr enr en 0\n"
+    elif settled:
+        enable = "Ven en 0 {vdd}\nVenr enr 0 {vdd}\n"
+    else:
+        enable = "Ven en 0 {vdd}\nVenr enr 0 PWL(0 0 1n 0 1.05n {vdd})\n"
     return (
         "Vdd vdd 0 {vdd}\n"
-        "Ven en 0 {vdd}\n"
         + enable +
         "Xbias en ib_cpi ib_cpp ib_ring ib_dd vmid vdd 0 bias\n"
         "* the other bias outputs into diode loads like their blocks' mirror inputs\n"
-        "XD1 ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
-        "XD2 ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
-        "XD3 ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+        f"XD1 ib_cpi ib_cpi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 {junctions(2)}\n"
+        f"XD2 ib_cpp ib_cpp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 {junctions(2)}\n"
+        f"XD3 ib_dd ib_dd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 {junctions(2)}\n"
         f"{vint_line}"
         f"Xring vint {vprop_node} ib_ring enr b0 b1 b2 b3 b4 ck_ring vdd 0 ring\n"
         "* ring output load: the output buffer's and the divider's inputs\n"

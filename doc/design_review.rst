@@ -280,7 +280,7 @@ shown. Every open item is also a row of ``signoff/pending``.
      - A fixed-leg filter slower than 100 kHz holds the ring tens of percent off for microseconds after en and sends band search to the wrong bands.
      - major
      - A start-up kick, timed from the ring's own reference, shorts the fixed leg's, the tails' and the cascodes' filters while en is low and until about 0.5 us after it rises; the filtered gates rest near their diodes' voltages while en is low.
-     - make startup (benches/startup.py, the ring with its bias from a cold enable, band 12, 3.2 us, the drawn ring's merged extraction; signoff sim runs of commit 4966220): the ring runs within 1% of its settled frequency from 0.65 (tt), 0.83 (ss), 0.45 (ff), 0.63 (sf) and 0.59 us (fs) after en, and lies -0.31...+0.21% off it at the first count (1.16 us). The profiles go into tests/cases/ring_startup.json, which the model bench's cold start through the logic follows at its corner: lock time 10.62 us at tt and 12.58 us at ss (12.20 us without it; signoff sim runs of the same tree).
+     - make startup (benches/startup.py, the ring with its bias from a cold enable, band 12, 3.2 us, the drawn ring's merged extraction; signoff sim runs of commit 4966220, and again with junction areas on the fixture's diode loads on the tree of commit e33d481, the same figures): the ring runs within 1% of its settled frequency from 0.65 (tt), 0.83 (ss), 0.45 (ff), 0.63 (sf) and 0.59 us (fs) after en, and lies -0.31...+0.21% off it at the first count (1.16 us). The profiles go into tests/cases/ring_startup.json, which the model bench's cold start through the logic follows at its corner: lock time 10.62 us at tt and 12.58 us at ss (12.20 us without it; signoff sim runs of the same tree).
      - shown
    * - RR-2
      - Reading the detector after 8 tau in every decision does not fit CI.
@@ -418,5 +418,23 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The divider bench stops at sf on the extracted ring: it reads the ring's output pair's middle node against vdd, and that node swings only 0.05...1.21 V there (CI run of commit 816c663).
      - minor
      - The middle node's rise time is taken on its own settled swing.
-     - Divider bench at sf (signoff sim run of commit 5378f36): divider_count 0; the whole CI has not yet been run on this fix.
-     - part shown
+     - Divider bench at sf (signoff sim run of commit 5378f36): divider_count 0; divider_count 0 at every corner in the CI run of commit 6061540.
+     - shown
+   * - L-20
+     - The pump bench stops at ss transistors with resistors and capacitors low, a crossing outside the five corners: vmid moves 1.08 mV from the warm-up's snapshot in its first sweep, over the bench's 1 mV bound (make crossings on the tree of commit 4966220).
+     - minor
+     - None yet: the bound stays. A 3 us scratch warm-up shows vmid still creeping 0.34 mV from 0.8 to 3 us there, less than the sweep's move, so the cause is not yet known.
+     - make crossings CROSSING_BENCHES=pump (doc/crossings.md).
+     - open (case/crossings_pump_passives_low)
+   * - L-21
+     - CI's last minutes ran on few cores: the power bench, which signoff starts after the duty row's 200 runs, ran alone for its last 90 s, and the planted ring filter fault reran the model at five corners (295 s; CI run of commit d82ec60).
+     - minor
+     - The fault reruns a tt-only copy of the supply-jitter row, and the power bench's ngspice runs go ahead in the queue.
+     - CI run of commit 6061540: every core busy to the end of the spec check, faults 176 s, 1787 s in all.
+     - shown
+   * - L-22
+     - make sim's floor run measured the behavioural loop's own settling (48.3 ps pp, not settled), not the options' floor (make sim on the tree of commit 816c663).
+     - minor
+     - The floor run starts the behavioural blocks in lock and runs as many cycles with the same options.
+     - make sim on the tree of commit 1f150ad: floor_ps 0.0 beside a wander of 11.3 ps pp.
+     - shown

@@ -53,8 +53,12 @@ extraction, with the parallel fingers and band units merged (`make extracted`). 
 block is simulated from its schematic, with junction areas on every transistor. The ring's own
 configuration signs off its DRC, LVS, extraction and `ring_span` at all 20 points (least 3.27
 at ff, 125 °C, 1.89 V). The CI run of commit `206dab2`, the same benches with make sim's floor
-repaired, gave the same figures in 1774 s with the same verdict lines. Rows in **bold** are
-unmet and stand in `signoff/pending`.
+repaired, gave the same figures in 1774 s with the same verdict lines. The CI run of commit `e33d481`, after junction areas were put on the ring fixture's diode
+loads, took 1610 s, 177 core-minutes in vielo and 4 in the ring's configuration, with the same verdict lines. Its worst figures differ
+from these only in lock_freq_typical 3.43 ppm, lock_phase_typical 1.29 ps, lock_freq 4.67 ppm,
+lock_phase 1.73 ps, spur −51.73 dBc and power 8.1238 mW; every other row's worst figure is
+the same. Rows in
+**bold** are unmet and stand in `signoff/pending`.
 
 | row (limit) | figure | where | state |
 |---|---|---|---|

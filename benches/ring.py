@@ -9,10 +9,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from vielo import measure  # noqa: E402
-from vielo.spice import (VINT_HI_V, VINT_LO_V, BenchError, cpu_seconds, log,  # noqa: E402
-                         print_cpu, workdir)
+from vielo.spice import (BenchError, cpu_seconds, header_lines, log, print_cpu,  # noqa: E402
+                         workdir)
 from vielo.ringsweep import SHORT_START_S, ring_sweep  # noqa: E402
+from pump import flag_thresholds_v  # noqa: E402
 
 BANDS = 32
 FAST_BANDS = 8          # swept first, at the short time step; their periods plan the rest
@@ -85,8 +87,16 @@ def main():
     fast = list(range(FAST_BANDS))
     slow = list(range(FAST_BANDS, BANDS))
 
-    # fastest bands up the lower edge of the vint window and back down the upper
-    states = [(b, VINT_LO_V) for b in fast] + [(b, VINT_HI_V) for b in reversed(fast)]
+    # the window in which the logic holds lock: the integral pump's flag thresholds at this
+    # point, each band's ends taken there
+    vhi_v, vlo_v = flag_thresholds_v(folder, header_lines(folder, (), core=False))
+    vhi_v, vlo_v = round(vhi_v, 4), round(vlo_v, 4)
+    log(f"flag thresholds: vlo {vlo_v:.4f} V, vhi {vhi_v:.4f} V")
+    if not vlo_v < vhi_v:
+        raise BenchError(f"flag thresholds out of order: vlo {vlo_v:.4f} V, vhi {vhi_v:.4f} V")
+
+    # fastest bands up the lower edge of the window and back down the upper
+    states = [(b, vlo_v) for b in fast] + [(b, vhi_v) for b in reversed(fast)]
     guess = [PERIOD_GUESS_S * (1 + 0.12 * b) for b, _ in states]
     res_fast, vmid_fast, fast_s = planned_sweep(folder, states, guess, "ring_fast", STEP_FAST_S)
     f_fast = {state: f for state, (f, _) in zip(states, res_fast)}
@@ -95,11 +105,11 @@ def main():
     # slower bands, planned from the period of the fast ones extrapolated in band (linear in
     # the band capacitance), then band 12 at vmid
     fits = {}
-    for vint in (VINT_LO_V, VINT_HI_V):
+    for vint in (vlo_v, vhi_v):
         fits[vint] = np.polyfit(fast, [1.0 / f_fast[(b, vint)] for b in fast], 1)
-    states = [(b, VINT_LO_V) for b in slow] + [(b, VINT_HI_V) for b in reversed(slow)]
+    states = [(b, vlo_v) for b in slow] + [(b, vhi_v) for b in reversed(slow)]
     states.append((CODE_BAND, None))
-    expected = [np.polyval(fits[VINT_LO_V if v is None else v], b) for b, v in states]
+    expected = [np.polyval(fits[vlo_v if v is None else v], b) for b, v in states]
     res_slow, vmid_slow, slow_s = planned_sweep(folder, states, expected, "ring_slow",
                                                 STEP_SLOW_S)
     f_all = dict(f_fast)
@@ -111,10 +121,10 @@ def main():
     duty_all.pop((CODE_BAND, None))
 
     # per-band table
-    f_lo = np.array([f_all[(b, VINT_LO_V)] for b in range(BANDS)])
-    f_hi = np.array([f_all[(b, VINT_HI_V)] for b in range(BANDS)])
-    duty = np.array([[duty_all[(b, VINT_LO_V)], duty_all[(b, VINT_HI_V)]] for b in range(BANDS)])
-    print(f"# band  f(vint={VINT_LO_V:.2f} V) GHz  f(vint={VINT_HI_V:.2f} V) GHz  duty lo/hi %",
+    f_lo = np.array([f_all[(b, vlo_v)] for b in range(BANDS)])
+    f_hi = np.array([f_all[(b, vhi_v)] for b in range(BANDS)])
+    duty = np.array([[duty_all[(b, vlo_v)], duty_all[(b, vhi_v)]] for b in range(BANDS)])
+    print(f"# band  f(vint={vlo_v:.3f} V) GHz  f(vint={vhi_v:.3f} V) GHz  duty lo/hi %",
           flush=True)
     for b in range(BANDS):
         print(f"# {b:4d}  {f_lo[b] / 1e9:8.4f}  {f_hi[b] / 1e9:8.4f}  "
@@ -141,6 +151,8 @@ def main():
     print(f"duty_min_pct = {min(duties):.2f}")
     print(f"duty_max_pct = {max(duties):.2f}")
     print(f"code_ghz = {code_hz / 1e9:.4f}")
+    print(f"vlo_v = {vlo_v:.4f}")
+    print(f"vhi_v = {vhi_v:.4f}")
     print(f"vmid_v = {(vmid_fast + vmid_slow) / 2:.4f}")
     print(f"cpu_s_per_ns = {cpu_seconds() / ((fast_s + slow_s) * 1e9):.3f}")
     log(f"ring bench: {time.time() - start:.0f} s wall")

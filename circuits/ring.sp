@@ -12,7 +12,7 @@ XMboff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * fixed leg reference: vq across n+ diffusion through a native follower, 41...55 uA over the
 * corners. ibias, a constant-gm current, rises 2x from ss, -40 C to ff, 125 C.
 XMq dq vq sq vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; native: Vgs ~0.2 V leaves sq ~0.65 V
-XRq3 sq rq vss sky130_fd_pr__res_generic_nd w=0.5 l=60             ; ~14 kohm, its resistance rising with temperature: flat current
+XRq3 sq rq vss sky130_fd_pr__res_generic_nd w=0.5 l=58.8           ; ~14 kohm, its resistance rising with temperature: flat current; 2% below 60 um lifts the fastest band
 XMqe rq en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; enable
 XMdq dq dq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; LVT: dq high enough for the native's drain
 XMoq nq dq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -96,31 +96,31 @@ XMp3 x3 x2 vrs vrs sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32
 XMstop x3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; en=0: x3 held low, a clean start
 
 * bands: binary MIM units on each node, NMOS switches at the bottom plates
-XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1             ; unit ~7.5 fF: first step 8.8% at ss, -40 C, where the MIM corner makes it largest
-XC11 x1 c11 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
-XC12 x1 c12 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
-XC13 x1 c13 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=8
-XC14 x1 c14 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=16
+XC10 x1 c10 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=1             ; unit ~8 fF: band 31 under 0.5 GHz at vlo with the low MIM corner; first step 8% at ss, -40 C
+XC11 x1 c11 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=2
+XC12 x1 c12 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=4
+XC13 x1 c13 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=8
+XC14 x1 c14 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=16
 XS10 c10 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS11 c11 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS12 c12 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS13 c13 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS14 c14 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC20 x2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
-XC21 x2 c21 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
-XC22 x2 c22 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
-XC23 x2 c23 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=8
-XC24 x2 c24 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=16
+XC20 x2 c20 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=1
+XC21 x2 c21 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=2
+XC22 x2 c22 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=4
+XC23 x2 c23 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=8
+XC24 x2 c24 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=16
 XS20 c20 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS21 c21 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS22 c22 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS23 c23 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS24 c24 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC30 x3 c30 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1
-XC31 x3 c31 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=2
-XC32 x3 c32 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=4
-XC33 x3 c33 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=8
-XC34 x3 c34 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=16
+XC30 x3 c30 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=1
+XC31 x3 c31 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=2
+XC32 x3 c32 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=4
+XC33 x3 c33 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=8
+XC34 x3 c34 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m=16
 XS30 c30 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS31 c31 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS32 c32 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -266,7 +266,7 @@ proc mim {name w l nx ny x y} {
 # plate reaches uw/2 + 0.93 um to either side and uw/2 + 0.2 um up and down, its capm runs
 # from x - uw/2 - 0.73 to x + uw/2 - 0.73, the top plate's metal4 contact is centred 0.73 um
 # left of x, and the bottom plate's metal4 strip lies from uw/2 + 0.43 to uw/2 + 0.91 right.
-set uw 1.75
+set uw 1.85
 proc unit {name x y} {
     global uw
     generate $name sky130_fd_pr__cap_mim_m3_1 w $uw l $uw wmin $uw lmin $uw nx 1 ny 1
@@ -550,7 +550,7 @@ mos XMtib $NFET 4 2 7 + t:$row_a 1 1 tie 1
 mos XMtpa $NFET 4 2 6 + t:$row_a 1 1 tie 1
 mos XMtpb $NFET 4 2 6 + t:$row_a 1 1 tie 1
 mos XMq $NNAT 10 0.9 2 + t:$row_a 1 1 -1
-res XRq3 sky130_fd_pr__res_generic_nd 0.5 10 6 + t:$row_a 1
+res XRq3 sky130_fd_pr__res_generic_nd 0.5 9.8 6 + t:$row_a 1
 mos XMia $NNAT 10 0.9 8 + t:$row_a 1 1 -1
 mos XMib $NNAT 10 0.9 8 + t:$row_a 1 1 -1
 mos XMpa $NLVT 10 0.5 4 + t:$row_a 1 1 -1

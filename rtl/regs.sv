@@ -12,10 +12,10 @@ module regs #(
   parameter int unsigned NdivMax    = 20,
   parameter int unsigned NdivReset  = 16,
   parameter int unsigned Target     = 64,
-  // fine reach of the 800 MHz band from vmid to the vint flags, per mille (model bench at tt,
-  // CI run of commit 6ca0736: reach_below_pct 17.1, reach_above_pct 14.5)
-  parameter int unsigned ReachBelowPermille = 171,
-  parameter int unsigned ReachAbovePermille = 145
+  // fine reach of the 800 MHz band from vmid to the vint flags, per mille, rounded down (model
+  // bench at tt on the ring with 1.85 um band units: reach_below_pct 16.53, reach_above_pct 14.08)
+  parameter int unsigned ReachBelowPermille = 165,
+  parameter int unsigned ReachAbovePermille = 140
 ) (
   input  logic                  clk_i,
   input  logic                  rst_ni,

@@ -18,10 +18,10 @@ SEARCH_PERIODS = 700
 READY_PERIODS = 2000
 LOCK_CYCLES = 64
 PRESET_CYCLES = 12
-# fine reach of the 800 MHz band (model bench at tt, CI run of commit 6ca0736), from which the
-# logic's reset window of accepted counts is derived
-RESET_REACH_BELOW = 0.171
-RESET_REACH_ABOVE = 0.145
+# fine reach of the 800 MHz band (model bench at tt, ring with 1.85 um band units), from which
+# the logic's reset window of accepted counts is derived
+RESET_REACH_BELOW = 0.165
+RESET_REACH_ABOVE = 0.140
 # a count that fb stops ends in the error state within CountCycles + AckTimeout + 2 cycles
 STOPPED_COUNT_PERIODS = 64 + 32 + 2
 

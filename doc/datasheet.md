@@ -106,8 +106,8 @@ ignore writes.
 | 0x05 | `COUNT` | read | 0x00 | `fb` edges in the last count of band search, 0xFF for 255 or more |
 | 0x06 | `STATE` | read | 0x00 | sequencer state, below |
 | 0x07 | `ICP` | read | 0x00 | pump codes applied, `icp_i` in bits 7:4 and `icp_p` in bits 3:0 |
-| 0x08 | `ACCEPT_LO` | read, write | 0x39 (57) | least count of 64 that band search accepts |
-| 0x09 | `ACCEPT_HI` | read, write | 0x4C (76) | greatest count of 64 that band search accepts |
+| 0x08 | `ACCEPT_LO` | read, write | 0x3A (58) | least count of 64 that band search accepts |
+| 0x09 | `ACCEPT_HI` | read, write | 0x4B (75) | greatest count of 64 that band search accepts |
 | 0x0A | `OVR_INDEX` | read, write | 0x00 | table index 4 × (N − 10) + `band[4:3]` of the override entry in bits 5:0, valid in bit 7 |
 | 0x0B | `OVR_CODES` | read, write | 0x00 | pump codes of the override entry, `icp_i` in bits 7:4 and `icp_p` in bits 3:0 |
 | 0x0C | `ERROR` | read | 0x00 | cause of the error state: bit 0 no band within the accepted counts, bit 1 a count never completed, bit 2 two losses of lock without `ready` |
@@ -144,9 +144,10 @@ only while `pre` is high, so it never changes in a closed loop.
 `ICP` reads 0x00 after reset and shows the codes taken when `pre` last fell.
 
 `ACCEPT_LO` and `ACCEPT_HI` bound the count that band search accepts. Their reset values come
-from the fine reach that the window flags leave at tt, 17.1% below and 14.5% above the band's
-frequency at mid-supply (model bench, CI run of commit `6ca0736`): 64 / (1 − 0.171) = 77.2 and
-64 / 1.145 = 55.9 counts, less one count each side. You can narrow them for a part whose reach
+from the fine reach that the window flags leave at tt, 16.5% below and 14.0% above the band's
+frequency at mid-supply (16.53% and 14.08% in the model bench at tt, a signoff sim run of the
+ring with 1.85 µm band units, rounded down): 64 / (1 − 0.165) = 76.6 and 64 / 1.140 = 56.1
+counts, less one count each side. You can narrow them for a part whose reach
 you have measured. `ERROR` is cleared by a restart, a new ratio or clearing `enable`.
 
 ### Pump-code table
@@ -169,16 +170,16 @@ is that of its row's first entry plus 0, 1, 2 or 3 for the four band groups.
 
 | N | output (MHz) | first address | bands 0 … 7 | bands 8 … 15 | bands 16 … 23 | bands 24 … 31 |
 |---|---|---|---|---|---|---|
-| 10 | 500 | 0x10 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
-| 11 | 550 | 0x14 | 0x17 (1, 7) | 0x17 (1, 7) | 0x28 (2, 8) | 0x39 (3, 9) |
-| 12 | 600 | 0x18 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 10 | 500 | 0x10 | 0x17 (1, 7) | 0x17 (1, 7) | 0x28 (2, 8) | 0x39 (3, 9) |
+| 11 | 550 | 0x14 | 0x27 (2, 7) | 0x27 (2, 7) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 12 | 600 | 0x18 | 0x28 (2, 8) | 0x28 (2, 8) | 0x39 (3, 9) | 0x39 (3, 9) |
 | 13 | 650 | 0x1C | 0x28 (2, 8) | 0x28 (2, 8) | 0x39 (3, 9) | 0x39 (3, 9) |
-| 14 | 700 | 0x20 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
-| 15 | 750 | 0x24 | 0x17 (1, 7) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
-| 16 | 800 | 0x28 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 14 | 700 | 0x20 | 0x17 (1, 7) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 15 | 750 | 0x24 | 0x27 (2, 7) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 16 | 800 | 0x28 | 0x28 (2, 8) | 0x39 (3, 9) | 0x39 (3, 9) | 0x39 (3, 9) |
 | 17 | 850 | 0x2C | 0x28 (2, 8) | 0x39 (3, 9) | 0x39 (3, 9) | 0x39 (3, 9) |
-| 18 | 900 | 0x30 | 0x28 (2, 8) | 0x39 (3, 9) | 0x39 (3, 9) | 0x39 (3, 9) |
-| 19 | 950 | 0x34 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 18 | 900 | 0x30 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
+| 19 | 950 | 0x34 | 0x29 (2, 9) | 0x29 (2, 9) | 0x29 (2, 9) | 0x29 (2, 9) |
 | 20 | 1000 | 0x38 | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) | 0x28 (2, 8) |
 
 A pump code c gives (c + 1) units of current. In the model bench of the CI run of commit
@@ -475,9 +476,9 @@ run.
 ## Plots
 
 The ring's tuning curves at tt, with `vprop` at mid-supply, come from the tuning bench
-(`make plots`) on the drawn ring's extraction, tree of commit `42c2d99`. The integral leg tunes
-every band linearly over the whole window of 0.40 to 1.30 V, 316.9 MHz/V at 800 MHz and a fine
-span of 42.6% in the band nearest it. The shaded band is the output range of 0.5 to 1.0 GHz.
+(`make plots`) on the drawn ring's extraction, with the 1.85 µm band units. The integral leg
+tunes every band linearly over the whole window of 0.40 to 1.30 V, 313.3 MHz/V at 800 MHz and a
+fine span of 42.1% in the band nearest it. The shaded band is the output range of 0.5 to 1.0 GHz.
 
 ![ring tuning curves at tt](plots/ring_tuning.png)
 
@@ -489,6 +490,8 @@ CI run of commit `6061540`. The reference is taken as noiseless.
 The picture below is the ring's second drawing (`layout/ring.tcl`, `make layout`): the stages
 with their bands at the left, the feed and control path inside its guard ring at the right. Its
 extraction carries 42 to 48 fF of wire on each ring node, so the bands were re-centred on the
-extraction by making the feed's output devices 1.275 times as wide.
+extraction by making the feed's output devices 1.275 times as wide. The band units are 1.85 µm
+square, so that the slowest band stays under 0.5 GHz with vint at the vlo flag when the MIM
+capacitors are at their low corner.
 
 ![ring layout](plots/ring_layout.png)

@@ -211,6 +211,9 @@ cleared. When you set `enable`, the logic raises `en` and waits 50 reference cyc
 before it searches the band. You write `NDIV` before the enable. A ratio written while the core
 is off is only stored, and it applies at the next enable.
 
+vdd must be within its range before you set `enable`, because the bias starts only at a rising
+edge of `en`. After vdd has been out of its range, you clear `enable` and set it again.
+
 ### Band search
 
 With `pre` high the phase-frequency detector is held in reset and `vint` and `vprop` sit at

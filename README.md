@@ -136,23 +136,22 @@ vint and vprop at mid-supply and the first reference edge 2 ns late, until vint'
 reference cycles is within 0.2 mV/µs. It then runs the same deck on behavioural blocks, started
 in lock, over as many cycles and prints that run's phase wander as its numerical floor. It uses
 ngspice's fast options (trap, vntol 10 µV, no device bypass); the charge-accurate options would
-cost about ten times as much. Its run on the tree of commit `1f150ad`, with the drawn ring's
-merged extraction, settled in 99 reference cycles (2.0 µs) and took 1171 CPU-s on one core
-(1034 s of it in the whole-loop run) on the machine of 2026-12-22.
+cost about ten times as much. Its run on the tree of commit `b72ee38`, with the drawn ring's
+merged extraction and its 1.85 µm band units, settled in 269 reference cycles (5.4 µs) and took
+1827 CPU-s on one core (1695 s of it in the whole-loop run) on the machine of 2026-12-23.
 
 | figure | value |
 |---|---|
-| frequency error, last 20 cycles | 29.4 ppm |
-| phase wander, last 20 cycles | 11.3 ps pp |
-| spur, last 20 cycles | −59.6 dBc |
-| model against transistors, first 100 cycles | 2.25% of the 2 ns step |
+| frequency error, last 20 cycles | 3.80 ppm |
+| phase wander, last 20 cycles | 3.39 ps pp |
+| spur, last 20 cycles | −62.7 dBc |
+| model against transistors, first 100 cycles | 2.55% of the 2 ns step |
 | floor run (behavioural blocks in lock, same options and length) | 0.0 ps pp |
 
-The run stops at the first cycle at which vint's slope meets the criterion, while the phase
-error is still decaying (33.6 ps pp over the 20 cycles before the last 20), so its frequency
-error and wander are those of a loop in its last stage of settling, not the options' floor.
-The earlier run on the tree of commit `9e2efea`, with the ring's schematic, settled in 212
-cycles with a wander of 4.81 ps pp.
+The run stops at the first cycle at which vint's slope meets the criterion. The phase error
+moved 3.41 ps pp over the 20 cycles before the last 20 as well. The earlier run on the tree of
+commit `1f150ad`, with 1.75 µm band units, stopped after 99 cycles while its phase still
+settled (29.4 ppm, 11.3 ps pp, −59.6 dBc, 2.25%).
 
 ![lock from a 2 ns phase step at tt](doc/plots/lock_transient.png)
 

@@ -28,20 +28,23 @@ rows' limits by hand.
 ## The drawn ring at the crossings
 
 `make crossings` ran all four benches on 2026-12-22 on the tree of commit `4966220`, with the
-ring simulated from its merged extraction, one make for each bench side by side. Every ring,
-divider and duty row holds at all four crossings. The integral pump misses its zero-crossing
-row at each crossing where it ran, as it does at the five corners.
+ring simulated from its merged extraction, one make for each bench side by side. The ring and
+divider rows below come from `make crossings CROSSING_BENCHES=ring` and
+`CROSSING_BENCHES=divider` on 2026-12-23 on the tree of commit `b72ee38`, whose ring has 1.85 µm
+band units and whose ring bench takes each band's ends at the flag thresholds that it measures
+at the same crossing. Every ring, divider and duty row holds at all four crossings. The integral
+pump misses its zero-crossing row at each crossing where it ran, as it does at the five corners.
 
 | block | bench | crossing | figures | works | run folder |
 |---|---|---|---|---|---|
-| ring, bias | ring | slow and cold | f_lo 0.207 GHz, f_hi 1.035 GHz, overlap 81.5%, step 7.57%, duty 46.81…49.17% | yes | `ring.ss_cold` |
-| ring, bias | ring | fast and hot, 1.71 V | f_lo 0.452 GHz, f_hi 1.507 GHz, overlap 85.5%, step 5.78%, duty 48.14…49.24% | yes | `ring.ff_hot_low` |
-| ring, bias | ring | passives high | f_lo 0.273 GHz, f_hi 1.311 GHz, overlap 82.0%, step 7.35%, duty 48.64…51.25%, vmid 0.945 V | yes | `ring.ff_passives_high` |
-| ring, bias | ring | passives low | f_lo 0.383 GHz, f_hi 1.302 GHz, overlap 85.3%, step 5.88%, duty 46.97…48.49% | yes | `ring.ss_passives_low` |
-| divider | divider | slow and cold | ring top 1.045 GHz, test clock 1.254 GHz, count_errors 0 | yes | `divider.ss_cold` |
-| divider | divider | fast and hot, 1.71 V | ring top 1.517 GHz, test clock 1.820 GHz, count_errors 0 | yes | `divider.ff_hot_low` |
-| divider | divider | passives high | ring top 1.325 GHz, test clock 1.590 GHz, count_errors 0 | yes | `divider.ff_passives_high` |
-| divider | divider | passives low | ring top 1.308 GHz, test clock 1.570 GHz, count_errors 0 | yes | `divider.ss_passives_low` |
+| ring, bias, integral pump's flags | ring | slow and cold | f_lo 0.1998 GHz, f_hi 1.027 GHz, overlap 76.8%, step 8.00%, duty 46.83…49.22%, flags 0.4645 / 1.2497 V | yes | `ring.ss_cold` |
+| ring, bias, integral pump's flags | ring | fast and hot, 1.71 V | f_lo 0.4407 GHz, f_hi 1.4947 GHz, overlap 82.0%, step 6.09%, duty 48.12…49.24%, flags 0.4617 / 1.2548 V | yes | `ring.ff_hot_low` |
+| ring, bias, integral pump's flags | ring | passives high | f_lo 0.2707 GHz, f_hi 1.3468 GHz, overlap 78.3%, step 7.74%, duty 48.63…51.20%, flags 0.5113 / 1.3884 V, vmid 0.945 V | yes | `ring.ff_passives_high` |
+| ring, bias, integral pump's flags | ring | passives low | f_lo 0.3725 GHz, f_hi 1.2904 GHz, overlap 81.9%, step 6.20%, duty 47.01…48.53%, flags 0.4617 / 1.2548 V | yes | `ring.ss_passives_low` |
+| divider | divider | slow and cold | ring top 1.047 GHz, test clock 1.256 GHz, count_errors 0 | yes | `divider.ss_cold` |
+| divider | divider | fast and hot, 1.71 V | ring top 1.517 GHz, test clock 1.821 GHz, count_errors 0 | yes | `divider.ff_hot_low` |
+| divider | divider | passives high | ring top 1.328 GHz, test clock 1.594 GHz, count_errors 0 | yes | `divider.ff_passives_high` |
+| divider | divider | passives low | ring top 1.307 GHz, test clock 1.568 GHz, count_errors 0 | yes | `divider.ss_passives_low` |
 | duty detector, buffer, bias | duty | slow and cold | duty 50.03…50.17%, average less crossing duty −0.139…−0.053% | yes | `duty.ss_cold` |
 | duty detector, buffer, bias | duty | fast and hot, 1.71 V | duty 49.77…49.98%, average less crossing duty +0.029…+0.057% | yes | `duty.ff_hot_low` |
 | duty detector, buffer, bias | duty | passives high | duty 49.91…50.03%, average less crossing duty −0.111…−0.035% | yes | `duty.ff_passives_high` |
@@ -52,7 +55,7 @@ row at each crossing where it ran, as it does at the five corners.
 | PFD, pumps, bias | pump | passives low | **stopped by the bench's own check**: vmid moved 1.08 mV from the warm-up's snapshot in the first sweep (its bound is 1 mV) | no figures | `pump.ss_passives_low` |
 
 Slow and cold is one of the ring rows' 20 points in CI as well, with the same range figures.
-Its least ring duty, 46.81%, lies 0.81% inside the project's row. With passives high on fast
+Its least ring duty, 46.83%, lies 0.83% inside the project's row. With passives high on fast
 transistors, the bias's vmid sits at 0.945 V, 90 mV above its value at the other crossings,
 and the ring still holds every row there.
 
@@ -66,7 +69,7 @@ A scratch warm-up of 3 µs on the same header shows vmid still creeping there, 0
 high, as in the first cut. At 1.89 V the integral leg's lower edge lies about 0.05 V higher
 as well, because the leg is referenced to vdd/2 (doc/failures.md, integral pump, item 14).
 
-Each ring run took 47…65 CPU-s, each divider run 69…72 CPU-s, each duty run 12…16 CPU-s and
+Each ring run took 51…70 CPU-s, each divider run 69…83 CPU-s, each duty run 12…16 CPU-s and
 each pump run 156…186 CPU-s.
 
 ## Results of the first cut

@@ -468,11 +468,10 @@ gives 0.43 ps of the ring's control path.
 
 `make sim` runs every block as transistors at tt and 800 MHz from the preset codes and a 2 ns
 phase step until vint has settled, at ngspice's fast options, with the drawn ring's extraction.
-On the tree of commit `1f150ad` it settled in 99 reference cycles and gave a frequency error of
-29.4 ppm, a phase wander of 11.3 ps pp while the phase was still settling, a spur of −59.6 dBc,
-and the model within 2.25% of the 2 ns step over the first 100 cycles. Its floor run, the same
-options on behavioural blocks started in lock, printed 0.0 ps pp. The plot below shows that
-run.
+On the tree of commit `b72ee38` it settled in 269 reference cycles and gave a frequency error
+of 3.80 ppm, a phase wander of 3.39 ps pp, a spur of −62.7 dBc, and the model within 2.55% of the
+2 ns step over the first 100 cycles. Its floor run, the same options on behavioural blocks
+started in lock, printed 0.0 ps pp. The plot below shows that run.
 
 ![lock from a 2 ns phase step at tt](plots/lock_transient.png)
 

@@ -438,3 +438,9 @@ shown. Every open item is also a row of ``signoff/pending``.
      - The floor run starts the behavioural blocks in lock and runs as many cycles with the same options.
      - make sim on the tree of commit 1f150ad: floor_ps 0.0 beside a wander of 11.3 ps pp.
      - shown
+   * - L-23
+     - Band 31 at vlo ran 0.5094 GHz at ff, 125 C, 1.89 V: N = 10 could not lock.
+     - major
+     - Bands read at the flags; units 1.85 um, XRq3 2% shorter.
+     - CI run of commit 1b5ab9c: range_low 0.481 GHz.
+     - shown

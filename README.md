@@ -41,91 +41,87 @@ and a register block with the pump-code table.
 
 ## Results
 
-The figures below come from `.ci/run` of commit `6061540` in a clean clone with an empty HOME,
-run on 2026-12-22 on 8 cores (`signoff run signoff/vielo.toml -j 16` and `signoff run
-signoff/ring.toml -j 2`, runs in `build/signoff/`). It took 1787 s, of it 1594 s in vielo's
-spec check and 176 s in its planted faults, and 194 core-minutes in vielo (loop 61, duty 51,
-ring 24, model 22, pump 17) and 5 in the ring's configuration. Its verdict lines were
-`SIGNOFF OPEN vielo (not signed off): 3 passed; open: spec; not applicable: logic, liberty,
-arcs, reference, rebuilt` and `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt,
-goals`. The ring is drawn (`layout/ring.tcl`), and every bench that contains it simulates its
-extraction, with the parallel fingers and band units merged (`make extracted`). Every other
-block is simulated from its schematic, with junction areas on every transistor. The ring's own
-configuration signs off its DRC, LVS, extraction and `ring_span` at all 20 points (least 3.27
-at ff, 125 °C, 1.89 V). The CI run of commit `206dab2`, the same benches with make sim's floor
-repaired, gave the same figures in 1774 s with the same verdict lines. The CI run of commit `e33d481`, after junction areas were put on the ring fixture's diode
-loads, took 1610 s, 177 core-minutes in vielo and 4 in the ring's configuration, with the same verdict lines. Its worst figures differ
-from these only in lock_freq_typical 3.43 ppm, lock_phase_typical 1.29 ps, lock_freq 4.67 ppm,
-lock_phase 1.73 ps, spur −51.73 dBc and power 8.1238 mW; every other row's worst figure is
-the same. Rows in
+The figures below come from `.ci/run` of commit `1b5ab9c` in a clean clone with an empty HOME,
+run on 2026-12-23 on 8 cores (`signoff run signoff/vielo.toml -j 16` and `signoff run
+signoff/ring.toml -j 2`, runs in `build/signoff/`). It took 1426 s, of it 1264 s in vielo's
+spec check and 146 s in its planted faults, and 155 core-minutes in vielo (loop 45, duty 43,
+ring 19, model 17, pump 14) and 4 in the ring's configuration. Its verdict lines were
+`SIGNOFF OPEN vielo (not signed off): 2 passed; open: spec; not applicable: lock, logic,
+liberty, arcs, reference, rebuilt` and `SIGNOFF PASS ring: 5 passed; not applicable: lock, lef,
+rebuilt, goals`. The clone lay outside the folder that holds the specification's lock, so that
+run did not compare the locked limits; `signoff lock` in the working tree of the same commit
+printed `LOCK PASS`. The ring is drawn (`layout/ring.tcl`), and every bench that contains it
+simulates its extraction, with the parallel fingers and band units merged (`make extracted`).
+Every other block is simulated from its schematic, with junction areas on every transistor. The
+ring's own configuration signs off its DRC, LVS, extraction and `ring_span` at all 20 points
+(least 3.47 at ff, 125 °C, 1.89 V). The range rows take each band's ends with vint at the
+integral pump's flag thresholds, which the ring bench measures at each of its 20 points. Rows in
 **bold** are unmet and stand in `signoff/pending`.
 
 | row (limit) | figure | where | state |
 |---|---|---|---|
-| lock_freq_typical (≤ 100 ppm) | 3.49 ppm | tt, run 1 | met |
-| lock_phase_typical (≤ 20 ps) | 1.31 ps | tt, run 1 | met |
-| lock_freq (≤ 100 ppm) | tt 3.49, ss 2.94, ff 4.61, sf 3.56, fs 3.15 ppm | run 1 | met |
-| lock_phase (≤ 20 ps) | tt 1.31, ss 1.11, ff 1.71, sf 1.35, fs 1.17 ps | run 1 | met |
-| step_agreement (≤ 20%) | tt 0.88, ss 1.67, ff 0.87, sf 1.90, fs 1.57% | run 1 against the model | met |
+| lock_freq_typical (≤ 100 ppm) | 3.55 ppm | tt, run 1 | met |
+| lock_phase_typical (≤ 20 ps) | 1.33 ps | tt, run 1 | met |
+| lock_freq (≤ 100 ppm) | tt 3.55, ss 2.93, ff 4.11, sf 3.75, fs 2.78 ppm | run 1 | met |
+| lock_phase (≤ 20 ps) | tt 1.33, ss 1.10, ff 1.50, sf 1.41, fs 1.03 ps | run 1 | met |
+| step_agreement (≤ 20%) | tt 3.69, ss 0.80, ff 2.01, sf 3.69, fs 2.21% | run 1 against the model | met |
 | lock_count (0) | 0 at every corner | run 2 | met |
-| lock_correction (1) | 1 at every corner, the model within 11.3 … 23.8 ps of run 2 (limit 40 ps) | run 2 against the fit alone | met |
-| spur (≤ −32 dBc) | tt −53.6, ss −51.6, ff −57.2, sf −55.8, fs −52.9 dBc | run 3 | met |
-| range_low (≤ 0.5 GHz) | 0.4827 GHz worst (ff, 125 °C, 1.89 V) | 20 points | met |
-| range_high (≥ 1.0 GHz) | 1.0346 GHz worst (ss, −40 °C, 1.71 V) | 20 points | met |
-| band_overlap (≥ 10%) | 79.6% least (sf, −40 °C, 1.89 V) | 20 points | met |
-| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 2.00 MHz least (sf), 2.75 MHz greatest (ss) | model, N = 10 … 20 | met |
-| lock_time (≤ 20 µs) | 12.58 µs worst (ss) | model with the logic in cocotb, the ring's start-up included | met |
-| supply_jitter (≤ 100 ps) | tt 16.2, ss 18.3, ff 15.1, sf 23.7, fs 12.3 ps | model | met |
-| jitter (≤ 14 ps) | tt 7.87, ss 9.61, ff 7.98, sf 9.21, fs 8.36 ps (an estimate; noiseless reference) | model | met |
+| lock_correction (1) | 1 at every corner, the model within 10.8 … 20.6 ps of run 2 (limit 40 ps) | run 2 against the fit alone | met |
+| spur (≤ −32 dBc) | tt −56.3, ss −51.4, ff −62.3, sf −61.5, fs −51.4 dBc | run 3 | met |
+| range_low (≤ 0.5 GHz) | 0.4810 GHz worst (ff, 125 °C, 1.89 V), vint at vlo | 20 points | met |
+| range_high (≥ 1.0 GHz) | 1.027 GHz worst (ss, −40 °C, 1.71 V), vint at vhi | 20 points | met |
+| band_overlap (≥ 10%) | 76.2% least (ss, −40 °C, 1.89 V), between the flags | 20 points | met |
+| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 1.98 MHz least (sf), 2.86 MHz greatest (ss) | model, N = 10 … 20 | met |
+| lock_time (≤ 20 µs) | 12.40 µs worst (sf) | model with the logic in cocotb, the ring's start-up included | met |
+| supply_jitter (≤ 100 ps) | tt 16.7, ss 18.3, ff 15.3, sf 23.4, fs 12.5 ps | model | met |
+| jitter (≤ 14 ps) | tt 8.27, ss 9.47, ff 7.28, sf 9.62, fs 7.50 ps (an estimate; noiseless reference) | model | met |
 | duty (48 … 52%) | 49.45 … 50.57% in all 200 runs | duty bench, 10 samples at every corner | met |
-| power (≤ 18 mW, 1.0 GHz) | 8.12 mW | tt | met |
+| power (≤ 18 mW, 1.0 GHz) | 8.16 mW | tt | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | Icarus, cocotb | met |
-| flow_setup, flow_hold (≥ 0 ns) | setup 0.672 ns, hold 0.112 ns | flow bench | met |
+| flow_setup, flow_hold (≥ 0 ns) | setup 0.783 ns, hold 0.111 ns | flow bench | met |
 | flow_drc, flow_lvs (0) | 0 DRC errors (Magic), 0 LVS mismatches (Magic, Netgen) | flow bench | met |
-| logic_power, total power (≤ 18 mW) | 0.697 mW, 8.82 mW in all | flow bench, goal | met |
+| logic_power, total power (≤ 18 mW) | 0.696 mW, 8.85 mW in all | flow bench, goal | met |
 | own: flow_slew, flow_cap, flow_fanout, flow_antenna (0) | 0 each | flow bench | met |
-| own: kvdd (≤ 150 MHz/V) | tt 68.0, ss 76.1, ff 64.2, sf 100.7, fs 52.5 MHz/V | kvdd bench | met |
-| own: band_step (≤ 9%) | 7.59% at ss, −40 °C, 1.89 V | ring bench | met |
-| own: ctrl_pole (≥ 165 MHz) | 173.7 MHz least (ss), 223.5 MHz greatest | model bench | met |
-| own: supply_jitter_typical (≤ 100 ps) | 16.2 ps | model bench at tt | met |
+| own: kvdd (≤ 150 MHz/V) | tt 69.8, ss 76.7, ff 64.6, sf 100.0, fs 52.4 MHz/V | kvdd bench | met |
+| own: band_step (≤ 9%) | 8.00% at ss, −40 °C, 1.71 V | ring bench | met |
+| own: ctrl_pole (≥ 165 MHz) | 172.9 MHz least (ss), 225.3 MHz greatest | model bench | met |
+| own: supply_jitter_typical (≤ 100 ps) | 16.7 ps | model bench at tt | met |
 | own: pump_zero_cross (±10 ps) | **−24.9 … +69.6 ps** over codes 1 and 3, worst at sf, code 1, 0.40 V | pump bench | **unmet** |
 | own: pump_gain, pump_gain_code1 | code 3 ≥ 0.0174 fC/ps, code 1 ≥ 0.0087 fC/ps | pump bench | met |
 | own: pump_reset_pulse, pre_pulse | 173.4 … 276.9 ps; 0 ps | pfd bench | met |
 | own: divider_count (0) | 0 at every corner | divider bench | met |
-| own: ring_duty_min/max (46 … 54%) | 46.47 … 50.58% over every band | ring bench | met |
+| own: ring_duty_min/max (46 … 54%) | 46.50 … 50.56% over every band | ring bench | met |
 | own: duty_avg_vs_cross (±0.2%) | −0.128 … +0.066% | duty bench | met |
 | own: duty_step (≤ 0.8%) | **2.876%** at ss, 1 GHz, codes 62 to 63 | duty_range bench | **unmet** |
 | own: duty_range_lo, duty_range_hi (≤ 44%, ≥ 56%) | 43.35%, 57.40% at ff, 0.5 GHz | duty_range bench | met |
 | own: duty_rise_ss, duty_rise_ff (≥ 0.01%) | 0.67%, 0.188% | duty_range bench | met |
-| own: vprop_at_lock (±50 mV) | −0.59 … +0.07 mV | run 1 | met |
+| own: vprop_at_lock (±50 mV) | −0.65 … +0.16 mV | run 1 | met |
 
-The landing CI of commit `d82ec60`, whose benches differ from these only in a planted fault's
-row, the power bench's place in the ngspice queue and the model's ring start-up, ran 4668 s on
-the landing machine, over
-the plan's 60 minutes (`dr9/ci_time` in `signoff/pending`). The machine of these figures ran the
-same ring deck at 0.148 CPU-s a simulated ns, where the machine of the earlier sessions took
-0.547.
+The landing CI of commit `d82ec60`, with the earlier ring and ring bench, ran 4668 s on the
+landing machine, over the plan's 60 minutes (`dr9/ci_time` in `signoff/pending`). The machine of
+2026-12-22 ran the same ring deck at 0.148 CPU-s a simulated ns, where the machine of the earlier
+sessions took 0.547.
 
 Run 1 is the settling run (transistor PFD, pumps and bias, the ring and divider as a fitted phase
 integrator), with Gear integration at reltol 1e-4 and chgtol 1e-16. It stops at the first cycle
-at which vint's slope over the last 20 cycles is within the limit, after 118 (ff) to 187 (sf)
+at which vint's slope over the last 20 cycles is within the limit, after 90 (ff) to 200 (sf)
 cycles. Its numerical floor `floor1_ps`, the same run on behavioural PFD and pumps over as many
-cycles, is 0.66 … 5.58 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
+cycles, is 1.10 … 5.77 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
 from snapshots of the running ring, PFD and pumps at run 1's end state, at ngspice's default
 tolerances, because the charge-accurate ones cost about 15 CPU-s a simulated ns. Their floor
 `floor2_ps`, the same runs on behavioural blocks, printed 0.0 ps at every corner. The model for
 the correction check starts from the same state with this corner's fit alone, and the loop's
-band is fitted in a sweep that starts at its lock point. The transistor ring ran 72 … 146 ppm
+band is fitted in a sweep that starts at its lock point. The transistor ring ran −68 … +136 ppm
 off that fit at the hand-over (`fit_offset_ppm`).
 
 The jitter and the phase noise by source are estimates from .noise and the ring's impulse
-sensitivity. The ring's control path gives 4.9 … 6.2 ps of it and the bias (the mid-supply
-buffer through R_P) 5.2 … 6.9 ps; the ring's stages give 0.8 … 1.1 ps and the fixed leg's
-filter resistor 0.32 … 0.60 ps. The cold start in the model follows the ring's start-up after
+sensitivity. The ring's control path gives 4.6 … 6.2 ps of it and the bias (the mid-supply
+buffer through R_P) 4.9 … 6.8 ps; the ring's stages give 0.7 … 1.1 ps and the fixed leg's
+filter resistor 0.26 … 0.60 ps. The cold start in the model follows the ring's start-up after
 en at its corner (`make startup`, `tests/cases/ring_startup.json`). The phase-noise plot below
 comes from the model run at tt of the same CI run, and the tuning plot from `make plots` on the
-drawn ring's extraction (tree of commit `42c2d99`). The
-fit's reach from vmid to the window flags is 15.3 … 18.1% below and 12.1 … 15.3% above.
+drawn ring's extraction (tree of commit `b72ee38`). The
+fit's reach from vmid to the window flags is 15.1 … 17.8% below and 12.0 … 15.1% above.
 
 ![phase noise by source at tt](doc/plots/phase_noise.png) ![ring tuning curves at tt](doc/plots/ring_tuning.png)
 

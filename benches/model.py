@@ -2,7 +2,6 @@
 """Loop model bench"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from vielo import closure, fit, measure, model, noise, pump_table  # noqa: E402
 from vielo.ringsweep import kvdd_hz_per_v  # noqa: E402
-from vielo.spice import (F_REF_HZ, BenchError, header_lines, log, print_cpu,  # noqa: E402
-                         run_parallel, vdd, workdir)
+from vielo.spice import (F_REF_HZ, BenchError, header_lines, log, point_name,  # noqa: E402
+                         print_cpu, run_parallel, vdd, workdir)
 from pump import flag_thresholds_v  # noqa: E402
 
 NDIVS = range(10, 21)
@@ -172,12 +171,12 @@ def main():
         f"({len(filter_paths)} segments: {' '.join(filter_paths)})")
 
     # cold start through the logic, the ring following its start-up after en
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    log(f"ring start-up at {corner} from {START_CASES.relative_to(ROOT)}")
-    # a corner missing from the case file stops the bench here, not inside cocotb
-    model.start_profile_of(START_CASES, corner)
+    point = point_name()
+    log(f"ring start-up at {point} from {START_CASES.relative_to(ROOT)}")
+    # a point missing from the case file stops the bench here, not inside cocotb
+    model.start_profile_of(START_CASES, point)
     times = closure.lock_times_us(params_path, list(NDIVS), Path(folder) / "closure",
-                                  start_profile=(START_CASES, corner))
+                                  start_profile=(START_CASES, point))
     for ndiv, t_us in times.items():
         log(f"lock time N = {ndiv}: {t_us:.2f} us")
     print(f"lock_time_us = {max(times.values()):.3f}")

@@ -11,72 +11,123 @@ sys.path.insert(0, str(ROOT))
 from vielo import measure  # noqa: E402
 from vielo.ringsweep import ring_fixture  # noqa: E402
 from vielo.spice import (BenchError, code_sources, control, header_lines, log,  # noqa: E402
-                         print_cpu, run_deck, vdd, workdir)
+                         point_name, print_cpu, run_deck, run_parallel, vdd,
+                         workdir)
 
 BAND = 12
 T_EN_S = 10e-9
-T_STOP_S = 3.2e-6
-WINDOW_S = 20e-9
-FINAL_S = 200e-9        # the last 200 ns give the settled frequency
+RUN_AFTER_EN_S = 12e-6      # band search's sixth count ends about 10.3 us after en
+EARLY_S = 2e-6              # 20 ns windows up to here, while the bias starts; 100 ns after
+EARLY_WINDOW_S = 20e-9
+LATE_WINDOW_S = 100e-9
 FIRST_COUNT_S = 1.16e-6     # the logic's first band count after en (bias wait, then a count)
+PROBES = "v(ck_ring) v(xring.fg) v(xring.ntf) v(xring.vc) v(xring.vq)"
 
 
-def startup_deck(folder):
+def cold_deck(folder):
     """Bias and ring from a cold start: en rises at T_EN_S for both, vint and vprop at the
     bias's vmid, band BAND."""
+    t_stop = T_EN_S + RUN_AFTER_EN_S
     return (
         "VIELO ring start-up after enable\n" + header_lines(folder, [], core=False)
         + ring_fixture(code_sources("b", BAND, 5), "Eint vint 0 vmid 0 1\n",
                        cold_enable_s=T_EN_S)
-        + f".tran 10p {T_STOP_S:.6g} 0 25p\n"
-        + control("startup.raw", "v(ck_ring) v(en) v(vmid)"))
+        + f".tran 10p {t_stop:.6g} 0 25p\n"
+        + control("cold.raw", PROBES))
 
 
-def profile(rises):
-    """Window centres after en and each window's frequency relative to the settled one: from
-    its periods where it holds three edges, else from its count (none: stopped, -1)."""
-    f_final = measure.mean_frequency_hz(rises, T_STOP_S - FINAL_S, T_STOP_S)
-    starts = np.arange(T_EN_S, T_STOP_S - WINDOW_S, WINDOW_S)
-    t_rel, error = [], []
-    for start in starts:
-        inside = rises[(rises >= start) & (rises <= start + WINDOW_S)]
+def settled_deck(folder):
+    """The same ring and bias from their operating point with en high: the settled frequency."""
+    return (
+        "VIELO ring from its operating point\n" + header_lines(folder, [], core=False)
+        + ring_fixture(code_sources("b", BAND, 5), "Eint vint 0 vmid 0 1\n", settled=True)
+        + ".ic v(xring.x3)=0\n"
+        + f".tran 10p {RUN_AFTER_EN_S:.6g} 0 25p\n"
+        + control("settled.raw", PROBES))
+
+
+def windows():
+    """(start, end) of each window, as time after en (after the start for the settled run)."""
+    early = np.arange(0.0, EARLY_S, EARLY_WINDOW_S)
+    late = np.arange(EARLY_S, RUN_AFTER_EN_S - LATE_WINDOW_S / 2, LATE_WINDOW_S)
+    starts = np.concatenate([early, late])
+    widths = np.where(starts < EARLY_S, EARLY_WINDOW_S, LATE_WINDOW_S)
+    return starts, starts + widths
+
+
+def window_frequencies_hz(rises, t0):
+    """Each window's frequency: from its periods where it holds three edges, else from its
+    count (none: stopped, 0)."""
+    f = []
+    for start, end in zip(*windows()):
+        inside = rises[(rises >= t0 + start) & (rises <= t0 + end)]
         if inside.size >= 3:
-            f = (inside.size - 1) / (inside[-1] - inside[0])
+            f.append((inside.size - 1) / (inside[-1] - inside[0]))
         else:
-            f = inside.size / WINDOW_S
-        t_rel.append(start + WINDOW_S / 2 - T_EN_S)
-        error.append(f / f_final - 1)
-    return f_final, np.array(t_rel), np.array(error)
+            f.append(inside.size / (end - start))
+    return np.array(f)
 
 
 def settled_from_s(t_rel, error, bound):
-    """Time after en from which every window lies within bound."""
+    """Time after en from which every window lies within bound; None if the last one does not."""
     outside = np.flatnonzero(np.abs(error) > bound)
     if outside.size == 0:
         return float(t_rel[0])
     if outside[-1] + 1 >= t_rel.size:
-        raise BenchError(f"ring not within {bound * 100:.1f}% by the end of the run")
+        return None
     return float(t_rel[outside[-1] + 1])
 
 
 def main():
     folder = workdir()
-    data, _ = run_deck(folder, "startup", startup_deck(folder), T_STOP_S)
-    rises = measure.edge_times(data["time"], data["v(ck_ring)"], vdd() / 2, "rise")
-    f_final, t_rel, error = profile(rises)
+    point = point_name()
+    t_stop_cold = T_EN_S + RUN_AFTER_EN_S
+    (cold, _), (settled, _) = run_parallel([
+        lambda: run_deck(folder, "cold", cold_deck(folder), t_stop_cold),
+        lambda: run_deck(folder, "settled", settled_deck(folder), RUN_AFTER_EN_S)])
+    level = vdd() / 2
+    rises_cold = measure.edge_times(cold["time"], cold["v(ck_ring)"], level, "rise")
+    rises_settled = measure.edge_times(settled["time"], settled["v(ck_ring)"], level, "rise")
+
+    # each window against the same window of the ring from its operating point
+    starts, ends = windows()
+    t_rel = (starts + ends) / 2
+    f_cold = window_frequencies_hz(rises_cold, T_EN_S)
+    f_settled = window_frequencies_hz(rises_settled, 0.0)
+    if np.any(f_settled <= 0):
+        raise BenchError("the ring from its operating point stopped in a window")
+    error = f_cold / f_settled - 1
     np.savetxt(Path(folder) / "startup_profile.txt", np.column_stack([t_rel, error]),
-               header="t_after_en_s f_over_settled_minus_1")
-    first_ring_s = float(rises[rises > T_EN_S][0] - T_EN_S)
+               header=f"point {point}; band {BAND}; t_after_en_s f_over_settled_minus_1")
+
+    # the settled run's own drift after its first microsecond (the bands' floating plates)
+    f_ref = measure.mean_frequency_hz(rises_settled, RUN_AFTER_EN_S - 1e-6, RUN_AFTER_EN_S)
+    f_early = measure.mean_frequency_hz(rises_settled, 1e-6, 2e-6)
+    first_ring_s = float(rises_cold[rises_cold > T_EN_S][0] - T_EN_S)
+    counting = t_rel >= FIRST_COUNT_S
+    worst = int(np.argmax(np.abs(np.where(counting, error, 0.0))))
     at_count = float(np.interp(FIRST_COUNT_S, t_rel, error))
-    log(f"band {BAND}: {f_final / 1e6:.1f} MHz settled; first ring edge {first_ring_s * 1e9:.1f} ns "
-        f"after en; profile of {t_rel.size} windows in startup_profile.txt")
-    print(f"f_settled_mhz = {f_final / 1e6:.2f}")
+    late = {name: (np.interp(T_EN_S + FIRST_COUNT_S, cold["time"], cold[name])
+                   - np.interp(FIRST_COUNT_S, settled["time"], settled[name])) * 1e3
+            for name in PROBES.split()[1:]}
+    log(f"{point}, band {BAND}: {f_ref / 1e6:.2f} MHz settled ({(f_ref / f_early - 1) * 100:+.3f}% "
+        f"from 1...2 us to the last us of the run from the operating point); first ring edge "
+        f"{first_ring_s * 1e9:.1f} ns after en; {t_rel.size} windows in startup_profile.txt")
+    log("at the first count, cold less settled: "
+        + ", ".join(f"{name} {mv:+.2f} mV" for name, mv in late.items()))
+    print(f"f_settled_mhz = {f_ref / 1e6:.2f}")
+    print(f"settled_drift_pct = {(f_ref / f_early - 1) * 100:.3f}")
     print(f"first_edge_ns = {first_ring_s * 1e9:.2f}")
-    print(f"within_1pct_us = {settled_from_s(t_rel, error, 0.01) * 1e6:.3f}")
-    print(f"within_03pct_us = {settled_from_s(t_rel, error, 0.003) * 1e6:.3f}")
+    for name, bound in (("within_1pct_us", 0.01), ("within_03pct_us", 0.003)):
+        t_in = settled_from_s(t_rel, error, bound)
+        if t_in is None:
+            log(f"{name}: the ring is not within {bound * 100:g}% of the settled one by the end "
+                f"of the run, {RUN_AFTER_EN_S * 1e6:g} us after en")
+        else:
+            print(f"{name} = {t_in * 1e6:.3f}")
     print(f"error_at_first_count_pct = {at_count * 100:.3f}")
-    print(f"worst_after_first_count_pct = "
-          f"{np.max(np.abs(error[t_rel >= FIRST_COUNT_S])) * 100:.3f}")
+    print(f"worst_after_first_count_pct = {error[worst] * 100:.3f}")
+    print(f"worst_after_first_count_us = {t_rel[worst] * 1e6:.3f}")
     print_cpu()
 
 

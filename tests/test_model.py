@@ -315,15 +315,15 @@ def test_start_profile_slows_the_ring_after_en_and_then_lets_go():
     assert np.mean(slow_out[55:]) == pytest.approx(np.mean(plain_out[55:]), rel=1e-3)
 
 
-def test_start_profile_file_needs_its_corner(tmp_path):
+def test_start_profile_file_needs_its_point(tmp_path):
     path = tmp_path / "startup.json"
-    path.write_text(json.dumps({"corners": {"tt": {"t_after_en_s": [0, 1e-6],
-                                                   "error": [-0.1, 0.0]}}}))
-    after, error = model.start_profile_of(path, "tt")
+    path.write_text(json.dumps({"points": {"tt 27 C 1.8 V": {"t_after_en_s": [0, 1e-6],
+                                                             "error": [-0.1, 0.0]}}}))
+    after, error = model.start_profile_of(path, "tt 27 C 1.8 V")
     assert list(error) == [-0.1, 0.0]
     with pytest.raises(model.ModelError):
-        model.start_profile_of(path, "nocorner")
-    path.write_text(json.dumps({"corners": {"tt": {"t_after_en_s": [1e-6, 0],
-                                                   "error": [-0.1, 0.0]}}}))
+        model.start_profile_of(path, "tt -40 C 1.8 V")
+    path.write_text(json.dumps({"points": {"tt 27 C 1.8 V": {"t_after_en_s": [1e-6, 0],
+                                                             "error": [-0.1, 0.0]}}}))
     with pytest.raises(model.ModelError):
-        model.start_profile_of(path, "tt")
+        model.start_profile_of(path, "tt 27 C 1.8 V")

@@ -131,7 +131,7 @@ def lock_time_s(lock_flags, phase_errors_s, t_ref_s, window_s=PHASE_WINDOW_S):
 def lock_times_us(params_json_path, ndivs, work_dir, start_profile=None):
     """Cold-start lock time of each divide ratio: the logic from power-up and enable, 40 us
     against the model; the later of the last rise of lock and the phase error entering
-    +-100 ps for good. Any N that does not lock raises. start_profile: (case file, corner) of
+    +-100 ps for good. Any N that does not lock raises. start_profile: (case file, point) of
     the ring's start-up after en, which the model then follows."""
     ndivs = [int(n) for n in ndivs]
     if not Path(params_json_path).is_file():
@@ -144,8 +144,8 @@ def lock_times_us(params_json_path, ndivs, work_dir, start_profile=None):
     log(f"lock time at N = {ndivs} with {params_json_path}")
     env = {"VIELO_NDIVS": ",".join(str(n) for n in ndivs), "VIELO_RESULTS": str(results_path)}
     if start_profile is not None:
-        path, corner = start_profile
-        env["VIELO_START_PROFILE"] = f"{Path(path).resolve()}:{corner}"
+        path, point = start_profile
+        env["VIELO_START_PROFILE"] = f"{Path(path).resolve()}:{point}"
     passed = run_cases(runner, "lock_time", params_json_path, work_dir, env=env)
     if not results_path.is_file():
         raise ClosureError("lock time run wrote no results")

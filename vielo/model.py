@@ -157,16 +157,17 @@ def proportional_node_v(params, vprop0_v, vring0_v, i_prop_a, t_s):
                           params.r_p_ohm * params.c_p_f, params.tau_ctrl_s, t_s)
 
 
-def start_profile_of(path, corner):
-    """(t after en, f/f_settled - 1) of the ring at this corner from a start-up case file."""
+def start_profile_of(path, point):
+    """(t after en, f/f_settled - 1) of the ring at this point ("ss -40 C 1.71 V") from a
+    start-up case file."""
     try:
-        entry = json.loads(Path(path).read_text())["corners"][corner]
+        entry = json.loads(Path(path).read_text())["points"][point]
         after = np.asarray(entry["t_after_en_s"], dtype=float)
         error = np.asarray(entry["error"], dtype=float)
     except (OSError, ValueError, KeyError, TypeError) as exc:
-        raise ModelError(f"{path}: no start-up profile at {corner} ({exc})") from exc
+        raise ModelError(f"{path}: no start-up profile at {point} ({exc})") from exc
     if after.size < 2 or after.size != error.size or np.any(np.diff(after) <= 0):
-        raise ModelError(f"{path}: start-up profile at {corner} is not a rising time series")
+        raise ModelError(f"{path}: start-up profile at {point} is not a rising time series")
     return after, error
 
 

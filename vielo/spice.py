@@ -32,13 +32,23 @@ def log(msg):
 
 
 # Every bench runs under signoff, which sets SIGNOFF_HEADER (models, temperature, supply),
-# SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR (the run folder) and SIGNOFF_VDD. Decks are written
+# SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR (the run folder), SIGNOFF_CORNER, SIGNOFF_TEMP and
+# SIGNOFF_VDD. Decks are written
 # to and run in SIGNOFF_DIR, nothing is shared between benches, and nothing is cached.
 def vdd():
     try:
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as exc:
         raise BenchError("SIGNOFF_VDD is not set: run through signoff") from exc
+
+
+def point_name():
+    """The point that signoff runs, as the start-up case file keys it: "ss -40 C 1.71 V"."""
+    try:
+        return (f"{os.environ['SIGNOFF_CORNER']} {float(os.environ['SIGNOFF_TEMP']):g} C "
+                f"{float(os.environ['SIGNOFF_VDD']):g} V")
+    except (KeyError, ValueError) as exc:
+        raise BenchError(f"the point is not set ({exc}): run through signoff") from exc
 
 
 def workdir():

@@ -5,11 +5,13 @@ import os
 
 import cocotb
 
-from loop_harness import CTRL, CTRL_ENABLE, NDIV, Loop, LogicCaseError, params_from_env
+from loop_harness import (BAND, COUNT, CTRL, CTRL_ENABLE, ERROR, NDIV, STATE, Loop,
+                          LogicCaseError, params_from_env)
 from vielo.closure import ClosureError, lock_time_s
 from vielo.model import start_profile_of
 
 RUN_S = 40e-6
+STATE_NAMES = ("off", "bias", "search", "lock wait", "trim", "ready", "error")
 
 
 @cocotb.test()
@@ -21,9 +23,9 @@ async def lock_time(dut):
     ndivs = [int(n) for n in os.environ["VIELO_NDIVS"].split(",")]
     profile = None
     if os.environ.get("VIELO_START_PROFILE"):
-        path, _, corner = os.environ["VIELO_START_PROFILE"].rpartition(":")
-        profile = start_profile_of(path, corner)
-        dut._log.info(f"ring start-up from {path} at {corner}: {profile[1][0] * 100:+.1f}% "
+        path, _, point = os.environ["VIELO_START_PROFILE"].rpartition(":")
+        profile = start_profile_of(path, point)
+        dut._log.info(f"ring start-up from {path} at {point}: {profile[1][0] * 100:+.1f}% "
                       f"{profile[0][0] * 1e6:.2f} us after en")
     results = {}
     failures = []
@@ -43,11 +45,16 @@ async def lock_time(dut):
         except ClosureError as exc:
             failures.append(ndiv)
             results[ndiv] = None
-            dut._log.info(f"N = {ndiv}: {exc} ({RUN_S * 1e6:.0f} us run)")
+            status = {name: await loop.read(addr) for name, addr in
+                      (("STATE", STATE), ("ERROR", ERROR), ("BAND", BAND), ("COUNT", COUNT))}
+            status["STATE"] = STATE_NAMES[status["STATE"]] if status["STATE"] < len(STATE_NAMES) else status["STATE"]
+            dut._log.info(f"N = {ndiv}: {exc} ({RUN_S * 1e6:.0f} us run); at its end "
+                          + ", ".join(f"{name} {value}" for name, value in status.items()))
             continue
         results[ndiv] = t_us
-        dut._log.info(f"N = {ndiv}: band {run[-1].band}, pump codes {run[-1].icp_i},{run[-1].icp_p}: "
-                      f"lock time {t_us:.2f} us")
+        count = await loop.read(COUNT)
+        dut._log.info(f"N = {ndiv}: band {run[-1].band} (count {count}), pump codes "
+                      f"{run[-1].icp_i},{run[-1].icp_p}: lock time {t_us:.2f} us")
 
     with open(os.environ["VIELO_RESULTS"], "w") as handle:
         json.dump({str(n): t for n, t in results.items()}, handle, indent=1)

@@ -237,9 +237,12 @@ searches the band again without setting `lol`.
 
 In the model closed around the logic, the cold-start lock time was at most 12.40 µs over every
 divide ratio and corner, against the limit of 20 µs (model bench, CI run of commit `1b5ab9c`).
-The model's ring follows the transistor ring's start-up after `en` at that corner: it runs
-within 1% of its settled frequency 0.45 to 0.81 µs after `en`, before the first count at
-1.16 µs (`make startup`).
+The model's ring follows the transistor ring's start-up after `en` at that corner. Measured
+against the same ring started from its operating point, band 12 runs 0.3 to 3.4% slow at the
+first count (1.16 µs after `en`) and is still 0.2 to 1.4% slow 12 µs after `en`: the filtered
+gates of the fixed leg and the tails have not settled when the start-up kick ends (`make
+startup` on the circuits of commit `4de4ba6`). At slow transistors, −40 °C and 1.71 V, N = 20
+then counts band 0 at 58, on `ACCEPT_LO`, and locks in the model.
 
 ### Duty trim
 

@@ -21,7 +21,8 @@ EARLY_S = 2e-6              # 20 ns windows up to here, while the bias starts; 1
 EARLY_WINDOW_S = 20e-9
 LATE_WINDOW_S = 100e-9
 FIRST_COUNT_S = 1.16e-6     # the logic's first band count after en (bias wait, then a count)
-PROBES = "v(ck_ring) v(xring.fg) v(xring.ntf) v(xring.vc) v(xring.vq)"
+PROBES = "v(ck_ring) v(xring.fg) v(xring.ntf) v(xring.vc) v(xring.vq) v(xring.ks)"
+GATES = ("v(xring.fg)", "v(xring.ntf)", "v(xring.vc)", "v(xring.vq)")
 
 
 def cold_deck(folder):
@@ -32,6 +33,7 @@ def cold_deck(folder):
         "VIELO ring start-up after enable\n" + header_lines(folder, [], core=False)
         + ring_fixture(code_sources("b", BAND, 5), "Eint vint 0 vmid 0 1\n",
                        cold_enable_s=T_EN_S)
+        + f".save {PROBES}\n"       # only these: six 12 us runs side by side fit in memory
         + f".tran 10p {t_stop:.6g} 0 25p\n"
         + control("cold.raw", PROBES))
 
@@ -42,6 +44,7 @@ def settled_deck(folder):
         "VIELO ring from its operating point\n" + header_lines(folder, [], core=False)
         + ring_fixture(code_sources("b", BAND, 5), "Eint vint 0 vmid 0 1\n", settled=True)
         + ".ic v(xring.x3)=0\n"
+        + f".save {PROBES}\n"
         + f".tran 10p {RUN_AFTER_EN_S:.6g} 0 25p\n"
         + control("settled.raw", PROBES))
 
@@ -109,7 +112,7 @@ def main():
     at_count = float(np.interp(FIRST_COUNT_S, t_rel, error))
     late = {name: (np.interp(T_EN_S + FIRST_COUNT_S, cold["time"], cold[name])
                    - np.interp(FIRST_COUNT_S, settled["time"], settled[name])) * 1e3
-            for name in PROBES.split()[1:]}
+            for name in GATES}
     log(f"{point}, band {BAND}: {f_ref / 1e6:.2f} MHz settled ({(f_ref / f_early - 1) * 100:+.3f}% "
         f"from 1...2 us to the last us of the run from the operating point); first ring edge "
         f"{first_ring_s * 1e9:.1f} ns after en; {t_rel.size} windows in startup_profile.txt")
@@ -118,6 +121,11 @@ def main():
     print(f"f_settled_mhz = {f_ref / 1e6:.2f}")
     print(f"settled_drift_pct = {(f_ref / f_early - 1) * 100:.3f}")
     print(f"first_edge_ns = {first_ring_s * 1e9:.2f}")
+    ks = cold["v(xring.ks)"]
+    kick_end = np.flatnonzero((cold["time"] > T_EN_S) & (ks < level))
+    if kick_end.size == 0:
+        raise BenchError("the start-up kick did not end within the run")
+    print(f"kick_end_us = {(cold['time'][kick_end[0]] - T_EN_S) * 1e6:.3f}")
     for name, bound in (("within_1pct_us", 0.01), ("within_03pct_us", 0.003)):
         t_in = settled_from_s(t_rel, error, bound)
         if t_in is None:

@@ -21,20 +21,32 @@ XMfq fd nq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * fixed leg diode, gate filtered below 20 kHz to vdd
 XMfd fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; one feed unit: the leg is 4.25 of these
+* kick booster: three more diode units and their current while the kick lasts, so that fd carries
+* 22 pF to its final voltage at four times the slew and gm; the same current density, so the same
+* voltage. Drain switches on ksd, which falls after ks: XMks has parted fg from fd before the
+* booster stops, and fd then settles alone, with no current left in the booster
+XMfd2 fd2 fd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 m=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMbs1 fd2 ksd fd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 4x XMks: its drop keeps XMfd2 within 0.15 mV of XMfd's density
+XMfq2 fq2 nq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; 3x XMfq
+XMbs2 fd ksd fq2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRfix fd fg vss sky130_fd_pr__res_high_po w=0.35 l=480       ; ~480 kohm: with XCfix a 15 kHz pole, its own noise near 1 ps
 XCfix fg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12         ; ~22 pF to vdd, the feed's source rail
 
-* start-up kick: XRfix shorted while en is low and for ~0.5 us after it rises, so that fg has
-* settled before band search counts; fg rests near its diode's voltage, not at vdd, so that it
-* settles within 0.2 us
+* start-up kick: XRfix, XRnt and XRvf shorted while en is low and for 0.51...0.93 us after it
+* rises; from band search's first count on, 1.16 us after en, the ring runs within 0.5% of its
+* settled frequency (make startup)
 XMkp kk en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; kk high while en=0
 XMkn kk nq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42       ; ~1.2 uA from the flat reference discharges XCk
-XCk kk vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                  ; ~0.8 pF: kick ~0.5...0.75 us
+XCk kk vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                  ; ~0.8 pF: kick 0.51...0.93 us
 XMk1n kb kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMk1p kb kk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMk2n ks kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMk2p ks kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMks fd ks fg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; NMOS: fd sits ~1.2 V below vdd, where a PMOS switch would not open
+XMd1n ksb ks vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; ksd: ks two gates later
+XMd1p ksb ks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMd2n ksd ksb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMd2p ksd ksb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26
 
 * cascode gate: one feed unit's Vsg plus 0.2 V below vdd
 XMcr vcr ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 10 uA
@@ -53,12 +65,13 @@ XMfc vrs vc fs vdd sky130_fd_pr__pfet_01v8 w=30.6 l=0.5 m=4 ad=4.44 as=4.44 pd=3
 XRq1 vdd vq vss sky130_fd_pr__res_high_po w=0.35 l=400             ; ~400 kohm: 2 uA
 XRq2 vq vss vss sky130_fd_pr__res_high_po w=0.35 l=400
 XCq vq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5                ; ~9 pF: its kT/C sets vq's share of the jitter, pole ~90 kHz
+XCen vq en sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                  ; ~25 fF from en: gives back the charge that the natives take from vq as the legs start (4...6 mV)
 
 * tail reference from the filtered fixed leg: 40 uA, so that ntf follows within the kick
 XMtr nt fg vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=1.5 ad=5.57 as=5.57 pd=39.0 ps=39.0
 XMtd nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRnt nt ntf vss sky130_fd_pr__res_high_po w=0.35 l=500             ; ~500 kohm
-XMks2 nt ks ntf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; shorted during the kick, as XRfix
+XMks2 nt ks ntf vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; native: nt sits ~0.8 V above vss, where a plain NMOS barely opens at ss, -40 C
 XCnt ntf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3              ; ~5.5 pF to vss, the tails' source rail: 60 kHz, keeps XMtd's flicker out of the legs
 
 * integral leg: native pair, vint against vq; its Vgs cancels and it conducts down to vint 0.2 V cold

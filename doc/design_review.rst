@@ -444,3 +444,9 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Bands read at the flags; units 1.85 um, XRq3 2% shorter.
      - CI run of commit 1b5ab9c: range_low 0.481 GHz.
      - shown
+   * - L-24
+     - After a cold enable the ring ran up to 3.35% slow through band search: the kick ended before fg, ntf and vq had settled.
+     - major
+     - Kick booster on fd, native switch on ntf, 25 fF from en to vq.
+     - make startup: within 0.47% from the first count.
+     - shown

@@ -31,11 +31,11 @@ BLOCKS = [
     ("stages", (-1.0, 19.5, 78.0, 29.0)),
     ("restorer and dummies", (-1.0, 29.5, 80.0, 67.5)),
     ("vrs", (85.5, 2.0, 98.5, 14.0)),
-    ("feed, references, V-to-I legs", (103.0, 0.5, 318.5, 14.5)),
-    ("channel", (103.0, 15.0, 318.5, 44.0)),
-    ("mirrors, cascodes, resistors, small filters", (103.0, 44.5, 361.0, 101.5)),
-    ("filter capacitors", (103.0, 102.0, 345.0, 199.0)),
-    ("guard ring", (100.2, -0.6, 363.8, 202.6)),
+    ("feed, references, V-to-I legs", (103.0, 0.5, 353.0, 14.5)),
+    ("channel", (103.0, 15.0, 353.0, 47.6)),
+    ("mirrors, cascodes, resistors, small filters", (103.0, 48.1, 393.0, 105.1)),
+    ("filter capacitors", (103.0, 105.6, 345.0, 202.6)),
+    ("guard ring", (100.2, -0.6, 397.0, 206.2)),
 ]
 LABEL_LAYER = (1000, 0)
 

@@ -514,7 +514,7 @@ foreach i {1 2 3} {
 # channel, 0.9 um apart from y0 up, listed here bottom first.
 set y0 15.6
 set nets {vss enb en ibias ks kb kk ntf nq rq sq nt fd fg vcd vcr vc fs vrs
-          sia sib di dq oi spa spb dp op vq vint vprop vdd}
+          sia sib di dq oi spa spb dp op vq vint vprop fd2 fq2 ksb ksd vdd}
 set yt [dict create]
 set k 0
 foreach net $nets {
@@ -536,7 +536,7 @@ mos XMboff $NFET 0.42 0.15 1 + t:$row_a 1 1 tie 1
 mos XMb $NFET 2 1 1 + t:$row_a 1 1 tie 1
 mos XMcr $NFET 2 1 1 + t:$row_a 1 1 tie 1
 mos XMks3 $NFET 1 0.15 1 + t:$row_a 1 1 -1
-mos XMks2 $NFET 1 0.15 1 + t:$row_a 1 1 -1
+set cursor [expr {$cursor + 4.67}]                ;# XMks2's first place, kept so that the risers stay
 mos XMks $NFET 4 0.15 1 + t:$row_a 1 1 -1
 mos XMk1n $NFET 0.42 0.15 1 + t:$row_a 1 1 tie 1
 mos XMk2n $NFET 0.42 0.15 1 + t:$row_a 1 1 tie 1
@@ -555,6 +555,12 @@ mos XMia $NNAT 10 0.9 8 + t:$row_a 1 1 -1
 mos XMib $NNAT 10 0.9 8 + t:$row_a 1 1 -1
 mos XMpa $NLVT 10 0.5 4 + t:$row_a 1 1 -1
 mos XMpb $NLVT 10 0.5 4 + t:$row_a 1 1 -1
+mos XMks2 $NNAT 2 0.5 1 + t:$row_a 1 1 -1
+mos XMbs1 $NFET 4 0.15 4 + t:$row_a 1 1 -1
+mos XMbs2 $NFET 4 0.15 4 + t:$row_a 1 1 -1
+mos XMfq2 $NFET 4 1 3 + t:$row_a 1 1 tie 1
+mos XMd1n $NFET 0.42 0.15 1 + t:$row_a 1 1 tie 1
+mos XMd2n $NFET 0.84 0.15 1 + t:$row_a 1 1 tie 1
 set end_a $cursor
 
 # row B: enable, kick inverters, cascode gate, fixed leg, reference mirror, V-to-I
@@ -588,6 +594,11 @@ res XRdi sky130_fd_pr__res_high_po_0p69 0.7 11 1 + b:$row_b -1
 res XRdp sky130_fd_pr__res_high_po_1p41 1 5.5 1 + b:$row_b -1
 res XRq1 $RHP 0.35 50 8 + b:$row_b -1
 res XRq2 $RHP 0.35 50 8 + b:$row_b -1
+set cursor [expr {$cursor + 3.0}]                ;# its gate riser clear of row A's risers below
+mos XMfd2 $PFET 24 1.5 3 + b:$row_b -1 -1 tie 1
+set cursor [expr {$cursor + 3.5}]                ;# ksd inverters: gate risers clear of row A's
+mos XMd1p $PFET 0.84 0.15 1 + b:$row_b -1 -1 tie 1
+mos XMd2p $PFET 1.68 0.15 1 + b:$row_b -1 -1 tie 1
 set end_b $cursor
 puts "ring: row A ends at $end_a, row B at $end_b"
 
@@ -598,7 +609,10 @@ mim XCvc 30 30 1 1 $cxv $cyv
 set cxk [expr {$cxv + 15.93 + 4.0 + 10.93}]
 set cyk [expr {$row_b + 11.2}]
 mim XCk 20 20 1 1 $cxk $cyk
-set end_b [expr {$cxk + 10.93}]
+set cxe [expr {$cxk + 10.93 + 4.0 + 2.68}]
+set cye [expr {$row_b + 3.0}]
+mim XCen 3.5 3.5 1 1 $cxe $cye
+set end_b [expr {$cxe + 2.68}]
 
 # filter capacitors above the rows: each array's top plates on metal4 spines to a bar
 # below it, its bottom plates up to a bar above it and down beside it
@@ -665,27 +679,32 @@ via1 $gx1 [y vss]
 # ---------------------------------------------------------------- control nets
 
 set vss_pins {}
-foreach name {XMen1 XMboff XMb XMcr XMk1n XMk2n XMkn XMqe XMnq XMfq XMtd XMtia XMtib XMtpa XMtpb} {
+foreach name {XMen1 XMboff XMb XMcr XMk1n XMk2n XMkn XMqe XMnq XMfq XMtd XMtia XMtib XMtpa XMtpb XMfq2 XMd1n XMd2n} {
     lappend vss_pins [p $name.b]
 }
 trunk metal3 [y vss] {*}$vss_pins [list 96.8 [y vss]] [list $gx1 [y vss]] [p XRq2.b] [drop XCq.bottom] [drop XCq2.bottom] [drop XCnt.bottom] \
     [list [expr {$cxk + 10.67}] [expr {$cyk - 10.0}] m4] [list 95.17 8.0 m4]
-trunk metal3 [y en] [list 96.8 [y en]] [p XMen1.g] [p XMqe.g] [p XMen2.g] [p XMkp.g] [p XMvcoff.g] [p XMgi.g] [p XMgp.g]
+trunk metal3 [y en] [list 96.8 [y en]] [p XMen1.g] [p XMqe.g] [p XMen2.g] [p XMkp.g] [p XMvcoff.g] [p XMgi.g] [p XMgp.g] \
+    [list [expr {$cxe + 2.42}] [expr {$cye - 1.75}] m4]
 trunk metal3 [y enb] [list 94.0 [y enb]] [d XMen1] [p XMboff.g] [d XMen2]
 trunk metal3 [y ibias] [list 96.8 [y ibias]] [d XMboff] [d XMb l] [p XMb.g] [p XMcr.g]
 trunk metal3 [y vcr] [d XMcr] [d XMks3] [p XRc.b] [p XRvf.a]
 trunk metal3 [y vc] [p XMks3.s] [p XRvf.b] [d XMvcoff] [p XMfc.g] [p XMci.g] [p XMcp.g] \
     [list [expr {$cxv - 0.73}] [expr {$cyv - 14.0}] m4]
-trunk metal3 [y ks] [p XMks3.g] [p XMks2.g] [p XMks.g] [d XMk2n] [d XMk2p]
+trunk metal3 [y ks] [p XMks3.g] [p XMks2.g] [p XMks.g] [p XMd1n.g] [p XMd1p.g] [d XMk2n] [d XMk2p]
+trunk metal3 [y ksb] [d XMd1n] [d XMd1p] [p XMd2n.g] [p XMd2p.g]
+trunk metal3 [y ksd] [d XMd2n] [d XMd2p] [p XMbs1.g] [p XMbs2.g]
 trunk metal3 [y kb] [d XMk1n] [p XMk2n.g] [d XMk1p] [p XMk2p.g]
 trunk metal3 [y kk] [p XMk1n.g] [d XMkn] [d XMkp] [p XMk1p.g] [list [expr {$cxk - 0.73}] [expr {$cyk - 9.0}] m4]
-trunk metal3 [y nq] [p XMkn.g] [d XMnq] [p XMnq.g] [p XMfq.g] [d XMoq]
+trunk metal3 [y nq] [p XMkn.g] [d XMnq] [p XMnq.g] [p XMfq.g] [p XMfq2.g] [d XMoq]
 trunk metal3 [y rq] [d XMqe] [p XRq3.b]
 trunk metal3 [y sq] [p XMq.s] [p XRq3.a]
 trunk metal3 [y dq] [d XMq] [d XMdq] [p XMdq.g] [p XMoq.g]
 trunk metal3 [y nt] [d XMks2] [d XMtd] [p XMtd.g] [d XMtr] [p XRnt.a]
 trunk metal3 [y ntf] [p XMks2.s] [p XMtia.g] [p XMtib.g] [p XMtpa.g] [p XMtpb.g] [p XRnt.b] [drop XCnt.top]
-trunk metal3 [y fd] [d XMks] [d XMfq] [d XMfd] [p XMfd.g] [p XRfix.a]
+trunk metal3 [y fd] [d XMks] [d XMfq] [d XMfd] [p XMfd.g] [p XRfix.a] [p XMbs1.s] [d XMbs2] [p XMfd2.g]
+trunk metal3 [y fd2] [d XMfd2] [d XMbs1]
+trunk metal3 [y fq2] [p XMbs2.s] [d XMfq2]
 trunk metal3 [y fg] [p XMks.s] [p XRfix.b] [p XMtr.g] [p XMf.g] [drop XCfix.top]
 trunk metal3 [y vcd] [d XMcd] [p XMcd.g] [p XRc.a]
 trunk metal3 [y fs] [d XMf] [p XMfc.s]
@@ -698,12 +717,13 @@ trunk metal3 [y spa] [d XMtpa] [p XMpa.s] [p XRdp.a]
 trunk metal3 [y spb] [d XMtpb] [p XMpb.s] [p XRdp.b]
 trunk metal3 [y dp] [d XMpa] [d XMgp] [d XMdp] [p XMdp.g] [p XMop.g]
 trunk metal3 [y op] [d XMop] [p XMcp.s]
-trunk metal3 [y vq] [p XMq.g] [p XMib.g] [p XMpb.g] [p XRq1.b] [p XRq2.a] [drop XCq.top] [drop XCq2.top]
+trunk metal3 [y vq] [p XMq.g] [p XMib.g] [p XMpb.g] [p XRq1.b] [p XRq2.a] [drop XCq.top] [drop XCq2.top] \
+    [list [expr {$cxe - 0.73}] [expr {$cye - 1.0}] m4]
 trunk metal3 [y vint] [list 96.8 [y vint]] [p XMia.g]
 trunk metal3 [y vprop] [list 96.8 [y vprop]] [p XMpa.g]
 set vdd_pins [list [list 92.5 [y vdd]] [list 96.8 [y vdd]] [d XMib] [d XMpb] [p XRq1.a] [drop XCfix.bottom] \
     [list [expr {$cxv + 15.67}] [expr {$cyv - 14.0}] m4]]
-foreach name {XMen2 XMkp XMk1p XMk2p XMvcoff XMcd XMfd XMtr XMf XMfc XMdq XMoq XMgi XMdi XMoi XMci XMgp XMdp XMop XMcp} {
+foreach name {XMen2 XMkp XMk1p XMk2p XMvcoff XMcd XMfd XMtr XMf XMfc XMdq XMoq XMgi XMdi XMoi XMci XMgp XMdp XMop XMcp XMfd2 XMd1p XMd2p} {
     lappend vdd_pins [p $name.b]
 }
 trunk metal3 [y vdd] {*}$vdd_pins

@@ -279,9 +279,9 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - RR-1
      - A fixed-leg filter slower than 100 kHz holds the ring tens of percent off for microseconds after en and sends band search to the wrong bands.
      - major
-     - A start-up kick, timed from the ring's own reference, shorts the fixed leg's, the tails' and the cascodes' filters while en is low and until about 0.5 us after it rises; the filtered gates rest near their diodes' voltages while en is low.
-     - make startup (benches/startup.py, the ring with its bias from a cold enable, band 12, 3.2 us, the drawn ring's merged extraction; signoff sim runs of commit 4966220, and again with junction areas on the fixture's diode loads on the tree of commit e33d481, the same figures): the ring runs within 1% of its settled frequency from 0.65 (tt), 0.83 (ss), 0.45 (ff), 0.63 (sf) and 0.59 us (fs) after en, and lies -0.31...+0.21% off it at the first count (1.16 us). The profiles go into tests/cases/ring_startup.json, which the model bench's cold start through the logic follows at its corner: lock time 10.62 us at tt and 12.58 us at ss (12.20 us without it; signoff sim runs of the same tree).
-     - shown
+     - A start-up kick, timed from the ring's own reference, shorts the fixed leg's, the tails' and the cascodes' filters while en is low and for 0.51...0.93 us after it rises; a booster of three diode units settles fg within it, a native switch ntf, and 25 fF from en keeps vq's dip out of fd (L-24).
+     - make startup (benches/startup.py: band 12, the ring with its bias from a cold enable against the same ring from its operating point, 12 us, the drawn ring's merged extraction; tree of commit 4d46f78): from the first count on, the ring runs within 0.26 (tt), 0.28 (ss), 0.19 (ff), 0.37 (sf), 0.47 (fs) and 0.44% (ss, -40 C, 1.71 V) of its settled frequency. The model bench's cold start follows these profiles at each point: lock_time 12.54 us worst over the corners and lock_time_band0_cold 14.00 us (CI run of commit 4d46f78). The kick ends 0.23 us before the first count at ss, -40 C, 1.71 V, under the 0.3 us asked.
+     - open (rr1/kick_end_margin)
    * - RR-2
      - Reading the detector after 8 tau in every decision does not fit CI.
      - major

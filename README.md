@@ -41,16 +41,13 @@ and a register block with the pump-code table.
 
 ## Results
 
-The figures below come from `.ci/run` of commit `1b5ab9c` in a clean clone with an empty HOME,
-run on 2026-12-23 on 8 cores (`signoff run signoff/vielo.toml -j 16` and `signoff run
-signoff/ring.toml -j 2`, runs in `build/signoff/`). It took 1426 s, of it 1264 s in vielo's
-spec check and 146 s in its planted faults, and 155 core-minutes in vielo (loop 45, duty 43,
-ring 19, model 17, pump 14) and 4 in the ring's configuration. Its verdict lines were
-`SIGNOFF OPEN vielo (not signed off): 2 passed; open: spec; not applicable: lock, logic,
-liberty, arcs, reference, rebuilt` and `SIGNOFF PASS ring: 5 passed; not applicable: lock, lef,
-rebuilt, goals`. The clone lay outside the folder that holds the specification's lock, so that
-run did not compare the locked limits; `signoff lock` in the working tree of the same commit
-printed `LOCK PASS`. The ring is drawn (`layout/ring.tcl`), and every bench that contains it
+The figures below come from `.ci/run` of commit `4d46f78` in a clean clone beside the
+specification's folder with an empty HOME, run on 2026-12-23 on 8 cores (`signoff run
+signoff/vielo.toml -j 16` and `signoff run signoff/ring.toml -j 2`, runs in `build/signoff/`).
+It took 1932 s, and 211 core-minutes in vielo (loop 64, duty 54, model 28, ring 28, pump 16)
+and 6 in the ring's configuration. Its verdict lines were `SIGNOFF OPEN vielo (not signed off):
+3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt` and `SIGNOFF
+PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The ring is drawn (`layout/ring.tcl`), and every bench that contains it
 simulates its extraction, with the parallel fingers and band units merged (`make extracted`).
 Every other block is simulated from its schematic, with junction areas on every transistor. The
 ring's own configuration signs off its DRC, LVS, extraction and `ring_span` at all 20 points
@@ -60,21 +57,21 @@ integral pump's flag thresholds, which the ring bench measures at each of its 20
 
 | row (limit) | figure | where | state |
 |---|---|---|---|
-| lock_freq_typical (≤ 100 ppm) | 3.55 ppm | tt, run 1 | met |
+| lock_freq_typical (≤ 100 ppm) | 3.56 ppm | tt, run 1 | met |
 | lock_phase_typical (≤ 20 ps) | 1.33 ps | tt, run 1 | met |
-| lock_freq (≤ 100 ppm) | tt 3.55, ss 2.93, ff 4.11, sf 3.75, fs 2.78 ppm | run 1 | met |
-| lock_phase (≤ 20 ps) | tt 1.33, ss 1.10, ff 1.50, sf 1.41, fs 1.03 ps | run 1 | met |
-| step_agreement (≤ 20%) | tt 3.69, ss 0.80, ff 2.01, sf 3.69, fs 2.21% | run 1 against the model | met |
+| lock_freq (≤ 100 ppm) | tt 3.56, ss 2.92, ff 4.12, sf 3.78, fs 2.76 ppm | run 1 | met |
+| lock_phase (≤ 20 ps) | tt 1.33, ss 1.10, ff 1.51, sf 1.43, fs 1.02 ps | run 1 | met |
+| step_agreement (≤ 20%) | tt 3.69, ss 0.80, ff 2.01, sf 3.68, fs 2.21% | run 1 against the model | met |
 | lock_count (0) | 0 at every corner | run 2 | met |
-| lock_correction (1) | 1 at every corner, the model within 10.8 … 20.6 ps of run 2 (limit 40 ps) | run 2 against the fit alone | met |
-| spur (≤ −32 dBc) | tt −56.3, ss −51.4, ff −62.3, sf −61.5, fs −51.4 dBc | run 3 | met |
+| lock_correction (1) | 1 at every corner, the model within 9.0 … 24.1 ps of run 2 (limit 40 ps) | run 2 against the fit alone | met |
+| spur (≤ −32 dBc) | tt −54.6, ss −51.8, ff −58.8, sf −66.4, fs −51.4 dBc | run 3 | met |
 | range_low (≤ 0.5 GHz) | 0.4810 GHz worst (ff, 125 °C, 1.89 V), vint at vlo | 20 points | met |
 | range_high (≥ 1.0 GHz) | 1.027 GHz worst (ss, −40 °C, 1.71 V), vint at vhi | 20 points | met |
 | band_overlap (≥ 10%) | 76.2% least (ss, −40 °C, 1.89 V), between the flags | 20 points | met |
 | bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 1.98 MHz least (sf), 2.86 MHz greatest (ss) | model, N = 10 … 20 | met |
-| lock_time (≤ 20 µs) | 12.40 µs worst (sf) | model with the logic in cocotb, the ring's start-up included | met |
-| supply_jitter (≤ 100 ps) | tt 16.7, ss 18.3, ff 15.3, sf 23.4, fs 12.5 ps | model | met |
-| jitter (≤ 14 ps) | tt 8.27, ss 9.47, ff 7.28, sf 9.62, fs 7.50 ps (an estimate; noiseless reference) | model | met |
+| lock_time (≤ 20 µs) | 12.54 µs worst (ss) | model with the logic in cocotb, the ring's start-up included | met |
+| supply_jitter (≤ 100 ps) | tt 15.7, ss 17.5, ff 14.5, sf 22.4, fs 11.8 ps | model | met |
+| jitter (≤ 14 ps) | tt 8.27, ss 9.47, ff 7.28, sf 9.61, fs 7.50 ps (an estimate; noiseless reference) | model | met |
 | duty (48 … 52%) | 49.45 … 50.57% in all 200 runs | duty bench, 10 samples at every corner | met |
 | power (≤ 18 mW, 1.0 GHz) | 8.16 mW | tt | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | Icarus, cocotb | met |
@@ -82,10 +79,11 @@ integral pump's flag thresholds, which the ring bench measures at each of its 20
 | flow_drc, flow_lvs (0) | 0 DRC errors (Magic), 0 LVS mismatches (Magic, Netgen) | flow bench | met |
 | logic_power, total power (≤ 18 mW) | 0.696 mW, 8.85 mW in all | flow bench, goal | met |
 | own: flow_slew, flow_cap, flow_fanout, flow_antenna (0) | 0 each | flow bench | met |
-| own: kvdd (≤ 150 MHz/V) | tt 69.8, ss 76.7, ff 64.6, sf 100.0, fs 52.4 MHz/V | kvdd bench | met |
+| own: kvdd (≤ 150 MHz/V) | tt 65.9, ss 73.2, ff 60.7, sf 95.8, fs 49.4 MHz/V | kvdd bench | met |
 | own: band_step (≤ 9%) | 8.00% at ss, −40 °C, 1.71 V | ring bench | met |
-| own: ctrl_pole (≥ 165 MHz) | 172.9 MHz least (ss), 225.3 MHz greatest | model bench | met |
-| own: supply_jitter_typical (≤ 100 ps) | 16.7 ps | model bench at tt | met |
+| own: ctrl_pole (≥ 165 MHz) | 172.7 MHz least (ss), 225.3 MHz greatest | model bench | met |
+| own: supply_jitter_typical (≤ 100 ps) | 15.7 ps | model bench at tt | met |
+| own: lock_time_band0_cold (≤ 20 µs) | 14.00 µs; N = 20 counts band 0 at 58, on `ACCEPT_LO` | model bench at ss, −40 °C, 1.71 V | met |
 | own: pump_zero_cross (±10 ps) | **−24.9 … +69.6 ps** over codes 1 and 3, worst at sf, code 1, 0.40 V | pump bench | **unmet** |
 | own: pump_gain, pump_gain_code1 | code 3 ≥ 0.0174 fC/ps, code 1 ≥ 0.0087 fC/ps | pump bench | met |
 | own: pump_reset_pulse, pre_pulse | 173.4 … 276.9 ps; 0 ps | pfd bench | met |
@@ -106,19 +104,21 @@ Run 1 is the settling run (transistor PFD, pumps and bias, the ring and divider 
 integrator), with Gear integration at reltol 1e-4 and chgtol 1e-16. It stops at the first cycle
 at which vint's slope over the last 20 cycles is within the limit, after 90 (ff) to 200 (sf)
 cycles. Its numerical floor `floor1_ps`, the same run on behavioural PFD and pumps over as many
-cycles, is 1.10 … 5.77 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
+cycles, is 1.08 … 5.94 ps. Runs 2 and 3 are ten cycles of the whole transistor loop, started
 from snapshots of the running ring, PFD and pumps at run 1's end state, at ngspice's default
 tolerances, because the charge-accurate ones cost about 15 CPU-s a simulated ns. Their floor
 `floor2_ps`, the same runs on behavioural blocks, printed 0.0 ps at every corner. The model for
 the correction check starts from the same state with this corner's fit alone, and the loop's
-band is fitted in a sweep that starts at its lock point. The transistor ring ran −68 … +136 ppm
+band is fitted in a sweep that starts at its lock point. The transistor ring ran −72 … +143 ppm
 off that fit at the hand-over (`fit_offset_ppm`).
 
 The jitter and the phase noise by source are estimates from .noise and the ring's impulse
 sensitivity. The ring's control path gives 4.6 … 6.2 ps of it and the bias (the mid-supply
 buffer through R_P) 4.9 … 6.8 ps; the ring's stages give 0.7 … 1.1 ps and the fixed leg's
 filter resistor 0.26 … 0.60 ps. The cold start in the model follows the ring's start-up after
-en at its corner (`make startup`, `tests/cases/ring_startup.json`). The phase-noise plot below
+en at its own point (`make startup`, `tests/cases/ring_startup.json`): from band search's first
+count on, the ring runs within 0.47% of its settled frequency at the five corners and at ss,
+−40 °C, 1.71 V (tree of commit `4d46f78`). The phase-noise plot below
 comes from the model run at tt of the same CI run, and the tuning plot from `make plots` on the
 drawn ring's extraction (tree of commit `b72ee38`). The
 fit's reach from vmid to the window flags is 15.1 … 17.8% below and 12.0 … 15.1% above.
@@ -164,8 +164,8 @@ targets build both first.
 through its register hooks. `make model` and `make duty` run the model and duty benches at
 every corner on their own,
 `make pump-mismatch` the pump's mismatch samples at tt, `make crossings` the block benches at the crossings of the specification's
-ranges (doc/crossings.md), `make startup` the ring's start-up after a cold enable at every corner
-into `tests/cases/ring_startup.json`, which the model bench's cold start follows (rerun it when
+ranges (doc/crossings.md), `make startup` the ring's start-up after a cold enable against the same ring from
+its operating point, at every corner and at ss, −40 °C, 1.71 V, into `tests/cases/ring_startup.json`, which the model bench's cold start follows (rerun it when
 the ring or the bias changes), `make behavioural` the reference loop of behavioural blocks, and
 `make plots` the ring's tuning curves. CI is `.ci/run`. It installs what it uses, runs
 `make test`, then `signoff run` on `signoff/vielo.toml` and `signoff/ring.toml`, and prints the

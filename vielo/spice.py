@@ -33,8 +33,8 @@ def log(msg):
 
 # Every bench runs under signoff, which sets SIGNOFF_HEADER (models, temperature, supply),
 # SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR (the run folder), SIGNOFF_CORNER, SIGNOFF_TEMP and
-# SIGNOFF_VDD. Decks are written
-# to and run in SIGNOFF_DIR, nothing is shared between benches, and nothing is cached.
+# SIGNOFF_VDD. Decks are written to and run in SIGNOFF_DIR, nothing is shared between benches,
+# and nothing is cached.
 def vdd():
     try:
         return float(os.environ["SIGNOFF_VDD"])

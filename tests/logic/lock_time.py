@@ -11,7 +11,7 @@ from vielo.closure import ClosureError, lock_time_s
 from vielo.model import start_profile_of
 
 RUN_S = 40e-6
-STATE_NAMES = ("off", "bias", "search", "lock wait", "trim", "ready", "error")
+STATE_NAMES = dict(enumerate(("off", "bias", "search", "lock wait", "trim", "ready", "error")))
 
 
 @cocotb.test()
@@ -47,7 +47,7 @@ async def lock_time(dut):
             results[ndiv] = None
             status = {name: await loop.read(addr) for name, addr in
                       (("STATE", STATE), ("ERROR", ERROR), ("BAND", BAND), ("COUNT", COUNT))}
-            status["STATE"] = STATE_NAMES[status["STATE"]] if status["STATE"] < len(STATE_NAMES) else status["STATE"]
+            status["STATE"] = STATE_NAMES.get(status["STATE"], status["STATE"])
             dut._log.info(f"N = {ndiv}: {exc} ({RUN_S * 1e6:.0f} us run); at its end "
                           + ", ".join(f"{name} {value}" for name, value in status.items()))
             continue

@@ -53,9 +53,10 @@ crossings: $(EXTRACTED)
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings that failed:$$failed"; exit 1; fi
 
-# the ring with its bias from a cold enable against the same ring from its operating point, at
-# every corner and at ss, -40 C, 1.71 V, where N = 20 needs band 0: its frequency against time
-# after en, into the case file from which the model's cold start takes it (RR-1)
+# the ring with its bias from a cold enable against the band table's reading of the same ring
+# from its operating point, at every corner and at ss, -40 C, 1.71 V, where N = 20 needs band 0:
+# its frequency against time after en, into the case file from which the model's cold start
+# takes it (RR-1)
 startup: $(EXTRACTED)
 	$(SIGNOFF) sim $(CFG) startup --corner tt,ss,ff,sf,fs -j 5 --out $(RUNS)/startup & corners=$$!; \
 	$(SIGNOFF) sim $(CFG) startup --corner ss --at vdd=1.71 --at temp=-40 --out $(RUNS)/startup.ss_cold; \

@@ -9,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import measure  # noqa: E402
-from vielo.ringsweep import ring_fixture  # noqa: E402
+from vielo.fit import TABLE_WARM_S, table_window_s  # noqa: E402
+from vielo.ringsweep import ring_fixture, state_frequency_hz  # noqa: E402
 from vielo.spice import (BenchError, code_sources, control, header_lines, log,  # noqa: E402
                          point_name, print_cpu, run_deck, run_parallel, vdd,
                          workdir)
@@ -21,8 +22,12 @@ EARLY_S = 2e-6              # 20 ns windows up to here, while the bias starts; 1
 EARLY_WINDOW_S = 20e-9
 LATE_WINDOW_S = 100e-9
 FIRST_COUNT_S = 1.16e-6     # the logic's first band count after en (bias wait, then a count)
+SETTLED_S = 1e-6            # the cold run's last microsecond: the settled ring
+# the ring from its operating point, read as the model's band table reads it: counted from
+# TABLE_WARM_S + 1 ns over the band's table window
+TABLE_FROM_S = TABLE_WARM_S + 1e-9
+OP_RUN_S = TABLE_FROM_S + table_window_s(BAND) + 1e-9
 PROBES = "v(ck_ring) v(xring.fg) v(xring.ntf) v(xring.vc) v(xring.vq) v(xring.ks)"
-GATES = ("v(xring.fg)", "v(xring.ntf)", "v(xring.vc)", "v(xring.vq)")
 
 
 def cold_deck(folder):
@@ -38,15 +43,16 @@ def cold_deck(folder):
         + control("cold.raw", PROBES))
 
 
-def settled_deck(folder):
-    """The same ring and bias from their operating point with en high: the settled frequency."""
+def table_deck(folder):
+    """The same ring and bias from their operating point with en high, as the band table reads
+    it."""
     return (
         "VIELO ring from its operating point\n" + header_lines(folder, [], core=False)
         + ring_fixture(code_sources("b", BAND, 5), "Eint vint 0 vmid 0 1\n", settled=True)
         + ".ic v(xring.x3)=0\n"
         + f".save {PROBES}\n"
-        + f".tran 10p {RUN_AFTER_EN_S:.6g} 0 25p\n"
-        + control("settled.raw", PROBES))
+        + f".tran 10p {OP_RUN_S:.6g} 0 25p\n"
+        + control("table.raw", PROBES))
 
 
 def windows():
@@ -85,41 +91,35 @@ def main():
     folder = workdir()
     point = point_name()
     t_stop_cold = T_EN_S + RUN_AFTER_EN_S
-    (cold, _), (settled, _) = run_parallel([
+    (cold, _), (table, _) = run_parallel([
         lambda: run_deck(folder, "cold", cold_deck(folder), t_stop_cold),
-        lambda: run_deck(folder, "settled", settled_deck(folder), RUN_AFTER_EN_S)])
+        lambda: run_deck(folder, "table", table_deck(folder), OP_RUN_S)])
     level = vdd() / 2
     rises_cold = measure.edge_times(cold["time"], cold["v(ck_ring)"], level, "rise")
-    rises_settled = measure.edge_times(settled["time"], settled["v(ck_ring)"], level, "rise")
+    edges, signs = measure.edge_times(table["time"], table["v(ck_ring)"], level, "both")
+    f_table = state_frequency_hz(edges, signs, TABLE_FROM_S, OP_RUN_S - 1e-9)
+    f_settled = measure.mean_frequency_hz(rises_cold, t_stop_cold - SETTLED_S, t_stop_cold)
 
-    # each window against the same window of the ring from its operating point
+    # each window of the cold ring against the band table's reading: the model's ring runs at
+    # its table's frequency times one plus this profile
     starts, ends = windows()
     t_rel = (starts + ends) / 2
     f_cold = window_frequencies_hz(rises_cold, T_EN_S)
-    f_settled = window_frequencies_hz(rises_settled, 0.0)
-    if np.any(f_settled <= 0):
-        raise BenchError("the ring from its operating point stopped in a window")
-    error = f_cold / f_settled - 1
+    error = f_cold / f_table - 1
     np.savetxt(Path(folder) / "startup_profile.txt", np.column_stack([t_rel, error]),
-               header=f"point {point}; band {BAND}; t_after_en_s f_over_settled_minus_1")
+               header=f"point {point}; band {BAND}; t_after_en_s f_over_table_reading_minus_1")
 
-    # the settled run's own drift after its first microsecond (the bands' floating plates)
-    f_ref = measure.mean_frequency_hz(rises_settled, RUN_AFTER_EN_S - 1e-6, RUN_AFTER_EN_S)
-    f_early = measure.mean_frequency_hz(rises_settled, 1e-6, 2e-6)
     first_ring_s = float(rises_cold[rises_cold > T_EN_S][0] - T_EN_S)
     counting = t_rel >= FIRST_COUNT_S
-    worst = int(np.argmax(np.abs(np.where(counting, error, 0.0))))
+    to_settled = f_cold / f_settled - 1
+    worst = int(np.argmax(np.abs(np.where(counting, to_settled, 0.0))))
     at_count = float(np.interp(FIRST_COUNT_S, t_rel, error))
-    late = {name: (np.interp(T_EN_S + FIRST_COUNT_S, cold["time"], cold[name])
-                   - np.interp(FIRST_COUNT_S, settled["time"], settled[name])) * 1e3
-            for name in GATES}
-    log(f"{point}, band {BAND}: {f_ref / 1e6:.2f} MHz settled ({(f_ref / f_early - 1) * 100:+.3f}% "
-        f"from 1...2 us to the last us of the run from the operating point); first ring edge "
-        f"{first_ring_s * 1e9:.1f} ns after en; {t_rel.size} windows in startup_profile.txt")
-    log("at the first count, cold less settled: "
-        + ", ".join(f"{name} {mv:+.2f} mV" for name, mv in late.items()))
-    print(f"f_settled_mhz = {f_ref / 1e6:.2f}")
-    print(f"settled_drift_pct = {(f_ref / f_early - 1) * 100:.3f}")
+    log(f"{point}, band {BAND}: {f_settled / 1e6:.2f} MHz settled (the cold run's last us), "
+        f"{f_table / 1e6:.2f} MHz as the band table reads it from the operating point; first "
+        f"ring edge {first_ring_s * 1e9:.1f} ns after en; {t_rel.size} windows in "
+        "startup_profile.txt")
+    print(f"f_settled_mhz = {f_settled / 1e6:.2f}")
+    print(f"table_vs_settled_pct = {(f_table / f_settled - 1) * 100:.3f}")
     print(f"first_edge_ns = {first_ring_s * 1e9:.2f}")
     ks = cold["v(xring.ks)"]
     kick_end = np.flatnonzero((cold["time"] > T_EN_S) & (ks < level))
@@ -127,15 +127,15 @@ def main():
         raise BenchError("the start-up kick did not end within the run")
     print(f"kick_end_us = {(cold['time'][kick_end[0]] - T_EN_S) * 1e6:.3f}")
     for name, bound in (("within_1pct_us", 0.01), ("within_03pct_us", 0.003)):
-        t_in = settled_from_s(t_rel, error, bound)
+        t_in = settled_from_s(t_rel, to_settled, bound)
         if t_in is None:
-            log(f"{name}: the ring is not within {bound * 100:g}% of the settled one by the end "
-                f"of the run, {RUN_AFTER_EN_S * 1e6:g} us after en")
+            log(f"{name}: the ring is not within {bound * 100:g}% of its settled frequency by "
+                f"the end of the run, {RUN_AFTER_EN_S * 1e6:g} us after en")
         else:
             print(f"{name} = {t_in * 1e6:.3f}")
-    print(f"error_at_first_count_pct = {at_count * 100:.3f}")
-    print(f"worst_after_first_count_pct = {error[worst] * 100:.3f}")
-    print(f"worst_after_first_count_us = {t_rel[worst] * 1e6:.3f}")
+    print(f"worst_vs_settled_pct = {to_settled[worst] * 100:.3f}")
+    print(f"worst_vs_settled_us = {t_rel[worst] * 1e6:.3f}")
+    print(f"table_error_at_first_count_pct = {at_count * 100:.3f}")
     print_cpu()
 
 

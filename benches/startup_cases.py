@@ -68,8 +68,8 @@ def main():
               f"{data[-1, 1] * 100:+.3f}% last")
     lines = ["{", '"generated": ' + json.dumps(
         "by benches/startup_cases.py from `make startup` (benches/startup.py: band 12, the ring "
-        "with its bias from a cold enable against the same ring from its operating point, "
-        f"window by window), circuits and layout of {source_tree()}; do not edit") + ",",
+        "with its bias from a cold enable against the same ring read from its operating point "
+        f"as the band table reads it), circuits and layout of {source_tree()}; do not edit") + ",",
         '"points": {']
     for k, (point, entry) in enumerate(points.items()):
         lines.append(f'"{point}": {{"t_after_en_s": {json.dumps(entry["t_after_en_s"])},')

@@ -12,7 +12,7 @@ XMboff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * fixed leg reference: vq across n+ diffusion through a native follower, 41...55 uA over the
 * corners. ibias, a constant-gm current, rises 2x from ss, -40 C to ff, 125 C.
 XMq dq vq sq vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; native: Vgs ~0.2 V leaves sq ~0.65 V
-XRq3 sq rq vss sky130_fd_pr__res_generic_nd w=0.5 l=58.8           ; ~14 kohm, its resistance rising with temperature: flat current; 2% below 60 um lifts the fastest band
+XRq3 sq rq vss sky130_fd_pr__res_generic_nd w=0.5 l=60             ; ~14 kohm, its resistance rising with temperature: flat current
 XMqe rq en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; enable
 XMdq dq dq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; LVT: dq high enough for the native's drain
 XMoq nq dq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -48,10 +48,10 @@ XMd1p ksb ks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMd2n ksd ksb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMd2p ksd ksb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26
 
-* cascode gate: one feed unit's Vsg plus 0.2 V below vdd
+* cascode gate: one feed unit's Vsg plus 0.3 V below vdd
 XMcr vcr ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 10 uA
 XMcd vcd vcd vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1.5 ad=1.39 as=1.39 pd=10.18 ps=10.18   ; a feed unit's current density
-XRc vcd vcr vss sky130_fd_pr__res_high_po w=0.35 l=20              ; ~20 kohm x 10 uA: the feeds stay saturated when cold
+XRc vcd vcr vss sky130_fd_pr__res_high_po w=0.35 l=30              ; ~30 kohm x 10 uA: XMf saturated at ss, -40 C in band 0 (20 kohm left it 9 mV from triode)
 XRvf vcr vc vss sky130_fd_pr__res_high_po w=0.35 l=1000            ; ~1 Mohm: with XCvc a 90 kHz pole keeps ibias's noise off the cascodes
 XMks3 vcr ks vc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; shorted during the kick, as XRfix
 XCvc vc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30                   ; ~1.8 pF to vdd

@@ -550,7 +550,7 @@ mos XMtib $NFET 4 2 7 + t:$row_a 1 1 tie 1
 mos XMtpa $NFET 4 2 6 + t:$row_a 1 1 tie 1
 mos XMtpb $NFET 4 2 6 + t:$row_a 1 1 tie 1
 mos XMq $NNAT 10 0.9 2 + t:$row_a 1 1 -1
-res XRq3 sky130_fd_pr__res_generic_nd 0.5 9.8 6 + t:$row_a 1
+res XRq3 sky130_fd_pr__res_generic_nd 0.5 10 6 + t:$row_a 1
 mos XMia $NNAT 10 0.9 8 + t:$row_a 1 1 -1
 mos XMib $NNAT 10 0.9 8 + t:$row_a 1 1 -1
 mos XMpa $NLVT 10 0.5 4 + t:$row_a 1 1 -1
@@ -572,7 +572,7 @@ mos XMk1p $PFET 0.42 0.15 1 + b:$row_b -1 -1 tie 1
 mos XMk2p $PFET 0.84 0.15 1 + b:$row_b -1 -1 tie 1
 mos XMvcoff $PFET 0.42 0.15 1 + b:$row_b -1 -1 tie 1
 mos XMcd $PFET 4.8 1.5 1 + b:$row_b -1 -1 tie 1
-res XRc $RHP 0.35 20 1 + b:$row_b -1
+res XRc $RHP 0.35 30 1 + b:$row_b -1
 res XRvf $RHP 0.35 50 20 + b:$row_b -1
 mos XMfd $PFET 24 1.5 1 + b:$row_b -1 -1 tie 1
 res XRfix $RHP 0.35 48 10 + b:$row_b -1

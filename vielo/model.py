@@ -158,8 +158,8 @@ def proportional_node_v(params, vprop0_v, vring0_v, i_prop_a, t_s):
 
 
 def start_profile_of(path, point):
-    """(t after en, f/f_settled - 1) of the ring at this point ("ss -40 C 1.71 V") from a
-    start-up case file."""
+    """(t after en, f/f_table - 1) of the ring at this point ("ss -40 C 1.71 V") from a start-up
+    case file: the cold ring against its band table's reading."""
     try:
         entry = json.loads(Path(path).read_text())["points"][point]
         after = np.asarray(entry["t_after_en_s"], dtype=float)
@@ -225,7 +225,7 @@ class LoopModel:
         self.params = params.check()
         self.ring_drift_hz = ring_drift_hz
         self.din = din
-        # ring frequency after en relative to its settled value: (t after en, f/f_settled - 1)
+        # ring frequency after en relative to its band table: (t after en, f/f_table - 1)
         self.start_profile = start_profile
         self.ripple_v = 0.0          # peak of the 10 MHz supply sine (supply_jitter)
         self.trace = None            # a list to collect (t_s, ring cycles) arrays, or None
@@ -399,12 +399,13 @@ class LoopModel:
         self.t_s = t_end
 
     def _start_error(self, t_s):
-        """The ring's start-up error at these times: the profile at the time after en, zero
-        past its end or without one."""
+        """The ring's start-up error at these times: the profile at the time after en, its last
+        value past its end, zero without one."""
         if self.start_profile is None or self.t_en_s is None:
             return 0.0
         after, error = self.start_profile
-        return np.interp(np.asarray(t_s) - self.t_en_s, after, error, left=error[0], right=0.0)
+        return np.interp(np.asarray(t_s) - self.t_en_s, after, error, left=error[0],
+                         right=error[-1])
 
     def _set_nodes(self, vint, vint_ring, vprop, vprop_ring):
         vdd = self.params.vdd_v

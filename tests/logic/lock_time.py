@@ -52,6 +52,9 @@ async def lock_time(dut):
                           + ", ".join(f"{name} {value}" for name, value in status.items()))
             continue
         results[ndiv] = t_us
+        steps = ", ".join(f"{run[k].band} at {k * params.t_ref_s() * 1e6:.2f}"
+                          for k in range(1, len(run)) if run[k].band != run[k - 1].band)
+        dut._log.info(f"N = {ndiv}: band steps (us after en): {steps or 'none'}")
         count = await loop.read(COUNT)
         dut._log.info(f"N = {ndiv}: band {run[-1].band} (count {count}), pump codes "
                       f"{run[-1].icp_i},{run[-1].icp_p}: lock time {t_us:.2f} us")

@@ -3,6 +3,7 @@
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,10 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from vielo import measure  # noqa: E402
-from vielo.spice import (BenchError, cpu_seconds, header_lines, log, print_cpu,  # noqa: E402
-                         workdir)
+from vielo import spice  # noqa: E402
+from vielo.spice import (BenchError, cpu_seconds, header_lines, log, point_name,  # noqa: E402
+                         print_cpu, workdir)
 from vielo.ringsweep import SHORT_START_S, ring_sweep  # noqa: E402
 from pump import flag_thresholds_v  # noqa: E402
+import search  # noqa: E402
 
 BANDS = 32
 FAST_BANDS = 8          # swept first, at the short time step; their periods plan the rest
@@ -84,6 +87,13 @@ def planned_sweep(folder, states, periods_s, name, step_s):
 def main():
     folder = workdir()
     start = time.time()
+    # at the point where N = 20 needs band 0, band search's own six counts beside the sweeps:
+    # one run of about 20 minutes, ahead of the queue, so that it starts with the range rows
+    searching = None
+    if point_name() == search.POINT:
+        spice.ahead = True
+        pool = ThreadPoolExecutor(max_workers=1)
+        searching = pool.submit(search.band_search_counts, folder)
     fast = list(range(FAST_BANDS))
     slow = list(range(FAST_BANDS, BANDS))
 
@@ -154,7 +164,10 @@ def main():
     print(f"vlo_v = {vlo_v:.4f}")
     print(f"vhi_v = {vhi_v:.4f}")
     print(f"vmid_v = {(vmid_fast + vmid_slow) / 2:.4f}")
+    # the sweeps' own CPU: band search's run, still running, is not yet counted
     print(f"cpu_s_per_ns = {cpu_seconds() / ((fast_s + slow_s) * 1e9):.3f}")
+    if searching is not None:
+        search.print_band0(searching.result()[0])
     log(f"ring bench: {time.time() - start:.0f} s wall")
     print_cpu()
 

@@ -10,10 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from vielo import measure  # noqa: E402
 from vielo.ringsweep import ring_fixture, state_pwl  # noqa: E402
-from vielo import spice  # noqa: E402
 from vielo.spice import (F_REF_HZ, BenchError, control, cpu_seconds, header_lines, log,  # noqa: E402
                          point_name, print_cpu, run_deck, vdd, workdir)
 
+# the point of the range rows where the fastest band is slowest, so that N = 20 needs band 0
+POINT = "ss -40 C 1.71 V"
 NDIV = 20
 COUNT_CYCLES = 64               # band_search.sv: fb edges counted in 64 reference cycles
 TARGET = 64
@@ -63,15 +64,13 @@ def deck(folder, t_stop):
         + control("search.raw", PROBES))
 
 
-def main():
-    folder = workdir()
-    # one run of about 20 minutes: ahead of the queue, so that it does not end CI's spec check
-    spice.ahead = True
+def band_search_counts(folder):
+    """Run band search's six counts; (band, frequency, count) of each, and the simulated time.
+    A band that counts TARGET or more raises: band search would not step as this run does."""
     windows = count_windows_s()
     t_stop = T_EN_S + windows[-1][2] + 1e-9
     data, _ = run_deck(folder, "search", deck(folder, t_stop), t_stop)
     rises = measure.edge_times(data["time"], data["v(ck_ring)"], vdd() / 2, "rise")
-
     counts = []
     for band, start, end in windows:
         inside = rises[(rises >= T_EN_S + start) & (rises <= T_EN_S + end)]
@@ -87,11 +86,20 @@ def main():
     if slow:
         raise BenchError(f"band {slow[0]} counts {TARGET} or more: band search at N = {NDIV} "
                          "would not step as this bench steps it")
-    band, f0, count0 = counts[-1]
+    log(f"{point_name()}: band 0 counts {counts[-1][2]:.2f} for N = {NDIV}")
+    return counts, t_stop
+
+
+def print_band0(counts):
+    _, f0, count0 = counts[-1]
     print(f"band0_ghz = {f0 / 1e9:.4f}")
     print(f"band0_count = {count0:.3f}")
+
+
+def main():
+    counts, t_stop = band_search_counts(workdir())
+    print_band0(counts)
     print(f"cpu_s_per_ns = {cpu_seconds() / (t_stop * 1e9):.3f}")
-    log(f"{point_name()}: band 0 counts {count0:.2f} for N = {NDIV}")
     print_cpu()
 
 

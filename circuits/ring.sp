@@ -32,12 +32,12 @@ XMbs2 fd ksd fq2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8
 XRfix fd fg vss sky130_fd_pr__res_high_po w=0.35 l=480       ; ~480 kohm: with XCfix a 15 kHz pole, its own noise near 1 ps
 XCfix fg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12         ; ~22 pF to vdd, the feed's source rail
 
-* start-up kick: XRfix, XRnt and XRvf shorted while en is low and for 0.51...0.93 us after it
-* rises; from band search's first count on, 1.16 us after en, the ring runs within 0.5% of its
+* start-up kick: XRfix, XRnt and XRvf shorted while en is low and for 0.52...0.95 us after it
+* rises; from band search's first count on, 1.16 us after en, the ring runs within 0.6% of its
 * settled frequency (make startup)
 XMkp kk en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; kk high while en=0
 XMkn kk nq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42       ; ~1.2 uA from the flat reference discharges XCk
-XCk kk vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                  ; ~0.8 pF: kick 0.51...0.93 us
+XCk kk vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                  ; ~0.8 pF: kick 0.52...0.95 us
 XMk1n kb kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMk1p kb kk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMk2n ks kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

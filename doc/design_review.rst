@@ -279,8 +279,8 @@ shown. Every open item is also a row of ``signoff/pending``.
    * - RR-1
      - A fixed-leg filter slower than 100 kHz holds the ring tens of percent off for microseconds after en and sends band search to the wrong bands.
      - major
-     - A start-up kick, timed from the ring's own reference, shorts the fixed leg's, the tails' and the cascodes' filters while en is low and for 0.51...0.93 us after it rises; a booster of three diode units settles fg within it, a native switch ntf, and 25 fF from en keeps vq's dip out of fd (L-24).
-     - make startup (benches/startup.py: band 12, the ring with its bias from a cold enable against the same ring from its operating point, 12 us, the drawn ring's merged extraction; tree of commit 4d46f78): from the first count on, the ring runs within 0.26 (tt), 0.28 (ss), 0.19 (ff), 0.37 (sf), 0.47 (fs) and 0.44% (ss, -40 C, 1.71 V) of its settled frequency. The model bench's cold start follows these profiles at each point: lock_time 12.54 us worst over the corners and lock_time_band0_cold 14.00 us (CI run of commit 4d46f78). The kick ends 0.23 us before the first count at ss, -40 C, 1.71 V, under the 0.3 us asked.
+     - A start-up kick, timed from the ring's own reference, shorts the fixed leg's, the tails' and the cascodes' filters while en is low and for 0.52...0.95 us after it rises; a booster of three diode units settles fg within it, a native switch ntf, and 25 fF from en keeps vq's dip out of fd (L-24).
+     - make startup (benches/startup.py: band 12, the ring with its bias from a cold enable, 12 us, against its own last microsecond and against the band table's reading from the operating point; the drawn ring's merged extraction; circuits of commit 42c33d7): from the first count on, the ring runs within 0.46 (tt), 0.43 (ss), 0.32 (ff), 0.52 (sf), 0.16 (fs) and 0.57% (ss, -40 C, 1.71 V) of its settled frequency, and the table reads 0.07...0.32% below it. The model bench's cold start follows the ring against that reading: lock_time 12.60 us worst over the corners (CI run of commit f47cdf0). The kick ends 0.21 us before the first count at ss, -40 C, 1.71 V, under the 0.3 us asked.
      - open (rr1/kick_end_margin)
    * - RR-2
      - Reading the detector after 8 tau in every decision does not fit CI.
@@ -450,3 +450,9 @@ shown. Every open item is also a row of ``signoff/pending``.
      - Kick booster on fd, native switch on ntf, 25 fF from en to vq.
      - make startup: within 0.47% from the first count.
      - shown
+   * - L-25
+     - N = 20 at ss, -40 C, 1.71 V: band search's own sequence counted band 0 57.84, under ACCEPT_LO; XMf sat at triode's edge.
+     - major
+     - XRc 30 kohm, XRq3 60 um.
+     - band0_count_cold 59.07 (CI, f47cdf0); ctrl_pole at ss fell to 159.3 MHz.
+     - open (vielo:spec:ctrl_pole)

@@ -41,7 +41,10 @@ and a register block with the pump-code table.
 
 ## Results
 
-The figures below come from `.ci/run` of commit `4d46f78` in a clean clone beside the
+The rows of the loop (run 1, 2 and 3), the ring, model, kvdd and power benches below come from
+`.ci/run` of commit `f47cdf0` (2026-12-24, clean clone beside the specification's folder, empty
+HOME, 8 cores); its verdict lines were `SIGNOFF FAIL vielo (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt` (lock_freq and lock_phase at ff and ctrl_pole at ss failed, not yet listed in `signoff/pending` at that commit; they are now) and `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`, in 5179 s and 554 core-minutes in vielo on a machine about 1.9 times slower than that of 2026-12-23. The other rows, and the rest of this paragraph, come from `.ci/run`
+of commit `4d46f78` in a clean clone beside the
 specification's folder with an empty HOME, run on 2026-12-23 on 8 cores (`signoff run
 signoff/vielo.toml -j 16` and `signoff run signoff/ring.toml -j 2`, runs in `build/signoff/`).
 It took 1932 s, and 211 core-minutes in vielo (loop 64, duty 54, model 28, ring 28, pump 16)
@@ -57,43 +60,44 @@ integral pump's flag thresholds, which the ring bench measures at each of its 20
 
 | row (limit) | figure | where | state |
 |---|---|---|---|
-| lock_freq_typical (≤ 100 ppm) | 3.56 ppm | tt, run 1 | met |
-| lock_phase_typical (≤ 20 ps) | 1.33 ps | tt, run 1 | met |
-| lock_freq (≤ 100 ppm) | tt 3.56, ss 2.92, ff 4.12, sf 3.78, fs 2.76 ppm | run 1 | met |
-| lock_phase (≤ 20 ps) | tt 1.33, ss 1.10, ff 1.51, sf 1.43, fs 1.02 ps | run 1 | met |
-| step_agreement (≤ 20%) | tt 3.69, ss 0.80, ff 2.01, sf 3.68, fs 2.21% | run 1 against the model | met |
+| lock_freq_typical (≤ 100 ppm) | 2.97 ppm | tt, run 1 | met |
+| lock_phase_typical (≤ 20 ps) | 1.11 ps | tt, run 1 | met |
+| lock_freq (≤ 100 ppm) | tt 2.97, ss 2.92, **ff 112.2**, sf 3.67, fs 2.77 ppm; at ff run 1 stopped unsettled after 32 cycles | run 1 | **unmet** |
+| lock_phase (≤ 20 ps) | tt 1.11, ss 1.10, **ff 28.96**, sf 1.39, fs 1.03 ps; ff as above | run 1 | **unmet** |
+| step_agreement (≤ 20%) | tt 1.73, ss 1.15, ff 1.80, sf 1.75, fs 2.51% | run 1 against the model | met |
 | lock_count (0) | 0 at every corner | run 2 | met |
-| lock_correction (1) | 1 at every corner, the model within 9.0 … 24.1 ps of run 2 (limit 40 ps) | run 2 against the fit alone | met |
-| spur (≤ −32 dBc) | tt −54.6, ss −51.8, ff −58.8, sf −66.4, fs −51.4 dBc | run 3 | met |
-| range_low (≤ 0.5 GHz) | 0.4810 GHz worst (ff, 125 °C, 1.89 V), vint at vlo | 20 points | met |
-| range_high (≥ 1.0 GHz) | 1.027 GHz worst (ss, −40 °C, 1.71 V), vint at vhi | 20 points | met |
-| band_overlap (≥ 10%) | 76.2% least (ss, −40 °C, 1.89 V), between the flags | 20 points | met |
-| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 1.98 MHz least (sf), 2.86 MHz greatest (ss) | model, N = 10 … 20 | met |
-| lock_time (≤ 20 µs) | 12.54 µs worst (ss) | model with the logic in cocotb, the ring's start-up included | met |
-| supply_jitter (≤ 100 ps) | tt 15.7, ss 17.5, ff 14.5, sf 22.4, fs 11.8 ps | model | met |
-| jitter (≤ 14 ps) | tt 8.27, ss 9.47, ff 7.28, sf 9.61, fs 7.50 ps (an estimate; noiseless reference) | model | met |
+| lock_correction (1) | 1 at every corner | run 2 against the fit alone | met |
+| spur (≤ −32 dBc) | tt −51.3, ss −51.0, ff −57.5, sf −56.3, fs −52.3 dBc | run 3 | met |
+| range_low (≤ 0.5 GHz) | 0.4867 GHz worst (ff, 125 °C, 1.89 V), vint at vlo | 20 points | met |
+| range_high (≥ 1.0 GHz) | 1.0575 GHz worst (ss, −40 °C, 1.71 V), vint at vhi | 20 points | met |
+| band_overlap (≥ 10%) | 77.5% least (ss, −40 °C, 1.89 V), between the flags | 20 points | met |
+| bandwidth_min, bandwidth_max (1.5 … 5 MHz) | 2.08 MHz least (sf), 2.92 MHz greatest (ss) | model, N = 10 … 20 | met |
+| lock_time (≤ 20 µs) | 12.60 µs worst (sf) | model with the logic in cocotb, the ring's start-up included | met |
+| supply_jitter (≤ 100 ps) | tt 15.3, ss 21.9, ff 14.0, sf 21.7, fs 12.7 ps | model | met |
+| jitter (≤ 14 ps) | tt 7.32, ss 9.57, ff 7.26, sf 8.99, fs 7.76 ps (an estimate; noiseless reference) | model | met |
 | duty (48 … 52%) | 49.45 … 50.57% in all 200 runs | duty bench, 10 samples at every corner | met |
-| power (≤ 18 mW, 1.0 GHz) | 8.16 mW | tt | met |
+| power (≤ 18 mW, 1.0 GHz) | 8.15 mW | tt | met |
 | logic_bench, logic_reset (0) | 0 failures, 0 unknown outputs | Icarus, cocotb | met |
 | flow_setup, flow_hold (≥ 0 ns) | setup 0.783 ns, hold 0.111 ns | flow bench | met |
 | flow_drc, flow_lvs (0) | 0 DRC errors (Magic), 0 LVS mismatches (Magic, Netgen) | flow bench | met |
 | logic_power, total power (≤ 18 mW) | 0.696 mW, 8.85 mW in all | flow bench, goal | met |
 | own: flow_slew, flow_cap, flow_fanout, flow_antenna (0) | 0 each | flow bench | met |
-| own: kvdd (≤ 150 MHz/V) | tt 65.9, ss 73.2, ff 60.7, sf 95.8, fs 49.4 MHz/V | kvdd bench | met |
-| own: band_step (≤ 9%) | 8.00% at ss, −40 °C, 1.71 V | ring bench | met |
-| own: ctrl_pole (≥ 165 MHz) | 172.7 MHz least (ss), 225.3 MHz greatest | model bench | met |
+| own: kvdd (≤ 150 MHz/V) | tt 63.3, ss 91.5, ff 58.5, sf 92.4, fs 52.8 MHz/V | kvdd bench | met |
+| own: band_step (≤ 9%) | 7.98% at ss, −40 °C, 1.71 V | ring bench | met |
+| own: ctrl_pole (≥ 165 MHz) | **159.3 MHz** least (ss), 227.3 MHz greatest | model bench | **unmet** |
 | own: supply_jitter_typical (≤ 100 ps) | 15.7 ps | model bench at tt | met |
-| own: lock_time_band0_cold (≤ 20 µs) | 14.00 µs; N = 20 counts band 0 at 58, on `ACCEPT_LO` | model bench at ss, −40 °C, 1.71 V | met |
+| own: lock_time_band0_cold (≤ 20 µs) | 13.46 µs; N = 20 counts band 0 at 59 | model bench at ss, −40 °C, 1.71 V | met |
+| own: band0_count_cold (≥ 58) | 59.07 counts for band 0 in band search's own six counts at N = 20 | ring bench at ss, −40 °C, 1.71 V, transistors from a rising `en` | met |
 | own: pump_zero_cross (±10 ps) | **−24.9 … +69.6 ps** over codes 1 and 3, worst at sf, code 1, 0.40 V | pump bench | **unmet** |
 | own: pump_gain, pump_gain_code1 | code 3 ≥ 0.0174 fC/ps, code 1 ≥ 0.0087 fC/ps | pump bench | met |
 | own: pump_reset_pulse, pre_pulse | 173.4 … 276.9 ps; 0 ps | pfd bench | met |
 | own: divider_count (0) | 0 at every corner | divider bench | met |
-| own: ring_duty_min/max (46 … 54%) | 46.50 … 50.56% over every band | ring bench | met |
+| own: ring_duty_min/max (46 … 54%) | 46.45 … 50.50% over every band | ring bench | met |
 | own: duty_avg_vs_cross (±0.2%) | −0.128 … +0.066% | duty bench | met |
 | own: duty_step (≤ 0.8%) | **2.876%** at ss, 1 GHz, codes 62 to 63 | duty_range bench | **unmet** |
 | own: duty_range_lo, duty_range_hi (≤ 44%, ≥ 56%) | 43.35%, 57.40% at ff, 0.5 GHz | duty_range bench | met |
 | own: duty_rise_ss, duty_rise_ff (≥ 0.01%) | 0.67%, 0.188% | duty_range bench | met |
-| own: vprop_at_lock (±50 mV) | −0.65 … +0.16 mV | run 1 | met |
+| own: vprop_at_lock (±50 mV) | −0.66 … +0.06 mV | run 1 | met |
 
 The landing CI of commit `d82ec60`, with the earlier ring and ring bench, ran 4668 s on the
 landing machine, over the plan's 60 minutes (`dr9/ci_time` in `signoff/pending`). The machine of
@@ -116,9 +120,10 @@ The jitter and the phase noise by source are estimates from .noise and the ring'
 sensitivity. The ring's control path gives 4.6 … 6.2 ps of it and the bias (the mid-supply
 buffer through R_P) 4.9 … 6.8 ps; the ring's stages give 0.7 … 1.1 ps and the fixed leg's
 filter resistor 0.26 … 0.60 ps. The cold start in the model follows the ring's start-up after
-en at its own point (`make startup`, `tests/cases/ring_startup.json`): from band search's first
-count on, the ring runs within 0.47% of its settled frequency at the five corners and at ss,
-−40 °C, 1.71 V (tree of commit `4d46f78`). The phase-noise plot below
+en at its own point (`make startup`, `tests/cases/ring_startup.json`), taken against the band
+table's own reading from the operating point: from band search's first count on, the ring runs
+within 0.57% of its settled frequency at the five corners and at ss, −40 °C, 1.71 V, and the
+table reads 0.07 … 0.32% below it (circuits of commit `42c33d7`). The phase-noise plot below
 comes from the model run at tt of the same CI run, and the tuning plot from `make plots` on the
 drawn ring's extraction (tree of commit `b72ee38`). The
 fit's reach from vmid to the window flags is 15.1 … 17.8% below and 12.0 … 15.1% above.

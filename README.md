@@ -117,9 +117,9 @@ band is fitted in a sweep that starts at its lock point. The transistor ring ran
 off that fit at the hand-over (`fit_offset_ppm`).
 
 The jitter and the phase noise by source are estimates from .noise and the ring's impulse
-sensitivity. The ring's control path gives 4.6 … 6.2 ps of it and the bias (the mid-supply
-buffer through R_P) 4.9 … 6.8 ps; the ring's stages give 0.7 … 1.1 ps and the fixed leg's
-filter resistor 0.26 … 0.60 ps. The cold start in the model follows the ring's start-up after
+sensitivity. In the CI run of commit `4d46f78` the ring's control path gave 4.6 … 6.2 ps of it
+and the bias (the mid-supply buffer through R_P) 4.9 … 6.8 ps; the ring's stages gave 0.7 …
+1.1 ps and the fixed leg's filter resistor 0.26 … 0.60 ps. The cold start in the model follows the ring's start-up after
 en at its own point (`make startup`, `tests/cases/ring_startup.json`), taken against the band
 table's own reading from the operating point: from band search's first count on, the ring runs
 within 0.57% of its settled frequency at the five corners and at ss, −40 °C, 1.71 V, and the
